@@ -60,8 +60,8 @@ def test_every_vertex_and_text_is_on_the_grid(name):
 
 
 # LICON ENCLOSURE AT W = 0.425 UM, L = 0.155 UM
-NARROW = sorted(name for name, cell in REFERENCE.items()
-                if abs(float(cell.width) - 0.425) < 1e-9 and abs(float(cell.length) - 0.155) < 1e-9)
+NARROW = sorted(name for name, cell in REFERENCE.items() if hasattr(cell, "device")
+                and abs(float(cell.width) - 0.425) < 1e-9 and abs(float(cell.length) - 0.155) < 1e-9)
 
 
 def source_drain_columns(cell):

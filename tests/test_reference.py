@@ -8,6 +8,9 @@ import pytest
 
 from tidegen.cells.reference import CELLS, REFERENCE
 from tidegen.primitives.differential_pair import DifferentialPair
+from tidegen.primitives.mim_array import MimArray
+from tidegen.primitives.mirror_array import MirrorArray
+from tidegen.primitives.transistor_array import TransistorArray
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -18,12 +21,29 @@ def test_signoff_lists_every_reference_cell():
 
 
 def test_reference_cells_cover_both_devices_and_patterns():
-    assert len(CELLS) >= 8
-    assert {cell.device for cell in CELLS} == {"nfet_01v8", "pfet_01v8"}
+    transistors = [cell for cell in CELLS if isinstance(cell, TransistorArray)]
+    assert len(transistors) >= 8
+    assert {cell.device for cell in transistors} == {"nfet_01v8", "pfet_01v8"}
     patterns = {cell.pattern for cell in CELLS if isinstance(cell, DifferentialPair)}
     assert any("/" in pattern for pattern in patterns) and any("/" not in pattern for pattern in patterns)
-    assert {cell.fingers for cell in CELLS} >= {1, 4}
-    assert any(float(cell.width) == 0.425 and float(cell.length) == 0.155 for cell in CELLS)
+    assert {cell.fingers for cell in transistors} >= {1, 4}
+    assert any(float(cell.width) == 0.425 and float(cell.length) == 0.155 for cell in transistors)
+
+
+def test_reference_mirrors_cover_both_devices_and_placements():
+    mirrors = [cell for cell in CELLS if isinstance(cell, MirrorArray)]
+    assert len(mirrors) >= 2
+    assert {cell.device for cell in mirrors} == {"nfet_01v8", "pfet_01v8"}
+    assert {cell.placement for cell in mirrors} == {"common_centroid", "interdigitated"}
+    assert {cell.diode for cell in mirrors} == {True, False}
+    assert any(cell.ratios == (1, 6) for cell in mirrors) and any(len(cell.ratios) >= 4 for cell in mirrors)
+
+
+def test_reference_mim_arrays_hold_a_small_one_and_the_filter_size():
+    arrays = [cell for cell in CELLS if isinstance(cell, MimArray)]
+    assert len(arrays) >= 2
+    assert any(cell.ratios == (1, 2) and cell.units == 6 and cell.split for cell in arrays)
+    assert min(cell.units * sum(cell.ratios) for cell in arrays) <= 6
 
 
 def test_reference_pair_has_the_ota_gate_area():

@@ -2,6 +2,8 @@ from __future__ import annotations
 
 from tidegen.primitives.differential_pair import DifferentialPair
 from tidegen.primitives.guard_ring import GuardRing
+from tidegen.primitives.mim_array import MimArray
+from tidegen.primitives.mirror_array import MirrorArray
 from tidegen.primitives.mosfet import Mosfet
 from tidegen.units import um
 
@@ -22,6 +24,14 @@ CELLS = [
     DifferentialPair(name="pair_pfet_w0425_l0155", device="pfet_01v8", width=um(0.425), length=um(0.155), pattern="DABBAD", ring="ntap"),
     DifferentialPair(name="pair_pfet_2row", device="pfet_01v8", width=um(2), length=um(0.5), fingers=2, pattern="DABBAD/DBAABD",
                      ring="ntap", pin_layers={"DA": "met1", "DB": "met1", "S": "met1"}),
+    # MIRROR ARRAYS
+    MirrorArray(name="mirror_nfet_1to6", device="nfet_01v8", width=um(2), length=um(1), fingers=2, ratios=(1, 6), ring="ptap"),
+    MirrorArray(name="mirror_nfet_matched", device="nfet_01v8", width=um(4), length=um(2), ratios=(2, 2, 4, 8), rows=2, ring="ptap"),
+    MirrorArray(name="mirror_pfet_1124", device="pfet_01v8", width=um(1.5), length=um(1), fingers=2, ratios=(1, 1, 2, 4), rows=2,
+                placement="interdigitated", diode=False, ring="ntap", pin_layers={"G": "met3", "D1": "met4"}),
+    # MIM ARRAYS
+    MimArray(name="mim_1to2_small", ratios=(1, 2), units=2, unit_size=um(4)),
+    MimArray(name="mim_c1c2", ratios=(1, 2), units=6, unit_size=um(9.6)),
 ]
 
 REFERENCE = {cell.name: cell for cell in CELLS}

@@ -166,6 +166,7 @@ def draw_rows(canvas: Canvas, rows: list[list[Unit]], width: float, length: floa
                 draw_tap(canvas, bar, taps)
                 bar_boxes.append((bar, index))
             columns, gate_strap, island = draw_unit(canvas, x, diff_y, unit, width, length)
+            canvas.places.append((unit.letter, island))
             track = row_tracks[("g", unit.gate)]
             centre = snap(gate_strap.cx)
             canvas.rect("met1", centre - strap_half, track.y - VIA_PAD / 2 - 0.03, centre + strap_half, gate_strap.y1)

@@ -68,6 +68,7 @@ class Canvas:
     boxes: dict[str, list[Rect]] = field(default_factory=dict)
     labels: list[Label] = field(default_factory=list)
     pins: list[tuple[str, str, Rect]] = field(default_factory=list)
+    places: list[tuple[str, Rect]] = field(default_factory=list)    # unit islands by letter, never written
 
     # SHAPES
     def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> Rect:
@@ -141,6 +142,7 @@ class Canvas:
         self.boxes = {layer: [box.moved(dx, dy) for box in items] for layer, items in self.boxes.items()}
         self.labels = [Label(item.layer, item.text, snap(item.x + dx), snap(item.y + dy)) for item in self.labels]
         self.pins = [(layer, text, box.moved(dx, dy)) for layer, text, box in self.pins]
+        self.places = [(letter, box.moved(dx, dy)) for letter, box in self.places]
 
     # OUTPUT
     def to_cell(self, layout: kdb.Layout, name: str) -> kdb.Cell:

@@ -76,6 +76,26 @@ class Transistor:
     length: float
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    """One capacitor unit of the logical view, top plate first."""
+
+    name: str
+    model: str
+    top: str
+    bottom: str
+    width: float
+    length: float
+
+
+@dataclass(frozen=True)
+class Guard:
+    """A guard ring that a cell declares: its kind and how many transistors (fingers, dummies too) its hole holds."""
+
+    kind: str
+    devices: int
+
+
 def resolve_pins(ports: tuple[str, ...], given: tuple[tuple[str, str], ...], body: str) -> dict[str, str]:
     layers = {port: ("met1" if port == body else "met2") for port in ports}
     for port, layer in given:

@@ -4,7 +4,7 @@ from functools import cached_property
 from pathlib import Path
 
 from tidegen.geometry.canvas import Canvas, GeometryError
-from tidegen.primitives.base import Transistor
+from tidegen.primitives.base import Guard, Transistor
 from tidegen.units import ParameterError
 from tidegen.writers import gds, lef, spice
 
@@ -31,6 +31,15 @@ class Cell:
         if "B" in uses and device:
             uses["B"] = "GROUND" if device.startswith("nfet") else "POWER"
         return uses
+
+    # DECLARATIONS
+    def declared_pins(self) -> dict[str, str]:
+        """The metal that each pinned port is declared on."""
+        raise NotImplementedError
+
+    def guards(self) -> list[Guard]:
+        """The guard rings that the cell must close, for the ring check."""
+        return []
 
     # GEOMETRY
     def draw(self) -> Canvas:

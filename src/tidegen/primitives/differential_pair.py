@@ -58,5 +58,5 @@ class DifferentialPair(TransistorArray):
             return Unit("D", "B", "B", "B", 1)
         return Unit(letter, f"G{letter}", "S", f"D{letter}", self.fingers)
 
-    def rows(self) -> list[list[Unit]]:
+    def unit_rows(self) -> list[list[Unit]]:
         return [[self.unit(letter) for letter in row] for row in self.pattern.split("/")]

@@ -17,5 +17,5 @@ class Mosfet(TransistorArray):
     def ports(self) -> tuple[str, ...]:
         return ("D", "G", "S", "B")
 
-    def rows(self) -> list[list[Unit]]:
+    def unit_rows(self) -> list[list[Unit]]:
         return [[Unit("M", "G", "S", "D", self.fingers) for _ in range(self.units)]]

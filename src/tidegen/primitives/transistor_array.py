@@ -5,7 +5,8 @@ from pydantic.dataclasses import dataclass
 
 from tidegen.geometry.array import Unit, draw_array
 from tidegen.geometry.canvas import Canvas
-from tidegen.primitives.base import FINGERS, FROZEN, GATE_LENGTH, WIDTH, Device, PinLayers, Ring, Transistor, check_name, check_ring, resolve_pins
+from tidegen.primitives.base import (FINGERS, FROZEN, GATE_LENGTH, WIDTH, Device, Guard, PinLayers, Ring, Transistor, check_name, check_ring,
+                                     resolve_pins)
 from tidegen.primitives.cell import Cell
 from tidegen.tech import sky130
 
@@ -29,14 +30,14 @@ class TransistorArray(Cell):
         resolve_pins(self.ports, self.pin_layers, "B")
         self.check_drawable()
 
-    def rows(self) -> list[list[Unit]]:
+    def unit_rows(self) -> list[list[Unit]]:
         raise NotImplementedError
 
     def devices(self) -> list[Transistor]:
         model = sky130.model_name(self.device)
         devices = []
         counts: dict[str, int] = {}
-        for row in self.rows():
+        for row in self.unit_rows():
             for unit in row:
                 counts[unit.letter] = counts.get(unit.letter, 0) + 1
                 for finger in range(unit.fingers):
@@ -44,6 +45,16 @@ class TransistorArray(Cell):
                                               unit.source, "B", float(self.width), float(self.length)))
         return devices
 
+    def declared_pins(self) -> dict[str, str]:
+        layers = resolve_pins(self.ports, self.pin_layers, "B")
+        body_wired = any("B" in (unit.gate, unit.source, unit.drain) for row in self.unit_rows() for unit in row)
+        if self.ring == "none" and not body_wired:
+            layers.pop("B")
+        return layers
+
+    def guards(self) -> list[Guard]:
+        return [] if self.ring == "none" else [Guard(self.ring, len(self.devices()))]
+
     def draw(self) -> Canvas:
-        return draw_array(self.device, self.rows(), float(self.width), float(self.length), list(self.ports), "B", self.ring,
+        return draw_array(self.device, self.unit_rows(), float(self.width), float(self.length), list(self.ports), "B", self.ring,
                           resolve_pins(self.ports, self.pin_layers, "B"))

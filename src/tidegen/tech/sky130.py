@@ -26,6 +26,7 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "capm": (89, 44),
     "boundary": (235, 4),
 }
 
@@ -112,6 +113,16 @@ RULES = {
     "m4.2": 0.3,
     "m4.3": 0.065,
     "m4.4a": 0.24,          # um2
+    # MIM capacitor
+    "capm.1": 1.0,          # capm width
+    "capm.2a": 0.84,        # capm spacing
+    "capm.2b": 1.2,         # spacing of bottom plates, capm and met3 grown by capm.3
+    "capm.2b_a": 1.2,       # bottom plate spacing to other met3
+    "capm.3": 0.14,         # met3 enclosure of capm
+    "capm.4": 0.14,         # capm enclosure of via3
+    "capm.5": 0.14,         # capm spacing to via3 outside it
+    "capm.8": 0.1,          # via2 spacing to capm, Magic
+    "capm.11": 1.34,        # capm spacing to met3 that does not enclose it, Magic (the KLayout deck asks 0.5)
 }
 
 # Cut size, cut spacing, enclosure below (min, opposite sides), enclosure above (min, opposite sides)

@@ -1,0 +1,187 @@
+from __future__ import annotations
+
+import math
+from typing import Annotated, Any
+
+from pydantic import BeforeValidator, StrictBool
+from pydantic.dataclasses import dataclass
+
+from tidegen.geometry.array import Unit
+from tidegen.primitives.base import FROZEN
+from tidegen.primitives.transistor_array import TransistorArray
+from tidegen.units import Count, ParameterError
+
+PLACEMENTS = ("common_centroid", "interdigitated")
+MAX_ENTRIES = 9
+MAX_UNITS = 64
+CENTROID_TOLERANCE = 0.005      # um, one grid step
+
+
+def check_ratios(value: Any) -> tuple[int, ...]:
+    if isinstance(value, (str, bytes)) or not hasattr(value, "__iter__"):
+        raise ParameterError(f"ratios = {value!r} must be a tuple of whole numbers such as (1, 6) (allowed 2 to {MAX_ENTRIES} entries)")
+    ratios = tuple(value)
+    if not 2 <= len(ratios) <= MAX_ENTRIES:
+        raise ParameterError(f"ratios = {ratios!r} has {len(ratios)} entries (allowed 2 to {MAX_ENTRIES})")
+    for ratio in ratios:
+        if isinstance(ratio, bool) or not isinstance(ratio, int) or not 1 <= ratio <= MAX_UNITS:
+            raise ParameterError(f"ratios = {ratios!r} holds {ratio!r} (allowed whole numbers 1 to {MAX_UNITS})")
+    if sum(ratios) > MAX_UNITS:
+        raise ParameterError(f"ratios = {ratios!r} add up to {sum(ratios)} units (allowed at most {MAX_UNITS})")
+    return ratios
+
+
+def check_placement(value: Any) -> str:
+    if value not in PLACEMENTS:
+        raise ParameterError(f"placement = {value!r} is not a placement (allowed: {', '.join(PLACEMENTS)})")
+    return value
+
+
+def check_pattern_text(value: Any) -> str:
+    if not isinstance(value, str):
+        raise ParameterError(f"pattern = {value!r} must be text such as 'D2221222D', or '' to draw it from the placement")
+    return value
+
+
+Ratios = Annotated[tuple[int, ...], BeforeValidator(check_ratios)]
+Placement = Annotated[str, BeforeValidator(check_placement)]
+PatternText = Annotated[str, BeforeValidator(check_pattern_text)]
+
+
+# PLACEMENT
+def interleave(counts: list[int]) -> list[int]:
+    """Indices of counts in a sequence where each index recurs as evenly as its count allows."""
+    total = sum(counts)
+    placed = [0] * len(counts)
+    order = []
+    for step in range(total):
+        behind = [count * (step + 1) / total - done for count, done in zip(counts, placed)]
+        index = max(range(len(counts)), key=lambda k: (behind[k], -k))
+        placed[index] += 1
+        order.append(index)
+    return order
+
+
+def centroid_slots(counts: list[int], rows: int) -> list[list[int]]:
+    """Entries (1 and up, 0 for a filler dummy) on a grid of rows, point symmetric about its centre."""
+    active = sum(counts)
+    columns = math.ceil(active / rows)
+    filler = rows * columns - active
+    groups = [filler] + counts
+    odd = [index for index, count in enumerate(groups) if count % 2]
+    centre = rows * columns % 2 == 1
+    if len(odd) > (1 if centre else 0):
+        names = ", ".join("filler dummies" if index == 0 else f"entry {index}" for index in odd)
+        raise ParameterError(f"a common centroid of {counts} units on {rows} row(s) of {columns} holds at most one odd count, at the centre "
+                             f"of an odd grid, but {names} are odd; double the ratios or use placement = 'interdigitated'")
+
+    grid = [[0] * columns for _ in range(rows)]
+    mid_row, mid_column = (rows - 1) / 2, (columns - 1) / 2
+    pairs = [(row, column) for row in range(rows) for column in range(columns)
+             if row * columns + column < (rows - 1 - row) * columns + (columns - 1 - column)]
+    pairs.sort(key=lambda slot: ((slot[0] - mid_row) ** 2 + (slot[1] - mid_column) ** 2, slot))
+    if centre:
+        grid[rows // 2][columns // 2] = odd[0]
+
+    # Filler dummies take the outermost pairs, so the active units stay together
+    filler_pairs = filler // 2
+    inner, outer = pairs[:len(pairs) - filler_pairs], pairs[len(pairs) - filler_pairs:]
+    for (row, column), entry in zip(inner, [index + 1 for index in interleave([count // 2 for count in counts])]):
+        grid[row][column] = grid[rows - 1 - row][columns - 1 - column] = entry
+    for row, column in outer:
+        grid[row][column] = grid[rows - 1 - row][columns - 1 - column] = 0
+    return grid
+
+
+def interdigitated_slots(counts: list[int], rows: int) -> list[list[int]]:
+    order = [index + 1 for index in interleave(counts)]
+    columns = math.ceil(len(order) / rows)
+    order += [0] * (rows * columns - len(order))
+    return [order[row * columns:(row + 1) * columns] for row in range(rows)]
+
+
+def pattern_text(grid: list[list[int]]) -> str:
+    return "/".join("D" + "".join(str(entry) if entry else "D" for entry in row) + "D" for row in grid)
+
+
+def parse_pattern(value: str, ratios: tuple[int, ...]) -> list[list[int]]:
+    allowed = "D" + "".join(str(index + 1) for index in range(len(ratios)))
+    rows = value.split("/")
+    for row in rows:
+        unknown = set(row) - set(allowed)
+        if unknown:
+            raise ParameterError(f"pattern = {value!r} holds {''.join(sorted(unknown))!r} (allowed letters: {', '.join(allowed)}, D for a dummy)")
+        if len(row) < 3 or row[0] != "D" or row[-1] != "D":
+            raise ParameterError(f"pattern = {value!r} needs a dummy D at both ends of every row and a device between")
+    if len({len(row) for row in rows}) != 1:
+        raise ParameterError(f"pattern = {value!r} has rows of unequal length")
+    for index, ratio in enumerate(ratios):
+        found = value.count(str(index + 1))
+        if found != ratio:
+            raise ParameterError(f"pattern = {value!r} holds {found} units of entry {index + 1}, where ratios = {ratios} asks for {ratio}")
+    return [[0 if letter == "D" else int(letter) for letter in row[1:-1]] for row in rows]
+
+
+@dataclass(config=FROZEN)
+class MirrorArray(TransistorArray):
+    """Units of one device on a common gate and source, ratios[k] units on the drain of entry k, dummies at the row ends.
+
+    With diode set, entry 1 is the diode-connected input and its drain is the gate G. Entry k drives the port Dk.
+    """
+
+    ratios: Ratios = ()             # required, given after the fields that the base class defaults
+    diode: StrictBool = True
+    placement: Placement = "common_centroid"
+    rows: Count(1, 8) = 1
+    pattern: PatternText = ""
+
+    def __post_init__(self) -> None:
+        if not self.ratios:
+            raise ParameterError("ratios must be given, for example ratios = (1, 6) for an input of one unit and an output of six")
+        if self.rows > sum(self.ratios):
+            raise ParameterError(f"rows = {self.rows} exceeds the {sum(self.ratios)} units of ratios = {self.ratios} (allowed 1 to {sum(self.ratios)})")
+        self.grid()
+        super().__post_init__()
+        if self.placement == "common_centroid":
+            self.check_centroids()
+
+    def grid(self) -> list[list[int]]:
+        if self.pattern:
+            return parse_pattern(self.pattern, self.ratios)
+        if self.placement == "common_centroid":
+            return centroid_slots(list(self.ratios), self.rows)
+        return interdigitated_slots(list(self.ratios), self.rows)
+
+    @property
+    def drawn_pattern(self) -> str:
+        return pattern_text(self.grid())
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        first = 2 if self.diode else 1
+        return ("G", *(f"D{entry}" for entry in range(first, len(self.ratios) + 1)), "S", "B")
+
+    def drain(self, entry: int) -> str:
+        return "G" if self.diode and entry == 1 else f"D{entry}"
+
+    def unit(self, entry: int) -> Unit:
+        if entry == 0:
+            return Unit("D", "B", "B", "B", self.fingers)
+        return Unit(f"M{entry}U", "G", "S", self.drain(entry), self.fingers)
+
+    def unit_rows(self) -> list[list[Unit]]:
+        return [[self.unit(entry) for entry in [0, *row, 0]] for row in self.grid()]
+
+    def check_centroids(self) -> None:
+        """The drawn islands of every entry share one centroid."""
+        centres = {}
+        for letter, island in self.canvas.places:
+            if letter != "D":
+                centres.setdefault(letter, []).append((island.cx, island.cy))
+        means = {letter: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)) for letter, points in centres.items()}
+        first = means[min(means)]
+        for letter, (x, y) in sorted(means.items()):
+            if abs(x - first[0]) > CENTROID_TOLERANCE or abs(y - first[1]) > CENTROID_TOLERANCE:
+                raise ParameterError(f"pattern {self.drawn_pattern!r} is not common centroid as drawn: entry {letter[1:-1]} lies at "
+                                     f"({x:.3f}, {y:.3f}) um and entry {min(means)[1:-1]} at ({first[0]:.3f}, {first[1]:.3f}) um; use placement = 'interdigitated' "
+                                     "or another pattern")

@@ -1,0 +1,142 @@
+from collections import Counter
+
+import pytest
+from pydantic import ValidationError
+
+from tidegen.cells.reference import REFERENCE
+from tidegen.primitives.mirror_array import MirrorArray, centroid_slots, interdigitated_slots
+from tidegen.units import um
+
+NFET = dict(name="probe", device="nfet_01v8", width=um(1), length=um(0.5), ring="ptap")
+
+
+def mirror(**overrides):
+    return MirrorArray(**{**NFET, **overrides})
+
+
+def refusal(**overrides):
+    with pytest.raises((ValidationError, ValueError)) as caught:
+        mirror(**overrides)
+    return str(caught.value)
+
+
+def centroid(grid, entry):
+    spots = [(row, column) for row, line in enumerate(grid) for column, item in enumerate(line) if item == entry]
+    return sum(r for r, _ in spots) / len(spots), sum(c for _, c in spots) / len(spots)
+
+
+# PLACEMENT
+def test_tail_ratio_puts_the_input_at_the_centre():
+    assert mirror(ratios=(1, 6)).drawn_pattern == "D2221222D"
+
+
+def test_load_ratio_interleaves_both_outputs():
+    assert mirror(ratios=(1, 4, 4)).drawn_pattern == "D323212323D"
+
+
+@pytest.mark.parametrize("counts, rows", [([1, 6], 1), ([1, 4, 4], 1), ([2, 2, 4, 8], 2), ([4, 4], 2), ([2, 6], 4), ([3, 2, 2], 1),
+                                          ([2, 2, 2, 2, 2, 6], 2), ([1, 2, 2, 4], 3)])
+def test_common_centroid_grids_are_point_symmetric(counts, rows):
+    grid = centroid_slots(counts, rows)
+    assert len(grid) == rows
+    assert Counter(item for line in grid for item in line if item) == {entry + 1: count for entry, count in enumerate(counts)}
+    for row, line in enumerate(grid):
+        for column, item in enumerate(line):
+            assert grid[rows - 1 - row][len(line) - 1 - column] == item
+    middle = ((rows - 1) / 2, (len(grid[0]) - 1) / 2)
+    for entry in range(1, len(counts) + 1):
+        assert centroid(grid, entry) == pytest.approx(middle)
+
+
+def test_interdigitated_grid_holds_every_unit_once():
+    grid = interdigitated_slots([1, 1, 2, 4], 2)
+    assert Counter(item for line in grid for item in line) == {1: 1, 2: 1, 3: 2, 4: 4}
+    assert mirror(ratios=(1, 1, 2, 4), placement="interdigitated").drawn_pattern == "D43412434D"
+
+
+def test_given_pattern_is_drawn_as_given():
+    cell = mirror(ratios=(1, 6), pattern="D2221222D")
+    assert cell.drawn_pattern == "D2221222D"
+    assert mirror(ratios=(1, 6), pattern="D1222222D", placement="interdigitated").drawn_pattern == "D1222222D"
+
+
+# REFUSALS
+def test_odd_counts_name_the_entries_and_the_remedy():
+    text = refusal(ratios=(1, 1, 2, 4))
+    assert "entry 1, entry 2" in text and "interdigitated" in text
+
+
+def test_pattern_that_is_not_common_centroid_is_refused():
+    assert "not common centroid" in refusal(ratios=(1, 6), pattern="D1222222D")
+
+
+def test_rows_of_unequal_height_are_refused_on_drawn_positions():
+    # The letters are common centroid, but the middle row carries fewer tracks, so its units sit off the drawn centre
+    text = refusal(ratios=(2, 2, 2), pattern="D12D/D33D/D21D")
+    assert "not common centroid as drawn" in text
+    assert mirror(ratios=(2, 2, 2), pattern="D12D/D33D/D21D", placement="interdigitated")
+
+
+@pytest.mark.parametrize("overrides, words", [
+    (dict(ratios=(1,)), "1 entries (allowed 2 to 9)"),
+    (dict(ratios=tuple([1] * 10)), "10 entries (allowed 2 to 9)"),
+    (dict(ratios=(0, 2)), "holds 0 (allowed whole numbers 1 to 64)"),
+    (dict(ratios=(1, 65)), "holds 65 (allowed whole numbers 1 to 64)"),
+    (dict(ratios=(32, 33)), "add up to 65 units (allowed at most 64)"),
+    (dict(ratios=(1, True)), "holds True"),
+    (dict(ratios=(1, 2.0)), "holds 2.0"),
+    (dict(ratios="16"), "must be a tuple of whole numbers"),
+    (dict(ratios=(1, 6), placement="centroid"), "allowed: common_centroid, interdigitated"),
+    (dict(ratios=(1, 6), rows=0), "outside the allowed range 1 to 8"),
+    (dict(ratios=(1, 6), rows=9), "outside the allowed range 1 to 8"),
+    (dict(ratios=(1, 2), rows=4), "rows = 4 exceeds the 3 units"),
+    (dict(ratios=(1, 6), pattern="D2221223D"), "allowed letters: D, 1, 2"),
+    (dict(ratios=(1, 6), pattern="D222122D"), "holds 5 units of entry 2"),
+    (dict(ratios=(1, 6), pattern="2221222"), "dummy D at both ends"),
+    (dict(ratios=(2, 2), pattern="D12D/D2112D"), "unequal length"),
+    (dict(ratios=(1, 6), pattern=7), "must be text"),
+    (dict(ratios=(1, 6), diode="yes"), "diode"),
+    (dict(ratios=(1, 6), pin_layers={"D1": "met3"}), "port 'D1', which the cell does not have"),
+    (dict(), "ratios must be given"),
+])
+def test_bad_values_are_refused(overrides, words):
+    assert words in refusal(**overrides)
+
+
+# LOGICAL VIEW
+def test_diode_input_drives_the_gate():
+    cell = mirror(ratios=(1, 4, 4), fingers=2)
+    assert cell.ports == ("G", "D2", "D3", "S", "B")
+    drains = Counter(device.drain for device in cell.devices())
+    assert drains == {"G": 2, "D2": 8, "D3": 8, "B": 4}
+    assert all(device.gate == "G" for device in cell.devices() if device.drain != "B")
+
+
+def test_without_diode_every_entry_is_an_output():
+    cell = mirror(ratios=(1, 6), diode=False)
+    assert cell.ports == ("G", "D1", "D2", "S", "B")
+    assert Counter(device.drain for device in cell.devices()) == {"D1": 1, "D2": 6, "B": 2}
+
+
+def test_dummies_have_the_fingers_of_the_units():
+    cell = mirror(ratios=(1, 6), fingers=3)
+    assert Counter(device.name[:2] for device in cell.devices() if device.drain == "B") == {"D1": 3, "D2": 3}
+
+
+def test_ring_and_pins_are_declared():
+    cell = REFERENCE["mirror_pfet_1124"]
+    assert [(guard.kind, guard.devices) for guard in cell.guards()] == [("ntap", 2 * (8 + 4))]
+    assert cell.declared_pins()["G"] == "met3" and cell.declared_pins()["D1"] == "met4" and cell.declared_pins()["B"] == "met1"
+
+
+@pytest.mark.parametrize("name", ["mirror_nfet_1to6", "mirror_nfet_matched"])
+def test_reference_mirrors_are_common_centroid_as_drawn(name):
+    cell = REFERENCE[name]
+    assert cell.placement == "common_centroid"
+    centres = {}
+    for letter, island in cell.canvas.places:
+        centres.setdefault(letter, []).append((island.cx, island.cy))
+    means = [(sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots)) for letter, spots in centres.items() if letter != "D"]
+    assert len(means) == len(cell.ratios)
+    for x, y in means:
+        assert x == pytest.approx(means[0][0], abs=0.005) and y == pytest.approx(means[0][1], abs=0.005)
