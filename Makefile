@@ -4,7 +4,10 @@ KIT = $(PDK_ROOT)/sky130A
 KIT_FILES = $(KIT)/libs.tech/klayout/drc/sky130A_mr.drc $(KIT)/libs.tech/magic/sky130A.tech $(KIT)/libs.tech/combined/sky130.lib.spice
 TOOLS = signoff ngspice magic netgen klayout
 
-.PHONY: all views kit tools test signoff pending check update-views score clean
+# The generator is taken from this tree, so that a fault planted in a copy of it reaches that copy's build
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+.PHONY: all views kit tools test rings pins signoff pending check update-views score clean
 
 all: views
 
@@ -30,6 +33,12 @@ update-views: views
 test:
 	$(PYTHON) -m pytest -q
 
+rings:
+	$(PYTHON) -m tidegen.checks.rings $(BUILD)/gds/*.gds
+
+pins:
+	$(PYTHON) -m tidegen.checks.pins $(BUILD)/gds/*.gds
+
 signoff: tools views
 	signoff run signoff/primitives.toml
 
@@ -37,7 +46,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: kit tools test views signoff pending
+check: kit tools test views rings pins signoff pending
 
 # A fixed-seed random draw of primitives, scored at review and kept out of CI
 SEED ?= 1
