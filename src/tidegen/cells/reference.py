@@ -26,7 +26,7 @@ CELLS = [
                      ring="ntap", pin_layers={"DA": "met1", "DB": "met1", "S": "met1"}),
     # MIRROR ARRAYS
     MirrorArray(name="mirror_nfet_1to6", device="nfet_01v8", width=um(2), length=um(1), fingers=2, ratios=(1, 6), ring="ptap"),
-    MirrorArray(name="mirror_nfet_matched", device="nfet_01v8", width=um(4), length=um(2), ratios=(2, 2, 4, 8), rows=2, ring="ptap"),
+    MirrorArray(name="mirror_nfet_matched", device="nfet_01v8", width=um(4), length=um(2.5), ratios=(2, 2, 4, 8), rows=2, ring="ptap"),
     MirrorArray(name="mirror_pfet_1124", device="pfet_01v8", width=um(1.5), length=um(1), fingers=2, ratios=(1, 1, 2, 4), rows=2,
                 placement="interdigitated", diode=False, ring="ntap", pin_layers={"G": "met3", "D1": "met4"}),
     # MIM ARRAYS

@@ -159,6 +159,11 @@ def kit_terms(library: Path, device: str, width: float, length: float, section: 
 
 
 # HAND FIGURE
+def unit_sigma_vt(matching: float, width: float, length: float, factor: float = 1.0) -> float:
+    """Threshold sigma (V) of one device of width x length (um)."""
+    return factor * matching / math.sqrt(width * length)
+
+
 def pair_offset_sigma(matching: float, width: float, length: float, units: int, factor: float = 1.0) -> float:
     """Offset sigma (V) of a pair whose sides each hold `units` independent devices of width x length (um)."""
     if not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in (matching, width, length, factor)):
@@ -166,8 +171,7 @@ def pair_offset_sigma(matching: float, width: float, length: float, units: int, 
     if not isinstance(units, int) or units < 1:
         raise ValueError(f"units is {units!r}, not a whole number of devices")
 
-    unit_sigma = factor * matching / math.sqrt(width * length)
-    return unit_sigma * math.sqrt(2.0 / units)
+    return unit_sigma_vt(matching, width, length, factor) * math.sqrt(2.0 / units)
 
 
 def hand_sigma(library: Path, device: str, width: float, length: float, units: int, section: str = "tt_mm") -> float:
