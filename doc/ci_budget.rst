@@ -11,17 +11,21 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - Measured
      - Budget
      - Command
-   * - ``make views``, all 10 reference cells
-     - 0.54 s wall, 0.53 s CPU
+   * - ``make views``, all 15 reference cells
+     - 0.82 s wall, 0.81 s CPU
      - 5 s
-     - ``/usr/bin/time taskset -c 5 make views``
-   * - ``signoff run signoff/primitives.toml``, whole
-     - 21.2 s wall, 20.4 s CPU
+     - ``/usr/bin/time taskset -c 7 make views``
+   * - Ring and pin checks on every built GDS
+     - 1.52 s wall, 1.51 s CPU
+     - 10 s
+     - ``/usr/bin/time taskset -c 7 make rings pins``
+   * - ``signoff run signoff/primitives.toml``, whole, with the guard_ring_open fault
+     - 32.1 s wall, 29.4 s CPU
      - 8 min
-     - ``/usr/bin/time taskset -c 5 signoff run signoff/primitives.toml``
-   * - pytest, 311 tests
-     - 8.0 s wall, 8.0 s CPU
+     - ``/usr/bin/time taskset -c 7 signoff run signoff/primitives.toml``
+   * - pytest, 628 tests
+     - 24.8 s wall, 24.7 s CPU
      - 2 min
-     - ``/usr/bin/time taskset -c 5 python3 -m pytest -q``
+     - ``/usr/bin/time taskset -c 7 python3 -m pytest -q``
 
-The runs were made at commit 717521c on the 8-core machine of this session, with other work running on the remaining cores. Within the sign-off run, the specification group (40 mismatch samples of ``benches/pair.sp`` and the three corners) took 20.6 s, DRC 11.5 s, and LVS and extraction 6.9 s each, as ``build/signoff/primitives/report.json`` gives them. Those groups overlap, so their sum exceeds the wall time. One run of the offset bench takes about 0.3 CPU s, nearly all of it in loading the models.
+The runs were made at commit e5e63bd on the 8-core machine of this session, with no other work running. Within the sign-off run, the specification group (40 mismatch samples each of ``benches/pair.sp`` and ``benches/mirror.sp``, and the three corners) took 29.0 s, LVS and extraction 12.0 s each, DRC 11.3 s and the fault 2.6 s, as ``build/signoff/primitives/report.json`` gives them. Those groups overlap, so their sum exceeds the wall time. The two MIM arrays (40 and 20 units) add little to LVS and extraction, far from the 2 to 3 minutes that ``signoff`` quotes for 256 MIM units.

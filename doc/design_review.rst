@@ -5,7 +5,7 @@ tidegen draws SKY130 analog primitives (MOS devices, guard rings, a common-centr
 
 Every finding changed the plan, and no requirement was eased. The fixes of the first review are in the architecture. Each case of the second review adds a rule to the part it concerns.
 
-So far the MOS devices, the guard rings and the differential pair are built, and CI signs them off with ``signoff run signoff/primitives.toml``. Every finding whose part is not built yet names the row of ``signoff/pending`` that holds it until then.
+So far the four primitives are built (MOS devices in guard rings, the differential pair, the current-mirror array and the MIM capacitor array), with our own ring and pin checks, and CI signs them off with ``signoff run signoff/primitives.toml``. Every finding whose part is not built yet names the row of ``signoff/pending`` that holds it until then.
 
 First review
 ------------
@@ -57,7 +57,7 @@ The worked figures behind each case are given in the table of findings of the fi
      - medium
      - The tap layer alone (with its implant, and inside nwell for an n-tap ring) must form one polygon with one hole around the guarded devices. The planted gap is in the tap alone.
      - Ring check tests (bridged gap reads open, crossing rail reads closed), ``guard_ring_open`` fault
-     - Next issue. ``release1:check:rings``, ``release1:fault:guard_ring_open``
+     - Covered now. ``python -m tidegen.checks.rings`` takes tap with its implant (and nwell for an n-tap ring) alone. In ``tests/test_rings.py`` a tap gap of one grid step reads open, a tap gap bridged by li1 and met1 reads open, and a met1 rail across a closed ring reads closed. The fault ``guard_ring_open`` (a gap in the tap of each ring, under its li1, met1 and implant) is caught in ``signoff run signoff/primitives.toml``, which passes DRC and LVS on the patched cells.
    * - R7
      - A row that was met and is later missed (for example ``thd``) can be put back in signoff/pending. The lock passes because the locked list still holds the row, and CI stays green.
      - medium
@@ -87,7 +87,7 @@ The worked figures behind each case are given in the table of findings of the fi
      - medium
      - Every ``[[fault]]`` entry has ``build = "make views"``.
      - Faults check of ``signoff run``
-     - Next issue. ``release1:fault:guard_ring_open`` is the first fault, followed by ``release1:fault:dac_msb_half_width`` and ``release1:fault:c2_halved``.
+     - Covered now for ``guard_ring_open``, whose entry has ``build = "make views"``. The Makefile puts the tree's own ``src`` first on ``PYTHONPATH``, because the installed package would otherwise build the fault's copy from the unpatched sources. ``release1:fault:dac_msb_half_width`` and ``release1:fault:c2_halved`` follow with their parts.
 
 Second review
 -------------
@@ -177,17 +177,17 @@ The rules taken from the second review change the plan, and the primitives added
      - A ring check that asks the tap layer for one polygon with one hole fails once strips add tap polygons. R.
      - medium
      - The check picks the outer ring polygon, and inner taps must not touch it.
-     - Next issue. ``release1:check:rings``
+     - Covered now. Each declared guard takes its own ring polygon, outermost first, and an inner strip or bar that touches the ring gives it a second hole, which never counts as a ring. Tests hold a strip touching the ring from either side and a bar touching it from above.
    * - C2
      - A strip touching bars could form a tap polygon with a hole that passes for a ring when the ring is opened. R.
      - medium
      - Strips and bars are drawn apart (bars span only the diffusion height, strips lie between the track groups). The ring's hole must hold the dummies too.
-     - Drawn so now. The check is ``release1:check:rings``
+     - Covered now. The ring's hole must hold exactly the declared devices, dummies included, so a loop of strip and bars that holds only some of them is no ring. A test holds a hole that misses a dummy.
    * - C3
      - A strip or bar that loses its met1 link to the ring is seen by no check, because LVS joins taps through the substrate or well. R.
      - medium
      - The ring check proves each inner tap joined to the ring on metal, with a test that removes a link.
-     - ``release1:check:rings``
+     - Covered now. Every other tap polygon of the ring's kind in its hole must reach the ring through licon and li1 up to met4. A test removes the met1 link of the strip of a generated ``pair_nfet_ota``, which then fails.
    * - C4
      - Magic grows LU.2 and LU.3 by 14.915 um from the licons on a tap, not from its edge, and an uncontacted tap counts for nothing. R, from the Magic tech file.
      - low
