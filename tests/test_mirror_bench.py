@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import statistics
 from pathlib import Path
@@ -17,16 +16,6 @@ PORTS = ("D2", "D3", "D4")
 BENCH_FIGURES = ["ratio_error_d2_pct", "ratio_error_d3_pct", "ratio_error_d4_pct", "ratio_error_pct"]
 COPIES = 40
 SEED = 1
-
-
-@pytest.fixture(scope="module")
-def library():
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set, so the kit's models can't be found")
-    path = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not path.is_file():
-        pytest.fail(f"{path} is missing")
-    return path
 
 
 @pytest.fixture(scope="module")

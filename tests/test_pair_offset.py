@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import statistics
 from pathlib import Path
@@ -25,16 +24,6 @@ R1 DA S 1k
 R2 DB S 1k
 .ends
 """
-
-
-@pytest.fixture(scope="module")
-def library():
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set, so the kit's models can't be found")
-    path = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not path.is_file():
-        pytest.fail(f"{path} is missing")
-    return path
 
 
 @pytest.fixture(scope="module")
