@@ -60,7 +60,7 @@ The first size, W = 4 um and L = 2 um, gave a hand sigma of 1.031 % on D2 at 28 
 ``signoff run`` of a scratch configuration that held that cell alone read 0.892 % on the extracted netlist, which
 met the row only by the spread of 40 samples (about ±11 %). In strong inversion the current error is about
 2 sigma_VT / Vov, and Vov grows as sqrt(L/W) at a fixed current, so the error falls as 1/L and hardly moves with
-W (the hand figure moved by less than 2 % for W from 3 to 5 um). L = 2.1 um would just meet the row by hand
-(0.977 %), so we took L = 2.5 um (0.806 %) for margin. By hand, the 2 um unit spans 1.45 % to 0.83 % over the
+W (the hand figure moved by less than 2 % for W from 3 to 5 um). L = 2.1 um would just meet the row in the hand
+calculation (0.977 %), so we took L = 2.5 um (0.806 %) for margin. In the hand calculation the 2 um unit spans 1.45 % to 0.83 % over the
 tail's trim range of 14 to 41 uA, so a mirror that must hold 1 % at the low end of the trim needs a longer unit
 still.

@@ -4,7 +4,8 @@ import pytest
 from pydantic import ValidationError
 
 from tidegen.cells.reference import REFERENCE
-from tidegen.primitives.mirror_array import MirrorArray, centroid_slots, interdigitated_slots
+from tidegen.geometry.canvas import Rect
+from tidegen.primitives.mirror_array import MirrorArray, centroid_offset, centroid_slots, interdigitated_slots
 from tidegen.units import um
 
 NFET = dict(name="probe", device="nfet_01v8", width=um(1), length=um(0.5), ring="ptap")
@@ -75,6 +76,26 @@ def test_rows_of_unequal_height_are_refused_on_drawn_positions():
     text = refusal(ratios=(2, 2, 2), pattern="D12D/D33D/D21D")
     assert "not common centroid as drawn" in text
     assert mirror(ratios=(2, 2, 2), pattern="D12D/D33D/D21D", placement="interdigitated")
+
+
+def islands(shift_x, shift_y, moved):
+    """Entries M1U and M2U about x = 0, with one unit of the entry named moved shifted, and a stray dummy."""
+    places = [("D", Rect(-9, 0, -8, 1))]
+    for letter, xs in (("M1U", (-1, 1)), ("M2U", (-2, 2))):
+        for number, x in enumerate(xs):
+            dx, dy = (shift_x, shift_y) if letter == moved and number == 0 else (0, 0)
+            places.append((letter, Rect(x - 0.5 + dx, dy, x + 0.5 + dx, 1 + dy)))
+    return places
+
+
+# A unit shift of s moves its entry's centroid by s/2, so 0.01 um is one grid step and 0.012 um just past it
+@pytest.mark.parametrize("moved", ["M1U", "M2U"])
+@pytest.mark.parametrize("shift_x, shift_y, offset", [(0.01, 0, False), (0.012, 0, True), (0, 0.01, False), (0, -0.012, True)])
+def test_centroid_offset_of_one_grid_step(moved, shift_x, shift_y, offset):
+    found = centroid_offset(islands(shift_x, shift_y, moved))
+    assert (found is not None) == offset
+    if offset:
+        assert {found[0], found[2]} == {"M1U", "M2U"}
 
 
 @pytest.mark.parametrize("overrides, words", [

@@ -235,7 +235,7 @@ def test_missing_kit_fails(cell, tmp_path):
 def test_ratio_error_sigma_agrees_with_hand_figure(hand, errors, port):
     simulated = sample_sigma(errors[port])
     print(f"{port}: hand sigma {hand.sigmas[port]:.3f} %, simulated sigma {simulated:.3f} % over {COPIES} copies, seed {SEED}")
-    assert sigma_agrees(simulated, hand.sigmas[port]), f"simulated {simulated:.3f} % against {hand.sigmas[port]:.3f} % by hand"
+    assert sigma_agrees(simulated, hand.sigmas[port]), f"simulated {simulated:.3f} % against {hand.sigmas[port]:.3f} % from the hand calculation"
 
 
 @pytest.mark.parametrize("port", PORTS)

@@ -7,6 +7,7 @@ from pydantic import BeforeValidator, StrictBool
 from pydantic.dataclasses import dataclass
 
 from tidegen.geometry.array import Unit
+from tidegen.geometry.canvas import Rect
 from tidegen.primitives.base import FROZEN
 from tidegen.primitives.transistor_array import TransistorArray
 from tidegen.units import Count, ParameterError
@@ -122,6 +123,20 @@ def parse_pattern(value: str, ratios: tuple[int, ...]) -> list[list[int]]:
     return [[0 if letter == "D" else int(letter) for letter in row[1:-1]] for row in rows]
 
 
+def centroid_offset(places: list[tuple[str, Rect]]):
+    """The first entry whose drawn islands centre more than a grid step from those of the lowest entry, or None."""
+    centres: dict[str, list[tuple[float, float]]] = {}
+    for letter, island in places:
+        if letter != "D":
+            centres.setdefault(letter, []).append((island.cx, island.cy))
+    means = {letter: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)) for letter, points in centres.items()}
+    first = min(means)
+    for letter, (x, y) in sorted(means.items()):
+        if abs(x - means[first][0]) > CENTROID_TOLERANCE + 1e-9 or abs(y - means[first][1]) > CENTROID_TOLERANCE + 1e-9:
+            return letter, (x, y), first, means[first]
+    return None
+
+
 @dataclass(config=FROZEN)
 class MirrorArray(TransistorArray):
     """Units of one device on a common gate and source, ratios[k] units on the drain of entry k, dummies at the row ends.
@@ -173,15 +188,9 @@ class MirrorArray(TransistorArray):
         return [[self.unit(entry) for entry in [0, *row, 0]] for row in self.grid()]
 
     def check_centroids(self) -> None:
-        """The drawn islands of every entry share one centroid."""
-        centres = {}
-        for letter, island in self.canvas.places:
-            if letter != "D":
-                centres.setdefault(letter, []).append((island.cx, island.cy))
-        means = {letter: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)) for letter, points in centres.items()}
-        first = means[min(means)]
-        for letter, (x, y) in sorted(means.items()):
-            if abs(x - first[0]) > CENTROID_TOLERANCE or abs(y - first[1]) > CENTROID_TOLERANCE:
-                raise ParameterError(f"pattern {self.drawn_pattern!r} is not common centroid as drawn: entry {letter[1:-1]} lies at "
-                                     f"({x:.3f}, {y:.3f}) um and entry {min(means)[1:-1]} at ({first[0]:.3f}, {first[1]:.3f}) um; use placement = 'interdigitated' "
-                                     "or another pattern")
+        offset = centroid_offset(self.canvas.places)
+        if offset is not None:
+            letter, (x, y), first, (x0, y0) = offset
+            raise ParameterError(f"pattern {self.drawn_pattern!r} is not common centroid as drawn: entry {letter[1:-1]} lies at "
+                                 f"({x:.3f}, {y:.3f}) um and entry {first[1:-1]} at ({x0:.3f}, {y0:.3f}) um; use placement = "
+                                 "'interdigitated' or another pattern")
