@@ -73,7 +73,7 @@ Both look the cell up among the reference cells by the GDS's top cell name. For 
 
 | folder | contents |
 |---|---|
-| `src/tidegen` | units, rule table, geometry helpers, primitives, writers, reference cells |
+| `src/tidegen` | units, rule table, geometry helpers, primitives, writers, reference cells, own ring and pin checks, design calculations |
 | `benches` | ngspice decks that `signoff` runs |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `views` | committed LEF and SPICE views |
