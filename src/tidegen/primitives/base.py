@@ -55,6 +55,20 @@ def check_name(name: str) -> str:
     return name
 
 
+def pattern_rows(value: str, letters: str, allowed: str, shortest: int) -> list[str]:
+    """The rows of a placement pattern, each of the given letters, of one length, with a dummy D at both ends."""
+    rows = value.split("/")
+    for row in rows:
+        unknown = set(row) - set(letters)
+        if unknown:
+            raise ParameterError(f"pattern = {value!r} holds {''.join(sorted(unknown))!r} (allowed letters: {allowed})")
+        if len(row) < shortest or row[0] != "D" or row[-1] != "D":
+            raise ParameterError(f"pattern = {value!r} needs a dummy D at both ends of every row and a device between")
+    if len({len(row) for row in rows}) != 1:
+        raise ParameterError(f"pattern = {value!r} has rows of unequal length")
+    return rows
+
+
 def check_ring(device: str, ring: str) -> None:
     if device.startswith("pfet") and ring == "ptap":
         raise ParameterError("ring = 'ptap' cannot hold a pfet_01v8, which needs an n-well ring (allowed: ntap, none)")

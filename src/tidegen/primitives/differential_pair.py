@@ -6,11 +6,10 @@ from pydantic import BeforeValidator
 from pydantic.dataclasses import dataclass
 
 from tidegen.geometry.array import Unit
-from tidegen.primitives.base import FROZEN
+from tidegen.primitives.base import FROZEN, pattern_rows
 from tidegen.primitives.transistor_array import TransistorArray
 from tidegen.units import ParameterError
 
-LETTERS = {"A", "B", "D"}
 MAX_UNITS = 64
 
 
@@ -18,15 +17,7 @@ def check_pattern(value: Any) -> str:
     """Rows of A, B and D (dummy) separated by '/', common centroid, a dummy at both ends of each row."""
     if not isinstance(value, str) or not value:
         raise ParameterError(f"pattern = {value!r} must be rows of unit letters such as 'DABBAD/DBAABD'")
-    rows = value.split("/")
-    for row in rows:
-        unknown = set(row) - LETTERS
-        if unknown:
-            raise ParameterError(f"pattern = {value!r} holds {''.join(sorted(unknown))!r} (allowed letters: A, B and D for a dummy)")
-        if len(row) < 4 or row[0] != "D" or row[-1] != "D":
-            raise ParameterError(f"pattern = {value!r} needs a dummy D at both ends of every row and a device between")
-    if len({len(row) for row in rows}) != 1:
-        raise ParameterError(f"pattern = {value!r} has rows of unequal length")
+    rows = pattern_rows(value, "ABD", "A, B and D for a dummy", 4)
     places = {letter: [(x, y) for y, row in enumerate(rows) for x, item in enumerate(row) if item == letter] for letter in "AB"}
     if len(places["A"]) != len(places["B"]) or not places["A"]:
         raise ParameterError(f"pattern = {value!r} has {len(places['A'])} A and {len(places['B'])} B units (they must be equal and at least 1)")

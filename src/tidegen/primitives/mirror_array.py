@@ -8,7 +8,7 @@ from pydantic.dataclasses import dataclass
 
 from tidegen.geometry.array import Unit
 from tidegen.geometry.canvas import Rect
-from tidegen.primitives.base import FROZEN
+from tidegen.primitives.base import FROZEN, pattern_rows
 from tidegen.primitives.transistor_array import TransistorArray
 from tidegen.units import Count, ParameterError
 
@@ -107,15 +107,7 @@ def pattern_text(grid: list[list[int]]) -> str:
 
 def parse_pattern(value: str, ratios: tuple[int, ...]) -> list[list[int]]:
     allowed = "D" + "".join(str(index + 1) for index in range(len(ratios)))
-    rows = value.split("/")
-    for row in rows:
-        unknown = set(row) - set(allowed)
-        if unknown:
-            raise ParameterError(f"pattern = {value!r} holds {''.join(sorted(unknown))!r} (allowed letters: {', '.join(allowed)}, D for a dummy)")
-        if len(row) < 3 or row[0] != "D" or row[-1] != "D":
-            raise ParameterError(f"pattern = {value!r} needs a dummy D at both ends of every row and a device between")
-    if len({len(row) for row in rows}) != 1:
-        raise ParameterError(f"pattern = {value!r} has rows of unequal length")
+    rows = pattern_rows(value, allowed, f"{', '.join(allowed)}, D for a dummy", 3)
     for index, ratio in enumerate(ratios):
         found = value.count(str(index + 1))
         if found != ratio:
