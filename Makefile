@@ -7,7 +7,7 @@ TOOLS = signoff ngspice magic netgen klayout
 # The generator is taken from this tree, so that a fault planted in a copy of it reaches that copy's build
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all views kit tools test rings pins signoff pending check update-views score clean
+.PHONY: all views kit tools test rings pins signoff pending check update-views gmid tables sizing score clean
 
 all: views
 
@@ -29,6 +29,18 @@ update-views: views
 	cp $(BUILD)/lef/*.lef views/lef/
 	cp $(BUILD)/spice/*.spice views/spice/
 
+# GM/ID TABLES
+# JOBS=N sets the number of ngspice runs at a time (one per core by default, at most 8)
+gmid: kit
+	$(PYTHON) -m tidegen.design.gmid --out views/gmid --runs $(BUILD)/gmid $(if $(JOBS),--jobs $(JOBS))
+
+# The tables rebuilt apart from the committed ones, for the sign-off to hold them equal
+tables: kit
+	$(PYTHON) -m tidegen.design.gmid --out $(BUILD)/gmid_tables --runs $(BUILD)/gmid $(if $(JOBS),--jobs $(JOBS)) > /dev/null
+
+sizing: kit
+	$(PYTHON) -m tidegen.design.sizing --out doc/sizing_report.rst
+
 # CHECKS
 test:
 	$(PYTHON) -m pytest -q
@@ -39,7 +51,7 @@ rings:
 pins:
 	$(PYTHON) -m tidegen.checks.pins $(BUILD)/gds/*.gds
 
-signoff: tools views
+signoff: tools views tables
 	signoff run signoff/primitives.toml
 
 pending:

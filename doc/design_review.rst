@@ -5,7 +5,7 @@ tidegen draws SKY130 analog primitives (MOS devices, guard rings, a common-centr
 
 Every finding changed the plan, and no requirement was eased. The fixes of the first review are in the architecture. Each case of the second review adds a rule to the part it concerns.
 
-So far the four primitives are built (MOS devices in guard rings, the differential pair, the current-mirror array and the MIM capacitor array), with our own ring and pin checks, and CI signs them off with ``signoff run signoff/primitives.toml``. Every finding whose part is not built yet names the row of ``signoff/pending`` that holds it until then.
+So far the four primitives are built (MOS devices in guard rings, the differential pair, the current-mirror array and the MIM capacitor array), with our own ring and pin checks, and CI signs them off with ``signoff run signoff/primitives.toml``. The gm/ID tables, the sizing code and the lcapy derivation of w0 and Q are written (doc/sizing.rst). Every finding whose part is not built yet names the row of ``signoff/pending`` that holds it until then.
 
 First review
 ------------
@@ -33,7 +33,7 @@ The worked figures behind each case are given in the table of findings of the fi
      - high
      - CMFB and DAC branches are mirrored 1:4 and the pair is wider. The current table is kept in the plan and in the sizing report, and the sizing code fails above 300 uA or when simulation differs from the table by more than 10 %.
      - ``supply_current`` row, sizing test just past 300 uA
-     - Not built yet. ``biquad:spec:supply_current*``, ``release1:step:gmid_sizing``
+     - Covered in the sizing. ``tidegen.design.sizing`` keeps the current table of the plan at code 16 (225.3 uA with the quantized tail of 28.24 uA, printed by ``python -m tidegen.design.sizing``) and fails over 300 uA. ``tests/test_sizing_checks.py`` holds 300.00 uA passing and 300.01 uA failing, and ``tests/test_sizing.py`` a whole sizing with a 38.5 uA tail failing. The comparison with the simulated total and the ``supply_current`` row wait for the supply bench (``biquad:spec:supply_current*``).
    * - R3
      - A 32-code trim search with ``alterparam`` and ``reset`` on the extracted block, repeated for corners, THD, noise, Monte Carlo and faults, does not fit the 60-minute CI run on two cores.
      - high
@@ -51,7 +51,7 @@ The worked figures behind each case are given in the table of findings of the fi
      - high
      - The sizing code picks B and I_unit so that tt lands near code 13 or 14 with 5 % of f0 to spare at both ends before layout. It fails under 3 % after extraction and is run again on the extracted netlist.
      - Sizing tests just inside and just past 3 %, ``f0_trimmed`` row
-     - Not built yet. ``release1:step:gmid_sizing``, ``biquad:spec:f0_trimmed*``
+     - Covered in the sizing. The sizing takes the MIM corner from the kit's area and edge terms (a 10.01 um unit moves +13.6 % and −12.7 %, held against ngspice in ``tests/test_corners.py``), centres tt between codes 13 and 14 and fails when an end keeps less than 5 % (3 % with ``--stage extracted``). ``tests/test_sizing_checks.py`` holds each end just inside and just past 5 % and 3 %, in both corner orders. At the sizing printed by ``python -m tidegen.design.sizing`` tt trims at code 14, ss_hot at 27 with 7.3 % beyond 10 MHz at code 31, and ff_cold at 6 with 20.3 % below at code 0. The run against the extracted netlist waits for the trim bench (``biquad:spec:f0_trimmed*``).
    * - R6
      - The ring check merged tap, li1 and met1, so a tap gap bridged by metal read closed and a met1 rail across a ring could read open.
      - medium
@@ -75,13 +75,13 @@ The worked figures behind each case are given in the table of findings of the fi
      - medium
      - The pair gets a gate area near 8 um² per device and the PMOS loads an L of 1 um or more. The noise bench is run on the schematic before layout.
      - ``output_noise`` row
-     - Not built yet. ``release1:stretch:output_noise``
+     - Estimated in the sizing, not yet measured. The flicker-aware estimate of ``python -m tidegen.design.sizing`` (table noise with flicker, transimpedances from the lcapy derivation) gives 194.9 uVrms at tt with a pair of 12 um² per device (L = 0.5 um) and PMOS loads of L = 1 um. A pair of 8 um² gave 216.6 uVrms in the same command. The noise bench on the schematic waits for the OTA (``release1:stretch:output_noise``).
    * - R10
      - Sizing code that takes G = gm instead of gm/2 makes C1 twice too large. The ideal G-element test still passes because it takes G as input, and the error first shows as f0 falling short at code 31.
      - low
      - A single-OTA bench drives a floating C1. Its unity-gain frequency must be within 10 % of G/(2π C1), and its tail VDS must equal the sizing report.
      - Single-OTA bench
-     - Not built yet. ``release1:cell:ota``
+     - Partly covered. The lcapy derivation builds each pair from two devices of gm and finds G = gm/2, and ``tests/test_sizing.py`` holds the sizing's G within 2 % of half the gm that ngspice gives for the sized pair (and far from gm). The single-OTA bench waits for the OTA (``release1:cell:ota``).
    * - R11
      - ``signoff`` builds nothing, so a ``[[fault]]`` patch on the generator never reaches build/gds and no fault is caught.
      - medium
@@ -147,12 +147,12 @@ The rules taken from the second review change the plan, and the primitives added
      - Failing the trim bench on 25 mV of HP or BP common-mode error voids the binding rows f0, Q, gain and monotonicity for it. Simulated (mirrors drawn with unlike widths gave −25 to −52 mV, unit mirrors −8 to −11 mV).
      - medium
      - The trim bench prints the HP and BP common mode, and a row of our own configuration holds each within 25 mV of VCM. Mirrors are drawn as identical units. The sizing code takes tail margins with the input common mode 25 mV low.
-     - Not built yet. ``release1:cell:ota``, ``release1:step:gmid_sizing``
+     - Partly covered. The sizing takes every tail, CMFB and load margin with the input common mode 25 mV below VCM, and draws every mirror from identical units. The HP and BP common-mode row waits for the OTA (``release1:cell:ota``).
    * - A5
      - At twice the current, CMFB devices of unchanged size put their source node at ss_hot, code 31, down to 0.168 V, the level of the main tails. Simulated.
      - medium
      - The sizing code reports the CMFB tail VDS as well.
-     - Not built yet. ``release1:step:gmid_sizing``
+     - Covered in the sizing. It reports the CMFB tail and CMFB pair margins for the full CMFB current of OTA 3 and OTA 4 and the steered part of OTA 1 and OTA 2, at codes 0 and 31 and every corner (worst 77 mV, at ss_hot and ff_cold, code 31, in doc/sizing.rst). The OTA's own row follows with it (``release1:cell:ota``).
    * - B1
      - ngspice 45 refuses a seed of 0 with only a warning, and a circuit loaded with an ``*_mm`` section draws from an unseeded generator unless a seed of 1 or more is set first. Simulated.
      - high

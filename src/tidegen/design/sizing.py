@@ -1,0 +1,674 @@
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field, replace
+from functools import cache
+from pathlib import Path
+
+import numpy as np
+
+from tidegen.design import formulas
+from tidegen.design.corners import CORNERS, MimTerms, default_library, mim_capacitance, mim_terms
+from tidegen.design import gmid
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# SPECIFICATION
+F0 = 10e6
+Q = 1 / math.sqrt(2)
+SUPPLY_LIMIT = 300e-6       # A at code 16, tt, IREF included
+IREF = 10e-6
+VCM = 0.9
+CM_LOW = 0.025              # input common mode taken this far below VCM for every margin (A4)
+BENCH_LOAD = 50e-15         # F from each output wire to VSS in every bench
+CODES = 32
+END_MARGIN = {"schematic": 0.05, "extracted": 0.03}
+HALF_STEP_LIMIT = 0.025
+NOISE_BAND = (1e4, 1e8)
+
+# DESIGN CHOICES
+TAIL_AT_16 = 28e-6          # one input-pair tail at code 16, tt (current table of the plan)
+BASES = range(12, 21)
+TT_CODE = 13.5              # tt is centred between codes 13 and 14
+C1_UNITS, C2_UNITS = 6, 12
+PAIR_AREA = 12.0            # um2 of gate per device, for flicker noise (R9)
+PAIR_LENGTHS = (0.5, 1.0, 2.0)
+MIN_GAIN = 34.0             # twice the 17 V/V that the passband row needs
+TAIL_LENGTH, TAIL_GM_ID = 1.0, 20.0
+LOAD_LENGTH, LOAD_GM_ID = 1.0, 14.0
+CMFB_LENGTH, CMFB_GM_ID = 1.0, 15.0
+WIRE_ALLOWANCE = 30e-15     # F per wire for drains and routing, until extraction replaces it
+TAIL_MARGIN_MIN = 0.0       # V, below this a tail leaves saturation
+LOAD_MARGIN_MIN = 0.0
+WIDTH_GRID = 0.05           # um
+# The kit bins its models by finger width, and the tables were taken on one finger of 4 um. Fingers from 3 to 5 um
+# agree with them within 1 %, while one finger of 8 um is 6 % off (nfet) and 15 % off (pfet).
+FINGER, FINGER_RANGE = 4.0, (3.0, 5.0)
+
+# Wiring of the MIM array per um of unit size, from the extraction of mim_c1c2 (6 and 12 units of 9.6 um) in
+# `signoff run signoff/primitives.toml` at 94f350e. The array's buses grow with the unit's side, not its area.
+MIM_REFERENCE_SIZE = 9.6
+MIM_COUPLING = {"C1": 115.44e-15, "C2": 172.31e-15}         # F between the two plates' buses
+MIM_GROUND = {"C1": (70.96e-15 + 12.81e-15), "C2": (75.72e-15 + 19.87e-15)}  # F per wire to dummies and substrate
+
+
+class SizingError(ValueError):
+    """The sizing can't meet a limit, or its inputs can't be read."""
+
+
+# CURRENT TABLE
+@dataclass(frozen=True)
+class Branch:
+    name: str
+    count: int
+    share: float            # of one tail current, per branch; 0 for a fixed current
+
+    fixed: float = 0.0
+
+    def current(self, tail: float) -> float:
+        return self.count * (self.share * tail + self.fixed)
+
+
+BRANCHES = (
+    Branch("input-pair tails", 6, 1.0),
+    Branch("CMFB pairs of OTA 3 and OTA 4, mirrored 1:4 to the loads", 2, 1 / 4),
+    Branch("CMFB pairs of OTA 1 and OTA 2, steered part", 2, 1 / 8),
+    Branch("fixed diode share of OTA 1 and OTA 2, from the DAC", 2, 3 / 16),
+    Branch("DAC sum and turnaround into the tail diode", 2, 1 / 4),
+    Branch("IREF", 1, 0.0, IREF),
+)
+
+
+def supply_current(tail: float, branches: tuple[Branch, ...] = BRANCHES) -> float:
+    return sum(branch.current(tail) for branch in branches)
+
+
+def check_supply(total: float, limit: float = SUPPLY_LIMIT) -> None:
+    if not math.isfinite(total) or total > limit:
+        raise SizingError(f"the supply current at code 16 is {total * 1e6:.2f} uA, over the {limit * 1e6:.0f} uA limit")
+
+
+# DEVICES
+@dataclass(frozen=True)
+class Device:
+    role: str
+    model: str
+    width: float            # um per finger
+    length: float           # um
+    fingers: int = 1        # per unit
+    units: int = 1
+
+    @property
+    def total_width(self) -> float:
+        return self.width * self.fingers * self.units
+
+
+def fingered(role: str, model: str, width: float, length: float, units: int = 1) -> Device:
+    """A device of about `width` per unit, drawn in fingers that the tables hold (FINGER_RANGE)."""
+    fingers = max(1, round(width / FINGER))
+    finger = min(max(width / fingers, FINGER_RANGE[0]), FINGER_RANGE[1])
+    return Device(role, model, round(round(finger / WIDTH_GRID) * WIDTH_GRID, 4), length, fingers, units)
+
+
+@dataclass(frozen=True)
+class Bias:
+    """One device's operating point, read from the tables."""
+
+    current: float
+    vgs: float
+    vds: float
+    vsb: float
+    gm: float
+    gds: float
+    cgg: float
+    gm_id: float
+    noise: tuple[float, ...]    # input-referred V2/Hz at the table's frequencies
+
+
+def bias(table, device: Device, current: float, vds: float, vsb: float = 0.0) -> Bias:
+    point = table.at(device.length, vds, vsb, id_w=current / device.total_width)
+    gm = point.gm_id * current
+    return Bias(current, point.vgs, vds, vsb, gm, gm / point.gm_gds, point.cgg_w * device.total_width, point.gm_id,
+                tuple(value / device.total_width for value in point.svg_w))
+
+
+def saturation_voltage(gm_id: float, temp: float) -> float:
+    """The drain voltage a device needs: 2/(gm/ID) in strong inversion, four thermal voltages in weak inversion."""
+    return max(2.0 / gm_id, 4 * BOLTZMANN * (temp + 273.15) / CHARGE)
+
+
+# TABLES
+@cache
+def _table(model: str, corner: str, folder: str | None):
+    return gmid.load_table(model, corner, Path(folder) if folder else None) if folder else gmid.load_table(model, corner)
+
+
+def tables(folder: Path | None = None) -> dict[tuple[str, str], object]:
+    key = str(folder) if folder else None
+    try:
+        return {(model, name): _table(model, name, key) for model in ("nfet_01v8", "pfet_01v8") for name in CORNERS}
+    except (gmid.TableError, OSError) as error:
+        raise SizingError(f"the gm/ID tables can't be read: {error}") from None
+
+
+# TAIL NODE
+def tail_node(table, pair: Device, side_current: float, iterations: int = 40) -> Bias:
+    """The pair's operating point with its gate at VCM less CM_LOW and its source raised by its own VGS (body effect)."""
+    gate = VCM - CM_LOW
+    source = 0.2
+    for _ in range(iterations):
+        point = bias(table, pair, side_current, vds=VCM - source, vsb=source)
+        moved = gate - point.vgs
+        if abs(moved - source) < 1e-6:
+            return bias(table, pair, side_current, vds=VCM - moved, vsb=moved)
+        source = 0.5 * (source + moved)
+    raise SizingError(f"the tail node of the pair did not settle in {iterations} steps (last {source:.4f} V)")
+
+
+# CHOICES
+@dataclass(frozen=True)
+class Choices:
+    tail_at_16: float = TAIL_AT_16
+    bases: tuple[int, ...] = tuple(BASES)
+    iref: float = IREF
+    pair_area: float = PAIR_AREA
+    pair_lengths: tuple[float, ...] = PAIR_LENGTHS
+    wire_allowance: float = WIRE_ALLOWANCE
+    branches: tuple[Branch, ...] = BRANCHES
+
+
+# TRIM TABLE
+@dataclass(frozen=True)
+class Trim:
+    corner: str
+    f0: tuple[float, ...]       # Hz at codes 0 to 31
+    q: tuple[float, ...]
+
+    def __post_init__(self):
+        if len(self.f0) != CODES or not all(math.isfinite(value) and value > 0 for value in self.f0):
+            raise SizingError(f"corner {self.corner}: the trim table needs {CODES} positive f0 values, not {self.f0!r}")
+
+    @property
+    def code(self) -> int:
+        """The code nearest F0. Of two codes equally near, the lower is taken."""
+        errors = [abs(value - F0) for value in self.f0]
+        return errors.index(min(errors))
+
+    @property
+    def top(self) -> float:
+        """How far code 31 reaches beyond F0, as a share of F0."""
+        return self.f0[-1] / F0 - 1
+
+    @property
+    def bottom(self) -> float:
+        return 1 - self.f0[0] / F0
+
+    @property
+    def half_step(self) -> float:
+        """Half the larger of the two steps beside the trimmed code."""
+        code = self.code
+        steps = [self.f0[k + 1] / self.f0[k] - 1 for k in (code - 1, code) if 0 <= k < CODES - 1]
+        return max(steps) / 2
+
+
+def check_ends(trims: dict[str, Trim], stage: str = "schematic") -> None:
+    if stage not in END_MARGIN:
+        raise ValueError(f"stage {stage!r} is not one of {', '.join(END_MARGIN)}")
+    if not trims:
+        raise SizingError("no corner's trim table was given")
+
+    limit = END_MARGIN[stage]
+    low = min(trims.values(), key=lambda trim: trim.top)
+    high = min(trims.values(), key=lambda trim: trim.bottom)
+    failures = []
+    if low.top < limit:
+        failures.append(f"code 31 at {low.corner} reaches {low.f0[-1] / 1e6:.3f} MHz, {100 * low.top:.2f} % beyond f0")
+    if high.bottom < limit:
+        failures.append(f"code 0 at {high.corner} reaches {high.f0[0] / 1e6:.3f} MHz, {100 * high.bottom:.2f} % below f0")
+    if failures:
+        raise SizingError("; ".join(failures) + f", where the {stage} sizing needs {100 * limit:.0f} %")
+
+
+def check_half_step(trims: dict[str, Trim], limit: float = HALF_STEP_LIMIT) -> None:
+    """The fast corner trims at the lowest code, where the steps are widest, but every corner is held to the limit."""
+    if not trims:
+        raise SizingError("no corner's trim table was given")
+    worst = max(trims.values(), key=lambda trim: trim.half_step)
+    if worst.half_step > limit:
+        raise SizingError(f"the half-step at {worst.corner}'s code {worst.code} is {100 * worst.half_step:.2f} %, "
+                          f"over the {100 * limit:.1f} % limit")
+
+
+# MARGINS
+@dataclass(frozen=True)
+class Margins:
+    corner: str
+    code: int
+    tail_node: float            # V
+    tail: float                 # V above the tail's saturation voltage
+    cmfb_tail: float
+    cmfb_drain: float
+    load: float
+    tail_current: float         # share of its mirrored current that the tail delivers at its VDS
+
+    def worst(self) -> tuple[str, float]:
+        values = {"tail": self.tail, "CMFB tail": self.cmfb_tail, "CMFB pair": self.cmfb_drain, "load": self.load}
+        name = min(values, key=values.get)
+        return name, values[name]
+
+
+def check_margins(margins: list[Margins], limit: float = TAIL_MARGIN_MIN) -> None:
+    if not margins:
+        raise SizingError("no margins were computed")
+    worst = min(margins, key=lambda margin: margin.worst()[1])
+    name, value = worst.worst()
+    if value < limit:
+        raise SizingError(f"the {name} VDS margin at {worst.corner}, code {worst.code}, is {1e3 * value:.1f} mV, "
+                          f"under {1e3 * limit:.0f} mV")
+
+
+# DEVICE SIZES
+def width_for(table, length: float, current: float, gm_id: float, vds: float, vsb: float = 0.0) -> float:
+    return current / table.at(length, vds, vsb, gm_id=gm_id).id_w
+
+
+def size_devices(tbl: dict, choices: Choices) -> dict[str, Device]:
+    """Every size at tt, code 16, from the role's length and gm/ID. The pair's length is picked for gm and gain."""
+    nfet, pfet = tbl["nfet_01v8", "tt"], tbl["pfet_01v8", "tt"]
+    tail = choices.tail_at_16
+    vdd = CORNERS["tt"].vdd
+
+    devices = {
+        "tail": fingered("tail unit", "nfet_01v8", width_for(nfet, TAIL_LENGTH, tail / 16, TAIL_GM_ID, 0.2), TAIL_LENGTH),
+        "load": fingered("load unit", "pfet_01v8", width_for(pfet, LOAD_LENGTH, tail / 8, LOAD_GM_ID, vdd - VCM),
+                         LOAD_LENGTH),
+        "cmfb": fingered("CMFB device", "nfet_01v8", width_for(nfet, CMFB_LENGTH, tail / 16, CMFB_GM_ID, 0.4, 0.2),
+                         CMFB_LENGTH),
+    }
+
+    best = None
+    for length in choices.pair_lengths:
+        width = choices.pair_area / length
+        pair = fingered("pair device", "nfet_01v8", FINGER, length, max(1, round(width / FINGER)))
+        gains = [dc_gain(tbl, pair, devices["load"], name, tail) for name in CORNERS]
+        gm = tail_node(nfet, pair, tail / 2).gm
+        if min(gains) >= MIN_GAIN and (best is None or gm > best[0]):
+            best = (gm, pair)
+    if best is None:
+        raise SizingError(f"no pair length of {choices.pair_lengths} um keeps a DC gain of {MIN_GAIN:g} at every corner")
+    devices["pair"] = best[1]
+    return devices
+
+
+def dc_gain(tbl: dict, pair: Device, load: Device, corner: str, tail: float) -> float:
+    """The lower DC gain of the two OTA forms: one pair on four load units, or two pairs on eight."""
+    side = tail / 2
+    vdd = CORNERS[corner].vdd
+    node = tail_node(tbl["nfet_01v8", corner], pair, side)
+    single = bias(tbl["pfet_01v8", corner], replace(load, units=4), side, vdd - VCM)
+    double = bias(tbl["pfet_01v8", corner], replace(load, units=8), 2 * side, vdd - VCM)
+    return min(node.gm / (node.gds + single.gds), node.gm / (2 * node.gds + double.gds))
+
+
+# OPERATING POINT
+@dataclass(frozen=True)
+class Operating:
+    corner: str
+    tail: float                 # A delivered by one input-pair tail
+    pair: Bias
+    g: float                    # S, one OTA into a floating load
+    margins: Margins
+    gain: float
+
+
+def operating(tbl: dict, devices: dict[str, Device], corner: str, tail: float, code: int = -1) -> Operating:
+    """One OTA at one corner and tail current, with the tail's loss at its low VDS taken in."""
+    nfet, pfet = tbl["nfet_01v8", corner], tbl["pfet_01v8", corner]
+    chosen = CORNERS[corner]
+    pair, unit, load, cmfb = devices["pair"], devices["tail"], devices["load"], devices["cmfb"]
+    tail_device = replace(unit, units=16)
+
+    try:
+        # tail at the pair's source, against its diode, which sits at VDS = VGS
+        delivered = tail
+        for _ in range(4):
+            node = tail_node(nfet, pair, delivered / 2)
+            diode = bias(nfet, tail_device, tail, vds=0.9)
+            diode = bias(nfet, tail_device, tail, vds=diode.vgs)
+            at_node = nfet.at(unit.length, node.vsb, 0.0, vgs=diode.vgs)
+            at_diode = nfet.at(unit.length, diode.vgs, 0.0, vgs=diode.vgs)
+            delivered = tail * at_node.id_w / at_diode.id_w
+        tail_bias = bias(nfet, tail_device, delivered, vds=node.vsb)
+
+        # CMFB: the PMOS diode sets the pair's drains, its tail runs at the unit's current density
+        diode_p = bias(pfet, load, tail / 8, vds=1.0)
+        diode_p = bias(pfet, load, tail / 8, vds=diode_p.vgs)
+        drain = chosen.vdd - diode_p.vgs
+        worst_cmfb, worst_drain = math.inf, math.inf
+        for share in (1 / 16, 1 / 32):       # OTA 3 and OTA 4, then the steered part of OTA 1 and OTA 2
+            cm_node = tail_node(nfet, cmfb, share * tail)
+            cm_tail = bias(nfet, replace(unit, units=max(1, round(32 * share))), 2 * share * tail, vds=cm_node.vsb)
+            worst_cmfb = min(worst_cmfb, cm_node.vsb - saturation_voltage(cm_tail.gm_id, chosen.temp))
+            cm_device = bias(nfet, cmfb, share * tail, vds=max(drain - cm_node.vsb, 0.15), vsb=cm_node.vsb)
+            worst_drain = min(worst_drain, drain - cm_node.vsb - saturation_voltage(cm_device.gm_id, chosen.temp))
+
+        load_bias = bias(pfet, replace(load, units=4), delivered / 2, vds=chosen.vdd - VCM - CM_LOW)
+    except (gmid.TableError, ValueError) as error:
+        if isinstance(error, SizingError):
+            raise
+        raise SizingError(f"corner {corner}, tail {tail * 1e6:.2f} uA: {error}") from None
+
+    margins = Margins(corner, code, node.vsb, node.vsb - saturation_voltage(tail_bias.gm_id, chosen.temp), worst_cmfb,
+                      worst_drain, chosen.vdd - VCM - CM_LOW - saturation_voltage(load_bias.gm_id, chosen.temp),
+                      delivered / tail)
+    return Operating(corner, delivered, node, node.gm / 2, margins, dc_gain(tbl, pair, load, corner, delivered))
+
+
+# CAPACITANCE
+@dataclass(frozen=True)
+class Nodes:
+    """Capacitance of the filter's nodes at one corner: floating across BP and LP, grounded per wire at HP."""
+
+    c1: float                   # MIM units of C1 alone
+    c2: float
+    bp: float                   # everything across BP, C1 included
+    lp: float
+    hp_wire: float
+
+
+def wire_capacitance(tbl: dict, devices: dict[str, Device], corner: str, tail: float, choices: Choices) -> dict[str, float]:
+    """Grounded capacitance of one wire of HP, BP and LP, before the MIM array: gates that each node drives and an
+    allowance for drains and routing."""
+    nfet = tbl["nfet_01v8", corner]
+    gate = tail_node(nfet, devices["pair"], tail / 2).cgg
+    sense = tail_node(nfet, devices["cmfb"], tail / 16).cgg
+    allowance = choices.wire_allowance
+    return {"HP": 2 * gate + 2 * sense + allowance,      # OTA 3 and OTA 2 pairs, CMFB of OTA 1 and OTA 2
+            "BP": 2 * gate + sense + allowance,          # OTA 4 and OTA 2 pairs, CMFB of OTA 3
+            "LP": gate + sense + allowance + BENCH_LOAD}  # OTA 1 pair, CMFB of OTA 4
+
+
+def mim_wiring(size: float) -> dict[str, float]:
+    scale = size / MIM_REFERENCE_SIZE
+    return {name: MIM_COUPLING[name] * scale for name in MIM_COUPLING} | \
+           {f"{name} ground": MIM_GROUND[name] * scale for name in MIM_GROUND}
+
+
+def nodes(terms: MimTerms, size: float, wires: dict[str, float], choices: Choices) -> Nodes:
+    c1 = C1_UNITS * mim_capacitance(terms, size, size)
+    c2 = C2_UNITS * mim_capacitance(terms, size, size)
+    wiring = mim_wiring(size)
+    bp = c1 + wiring["C1"] + (wires["BP"] + wiring["C1 ground"]) / 2
+    lp = c2 + wiring["C2"] + (wires["LP"] + wiring["C2 ground"]) / 2
+    return Nodes(c1, c2, bp, lp, wires["HP"])
+
+
+# MEASUREMENT
+def measure(g: float, node: Nodes) -> tuple[float, float]:
+    """f0 and Q of the lowpass as the trim bench takes them: the -90 degree phase crossing, and the gain there over
+    the gain at 10 kHz."""
+    response = lambda frequency: formulas.lowpass(frequency, g, node.bp, node.lp, node.hp_wire)
+    low, high = 1e5, 1e9
+    if not (response(low).real > 0 and response(high).real < 0):
+        raise SizingError(f"the phase does not cross -90 degrees between {low:g} and {high:g} Hz")
+
+    # Between 0 and -270 degrees the real part is negative only past -90.
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        if response(middle).real < 0:
+            high = middle
+        else:
+            low = middle
+    f0 = math.sqrt(low * high)
+    return f0, abs(response(f0)) / abs(response(1e4))
+
+
+# NOISE
+def density(frequencies: np.ndarray, table_frequencies: tuple[float, ...], values: tuple[float, ...]) -> np.ndarray:
+    """A noise density between the table's frequencies, straight on log-log axes, and held flat beyond them."""
+    return np.exp(np.interp(np.log(frequencies), np.log(table_frequencies), np.log(values)))
+
+
+def output_noise(tbl: dict, devices: dict[str, Device], g: float, node: Nodes, tail: float, corner: str = "tt",
+                 points: int = 400) -> float:
+    """Differential output noise (Vrms) from 10 kHz to 100 MHz, flicker included.
+
+    Each device's drain noise reaches the floating node as half of it, so a device adds gm^2 Svg / 4 to the
+    differential current of its OTA. Tails and CMFB act on the common mode and are left out.
+    """
+    nfet, pfet = tbl["nfet_01v8", corner], tbl["pfet_01v8", corner]
+    chosen = CORNERS[corner]
+    pair = tail_node(nfet, devices["pair"], tail / 2)
+    single = bias(pfet, replace(devices["load"], units=4), tail / 2, vds=chosen.vdd - VCM)
+    double = bias(pfet, replace(devices["load"], units=8), tail, vds=chosen.vdd - VCM)
+    table_frequencies = gmid.FREQUENCIES
+
+    frequencies = np.geomspace(*NOISE_BAND, points)
+    pair_current = pair.gm ** 2 * density(frequencies, table_frequencies, pair.noise) / 4
+    one = 2 * pair_current + 2 * single.gm ** 2 * density(frequencies, table_frequencies, single.noise) / 4
+    two = 4 * pair_current + 2 * double.gm ** 2 * density(frequencies, table_frequencies, double.noise) / 4
+
+    values = dict(g=g, bp=node.bp, lp=node.lp, hp_wire=node.hp_wire)
+    total = (np.abs(formulas.injection(frequencies, "HP", **values)) ** 2 * 2 * two
+             + np.abs(formulas.injection(frequencies, "BP", **values)) ** 2 * one
+             + np.abs(formulas.injection(frequencies, "LP", **values)) ** 2 * one)
+    return math.sqrt(float(np.trapezoid(total, frequencies)))
+
+
+# SIZING
+@dataclass(frozen=True)
+class Sizing:
+    stage: str
+    choices: Choices
+    devices: dict[str, Device]
+    base: int
+    iref_units: int             # DAC cells in the IREF diode
+    step: float                 # A of one tail per code
+    unit_size: float            # um, MIM unit
+    nodes: dict[str, Nodes]
+    trims: dict[str, Trim]
+    margins: list[Margins]
+    gains: dict[str, float]
+    g: float                    # S at tt, code 16
+    g_trimmed: float            # S at tt, trimmed code
+    noise: float                # Vrms at tt, trimmed code
+    failures: tuple[str, ...] = field(default=())
+
+    def tail(self, code: float) -> float:
+        return self.step * (self.base + code)
+
+    @property
+    def dac_cell(self) -> float:
+        return self.step / 4
+
+    @property
+    def currents(self) -> list[tuple[Branch, float]]:
+        return [(branch, branch.current(self.tail(16))) for branch in self.choices.branches]
+
+    @property
+    def total(self) -> float:
+        return supply_current(self.tail(16), self.choices.branches)
+
+
+def unit_for(target_g: float, terms: MimTerms, wires: dict[str, float], choices: Choices) -> float:
+    """The MIM unit that puts f0 at F0 for a given G, to the 5 nm grid."""
+    low, high = 2.0, 30.0
+    for _ in range(40):
+        middle = (low + high) / 2
+        f0, _ = measure(target_g, nodes(terms, middle, wires, choices))
+        if f0 > F0:
+            low = middle
+        else:
+            high = middle
+    size = round(round((low + high) / 2 / 0.005) * 0.005, 3)
+    if not 2.0 < size < 30.0:
+        raise SizingError(f"the MIM unit for G = {target_g * 1e6:.1f} uS comes to {size} um, outside 2 to 30 um")
+    return size
+
+
+def trial(tbl: dict, devices: dict[str, Device], base: int, choices: Choices, library: Path) -> Sizing:
+    """One base B: the IREF diode count, the MIM unit that centres tt at TT_CODE, and the trim tables."""
+    step = choices.tail_at_16 / (base + 16)
+    iref_units = max(1, round(choices.iref / (step / 4)))
+    step = 4 * choices.iref / iref_units
+
+    terms = {name: mim_terms(library, name) for name in CORNERS}
+    wires = {name: wire_capacitance(tbl, devices, name, step * (base + TT_CODE), choices) for name in CORNERS}
+    centre = operating(tbl, devices, "tt", step * (base + TT_CODE))
+    size = unit_for(centre.g, terms["tt"], wires["tt"], choices)
+    node = {name: nodes(terms[name], size, wires[name], choices) for name in CORNERS}
+
+    trims, margins, gains = {}, [], {}
+    for name in CORNERS:
+        points = [operating(tbl, devices, name, step * (base + code), code) for code in range(CODES)]
+        measured = [measure(point.g, node[name]) for point in points]
+        trims[name] = Trim(name, tuple(f0 for f0, _ in measured), tuple(q for _, q in measured))
+        margins += [points[0].margins, points[-1].margins]
+        gains[name] = min(point.gain for point in points)
+
+    trimmed = operating(tbl, devices, "tt", step * (base + trims["tt"].code))
+    noise = output_noise(tbl, devices, trimmed.g, node["tt"], trimmed.tail)
+    return Sizing("schematic", choices, devices, base, iref_units, step, size, node, trims, margins, gains,
+                  operating(tbl, devices, "tt", step * (base + 16)).g, trimmed.g, noise)
+
+
+def failures(sizing: Sizing, stage: str) -> list[str]:
+    found = []
+    for check in (lambda: check_supply(sizing.total), lambda: check_ends(sizing.trims, stage),
+                  lambda: check_half_step(sizing.trims), lambda: check_margins(sizing.margins)):
+        try:
+            check()
+        except SizingError as error:
+            found.append(str(error))
+    if min(sizing.gains.values()) < MIN_GAIN:
+        found.append(f"the DC gain falls to {min(sizing.gains.values()):.1f}, under {MIN_GAIN:g}")
+    return found
+
+
+def size(choices: Choices = Choices(), stage: str = "schematic", folder: Path | None = None,
+         library: Path | None = None) -> Sizing:
+    """Size the filter. Of the bases that meet every limit, the one furthest inside its nearest limit is kept.
+
+    A low base widens the trim range and a high one narrows the steps, so the ends and the half-step are weighed
+    against their own limits.
+    """
+    if stage not in END_MARGIN:
+        raise ValueError(f"stage {stage!r} is not one of {', '.join(END_MARGIN)}")
+    library = library or default_library()
+    tbl = tables(folder)
+    devices = size_devices(tbl, choices)
+
+    trials = []
+    for base in choices.bases:
+        sizing = trial(tbl, devices, base, choices, library)
+        found = failures(sizing, stage)
+        trials.append((not found, slack(sizing, stage), replace(sizing, stage=stage, failures=tuple(found))))
+    if not trials:
+        raise SizingError("no base B was given")
+
+    return max(trials, key=lambda item: (item[0], item[1]))[2]
+
+
+def slack(sizing: Sizing, stage: str) -> float:
+    """The distance (share of f0) to the nearest of the end and half-step limits."""
+    trims = sizing.trims.values()
+    return min(min(trim.top for trim in trims) - END_MARGIN[stage], min(trim.bottom for trim in trims) - END_MARGIN[stage],
+               HALF_STEP_LIMIT - max(trim.half_step for trim in trims))
+
+
+@cache
+def default() -> Sizing:
+    """The schematic sizing from the committed tables, once per process."""
+    return size()
+
+
+def checked(sizing: Sizing) -> Sizing:
+    if sizing.failures:
+        raise SizingError(f"the {sizing.stage} sizing with B = {sizing.base} fails: " + "; ".join(sizing.failures))
+    return sizing
+
+
+# REPORT
+def _rst_table(rows: list[list[str]], header: list[str]) -> list[str]:
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines += [f"   * - {row[0]}", *[f"     - {cell}" for cell in row[1:]]]
+    return lines + [""]
+
+
+def report(sizing: Sizing, command: str) -> str:
+    """The sizing's figures as reStructuredText tables."""
+    devices = sizing.devices
+    lines = [f".. Generated by ``{command}``. Do not edit.", "",
+             f"Every figure below is printed by ``{command}`` from the committed gm/ID tables.", ""]
+
+    lines += ["Values", "~~~~~~", ""]
+    tt = sizing.nodes["tt"]
+    values = [
+        ["G of one OTA at code 16, tt", f"{sizing.g * 1e6:.1f} uS"],
+        ["G of one OTA at the trimmed code, tt", f"{sizing.g_trimmed * 1e6:.1f} uS"],
+        ["tail current at code 16", f"{sizing.tail(16) * 1e6:.2f} uA"],
+        ["base B", f"{sizing.base}"],
+        ["tail current per code", f"{sizing.step * 1e9:.1f} nA"],
+        ["DAC cell current (tail mirror 1:4)", f"{sizing.dac_cell * 1e9:.1f} nA"],
+        ["DAC cells in the IREF diode", f"{sizing.iref_units}"],
+        ["MIM unit", f"{sizing.unit_size:.3f} um"],
+        ["C1 and C2 (MIM units alone, tt)", f"{tt.c1 * 1e12:.4f} pF, {tt.c2 * 1e12:.4f} pF"],
+        ["across BP and LP with wiring and gates, tt", f"{tt.bp * 1e12:.4f} pF, {tt.lp * 1e12:.4f} pF"],
+        ["HP per wire, tt", f"{tt.hp_wire * 1e15:.1f} fF"],
+        ["output noise, 10 kHz to 100 MHz, tt, trimmed code", f"{sizing.noise * 1e6:.1f} uVrms"],
+    ]
+    lines += _rst_table(values, ["quantity", "value"])
+
+    lines += ["Devices", "~~~~~~~", ""]
+    rows = [[device.role, device.model, f"{device.width:g}", f"{device.length:g}", f"{device.fingers}", f"{device.units}"]
+            for device in (devices["pair"], devices["tail"], devices["load"], devices["cmfb"])]
+    lines += _rst_table(rows, ["role", "model", "W per finger (um)", "L (um)", "fingers", "units"])
+
+    lines += ["Current at code 16, tt", "~~~~~~~~~~~~~~~~~~~~~~", ""]
+    rows = [[branch.name, f"{branch.count}", f"{current * 1e6:.2f} uA"] for branch, current in sizing.currents]
+    lines += _rst_table(rows + [["total", "", f"{sizing.total * 1e6:.2f} uA"]], ["branch", "count", "current"])
+
+    lines += ["Trim", "~~~~", ""]
+    rows = [[name, f"{trim.code}", f"{trim.f0[0] / 1e6:.3f}", f"{trim.f0[trim.code] / 1e6:.3f}", f"{trim.f0[-1] / 1e6:.3f}",
+             f"{100 * trim.bottom:.1f} %", f"{100 * trim.top:.1f} %", f"{100 * trim.half_step:.2f} %",
+             f"{trim.q[trim.code]:.4f}", f"{sizing.gains[name]:.0f}"]
+            for name, trim in sizing.trims.items()]
+    lines += _rst_table(rows, ["corner", "code", "f0 at 0 (MHz)", "f0 trimmed", "f0 at 31", "below at 0", "beyond at 31",
+                           "half-step", "Q", "DC gain"])
+
+    lines += ["Margins", "~~~~~~~", ""]
+    rows = [[margin.corner, f"{margin.code}", f"{1e3 * margin.tail_node:.0f}", f"{1e3 * margin.tail:.0f}",
+             f"{1e3 * margin.cmfb_tail:.0f}", f"{1e3 * margin.cmfb_drain:.0f}", f"{1e3 * margin.load:.0f}",
+             f"{100 * margin.tail_current:.1f} %"] for margin in sizing.margins]
+    lines += _rst_table(rows, ["corner", "code", "tail node (mV)", "tail (mV)", "CMFB tail (mV)", "CMFB pair (mV)",
+                           "load (mV)", "tail current delivered"])
+
+    state = "meets every limit" if not sizing.failures else "fails: " + "; ".join(sizing.failures)
+    return "\n".join(lines + [f"The {sizing.stage} sizing {state}.", ""])
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m tidegen.design.sizing", description="Size the gm-C biquad.")
+    parser.add_argument("--stage", choices=sorted(END_MARGIN), default="schematic")
+    parser.add_argument("--tables", type=Path, help="folder of the gm/ID tables")
+    parser.add_argument("--out", type=Path, help="write the report here as well")
+    options = parser.parse_args(argv)
+
+    try:
+        sizing = size(stage=options.stage, folder=options.tables)
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    text = report(sizing, "python -m tidegen.design.sizing" + (f" --stage {options.stage}" if options.stage != "schematic" else ""))
+    print(text)
+    if options.out:
+        options.out.write_text(text)
+    return 1 if sizing.failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -19,7 +19,7 @@ On a fresh machine with the tools below, from the repository's root:
 | `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, specification, rebuilt views) |
 | ngspice 45 | benches, with the kit's combined models |
 | Magic, netgen, KLayout | run by `signoff` |
-| Python 3.10 or later with klayout, pydantic and numpy | the generators |
+| Python 3.10 or later with klayout, pydantic, numpy, sympy and lcapy | the generators and the design calculations |
 
 The kit is sky130A under `$PDK_ROOT`. `make` stops with a message that names a missing kit file or tool.
 
@@ -58,6 +58,10 @@ A `MimArray` draws capacitor k as `units * ratios[k]` square sky130_fd_pr__cap_m
 
 The reference cells are listed in `src/tidegen/cells/reference.py`, and `tidegen cells` prints them. Their LEF and SPICE views are committed under `views/` and held equal to the built ones by the sign-off (`make update-views` refreshes them).
 
+## Design calculations
+
+The sizes of the filter come from code. `make gmid` simulates the gm/ID tables of nfet_01v8 and pfet_01v8 at the three corners into `views/gmid/` (generated files, about 6 s on 6 cores). `make sizing` (`python -m tidegen.design.sizing`) derives G, C1, C2, the MIM unit, the pair, tail, load and CMFB sizes, the DAC base B and unit current from f0 = 10 MHz and Q = 0.707, prints the current table at code 16, the trim table and the VDS margins at every corner, and a flicker-aware noise estimate, and writes them to `doc/sizing_report.rst`. It exits 1 when the total exceeds 300 uA, a trim end keeps less than 5 % of f0 (3 % with `--stage extracted`), a half-step exceeds 2.5 %, a VDS margin is negative or the DC gain is under 34. `tidegen.design.formulas` derives the transfer functions of the four-OTA biquad with lcapy. doc/sizing.rst gives the reasoning.
+
 ## Own checks
 
 Two invariants that `signoff` does not judge are held by our own checks, which `make check` runs on every built GDS. Each reads the GDS (and the LEF) and takes from the cell's object only what must hold: the rings it declares and the metal of each port.
@@ -76,6 +80,6 @@ Both look the cell up among the reference cells by the GDS's top cell name. For 
 | `src/tidegen` | units, rule table, geometry helpers, primitives, writers, reference cells, own ring and pin checks, design calculations |
 | `benches` | ngspice decks that `signoff` runs |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
-| `views` | committed LEF and SPICE views |
+| `views` | committed LEF and SPICE views, and the generated gm/ID tables |
 | `doc` | design notes, the review table and the CI budget |
 | `tests` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
