@@ -9,16 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from tidegen.design import formulas
+from tidegen.design import formulas, gmid
 from tidegen.design.corners import CORNERS, MimTerms, default_library, mim_capacitance, mim_terms
-from tidegen.design import gmid
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 # SPECIFICATION
 F0 = 10e6
-Q = 1 / math.sqrt(2)
 SUPPLY_LIMIT = 300e-6       # A at code 16, tt, IREF included
 IREF = 10e-6
 VCM = 0.9
@@ -33,7 +31,7 @@ NOISE_BAND = (1e4, 1e8)
 TAIL_AT_16 = 28e-6          # one input-pair tail at code 16, tt (current table of the plan)
 BASES = range(12, 21)
 TT_CODE = 13.5              # tt is centred between codes 13 and 14
-C1_UNITS, C2_UNITS = 6, 12
+C1_UNITS, C2_UNITS = 6, 12  # Q = sqrt(C1/C2) = 0.7071 with four equal OTAs
 PAIR_AREA = 12.0            # um2 of gate per device, for flicker noise (R9)
 PAIR_LENGTHS = (0.5, 1.0, 2.0)
 MIN_GAIN = 34.0             # twice the 17 V/V that the passband row needs
@@ -41,8 +39,7 @@ TAIL_LENGTH, TAIL_GM_ID = 1.0, 20.0
 LOAD_LENGTH, LOAD_GM_ID = 1.0, 14.0
 CMFB_LENGTH, CMFB_GM_ID = 1.0, 15.0
 WIRE_ALLOWANCE = 30e-15     # F per wire for drains and routing, until extraction replaces it
-TAIL_MARGIN_MIN = 0.0       # V, below this a tail leaves saturation
-LOAD_MARGIN_MIN = 0.0
+MARGIN_MIN = 0.0            # V of VDS above saturation
 WIDTH_GRID = 0.05           # um
 # The kit bins its models by finger width, and the tables were taken on one finger of 4 um. Fingers from 3 to 5 um
 # agree with them within 1 %, while one finger of 8 um is 6 % off (nfet) and 15 % off (pfet).
@@ -260,7 +257,7 @@ class Margins:
         return name, values[name]
 
 
-def check_margins(margins: list[Margins], limit: float = TAIL_MARGIN_MIN) -> None:
+def check_margins(margins: list[Margins], limit: float = MARGIN_MIN) -> None:
     if not margins:
         raise SizingError("no margins were computed")
     worst = min(margins, key=lambda margin: margin.worst()[1])
@@ -333,14 +330,18 @@ def operating(tbl: dict, devices: dict[str, Device], corner: str, tail: float, c
 
     try:
         # tail at the pair's source, against its diode, which sits at VDS = VGS
-        delivered = tail
-        for _ in range(4):
+        diode = bias(nfet, tail_device, tail, vds=0.8)
+        diode = bias(nfet, tail_device, tail, vds=diode.vgs)
+        at_diode = nfet.at(unit.length, diode.vgs, 0.0, vgs=diode.vgs)
+        delivered, moved = tail, math.inf
+        for _ in range(8):
             node = tail_node(nfet, pair, delivered / 2)
-            diode = bias(nfet, tail_device, tail, vds=0.9)
-            diode = bias(nfet, tail_device, tail, vds=diode.vgs)
             at_node = nfet.at(unit.length, node.vsb, 0.0, vgs=diode.vgs)
-            at_diode = nfet.at(unit.length, diode.vgs, 0.0, vgs=diode.vgs)
-            delivered = tail * at_node.id_w / at_diode.id_w
+            delivered, moved = tail * at_node.id_w / at_diode.id_w, abs(tail * at_node.id_w / at_diode.id_w - delivered)
+            if moved < 1e-4 * tail:
+                break
+        else:
+            raise SizingError(f"the tail current at {corner} did not settle in 8 steps (last step {moved * 1e9:.1f} nA)")
         tail_bias = bias(nfet, tail_device, delivered, vds=node.vsb)
 
         # CMFB: the PMOS diode sets the pair's drains, its tail runs at the unit's current density
@@ -352,7 +353,7 @@ def operating(tbl: dict, devices: dict[str, Device], corner: str, tail: float, c
             cm_node = tail_node(nfet, cmfb, share * tail)
             cm_tail = bias(nfet, replace(unit, units=max(1, round(32 * share))), 2 * share * tail, vds=cm_node.vsb)
             worst_cmfb = min(worst_cmfb, cm_node.vsb - saturation_voltage(cm_tail.gm_id, chosen.temp))
-            cm_device = bias(nfet, cmfb, share * tail, vds=max(drain - cm_node.vsb, 0.15), vsb=cm_node.vsb)
+            cm_device = bias(nfet, cmfb, share * tail, vds=max(drain - cm_node.vsb, gmid.VDS[0]), vsb=cm_node.vsb)
             worst_drain = min(worst_drain, drain - cm_node.vsb - saturation_voltage(cm_device.gm_id, chosen.temp))
 
         load_bias = bias(pfet, replace(load, units=4), delivered / 2, vds=chosen.vdd - VCM - CM_LOW)
