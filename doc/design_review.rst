@@ -33,7 +33,7 @@ The worked figures behind each case are given in the table of findings of the fi
      - high
      - CMFB and DAC branches are mirrored 1:4 and the pair is wider. The current table is kept in the plan and in the sizing report, and the sizing code fails above 300 uA or when simulation differs from the table by more than 10 %.
      - ``supply_current`` row, sizing test just past 300 uA
-     - Covered in the sizing. ``tidegen.design.sizing`` keeps the current table of the plan at code 16 (225.3 uA with the quantized tail of 28.24 uA, printed by ``python -m tidegen.design.sizing``) and fails over 300 uA. ``tests/test_sizing_checks.py`` holds 300.00 uA passing and 300.01 uA failing, and ``tests/test_sizing.py`` a whole sizing with a 38.5 uA tail failing. The comparison with the simulated total and the ``supply_current`` row wait for the supply bench (``biquad:spec:supply_current*``).
+     - Covered in the sizing. ``tidegen.design.sizing`` keeps the current table of the plan at code 16 (224.9 uA with the quantized tail of 28.18 uA, printed by ``python -m tidegen.design.sizing``) and fails over 300 uA. ``tests/test_sizing_checks.py`` holds 300.00 uA passing and 300.01 uA failing, and ``tests/test_sizing.py`` a whole sizing with a 38.5 uA tail failing. The comparison with the simulated total and the ``supply_current`` row wait for the supply bench (``biquad:spec:supply_current*``).
    * - R3
      - A 32-code trim search with ``alterparam`` and ``reset`` on the extracted block, repeated for corners, THD, noise, Monte Carlo and faults, does not fit the 60-minute CI run on two cores.
      - high
@@ -51,7 +51,7 @@ The worked figures behind each case are given in the table of findings of the fi
      - high
      - The sizing code picks B and I_unit so that tt lands near code 13 or 14 with 5 % of f0 to spare at both ends before layout. It fails under 3 % after extraction and is run again on the extracted netlist.
      - Sizing tests just inside and just past 3 %, ``f0_trimmed`` row
-     - Covered in the sizing. The sizing takes the MIM corner from the kit's area and edge terms (a 10.01 um unit moves +13.6 % and −12.7 %, held against ngspice in ``tests/test_corners.py``), centres tt between codes 13 and 14 and fails when an end keeps less than 5 % (3 % with ``--stage extracted``). ``tests/test_sizing_checks.py`` holds each end just inside and just past 5 % and 3 %, in both corner orders. At the sizing printed by ``python -m tidegen.design.sizing`` tt trims at code 14, ss_hot at 27 with 7.3 % beyond 10 MHz at code 31, and ff_cold at 6 with 20.3 % below at code 0. The run against the extracted netlist waits for the trim bench (``biquad:spec:f0_trimmed*``).
+     - Covered in the sizing. The sizing takes the MIM corner from the kit's area and edge terms (the 8.345 um unit moves +14.0 % and −13.0 %, and the kit's unit is held against ngspice in ``tests/test_corners.py``), centres tt between codes 13 and 14 and fails when an end keeps less than 5 % (3 % with ``--stage extracted``). ``tests/test_sizing_checks.py`` holds each end just inside and just past 5 % and 3 %, in both corner orders. At the sizing printed by ``python -m tidegen.design.sizing`` tt trims at code 13, ss_hot at 27 with 6.2 % beyond 10 MHz at code 31, and ff_cold at 6 with 23.7 % below at code 0. The run against the extracted netlist waits for the trim bench (``biquad:spec:f0_trimmed*``).
    * - R6
      - The ring check merged tap, li1 and met1, so a tap gap bridged by metal read closed and a met1 rail across a ring could read open.
      - medium
@@ -75,7 +75,7 @@ The worked figures behind each case are given in the table of findings of the fi
      - medium
      - The pair gets a gate area near 8 um² per device and the PMOS loads an L of 1 um or more. The noise bench is run on the schematic before layout.
      - ``output_noise`` row
-     - Estimated in the sizing, not yet measured. The flicker-aware estimate of ``python -m tidegen.design.sizing`` (table noise with flicker, transimpedances from the lcapy derivation) gives 194.9 uVrms at tt with a pair of 12 um² per device (L = 0.5 um) and PMOS loads of L = 1 um. A pair of 8 um² gave 216.6 uVrms in the same command. The noise bench on the schematic waits for the OTA (``release1:stretch:output_noise``).
+     - Estimated in the sizing, not met, not yet measured. The flicker-aware estimate of ``python -m tidegen.design.sizing`` (table noise with flicker, transimpedances from the lcapy derivation) gives 207 to 248 uVrms over the three corners with a pair of 12 um² per device (L = 1 um) and PMOS loads of L = 1 um. Pairs of L = 0.5 um reach 174 uVrms but miss the THD row (review of the sizing, S3), so the stretch row stays unmet. The noise bench waits for the OTA (``release1:stretch:output_noise``).
    * - R10
      - Sizing code that takes G = gm instead of gm/2 makes C1 twice too large. The ideal G-element test still passes because it takes G as input, and the error first shows as f0 falling short at code 31.
      - low
@@ -152,7 +152,7 @@ The rules taken from the second review change the plan, and the primitives added
      - At twice the current, CMFB devices of unchanged size put their source node at ss_hot, code 31, down to 0.168 V, the level of the main tails. Simulated.
      - medium
      - The sizing code reports the CMFB tail VDS as well.
-     - Covered in the sizing. It reports the CMFB tail and CMFB pair margins for the full CMFB current of OTA 3 and OTA 4 and the steered part of OTA 1 and OTA 2, at codes 0 and 31 and every corner (worst 77 mV, at ss_hot and ff_cold, code 31, in doc/sizing.rst). The OTA's own row follows with it (``release1:cell:ota``).
+     - Covered in the sizing. It reports the CMFB tail and CMFB pair margins for the full CMFB current of OTA 3 and OTA 4 and the steered part of OTA 1 and OTA 2, at codes 0 and 31 and every corner (CMFB tail worst 74 mV, at ff_cold, code 31, in doc/sizing.rst). The OTA's own row follows with it (``release1:cell:ota``).
    * - B1
      - ngspice 45 refuses a seed of 0 with only a warning, and a circuit loaded with an ``*_mm`` section draws from an unseeded generator unless a seed of 1 or more is set first. Simulated.
      - high
@@ -210,3 +210,60 @@ The rules taken from the second review change the plan, and the primitives added
      - Covered now
 
 The reviewer found these to hold: the 234 uA current table, the loss of CM control in OTA 1 and OTA 2 at I_T/4 (simulated), the settling of two CM loops on one node (simulated), the systematic CM error of unit mirrors well inside 25 mV, f0 staying at w0 with a grounded capacitor on HP, the planted faults being unaffected by the CM gate, and gradient cancellation in the two-row pair with a strip between its rows.
+
+Review of the sizing
+--------------------
+
+The plan changed with the first sizing, so one fresh reviewer read only the requirements (the two locked limits files), the plan and the sizing of commit 9293ee0 (doc/sizing.rst with its report). The reviewer built a transistor-level biquad of its own from those sizes, with an ideal DAC current and a topology taken from the plan, and ran it in ngspice 45 at the three corners without mismatch, outside the repository. Those figures are the reviewer's and not the project's own. The first sizing had pairs of 6 units of 4/0.5 um per side, C2 of 12 units and B = 20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 35 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - What we do
+     - Status
+   * - S1
+     - cm_step fails at every corner and both code ends. After the 20 mV VCM step HP overshoots 23 to 33 %, BP 42 to 44 % and LP 38 to 40 %, against 20 %. The CMFB diode node (1 diode and 8 load units of PMOS gate, or 2 and 16) puts a pole near 17 MHz, well below the CM unity-gain frequency. Simulated.
+     - high
+     - The CM loop is designed with the OTA, with its own phase-margin figure and the single-OTA and HP CM step cases (less CMFB gain, less gate on the diode node, or another CMFB). Grounded CM capacitors would raise Q.
+     - Not built yet. ``release1:cell:ota``, ``biquad:spec:cm_step*``
+   * - S2
+     - Q higher than predicted: 0.777, 0.771 and 0.786 at tt, ss_hot and ff_cold against 0.758, 0.751 and 0.766, and 0.7957 at ff_cold with drain diffusion, over the 0.7918 limit. Simulated.
+     - high
+     - The tables gained the drain capacitance of one finger (Cgd and junction), and the sizing counts every drain and gate on each node. With that, the first sizing reads 0.788 at ff_cold in the sizing's own estimate. C2 is now 14 units against 6, and the sizing fails when Q leaves the window narrowed by 3 %.
+     - Covered in the sizing. The kept sizing reads Q = 0.725 to 0.743, held against the ideal G-element deck in ``tests/test_biquad_ideal.py``. The transistor-level Q waits for the OTA and the trim bench (``biquad:spec:q*``).
+   * - S3
+     - THD fails at ff_cold: −38.4 dB (tt −41.5, ss_hot −46.1) at 1 MHz and 100 mVpp. The weak-inversion pairs have a linear range of about nkT/q, and the IN pair of OTA 1 sees the whole input. Simulated.
+     - high
+     - The sizing estimates THD from each pair's large-signal transfer in the node equations and fails above −43 dB. It read −40.2 dB for the first sizing, 1.8 dB better than the reviewer's run, hence the 3 dB. Pairs of L = 1 um in moderate inversion were chosen (12 um² per device).
+     - Covered in the sizing. The kept sizing reads −43.1 dB at ff_cold. The pair model's third harmonic is held against an ngspice sweep within 1 dB (``tests/test_sizing.py``). The filter's THD waits for the thd bench (``biquad:spec:thd*``).
+   * - S4
+     - Little trim range at the top for ss_hot: 6.0 % beyond 10 MHz at code 31 (5.6 % with diffusion) against 7.3 % in the report, with 3 % needed after extraction. Simulated.
+     - medium
+     - The sizing now counts drains and gates, and the base is chosen for the kept candidate over every B from 12 to 20.
+     - Open. The kept sizing reads 6.2 % at ss_hot. The run against the extracted netlist waits for the trim bench (``biquad:spec:f0_trimmed*``).
+   * - S5
+     - Noise only sized at tt, while the row holds at every corner: ss_hot reads 209.8 uVrms. Simulated.
+     - medium
+     - The sizing estimates noise at every corner's trimmed code.
+     - Covered in the sizing, and unmet. The kept sizing reads 207 to 248 uVrms (``release1:stretch:output_noise``).
+   * - S6
+     - The HP common mode sits 22 to 25 mV above VCM at ff_cold, because the fixed 3/16 diode share is drawn at full current while the tails deliver 91 to 96 %. Simulated.
+     - medium
+     - The fixed share must follow the tail's delivered current (a share at a matched low VDS, or fewer units), or a larger part is steered.
+     - Not built yet. ``release1:cell:ota``
+   * - S7
+     - The DAC is not sized: no W or L for the cells, the IREF diode of 51 cells, the switches or the PMOS mirrors. For the 15 to 16 step the cell sigma must stay under about 5.7 % (3 sigma), which in weak inversion needs WL of about 3.7 um² per cell. Reasoned.
+     - medium
+     - The DAC cells are sized with the trim DAC (L of 2 um or more, moderate or strong inversion), with the cell sigma and the worst DNL at the MSB in its report.
+     - Not built yet. ``release1:cell:trim_dac``
+   * - S8
+     - The 30 fF allowance per wire is optimistic for the drains on HP, where each wire carries 144 um of PMOS and 96 um of NMOS width. Simulated (Q rose by 0.0097 at ff_cold with diffusion).
+     - low to medium
+     - Drains are counted from the table, and the allowance is left for routing.
+     - Covered in the sizing
+
+The reviewer found these to hold in its own circuit: tail and CMFB margins of about 95 mV or more, the CMFB diode at 0.652 V at ss_hot and code 31, trimmed codes of 14, 28 and 6, half-steps of 1.34, 0.92 and 1.80 %, a smallest step of 1.70 % without mismatch, a passband gain of −0.064 to −0.079 dB, about 214 uA from VDD and IREF at code 16, and the MIM unit and the quantization of I_unit.

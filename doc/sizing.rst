@@ -3,12 +3,12 @@ Sizing of the biquad
 
 Every size of the filter comes from ``tidegen.design.sizing``, which reads the gm/ID tables under views/gmid/ and the kit's MIM terms and prints the tables at the end of this note. ``make sizing`` writes them to doc/sizing_report.rst, and a test fails when that file no longer matches what the code prints.
 
-The four OTAs are identical. One simple pair delivers G = gm/2 into a floating load, so with C2 = 2 C1 the lowpass has Q = sqrt(C1/C2) = 0.7071 and w0 = G / sqrt(C1 C2). The lcapy derivation in ``tidegen.design.formulas`` builds the four-OTA biquad from pairs, tails, loads and an ideal CM feedback, and its test shows w0 and Q equal to sqrt(G1 G3 G4 / (G2 C1 C2)) and sqrt(G1 G4 C1 / (G2 G3 C2)) with G = gm/2 ("MOSFET-C and gm-C filters", section "Universal biquad section with 4 OTAs").
+The four OTAs are identical. One simple pair delivers G = gm/2 into a floating load, so the lowpass has Q = sqrt(C1/C2) and w0 = G / sqrt(C1 C2). The lcapy derivation in ``tidegen.design.formulas`` builds the four-OTA biquad from pairs, tails, loads and an ideal CM feedback, and its test shows w0 and Q equal to sqrt(G1 G3 G4 / (G2 C1 C2)) and sqrt(G1 G4 C1 / (G2 G3 C2)) with G = gm/2 ("MOSFET-C and gm-C filters", section "Universal biquad section with 4 OTAs").
 
 gm/ID tables
 ------------
 
-``make gmid`` (``python -m tidegen.design.gmid``) runs one ngspice job per device, corner and length, spread over the cores, and writes one CSV file per device and corner. Each row gives ID/W, gm/ID, gm/gds, VTH, the gate capacitance per um and the input-referred noise density times W at five frequencies from 10 kHz to 100 MHz, so flicker noise is in the table.
+``make gmid`` (``python -m tidegen.design.gmid``) runs one ngspice job per device, corner and length, spread over the cores, and writes one CSV file per device and corner. Each row gives ID/W, gm/ID, gm/gds, VTH, the gate and drain capacitance per um and the input-referred noise density times W at five frequencies from 10 kHz to 100 MHz, so flicker noise is in the table. The drain capacitance holds Cgd and the junction of one finger's drain as the primitives draw it. ``make tables`` builds the same files into build/, and the sign-off holds them equal to the committed ones.
 
 .. list-table::
    :header-rows: 1
@@ -28,31 +28,40 @@ gm/ID tables
    * - VGS
      - 0.2 to 1.3 V in 25 mV steps
 
-The kit bins its models by finger width. Two fingers of 4 um agree with the table within 0.5 %, while one finger of 8 um is 6 % (nfet) and 15 % (pfet) off in current, so the sizing draws every device in fingers of 3 to 5 um. ``tests/test_gmid.py`` keeps the 8 um case as a listed miss. The table reproduces the architecture's starting point (nfet 4/0.5 um at 15 uA: gm/ID 13.92, 11.59 and 16.33 /V at tt, ss_hot and ff_cold).
+The kit bins its models by finger width. Two fingers of 4 um agree with the table within 0.5 %, while one finger of 8 um is 6 % (nfet) and 15 % (pfet) off in current, so the sizing draws every device in fingers of 3 to 5 um. ``tests/test_gmid.py`` keeps the 8 um case as a listed miss. The tables reproduce the starting point of the plan. ``load_table("nfet_01v8", corner).at(0.5, 0.9, id_w=15e-6 / 4)`` (4/0.5 um at 15 uA, VDS 0.9 V) gives gm/ID 13.92, 11.59 and 16.32 /V and VGS 0.730, 0.709 and 0.745 V at tt, ss_hot and ff_cold.
 
-How each size is chosen
------------------------
+How the sizes are chosen
+------------------------
 
-* The pair takes a gate area per device and the length, from 0.5, 1 and 2 um, that gives the largest gm at code 16 while the DC gain of both OTA forms stays above 34 at every corner (twice the 17 V/V that the passband row needs). It comes out at L = 0.5 um, in weak inversion (gm/ID near 20 /V), six units of 4 um per side.
-* The gate area is 12 um² rather than the 8 um² of the first plan. With the same command and 8 um² the flicker-aware estimate was 216.6 uVrms, over the 200 uVrms stretch limit, and 16 um² gave 181.8 uVrms but Q 0.766 at tt, since every pair gate loads HP.
-* Tail units run at gm/ID 20 (L = 1 um) for a low saturation voltage. Loads are PMOS units of L = 1 um at gm/ID 14, which keeps the CMFB diode's VSG near 1 V so that the CMFB pairs stay saturated at 1.62 V. CMFB devices are single 3 um fingers of L = 1 um.
-* One tail is 16 units, a load of OTA 3 and OTA 4 is 4 PMOS units and one of OTA 1 and OTA 2 is 8, and the CMFB diode is 1 or 2 units, so every mirror is drawn from identical units.
-* The MIM unit is set so that tt lands at code 13.5. The capacitance across BP and LP counts the MIM units with the kit's area and edge terms, the wiring of the MIM array, the gates that each node drives, an allowance of 30 fF per wire for drains and routing, and the 50 fF bench load on each output wire. The array's wiring is scaled with the unit's side from the extraction of mim_c1c2 in ``signoff run signoff/primitives.toml`` at 94f350e (115.4 fF across C1, 172.3 fF across C2, and 84 fF and 96 fF from each wire to the dummies and substrate).
-* f0 and Q are read from the derived transfer function as the trim bench reads them, the −90° crossing and the gain there over the gain at 10 kHz, with the grounded capacitance of HP included. The HP pole and the parasitic ratio of BP to LP raise Q from 0.7071 to about 0.758 at tt, which is inside the 0.6222 to 0.7918 window.
+Tail units run at gm/ID 20 (L = 1 um) for a low saturation voltage. Loads are PMOS units of L = 1 um at gm/ID 14, which keeps the CMFB diode's VSG near 1 V so that the CMFB pairs stay saturated at 1.62 V. CMFB devices are single 3 um fingers of L = 1 um. One tail is 16 units, a load of OTA 3 and OTA 4 is 4 PMOS units and one of OTA 1 and OTA 2 is 8, and the CMFB diode is 1 or 2 units, so every mirror is drawn from identical units.
+
+The pair, the tail current and the capacitor ratio are searched together. Each candidate (tail current of 28 or 32 uA at code 16, pair length 0.5 or 1 um, gate area 12, 16 or 24 um² per device, C2 of 12 or 14 units against 6 of C1) is sized at three bases, and the report lists every candidate with its worst THD, noise and Q. A candidate must meet every limit below and keep the supply under 270 uA, so that the simulated total may differ from the table by 10 %. Of those, the lowest current that meets the 200 uVrms noise limit is kept, and where none does, the lowest current within 5 % of the lowest noise.
+
+* The pair comes out at L = 1 um, 12 um² per device (three units of 4/1 um per side), in moderate inversion. The THD row rules out L = 0.5 um. With the input pair of OTA 1 seeing the whole 100 mVpp input, every 0.5 um candidate reads −38.8 to −40.4 dB in the estimate, against a limit of −40 dB.
+* C2 is 14 units rather than the 12 of the plan. The HP pole, the drains and gates on each node and the wiring of the MIM array raise Q by about 6 % over sqrt(C1/C2), so with 12 units Q would sit at 0.80 in the estimate, above 0.7918 at ff_cold. With 14 units Q is 0.725 to 0.743.
+* The MIM unit is set so that tt lands at code 13.5. The capacitance across BP and LP counts the MIM units with the kit's area and edge terms, the wiring of the MIM array, the gates that each node drives, the drains on it, an allowance of 30 fF per wire for routing, and the 50 fF bench load on each output wire. The array's wiring is scaled with the unit's side and C2's unit count from the extraction of mim_c1c2 in ``signoff run signoff/primitives.toml`` at 94f350e (115.4 fF across C1, 172.3 fF across C2, and 84 fF and 96 fF from each wire to the dummies and substrate). The drain capacitance of the two-finger load units is taken per finger without the shared drain, which overstates it by about 30 % and so reads Q a little high.
+* f0 and Q are read from the derived transfer function as the trim bench reads them, the −90° crossing and the gain there over the gain at 10 kHz. The lowpass with the grounded capacitance of HP has a constant numerator, so the crossing lies where the real part of the denominator vanishes.
 
 Trim and bias
 -------------
 
-The tail current is I_unit × (B + code). Of B from 12 to 20, the sizing keeps the one furthest inside its nearest limit: a low B widens the range and a high B narrows the steps. The DAC cell carries a quarter of I_unit (the tail mirror is 1:4), and the IREF diode is a whole number of DAC cells, so I_unit is quantized to 4 IREF / N.
+The tail current is I_unit × (B + code). For the kept candidate every B from 12 to 20 is tried, and the one furthest inside its nearest limit is kept: a low B widens the range and a high B narrows the steps. The DAC cell carries a quarter of I_unit (the tail mirror is 1:4), and the IREF diode is a whole number of DAC cells, so I_unit is quantized to 4 IREF / N.
 
-The sizing fails when the total at code 16 exceeds 300 uA, when code 31 at any corner reaches less than 5 % beyond 10 MHz or code 0 less than 5 % below it (3 % with ``--stage extracted``, for the run against the extracted netlist), when the half-step beside any corner's trimmed code exceeds 2.5 %, when any VDS margin below goes negative, or when the DC gain falls under 34. The fast corner has the widest steps, since it trims at the lowest code.
+The sizing fails when the total at code 16 exceeds 300 uA, when code 31 at any corner reaches less than 5 % beyond 10 MHz or code 0 less than 5 % below it (3 % with ``--stage extracted``, for the run against the extracted netlist), or when the half-step beside any corner's trimmed code exceeds 2.5 %. The fast corner has the widest steps, since it trims at the lowest code. It also fails when a VDS margin below goes negative, the DC gain falls under 34, the THD estimate is above −43 dB or Q leaves the window 0.6222 to 0.7918 narrowed by 3 % at each end.
 
 A VDS margin is the drain voltage left above max(2/(gm/ID), 4 kT/q), taken with the input common mode 25 mV below VCM (third review, A4). The tail's VDS is its pair's source node with body effect. The table also gives the current the tail loses at that low VDS against its diode, which sits at VDS = VGS, and the sizing takes that loss into G. The CMFB tail and pair margins cover both CMFB currents, the full one of OTA 3 and OTA 4 and the steered part of OTA 1 and OTA 2 (third review, A5).
+
+Distortion
+----------
+
+Each pair's large-signal transfer comes from the table's ID(VGS) curve at its bias, fitted with a fifth-order polynomial in log ID, with the tail held fixed. In the node equations each OTA's current G·v is replaced by that transfer, and what it adds beyond G·v is carried to the output through the transimpedance of its node at each harmonic from 2 to 9. The node voltages are those of the linear filter at 1 MHz with 100 mVpp differential at the input. The IN and LP pairs of OTA 1 each see nearly the whole input, and their distortion cancels only in part. The estimate of −40.2 dB for the first sizing read 1.8 dB better than a transistor-level run of the same sizes (the review below), so the sizing asks for −43 dB.
 
 Noise
 -----
 
-Each device's drain noise gm² S_vg(f) reaches its floating node as half a current, so it adds a quarter of its density to the differential current of its OTA. Tails and CMFB act on the common mode and are left out. The transimpedances from HP, BP and LP to the output come from the lcapy derivation, and the sum is integrated from 10 kHz to 100 MHz at tt and the trimmed code. The table's densities are joined on log-log axes between their five frequencies. The ideal-element test holds the transimpedances against ngspice's .noise within 2 %.
+Each device's drain noise gm² S_vg(f) reaches its floating node as half a current, so it adds a quarter of its density to the differential current of its OTA. Tails and CMFB act on the common mode and are left out. The transimpedances from HP, BP and LP to the output come from the lcapy derivation, and the sum is integrated from 10 kHz to 100 MHz at each corner's trimmed code. The table's densities are joined on log-log axes between their five frequencies. The ideal-element test holds the transimpedances against ngspice's .noise within 2 %.
+
+The kept sizing misses the 200 uVrms stretch limit, at 207 to 248 uVrms. No candidate that meets the THD row also meets it: the 0.5 um pairs that reach 174 uVrms are too nonlinear, and the 1 um pairs give less gm per current, so less capacitance and more kT/C for the same f0.
 
 Checks against a second simulation
 ----------------------------------
@@ -66,6 +75,9 @@ Checks against a second simulation
    * - G of one OTA and the tail node
      - ngspice operating point of the sized pair at tt, code 16: G within 2 % of gm/2 and far from gm, the node within 5 mV
      - tests/test_sizing.py
+   * - the pair's third harmonic at 50 mV peak
+     - ngspice DC sweep of the sized pair at tt and ff_cold, within 1 dB
+     - tests/test_sizing.py
    * - f0 and Q predicted per corner
      - the ideal G-element biquad in ngspice with the sizing's capacitances, within 0.5 %
      - tests/test_biquad_ideal.py
@@ -73,16 +85,17 @@ Checks against a second simulation
      - ngspice AC current of one kit unit at each corner, within 0.1 %
      - tests/test_corners.py
    * - table values
-     - a direct ngspice run of two 4 um fingers, within 0.5 %
+     - a direct ngspice run of two 4 um fingers, within 0.5 %, and of the drain capacitance of one finger, within 2 %
      - tests/test_gmid.py
 
 Not done yet
 ------------
 
 * The sizing has not been run against a simulated trim sweep. That needs the OTA and the trim bench, and the comparison of the current table with the simulated supply current (within 10 %) waits for the supply bench.
-* The 30 fF per wire is an allowance. The first extraction of the OTA replaces it.
-* The tail's current loss at its low VDS is interpolated between the table's curves at 0.1 and 0.2 V. A probe at VDS = 0.15 V found the interpolated current 5 % above a direct simulation, so the loss (5 % to 9 % here) is known only to a few percent.
-* The noise estimate has not been held against a transistor-level noise bench.
+* The 30 fF per wire is an allowance for routing. The first extraction of the OTA replaces it.
+* The tail's current loss at its low VDS is interpolated between the table's curves at 0.1 and 0.2 V. A probe at VDS = 0.15 V found the interpolated current 5 % above a direct simulation, so the loss (5 % to 11 % here) is known only to a few percent.
+* The THD and noise estimates have not been held against a transistor-level bench of our own. The review below ran one of its own on the first sizing.
+* The CM loop and the DAC are not sized here (review findings S1, S6 and S7).
 
 Figures
 -------

@@ -146,6 +146,16 @@ def test_unloaded_figures_are_the_design_values(tmp_path):
     # The MIM units alone are smaller than everything the sizing puts across BP and LP, so f0 sits above 10 MHz here
     design = G / (2 * math.pi * math.sqrt(C1 * C2)) / 1e6
     assert within(nominal["f0_mhz"], design) and within(swapped["f0_mhz"], design)
+    assert within(nominal["q"], math.sqrt(C1 / C2))
+    assert within(swapped["q"], math.sqrt(C2 / C1))
+
+
+def test_swapped_plan_ratio_reads_q_1414(tmp_path):
+    """C2 = 2 C1, the ratio of the plan before the parasitics are centred: Q = 0.7071, and 1.414 with C1 and C2
+    swapped, so a swapped sense of the Q measurement is caught."""
+    plan = Case(c1=C1, c2=2 * C1, load=0.0)
+    nominal = measure(plan, tmp_path / "nominal")
+    swapped = measure(replace(plan, c1=2 * C1, c2=C1), tmp_path / "swapped")
     assert within(nominal["q"], 1 / math.sqrt(2))
     assert within(swapped["q"], 1.414)
 

@@ -23,15 +23,17 @@ def committed_rows(device="nfet_01v8", corner="tt", length=1.0):
     return [line for line in committed_lines(device, corner)[2:] if float(line.split(",")[0]) == length]
 
 
-def write_synthetic(folder: Path, gm_id, gm_gds=lambda length, vds, vsb, vgs: 20 + vgs) -> Path:
-    """A table of made-up nfet curves whose gm_id and gm_gds are functions of (length, vds, vsb, vgs)."""
+def write_synthetic(folder: Path, gm_id, gm_gds=lambda length, vds, vsb, vgs: 20 + vgs,
+                    cdd_w=lambda length, vds, vsb, vgs: 0.7e-15) -> Path:
+    """A table of made-up nfet curves whose gm_id, gm_gds and cdd_w are functions of (length, vds, vsb, vgs)."""
     rows = []
     for length in LENGTHS:
         for vds, vsb in curves("nfet_01v8"):
             for vgs in VGS:
                 current = 1e-9 * np.exp(8 * vgs) * (1 + vds) * (1 - vsb)
                 rows.append((length, vds, vsb, vgs, current, gm_id(length, vds, vsb, vgs), gm_gds(length, vds, vsb, vgs),
-                             0.5 + vsb, 1e-15, *(1e-12 / frequency for frequency in gmid.FREQUENCIES)))
+                             0.5 + vsb, 1e-15, cdd_w(length, vds, vsb, vgs),
+                             *(1e-12 / frequency for frequency in gmid.FREQUENCIES)))
     text = "\n".join([comment("nfet_01v8", "tt"), ",".join(COLUMNS), *map(format_row, rows)]) + "\n"
     (folder / "nfet_01v8_tt.csv").write_text(text)
     return folder
@@ -86,7 +88,7 @@ def test_grid_point_is_the_row(table):
     values = dict(zip(COLUMNS, map(float, row.split(","))))
     point = table.at(1.0, 0.8, 0.0, vgs=0.7)
 
-    for name in ("vgs", "id_w", "gm_id", "gm_gds", "vth", "cgg_w"):
+    for name in ("vgs", "id_w", "gm_id", "gm_gds", "vth", "cgg_w", "cdd_w"):
         assert getattr(point, name) == pytest.approx(values[name], rel=1e-12)
     assert point.svg_w == pytest.approx([values[name] for name in gmid.NOISE_COLUMNS], rel=1e-12)
     assert point.frequencies == gmid.FREQUENCIES and point.svg(1e4) == point.svg_w[0]
@@ -103,39 +105,50 @@ def test_grid_point_is_the_row(table):
 @pytest.mark.parametrize("low, high", [(0.0, 0.2), (0.2, 0.4)])
 @pytest.mark.parametrize("share", [0.25, 0.75])
 def test_between_two_vsb_values(table, low, high, share):
-    ends = [table.at(1.0, 0.8, vsb, id_w=1e-6).vgs for vsb in (low, high)]
-    assert ends[0] < ends[1]
+    ends = [table.at(1.0, 0.8, vsb, id_w=1e-6) for vsb in (low, high)]
+    assert ends[0].vgs < ends[1].vgs and ends[0].cdd_w > ends[1].cdd_w
     point = table.at(1.0, 0.8, low + share * (high - low), id_w=1e-6)
-    assert point.vgs == pytest.approx((1 - share) * ends[0] + share * ends[1], rel=1e-12)
+    for name in ("vgs", "cdd_w"):
+        weighed = (1 - share) * getattr(ends[0], name) + share * getattr(ends[1], name)
+        assert getattr(point, name) == pytest.approx(weighed, rel=1e-12)
     assert point.id_w == pytest.approx(1e-6, rel=1e-12)
 
 
 @pytest.mark.parametrize("low, high", [(0.1, 0.2), (0.4, 0.8), (0.8, 1.2)])
 @pytest.mark.parametrize("share", [0.25, 0.75])
 def test_between_two_vds_values(table, low, high, share):
-    ends = [table.at(0.5, vds, gm_id=12).id_w for vds in (low, high)]
-    assert ends[0] != ends[1]
+    ends = [table.at(0.5, vds, gm_id=12) for vds in (low, high)]
+    assert ends[0].id_w != ends[1].id_w and ends[0].cdd_w > ends[1].cdd_w
     point = table.at(0.5, low + share * (high - low), gm_id=12)
-    assert point.id_w == pytest.approx((1 - share) * ends[0] + share * ends[1], rel=1e-12)
+    for name in ("id_w", "cdd_w"):
+        weighed = (1 - share) * getattr(ends[0], name) + share * getattr(ends[1], name)
+        assert getattr(point, name) == pytest.approx(weighed, rel=1e-12)
 
 
 def test_between_vds_and_vsb_values_at_once(table):
-    corners = {(vds, vsb): table.at(1.0, vds, vsb, id_w=1e-6).vgs for vds in (0.4, 0.8) for vsb in (0.2, 0.4)}
-    expected = sum((0.75 if vds == 0.4 else 0.25) * 0.5 * vgs for (vds, vsb), vgs in corners.items())
-    assert table.at(1.0, 0.5, 0.3, id_w=1e-6).vgs == pytest.approx(expected, rel=1e-12)
+    corners = {(vds, vsb): table.at(1.0, vds, vsb, id_w=1e-6) for vds in (0.4, 0.8) for vsb in (0.2, 0.4)}
+    point = table.at(1.0, 0.5, 0.3, id_w=1e-6)
+    for name in ("vgs", "cdd_w"):
+        expected = sum((0.75 if vds == 0.4 else 0.25) * 0.5 * getattr(found, name) for (vds, vsb), found in corners.items())
+        assert getattr(point, name) == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("axis", ["VDS", "VSB"])
 @pytest.mark.parametrize("slope", [50, -50])
 def test_rising_and_falling_neighbours(tmp_path, axis, slope):
-    # gm_gds moves along one axis only, upward or downward
+    # gm_gds moves along one axis only, upward or downward, and cdd_w the other way
     def sloped(length, vds, vsb, vgs):
         return 100 + slope * (vds if axis == "VDS" else vsb)
 
-    table = load_table("nfet_01v8", "tt", write_synthetic(tmp_path, flat, sloped))
+    def drain(length, vds, vsb, vgs):
+        return (2 - slope / 100 * (vds if axis == "VDS" else vsb)) * 1e-15
+
+    table = load_table("nfet_01v8", "tt", write_synthetic(tmp_path, flat, sloped, drain))
     vds, vsb = (0.5, 0.2) if axis == "VDS" else (0.8, 0.25)
-    expected = 100 + slope * (0.5 if axis == "VDS" else 0.25)
-    assert table.at(1.0, vds, vsb, vgs=0.7).gm_gds == pytest.approx(expected, rel=1e-9)
+    moved = 0.5 if axis == "VDS" else 0.25
+    point = table.at(1.0, vds, vsb, vgs=0.7)
+    assert point.gm_gds == pytest.approx(100 + slope * moved, rel=1e-9)
+    assert point.cdd_w == pytest.approx((2 - slope / 100 * moved) * 1e-15, rel=1e-9)
 
 
 # BRANCH AND SIDE
@@ -249,7 +262,7 @@ def test_one_key_is_needed(table, keys):
 # Each case is the committed nfet_01v8 tt table cut to its comment, its header and its first 20 rows (41 rows for
 # the truncated case), with one edit. garbled() rebuilds a case from the table, and a test holds the files equal to it.
 GARBLED = {
-    "truncated": r"line 43 has 6 fields, where 14 are needed",
+    "truncated": r"line 43 has 6 fields, where 15 are needed",
     "not_a_number": r"line 14: id_w is '\d\.\d+e-O\d+', not a number",
     "not_finite": r"line 10: cgg_w is '1e999', which is not finite",
     "missing_column": r"columns l_um,vds,vsb,vgs,id_w,gm_id,vth,.*; missing \['gm_gds'\], extra \[\]",
@@ -369,6 +382,29 @@ def test_wider_device_agrees_with_the_table(library, tmp_path, device, current, 
     assert point.svg(1e4) > 5 * point.svg(1e8)
 
 
+# The primitives share the diffusion between two fingers, which gives 23 % less drain capacitance per um than the
+# table's fingers at this bias, so the table's finger is checked alone with its own diffusion.
+@pytest.mark.parametrize("gate, agrees", [(0, True), (1, False)])
+def test_drain_capacitance_agrees_with_the_table(library, tmp_path, gate, agrees):
+    # With gate = 1 the gate is driven as well, so the drain current also carries gm and the gate-drain transcapacitance
+    model, frequency = gmid.DEVICES["nfet_01v8"], gmid.CAPACITANCE_FREQUENCY
+    point = load_table("nfet_01v8", "tt").at(1.0, 0.8, 0.0, id_w=14e-6 / 8.0)
+    lines = [f"{model} W = 4 um L = 1 um drain capacitance at one point", *header(library, "tt"),
+             f"Vg g 0 dc {point.vgs:.9g} ac {gate}", "Vd d 0 dc 0.8 ac 1",
+             f"X0 d g 0 0 {model} w={gmid.WIDTH:g} l=1 {gmid.DIFFUSION}",
+             ".control", "set num_threads=1", "op", "let drain_a = abs(i(vd))", "print drain_a",
+             f"ac lin 1 {frequency:g} {frequency:g}", f"let drain_f = -imag(i(vd))/(2*pi*{frequency:g})", "print drain_f",
+             ".endc", ".end"]
+    figures = read_figures(run_ngspice("\n".join(lines) + "\n", tmp_path), ["drain_a", "drain_f"])
+
+    assert figures["drain_a"] == pytest.approx(point.id_w * gmid.WIDTH, rel=0.005)
+    measured = figures["drain_f"] / gmid.WIDTH
+    if agrees:
+        assert measured == pytest.approx(point.cdd_w, rel=0.02)
+    else:
+        assert abs(measured / point.cdd_w - 1) > 0.5
+
+
 # GENERATION
 def test_regenerated_rows_are_the_committed_rows(regenerated):
     rows = [format_row(row) for row in read_curves(regenerated, "nfet_01v8", 1.0)]
@@ -379,6 +415,11 @@ def test_regenerated_rows_are_the_committed_rows(regenerated):
 @pytest.mark.parametrize("change, message", [
     (lambda log: log.replace("\ncgg 3 0.7 ", "\ncgg 3 0.7 x", 1), r"cgg 3 at VGS 0\.7 is .*not 1 finite numbers"),
     (lambda log: re.sub(r"(?m)^noise 5 1\.3 .*\n", "", log), r"missing \['noise 5 at VGS 1\.3'\]"),
+    (lambda log: re.sub(r"(?m)^cdd 7 0\.55 .*\n", "", log), r"missing \['cdd 7 at VGS 0\.55'\]"),
+    (lambda log: re.sub(r"(?m)^(cdd 2 0\.9) .*$", r"\1 1e999", log), r"cdd 2 at VGS 0\.9 is '1e999', not 1 finite numbers"),
+    (lambda log: re.sub(r"(?m)^(cdd 2 0\.9) .*$", r"\1 nan", log), r"cdd 2 at VGS 0\.9 is 'nan', not 1 finite numbers"),
+    (lambda log: re.sub(r"(?m)^(cdd 4 0\.5) (\S+)$", r"\1 -\2", log),
+     r"VDS 0\.2 V, VSB 0\.2 V, VGS 0\.5 V: .* Cdd -3\.\d+e-15 F and the noise .* must all be above 0"),
     (lambda log: log + "point 0 0.2 " + " ".join(["1"] * 7) + "\n", r"point 0 at VGS 0\.2 is echoed twice"),
     (lambda log: log + "point 15 0.2 " + " ".join(["1"] * 7) + "\n", r"point 15 at VGS '0\.2', which is not on the sweep"),
     (lambda log: re.sub(r"(?m)^(point 1 0\.7 \S+ \S+ )\S+", r"\g<1>0", log),

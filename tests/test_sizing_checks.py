@@ -2,8 +2,9 @@ import math
 
 import pytest
 
-from tidegen.design.sizing import (BRANCHES, CODES, F0, Margins, SizingError, Trim, check_ends, check_half_step,
-                                   check_margins, check_supply, saturation_voltage, supply_current)
+from tidegen.design.sizing import (BRANCHES, CODES, F0, MIN_GAIN, THD_TARGET, Margins, SizingError, Trim, check_distortion,
+                                   check_ends, check_gain, check_half_step, check_margins, check_q, check_supply,
+                                   saturation_voltage, supply_current)
 
 
 def trim(corner: str, first: float, ratio: float) -> Trim:
@@ -134,3 +135,52 @@ def test_worst_margin_in_either_order(order):
 def test_saturation_voltage_takes_the_larger_term():
     assert saturation_voltage(10.0, 27.0) == pytest.approx(0.2)
     assert saturation_voltage(25.0, 125.0) == pytest.approx(4 * 0.0343, rel=0.01)
+
+
+# Q, DISTORTION AND GAIN
+def test_q_just_inside_and_past_each_end():
+    low, high = 0.6222 * 1.03, 0.7918 * 0.97
+    check_q({"tt": 0.707, "ss_hot": low + 1e-4, "ff_cold": high - 1e-4})
+    with pytest.raises(SizingError, match=r"Q at ff_cold is 0\.76"):
+        check_q({"tt": 0.707, "ss_hot": low + 1e-4, "ff_cold": high + 1e-4})
+    with pytest.raises(SizingError, match=r"Q at ss_hot is 0\.64"):
+        check_q({"tt": 0.707, "ss_hot": low - 1e-4, "ff_cold": high - 1e-4})
+    with pytest.raises(SizingError, match="no corner"):
+        check_q({})
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_q_in_either_order(order):
+    values = {"a": 0.780, "b": 0.790}
+    with pytest.raises(SizingError, match="Q at b is 0.7900"):
+        check_q({name: values[name] for name in order})
+
+
+def test_distortion_just_inside_and_past_the_target():
+    check_distortion({"tt": -50.0, "ff_cold": THD_TARGET - 0.01})
+    with pytest.raises(SizingError, match=r"THD at ff_cold is -42\.9 dB"):
+        check_distortion({"tt": -50.0, "ff_cold": THD_TARGET + 0.1})
+    with pytest.raises(SizingError):
+        check_distortion({"tt": math.nan})
+    with pytest.raises(SizingError, match="no corner"):
+        check_distortion({})
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_distortion_in_either_order(order):
+    values = {"a": -42.5, "b": -41.0}
+    with pytest.raises(SizingError, match="THD at b is -41.0 dB"):
+        check_distortion({name: values[name] for name in order})
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_gain_just_under_the_limit_in_either_order(order):
+    values = {"a": 40.0, "b": MIN_GAIN - 0.01}
+    with pytest.raises(SizingError, match="DC gain at b falls to 34.0"):
+        check_gain({name: values[name] for name in order})
+    check_gain({"a": 40.0, "b": MIN_GAIN})
+
+
+def test_q_not_a_number_fails():
+    with pytest.raises(SizingError, match="Q at tt is nan"):
+        check_q({"tt": math.nan, "ss_hot": 0.7})

@@ -13,6 +13,7 @@ import numpy as np
 
 from tidegen.design.corners import CORNERS, default_library, header
 from tidegen.design.pelgrom import NUMBER, SimulationError, run_ngspice
+from tidegen.geometry.array import END
 from tidegen.tech.sky130 import KitError
 
 # GRID
@@ -25,9 +26,9 @@ VDS = (0.1, 0.2, 0.4, 0.8, 1.2)                 # V, magnitude
 BODY = {"nfet_01v8": (0.0, 0.2, 0.4), "pfet_01v8": (0.0,)}
 VGS = tuple(round(0.2 + 0.025 * step, 3) for step in range(45))
 FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8)         # Hz
-CAPACITANCE_FREQUENCY = 1e6                     # Hz, of the AC run that gives the gate capacitance
+CAPACITANCE_FREQUENCY = 1e6                     # Hz, of the AC runs that give the gate and drain capacitance
 NOISE_COLUMNS = ("svg_w_10k", "svg_w_100k", "svg_w_1meg", "svg_w_10meg", "svg_w_100meg")
-COLUMNS = ("l_um", "vds", "vsb", "vgs", "id_w", "gm_id", "gm_gds", "vth", "cgg_w", *NOISE_COLUMNS)
+COLUMNS = ("l_um", "vds", "vsb", "vgs", "id_w", "gm_id", "gm_gds", "vth", "cgg_w", "cdd_w", *NOISE_COLUMNS)
 DIGITS = 4
 GRID_TOLERANCE = 1e-6                           # V or um, a value this close to a grid value is on it
 MAX_JOBS = 8
@@ -68,6 +69,10 @@ def _sign(device: str) -> int:
     return 1 if _choice("device", device, DEVICES).startswith("nfet") else -1
 
 
+# Source and drain diffusion of one finger as the primitives draw it, so that Cdd holds its junction
+DIFFUSION = f"ad={WIDTH * END:.4g} as={WIDTH * END:.4g} pd={2 * (WIDTH + END):.4g} ps={2 * (WIDTH + END):.4g}"
+
+
 def deck(device: str, corner: str, length: float, library: Path) -> str:
     """Every (VDS, VSB) curve of one device and length, one device each on a shared gate source.
 
@@ -82,8 +87,8 @@ def deck(device: str, corner: str, length: float, library: Path) -> str:
     for index, vsb in enumerate(BODY[device]):
         lines.append(f"Vb{index} b{index} 0 {-sign * vsb:g}")
     for index, (vds, vsb) in enumerate(curves(device)):
-        lines += [f"Vd{index} d{index} 0 {sign * vds:g}", f"Vs{index} g g{index} 0",
-                  f"X{index} d{index} g{index} 0 b{BODY[device].index(vsb)} {model} w={WIDTH:g} l={length:g}",
+        lines += [f"Vd{index} d{index} 0 dc {sign * vds:g} ac 0", f"Vs{index} g g{index} 0",
+                  f"X{index} d{index} g{index} 0 b{BODY[device].index(vsb)} {model} w={WIDTH:g} l={length:g} {DIFFUSION}",
                   f"H{index} o{index} 0 Vd{index} 1"]
 
     # SWEEP
@@ -100,7 +105,13 @@ def deck(device: str, corner: str, length: float, library: Path) -> str:
     lines += ["destroy all", f"ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}"]
     for index in range(len(curves(device))):
         lines += [f"let cgg = imag(i(vs{index}))/(2*pi*{CAPACITANCE_FREQUENCY:g})", f"echo cgg {index} $vgs $&cgg"]
-    lines.append("destroy all")
+
+    # The drains are driven alone, so each drain current holds Cgd and the junction but no gm
+    lines += ["destroy all", "alter @vg[acmag] = 0", *(f"alter @vd{index}[acmag] = 1" for index in range(len(curves(device)))),
+              f"ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}"]
+    for index in range(len(curves(device))):
+        lines += [f"let cdd = -imag(i(vd{index}))/(2*pi*{CAPACITANCE_FREQUENCY:g})", f"echo cdd {index} $vgs $&cdd"]
+    lines += ["destroy all", "alter @vg[acmag] = 1", *(f"alter @vd{index}[acmag] = 0" for index in range(len(curves(device))))]
     for index in range(len(curves(device))):
         lines += [f"noise v(o{index}) vg dec 1 {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g}", "let frequency = noise1.frequency",
                   "let density = noise1.onoise_spectrum", f"echo noise {index} $vgs $&frequency $&density", "destroy all"]
@@ -108,8 +119,8 @@ def deck(device: str, corner: str, length: float, library: Path) -> str:
 
 
 # FIGURES
-_LINE = re.compile(r"(?m)^(point|cgg|noise) (\d+) (\S+)((?: \S+)+)[ \t]*$")
-_COUNTS = {"point": 7, "cgg": 1, "noise": 2 * len(FREQUENCIES)}
+_LINE = re.compile(r"(?m)^(point|cgg|cdd|noise) (\d+) (\S+)((?: \S+)+)[ \t]*$")
+_COUNTS = {"point": 7, "cgg": 1, "cdd": 1, "noise": 2 * len(FREQUENCIES)}
 
 
 def _grid_index(value: float, grid: tuple[float, ...]) -> int | None:
@@ -148,7 +159,7 @@ def read_curves(log: str, device: str, length: float) -> list[tuple[float, ...]]
     for index, (vds, vsb) in enumerate(curves(device)):
         for step, vgs in enumerate(VGS):
             gate, drain, body, current, gm, gds, vth = found["point", index, step]
-            cgg = found["cgg", index, step][0]
+            cgg, cdd = found["cgg", index, step][0], found["cdd", index, step][0]
             frequencies, density = found["noise", index, step][:len(FREQUENCIES)], found["noise", index, step][len(FREQUENCIES):]
             where = f"{device} L = {length:g} um, VDS {vds:g} V, VSB {vsb:g} V, VGS {vgs:g} V"
             biased = (sign * vgs, sign * vds, -sign * vsb)
@@ -157,11 +168,11 @@ def read_curves(log: str, device: str, length: float) -> list[tuple[float, ...]]
                                       f"not {biased[0]:g}, {biased[1]:g} and {biased[2]:g} V")
             if any(abs(seen / wanted - 1) > 1e-9 for seen, wanted in zip(frequencies, FREQUENCIES)):
                 raise SimulationError(f"{where}: the noise run gives frequencies {_listed(frequencies)} Hz, not {_listed(FREQUENCIES)}")
-            if not min(current, gm, gds, cgg, *density) > 0:
-                raise SimulationError(f"{where}: ID {current:g} A, gm {gm:g} S, gds {gds:g} S, Cgg {cgg:g} F and the noise "
+            if not min(current, gm, gds, cgg, cdd, *density) > 0:
+                raise SimulationError(f"{where}: ID {current:g} A, gm {gm:g} S, gds {gds:g} S, Cgg {cgg:g} F, Cdd {cdd:g} F and the noise "
                                       f"{_listed(density)} must all be above 0")
             noise = [(value / gm) ** 2 * WIDTH for value in density]
-            rows.append((length, vds, vsb, vgs, current / WIDTH, gm / current, gm / gds, vth, cgg / WIDTH, *noise))
+            rows.append((length, vds, vsb, vgs, current / WIDTH, gm / current, gm / gds, vth, cgg / WIDTH, cdd / WIDTH, *noise))
     return rows
 
 
@@ -241,6 +252,7 @@ class Point:
     gm_gds: float
     vth: float                      # V
     cgg_w: float                    # F/um
+    cdd_w: float                    # F/um, with Cgd and the junction of one finger's drain
     svg_w: tuple[float, ...]        # V^2 um/Hz, at each of the frequencies
     frequencies: tuple[float, ...] = FREQUENCIES  # Hz
 
@@ -293,7 +305,7 @@ class Table:
         named = dict(zip(_VALUES, figures))
         return Point(device=self.device, corner=self.corner, length=self.lengths[where], vds=float(vds), vsb=float(vsb),
                      vgs=named["vgs"], id_w=named["id_w"], gm_id=named["gm_id"], gm_gds=named["gm_gds"], vth=named["vth"],
-                     cgg_w=named["cgg_w"], svg_w=tuple(named[column] for column in NOISE_COLUMNS))
+                     cgg_w=named["cgg_w"], cdd_w=named["cdd_w"], svg_w=tuple(named[column] for column in NOISE_COLUMNS))
 
 
 def _finite(value) -> bool:

@@ -26,14 +26,25 @@ CODES = 32
 END_MARGIN = {"schematic": 0.05, "extracted": 0.03}
 HALF_STEP_LIMIT = 0.025
 NOISE_BAND = (1e4, 1e8)
+NOISE_LIMIT = 200e-6        # Vrms, stretch
+NOISE_SPREAD = 0.05         # noise worth trading for a lower current where the limit is out of reach
+THD_LIMIT = -40.0           # dB at 1 MHz, 100 mVpp differential
+THD_FREQUENCY, THD_AMPLITUDE = 1e6, 0.05
+HARMONICS = range(2, 10)
 
 # DESIGN CHOICES
-TAIL_AT_16 = 28e-6          # one input-pair tail at code 16, tt (current table of the plan)
+TAILS = (28e-6, 32e-6)      # one input-pair tail at code 16, tt (28 uA in the current table of the plan)
+SUPPLY_TARGET = 270e-6      # the simulated total may differ from the table by 10 %
+THD_TARGET = THD_LIMIT - 3.0  # the estimate read 1.8 dB low against a transistor-level run of the first sizing
+Q_WINDOW = (0.6222, 0.7918)
+Q_MARGIN = 0.03             # share of the window's ends kept for extraction and mismatch
+SCREEN_BASES = (12, 16, 20)
 BASES = range(12, 21)
 TT_CODE = 13.5              # tt is centred between codes 13 and 14
-C1_UNITS, C2_UNITS = 6, 12  # Q = sqrt(C1/C2) = 0.7071 with four equal OTAs
-PAIR_AREA = 12.0            # um2 of gate per device, for flicker noise (R9)
-PAIR_LENGTHS = (0.5, 1.0, 2.0)
+C1_UNITS = 6
+C2_UNITS = (12, 14)         # Q = sqrt(C1/C2) with four equal OTAs, before the parasitics raise it
+PAIR_AREAS = (12.0, 16.0, 24.0)  # um2 of gate per device, for flicker noise (R9)
+PAIR_LENGTHS = (0.5, 1.0)   # at 2 um the pair's VGS leaves the tail node under 0.1 V
 MIN_GAIN = 34.0             # twice the 17 V/V that the passband row needs
 TAIL_LENGTH, TAIL_GM_ID = 1.0, 20.0
 LOAD_LENGTH, LOAD_GM_ID = 1.0, 14.0
@@ -47,7 +58,7 @@ FINGER, FINGER_RANGE = 4.0, (3.0, 5.0)
 
 # Wiring of the MIM array per um of unit size, from the extraction of mim_c1c2 (6 and 12 units of 9.6 um) in
 # `signoff run signoff/primitives.toml` at 94f350e. The array's buses grow with the unit's side, not its area.
-MIM_REFERENCE_SIZE = 9.6
+MIM_REFERENCE_SIZE, MIM_REFERENCE_UNITS = 9.6, 12
 MIM_COUPLING = {"C1": 115.44e-15, "C2": 172.31e-15}         # F between the two plates' buses
 MIM_GROUND = {"C1": (70.96e-15 + 12.81e-15), "C2": (75.72e-15 + 19.87e-15)}  # F per wire to dummies and substrate
 
@@ -121,6 +132,7 @@ class Bias:
     gm: float
     gds: float
     cgg: float
+    cdd: float
     gm_id: float
     noise: tuple[float, ...]    # input-referred V2/Hz at the table's frequencies
 
@@ -128,7 +140,8 @@ class Bias:
 def bias(table, device: Device, current: float, vds: float, vsb: float = 0.0) -> Bias:
     point = table.at(device.length, vds, vsb, id_w=current / device.total_width)
     gm = point.gm_id * current
-    return Bias(current, point.vgs, vds, vsb, gm, gm / point.gm_gds, point.cgg_w * device.total_width, point.gm_id,
+    return Bias(current, point.vgs, vds, vsb, gm, gm / point.gm_gds, point.cgg_w * device.total_width,
+                point.cdd_w * device.total_width, point.gm_id,
                 tuple(value / device.total_width for value in point.svg_w))
 
 
@@ -168,11 +181,13 @@ def tail_node(table, pair: Device, side_current: float, iterations: int = 40) ->
 # CHOICES
 @dataclass(frozen=True)
 class Choices:
-    tail_at_16: float = TAIL_AT_16
+    tails: tuple[float, ...] = TAILS
     bases: tuple[int, ...] = tuple(BASES)
     iref: float = IREF
-    pair_area: float = PAIR_AREA
+    pair_areas: tuple[float, ...] = PAIR_AREAS
     pair_lengths: tuple[float, ...] = PAIR_LENGTHS
+    c2_units: tuple[int, ...] = C2_UNITS
+    screen_bases: tuple[int, ...] = SCREEN_BASES
     wire_allowance: float = WIRE_ALLOWANCE
     branches: tuple[Branch, ...] = BRANCHES
 
@@ -272,32 +287,19 @@ def width_for(table, length: float, current: float, gm_id: float, vds: float, vs
     return current / table.at(length, vds, vsb, gm_id=gm_id).id_w
 
 
-def size_devices(tbl: dict, choices: Choices) -> dict[str, Device]:
-    """Every size at tt, code 16, from the role's length and gm/ID. The pair's length is picked for gm and gain."""
+def size_devices(tbl: dict, tail: float, area: float, length: float) -> dict[str, Device]:
+    """Every size at tt, code 16: each role's length and gm/ID give its width, and the pair takes its gate area and
+    length from the candidate."""
     nfet, pfet = tbl["nfet_01v8", "tt"], tbl["pfet_01v8", "tt"]
-    tail = choices.tail_at_16
     vdd = CORNERS["tt"].vdd
-
-    devices = {
+    return {
+        "pair": fingered("pair device", "nfet_01v8", FINGER, length, max(1, round(area / length / FINGER))),
         "tail": fingered("tail unit", "nfet_01v8", width_for(nfet, TAIL_LENGTH, tail / 16, TAIL_GM_ID, 0.2), TAIL_LENGTH),
         "load": fingered("load unit", "pfet_01v8", width_for(pfet, LOAD_LENGTH, tail / 8, LOAD_GM_ID, vdd - VCM),
                          LOAD_LENGTH),
         "cmfb": fingered("CMFB device", "nfet_01v8", width_for(nfet, CMFB_LENGTH, tail / 16, CMFB_GM_ID, 0.4, 0.2),
                          CMFB_LENGTH),
     }
-
-    best = None
-    for length in choices.pair_lengths:
-        width = choices.pair_area / length
-        pair = fingered("pair device", "nfet_01v8", FINGER, length, max(1, round(width / FINGER)))
-        gains = [dc_gain(tbl, pair, devices["load"], name, tail) for name in CORNERS]
-        gm = tail_node(nfet, pair, tail / 2).gm
-        if min(gains) >= MIN_GAIN and (best is None or gm > best[0]):
-            best = (gm, pair)
-    if best is None:
-        raise SizingError(f"no pair length of {choices.pair_lengths} um keeps a DC gain of {MIN_GAIN:g} at every corner")
-    devices["pair"] = best[1]
-    return devices
 
 
 def dc_gain(tbl: dict, pair: Device, load: Device, corner: str, tail: float) -> float:
@@ -381,50 +383,77 @@ class Nodes:
 
 
 def wire_capacitance(tbl: dict, devices: dict[str, Device], corner: str, tail: float, choices: Choices) -> dict[str, float]:
-    """Grounded capacitance of one wire of HP, BP and LP, before the MIM array: gates that each node drives and an
-    allowance for drains and routing."""
-    nfet = tbl["nfet_01v8", corner]
-    gate = tail_node(nfet, devices["pair"], tail / 2).cgg
+    """Grounded capacitance of one wire of HP, BP and LP, before the MIM array: the gates that each node drives, the
+    drains on it and an allowance for routing."""
+    nfet, pfet = tbl["nfet_01v8", corner], tbl["pfet_01v8", corner]
+    vdd = CORNERS[corner].vdd
+    pair = tail_node(nfet, devices["pair"], tail / 2)
     sense = tail_node(nfet, devices["cmfb"], tail / 16).cgg
+    single = bias(pfet, replace(devices["load"], units=4), tail / 2, vds=vdd - VCM)
+    double = bias(pfet, replace(devices["load"], units=8), tail, vds=vdd - VCM)
     allowance = choices.wire_allowance
-    return {"HP": 2 * gate + 2 * sense + allowance,      # OTA 3 and OTA 2 pairs, CMFB of OTA 1 and OTA 2
-            "BP": 2 * gate + sense + allowance,          # OTA 4 and OTA 2 pairs, CMFB of OTA 3
-            "LP": gate + sense + allowance + BENCH_LOAD}  # OTA 1 pair, CMFB of OTA 4
+    return {
+        # pairs of OTA 3 and OTA 2, CMFB of OTA 1 and OTA 2, the four pairs and two loads of OTA 1 and OTA 2
+        "HP": 2 * pair.cgg + 2 * sense + 4 * pair.cdd + 2 * double.cdd + allowance,
+        # pairs of OTA 4 and OTA 2, CMFB of OTA 3, the pair and load of OTA 3
+        "BP": 2 * pair.cgg + sense + pair.cdd + single.cdd + allowance,
+        # pair of OTA 1, CMFB of OTA 4, the pair and load of OTA 4, the bench
+        "LP": pair.cgg + sense + pair.cdd + single.cdd + allowance + BENCH_LOAD,
+    }
 
 
-def mim_wiring(size: float) -> dict[str, float]:
-    scale = size / MIM_REFERENCE_SIZE
-    return {name: MIM_COUPLING[name] * scale for name in MIM_COUPLING} | \
-           {f"{name} ground": MIM_GROUND[name] * scale for name in MIM_GROUND}
+def mim_wiring(size: float, c2_units: int) -> dict[str, float]:
+    """The reference's wiring, scaled with the unit's side and, for C2, with its unit count."""
+    scale = {"C1": size / MIM_REFERENCE_SIZE, "C2": size / MIM_REFERENCE_SIZE * c2_units / MIM_REFERENCE_UNITS}
+    return {name: MIM_COUPLING[name] * scale[name] for name in MIM_COUPLING} | \
+           {f"{name} ground": MIM_GROUND[name] * scale[name] for name in MIM_GROUND}
 
 
-def nodes(terms: MimTerms, size: float, wires: dict[str, float], choices: Choices) -> Nodes:
+def nodes(terms: MimTerms, size: float, wires: dict[str, float], c2_units: int) -> Nodes:
     c1 = C1_UNITS * mim_capacitance(terms, size, size)
-    c2 = C2_UNITS * mim_capacitance(terms, size, size)
-    wiring = mim_wiring(size)
+    c2 = c2_units * mim_capacitance(terms, size, size)
+    wiring = mim_wiring(size, c2_units)
     bp = c1 + wiring["C1"] + (wires["BP"] + wiring["C1 ground"]) / 2
     lp = c2 + wiring["C2"] + (wires["LP"] + wiring["C2 ground"]) / 2
     return Nodes(c1, c2, bp, lp, wires["HP"])
 
 
 # MEASUREMENT
+@cache
+def _lowpass_terms():
+    """The lowpass with C_HP as a constant numerator over a polynomial in s, both compiled."""
+    import sympy
+
+    numerator, denominator = sympy.fraction(sympy.cancel(sympy.together(
+        formulas.transfer_functions(hp_capacitor=True)["lowpass"])))
+    if formulas.s in numerator.free_symbols:
+        raise SizingError(f"the lowpass has zeros ({numerator}), so its phase is not read from the denominator alone")
+    arguments = [*formulas.GM, formulas.C1, formulas.C2, formulas.C_HP]
+    coefficients = sympy.Poly(denominator, formulas.s).all_coeffs()[::-1]
+    return sympy.lambdify(arguments, numerator), [sympy.lambdify(arguments, term) for term in coefficients]
+
+
 def measure(g: float, node: Nodes) -> tuple[float, float]:
     """f0 and Q of the lowpass as the trim bench takes them: the -90 degree phase crossing, and the gain there over
-    the gain at 10 kHz."""
-    response = lambda frequency: formulas.lowpass(frequency, g, node.bp, node.lp, node.hp_wire)
-    low, high = 1e5, 1e9
-    if not (response(low).real > 0 and response(high).real < 0):
-        raise SizingError(f"the phase does not cross -90 degrees between {low:g} and {high:g} Hz")
+    the gain at 10 kHz.
 
-    # Between 0 and -270 degrees the real part is negative only past -90.
-    for _ in range(80):
-        middle = math.sqrt(low * high)
-        if response(middle).real < 0:
-            high = middle
-        else:
-            low = middle
-    f0 = math.sqrt(low * high)
-    return f0, abs(response(f0)) / abs(response(1e4))
+    With a constant numerator the phase is -90 degrees where the real part of the denominator at s = jw vanishes,
+    a0 - a2 w^2 = 0 up to third order, so f0 follows from two coefficients.
+    """
+    numerator, coefficients = _lowpass_terms()
+    arguments = (2 * g,) * 4 + (node.bp, node.lp, node.hp_wire)
+    terms = [float(term(*arguments)) for term in coefficients]
+    if len(terms) > 4 or not (terms[0] > 0 and terms[2] > 0):
+        raise SizingError(f"the lowpass denominator {terms} has no single -90 degree crossing")
+
+    def gain(omega: float) -> float:
+        return abs(float(numerator(*arguments)) / sum(term * (1j * omega) ** power for power, term in enumerate(terms)))
+
+    omega = math.sqrt(terms[0] / terms[2])
+    f0 = omega / (2 * math.pi)
+    if not 1e5 < f0 < 1e9:
+        raise SizingError(f"the lowpass crosses -90 degrees at {f0:g} Hz, outside 100 kHz to 1 GHz")
+    return f0, gain(omega) / gain(2 * math.pi * 1e4)
 
 
 # NOISE
@@ -459,12 +488,68 @@ def output_noise(tbl: dict, devices: dict[str, Device], g: float, node: Nodes, t
     return math.sqrt(float(np.trapezoid(total, frequencies)))
 
 
+# DISTORTION
+def pair_transfer(table, pair: Device, tail: float, vds: float, vsb: float):
+    """The differential output current of one pair against its differential input, with the tail held fixed.
+
+    log(ID) is fitted with a fifth-order polynomial over 0.2 V either side of the bias, since the table's own
+    interpolation has kinks at every grid point that would read as distortion.
+    """
+    centre = table.at(pair.length, vds, vsb, id_w=tail / 2 / pair.total_width).vgs
+    grid = [vgs for vgs in gmid.VGS if abs(vgs - centre) <= 0.2]
+    fit = np.polynomial.Polynomial.fit(grid, [math.log(table.at(pair.length, vds, vsb, vgs=vgs).id_w) for vgs in grid], 5)
+
+    def output(inputs):
+        half = np.asarray(inputs, dtype=float) / 2
+        low, high = np.full(half.shape, grid[0]), np.full(half.shape, grid[-1])
+        for _ in range(60):
+            gate = (low + high) / 2
+            above = pair.total_width * (np.exp(fit(gate + half)) + np.exp(fit(gate - half))) > tail
+            high, low = np.where(above, gate, high), np.where(above, low, gate)
+        gate = (low + high) / 2
+        return pair.total_width * (np.exp(fit(gate + half)) - np.exp(fit(gate - half))) / 2
+
+    return output
+
+
+def distortion(tbl: dict, devices: dict[str, Device], node: Nodes, tail: float, corner: str, points: int = 64) -> float:
+    """THD (dB) of the lowpass at 1 MHz and 100 mVpp differential, each pair taken with its own nonlinearity.
+
+    Each OTA's current is replaced by the pairs' large-signal transfer in the node equations, and what it adds beyond
+    G times its input is carried to the output through the transimpedance of its node at each harmonic. The IN pair
+    of OTA 1 sees the whole input, and its distortion is cancelled only by that of the LP pair beside it.
+    """
+    pair = tail_node(tbl["nfet_01v8", corner], devices["pair"], tail / 2)
+    transfer = pair_transfer(tbl["nfet_01v8", corner], devices["pair"], tail, pair.vds, pair.vsb)
+    g = float(transfer(1e-4)) / 1e-4
+    values = formulas.equal_ota_values(g, node.bp, node.lp, node.hp_wire)
+    responses = formulas.transfer_functions(hp_capacitor=True)
+    phasors = {"in": THD_AMPLITUDE}
+    for name, response in (("hp", "highpass"), ("bp", "bandpass"), ("lp", "lowpass")):
+        phasors[name] = THD_AMPLITUDE * formulas.evaluate(responses[response], [THD_FREQUENCY], values)[0]
+
+    angle = 2 * np.pi * np.arange(points) / points
+    wave = {name: np.real(phasor * np.exp(1j * angle)) for name, phasor in phasors.items()}
+    rest = {name: transfer(value) - g * value for name, value in wave.items()}
+    injected = {"HP": rest["in"] - rest["lp"] + rest["bp"] - rest["hp"], "BP": -rest["hp"], "LP": -rest["bp"]}
+
+    power = 0.0
+    for harmonic in HARMONICS:
+        phase = np.exp(-1j * harmonic * angle)
+        output = sum(formulas.injection(harmonic * THD_FREQUENCY, name, g, node.bp, node.lp, node.hp_wire)
+                     * 2 * np.mean(current * phase) for name, current in injected.items())
+        power += abs(output) ** 2
+    return 10 * math.log10(power / abs(phasors["lp"]) ** 2)
+
+
 # SIZING
 @dataclass(frozen=True)
 class Sizing:
     stage: str
     choices: Choices
     devices: dict[str, Device]
+    tail_at_16: float           # A of one tail at code 16, before the DAC's quantization
+    c2_units: int
     base: int
     iref_units: int             # DAC cells in the IREF diode
     step: float                 # A of one tail per code
@@ -475,8 +560,12 @@ class Sizing:
     gains: dict[str, float]
     g: float                    # S at tt, code 16
     g_trimmed: float            # S at tt, trimmed code
-    noise: float                # Vrms at tt, trimmed code
+    noise: dict[str, float]     # Vrms at each corner's trimmed code
+    thd: dict[str, float]       # dB at each corner's trimmed code
     failures: tuple[str, ...] = field(default=())
+    missed: tuple[str, ...] = field(default=())    # short names of the failures
+    candidates: tuple["Sizing", ...] = field(default=(), repr=False)
+    rejected: tuple[tuple[Device, float, str], ...] = field(default=(), repr=False)   # pair, tail and why
 
     def tail(self, code: float) -> float:
         return self.step * (self.base + code)
@@ -493,13 +582,17 @@ class Sizing:
     def total(self) -> float:
         return supply_current(self.tail(16), self.choices.branches)
 
+    @property
+    def q(self) -> dict[str, float]:
+        return {name: trim.q[trim.code] for name, trim in self.trims.items()}
 
-def unit_for(target_g: float, terms: MimTerms, wires: dict[str, float], choices: Choices) -> float:
+
+def unit_for(target_g: float, terms: MimTerms, wires: dict[str, float], c2_units: int) -> float:
     """The MIM unit that puts f0 at F0 for a given G, to the 5 nm grid."""
     low, high = 2.0, 30.0
     for _ in range(40):
         middle = (low + high) / 2
-        f0, _ = measure(target_g, nodes(terms, middle, wires, choices))
+        f0, _ = measure(target_g, nodes(terms, middle, wires, c2_units))
         if f0 > F0:
             low = middle
         else:
@@ -510,19 +603,21 @@ def unit_for(target_g: float, terms: MimTerms, wires: dict[str, float], choices:
     return size
 
 
-def trial(tbl: dict, devices: dict[str, Device], base: int, choices: Choices, library: Path) -> Sizing:
-    """One base B: the IREF diode count, the MIM unit that centres tt at TT_CODE, and the trim tables."""
-    step = choices.tail_at_16 / (base + 16)
+def trial(tbl: dict, devices: dict[str, Device], tail_at_16: float, c2_units: int, base: int, choices: Choices,
+          library: Path) -> Sizing:
+    """One set of devices and one base B: the IREF diode count, the MIM unit that centres tt at TT_CODE, the trim
+    tables, and the noise and distortion at every corner's trimmed code."""
+    step = tail_at_16 / (base + 16)
     iref_units = max(1, round(choices.iref / (step / 4)))
     step = 4 * choices.iref / iref_units
 
     terms = {name: mim_terms(library, name) for name in CORNERS}
     wires = {name: wire_capacitance(tbl, devices, name, step * (base + TT_CODE), choices) for name in CORNERS}
     centre = operating(tbl, devices, "tt", step * (base + TT_CODE))
-    size = unit_for(centre.g, terms["tt"], wires["tt"], choices)
-    node = {name: nodes(terms[name], size, wires[name], choices) for name in CORNERS}
+    size = unit_for(centre.g, terms["tt"], wires["tt"], c2_units)
+    node = {name: nodes(terms[name], size, wires[name], c2_units) for name in CORNERS}
 
-    trims, margins, gains = {}, [], {}
+    trims, margins, gains, noise, thd = {}, [], {}, {}, {}
     for name in CORNERS:
         points = [operating(tbl, devices, name, step * (base + code), code) for code in range(CODES)]
         measured = [measure(point.g, node[name]) for point in points]
@@ -530,46 +625,119 @@ def trial(tbl: dict, devices: dict[str, Device], base: int, choices: Choices, li
         margins += [points[0].margins, points[-1].margins]
         gains[name] = min(point.gain for point in points)
 
-    trimmed = operating(tbl, devices, "tt", step * (base + trims["tt"].code))
-    noise = output_noise(tbl, devices, trimmed.g, node["tt"], trimmed.tail)
-    return Sizing("schematic", choices, devices, base, iref_units, step, size, node, trims, margins, gains,
-                  operating(tbl, devices, "tt", step * (base + 16)).g, trimmed.g, noise)
+        trimmed = points[trims[name].code]
+        noise[name] = output_noise(tbl, devices, trimmed.g, node[name], trimmed.tail, name)
+        thd[name] = distortion(tbl, devices, node[name], trimmed.tail, name)
+
+    return Sizing("schematic", choices, devices, tail_at_16, c2_units, base, iref_units, step, size, node, trims, margins, gains,
+                  operating(tbl, devices, "tt", step * (base + 16)).g,
+                  operating(tbl, devices, "tt", step * (base + trims["tt"].code)).g, noise, thd)
 
 
-def failures(sizing: Sizing, stage: str) -> list[str]:
+def failures(sizing: Sizing, stage: str) -> list[tuple[str, str]]:
+    """Every limit that the sizing misses, as a short name and the message."""
+    checks = {"supply": lambda: check_supply(sizing.total), "trim ends": lambda: check_ends(sizing.trims, stage),
+              "half-step": lambda: check_half_step(sizing.trims), "VDS margin": lambda: check_margins(sizing.margins),
+              "THD": lambda: check_distortion(sizing.thd), "Q": lambda: check_q(sizing.q),
+              "DC gain": lambda: check_gain(sizing.gains)}
     found = []
-    for check in (lambda: check_supply(sizing.total), lambda: check_ends(sizing.trims, stage),
-                  lambda: check_half_step(sizing.trims), lambda: check_margins(sizing.margins)):
+    for name, check in checks.items():
         try:
             check()
         except SizingError as error:
-            found.append(str(error))
-    if min(sizing.gains.values()) < MIN_GAIN:
-        found.append(f"the DC gain falls to {min(sizing.gains.values()):.1f}, under {MIN_GAIN:g}")
+            found.append((name, str(error)))
     return found
+
+
+def check_gain(gains: dict[str, float], limit: float = MIN_GAIN) -> None:
+    if not gains:
+        raise SizingError("no corner's DC gain was given")
+    worst = min(gains, key=gains.get)
+    if not gains[worst] >= limit:
+        raise SizingError(f"the DC gain at {worst} falls to {gains[worst]:.1f}, under {limit:g}")
+
+
+def check_distortion(thd: dict[str, float], limit: float = THD_TARGET) -> None:
+    if not thd:
+        raise SizingError("no corner's distortion was given")
+    worst = max(thd, key=thd.get)
+    if not thd[worst] <= limit:
+        raise SizingError(f"the estimated THD at {worst} is {thd[worst]:.1f} dB, above the {limit:.0f} dB that leaves "
+                          f"{THD_LIMIT - limit:.0f} dB to the {THD_LIMIT:.0f} dB limit")
+
+
+def check_q(q: dict[str, float], window: tuple[float, float] = Q_WINDOW, margin: float = Q_MARGIN) -> None:
+    if not q:
+        raise SizingError("no corner's Q was given")
+    low, high = window[0] * (1 + margin), window[1] * (1 - margin)
+    outside = {corner: max(low - value, value - high) if math.isfinite(value) else math.inf for corner, value in q.items()}
+    worst = max(outside, key=outside.get)
+    if outside[worst] > 0:
+        raise SizingError(f"Q at {worst} is {q[worst]:.4f}, outside {low:.4f} to {high:.4f}, which keeps "
+                          f"{100 * margin:.0f} % to the limits {window[0]} and {window[1]}")
+
+
+def preferred(candidates: list[Sizing]) -> Sizing:
+    """Of the candidates that meet every limit and keep the supply under SUPPLY_TARGET, the lowest current that meets
+    the noise limit at every corner. Where none does, the lowest current within NOISE_SPREAD of the lowest noise.
+    Without any such candidate, the one that misses the fewest limits, then the least distortion."""
+    if not candidates:
+        raise SizingError("no candidate was sized")
+    noise = lambda item: max(item.noise.values())
+    usable = [item for item in candidates if not item.failures and item.total <= SUPPLY_TARGET]
+    quiet = [item for item in usable if noise(item) <= NOISE_LIMIT]
+    if quiet:
+        return min(quiet, key=lambda item: (item.total, noise(item)))
+    if usable:
+        least = min(noise(item) for item in usable)
+        return min((item for item in usable if noise(item) <= least * (1 + NOISE_SPREAD)),
+                   key=lambda item: (item.total, noise(item)))
+    return min(candidates, key=lambda item: (len(item.failures), max(item.thd.values())))
 
 
 def size(choices: Choices = Choices(), stage: str = "schematic", folder: Path | None = None,
          library: Path | None = None) -> Sizing:
-    """Size the filter. Of the bases that meet every limit, the one furthest inside its nearest limit is kept.
+    """Size the filter.
 
-    A low base widens the trim range and a high one narrows the steps, so the ends and the half-step are weighed
-    against their own limits.
+    Each candidate (tail current, pair length and gate area, C2 units) is tried at a few bases and keeps its best.
+    For the preferred candidate every base is tried, and of those that meet every limit the one furthest inside its
+    nearest limit is kept: a low base widens the trim range and a high one narrows the steps.
     """
     if stage not in END_MARGIN:
         raise ValueError(f"stage {stage!r} is not one of {', '.join(END_MARGIN)}")
+    if not choices.bases or not choices.screen_bases:
+        raise SizingError("no base B was given")
     library = library or default_library()
     tbl = tables(folder)
-    devices = size_devices(tbl, choices)
 
+    candidates, rejected = [], []
+    for tail in choices.tails:
+        for length in choices.pair_lengths:
+            for area in choices.pair_areas:
+                devices = size_devices(tbl, tail, area, length)
+                for c2_units in choices.c2_units:
+                    try:
+                        best = best_base(tbl, devices, tail, c2_units, choices.screen_bases, choices, library, stage)
+                    except SizingError as error:
+                        rejected.append((devices["pair"], tail, str(error)))
+                        continue
+                    candidates.append(best)
+    if not candidates:
+        raise SizingError("no candidate could be sized: " + "; ".join(reason for _, _, reason in rejected[:3]))
+
+    chosen = preferred(candidates)
+    best = best_base(tbl, chosen.devices, chosen.tail_at_16, chosen.c2_units, choices.bases, choices, library, stage)
+    return replace(best, candidates=tuple(candidates), rejected=tuple(rejected))
+
+
+def best_base(tbl: dict, devices: dict[str, Device], tail: float, c2_units: int, bases: tuple[int, ...],
+              choices: Choices, library: Path, stage: str) -> Sizing:
     trials = []
-    for base in choices.bases:
-        sizing = trial(tbl, devices, base, choices, library)
+    for base in bases:
+        sizing = trial(tbl, devices, tail, c2_units, base, choices, library)
         found = failures(sizing, stage)
-        trials.append((not found, slack(sizing, stage), replace(sizing, stage=stage, failures=tuple(found))))
-    if not trials:
-        raise SizingError("no base B was given")
-
+        trials.append((not found, slack(sizing, stage), replace(sizing, stage=stage, failures=tuple(text for _, text in found),
+                                                                 missed=tuple(name for name, _ in found))))
     return max(trials, key=lambda item: (item[0], item[1]))[2]
 
 
@@ -611,16 +779,16 @@ def report(sizing: Sizing, command: str) -> str:
     values = [
         ["G of one OTA at code 16, tt", f"{sizing.g * 1e6:.1f} uS"],
         ["G of one OTA at the trimmed code, tt", f"{sizing.g_trimmed * 1e6:.1f} uS"],
-        ["tail current at code 16", f"{sizing.tail(16) * 1e6:.2f} uA"],
+        ["tail current at code 16", f"{sizing.tail(16) * 1e6:.2f} uA (sized for {sizing.tail_at_16 * 1e6:g} uA)"],
         ["base B", f"{sizing.base}"],
         ["tail current per code", f"{sizing.step * 1e9:.1f} nA"],
         ["DAC cell current (tail mirror 1:4)", f"{sizing.dac_cell * 1e9:.1f} nA"],
         ["DAC cells in the IREF diode", f"{sizing.iref_units}"],
         ["MIM unit", f"{sizing.unit_size:.3f} um"],
+        ["C1 and C2 in MIM units", f"{C1_UNITS} and {sizing.c2_units}"],
         ["C1 and C2 (MIM units alone, tt)", f"{tt.c1 * 1e12:.4f} pF, {tt.c2 * 1e12:.4f} pF"],
         ["across BP and LP with wiring and gates, tt", f"{tt.bp * 1e12:.4f} pF, {tt.lp * 1e12:.4f} pF"],
         ["HP per wire, tt", f"{tt.hp_wire * 1e15:.1f} fF"],
-        ["output noise, 10 kHz to 100 MHz, tt, trimmed code", f"{sizing.noise * 1e6:.1f} uVrms"],
     ]
     lines += _rst_table(values, ["quantity", "value"])
 
@@ -635,11 +803,16 @@ def report(sizing: Sizing, command: str) -> str:
 
     lines += ["Trim", "~~~~", ""]
     rows = [[name, f"{trim.code}", f"{trim.f0[0] / 1e6:.3f}", f"{trim.f0[trim.code] / 1e6:.3f}", f"{trim.f0[-1] / 1e6:.3f}",
-             f"{100 * trim.bottom:.1f} %", f"{100 * trim.top:.1f} %", f"{100 * trim.half_step:.2f} %",
-             f"{trim.q[trim.code]:.4f}", f"{sizing.gains[name]:.0f}"]
+             f"{100 * trim.bottom:.1f} %", f"{100 * trim.top:.1f} %", f"{100 * trim.half_step:.2f} %"]
             for name, trim in sizing.trims.items()]
     lines += _rst_table(rows, ["corner", "code", "f0 at 0 (MHz)", "f0 trimmed", "f0 at 31", "below at 0", "beyond at 31",
-                           "half-step", "Q", "DC gain"])
+                           "half-step"])
+
+    lines += ["At the trimmed code", "~~~~~~~~~~~~~~~~~~~", ""]
+    rows = [[name, f"{sizing.q[name]:.4f}", f"{sizing.gains[name]:.0f}", f"{sizing.thd[name]:.1f} dB",
+             f"{sizing.noise[name] * 1e6:.1f} uVrms"] for name in sizing.trims]
+    lines += _rst_table(rows, ["corner", "Q", "DC gain (lowest code)", "THD, 1 MHz, 100 mVpp",
+                               "output noise, 10 kHz to 100 MHz"])
 
     lines += ["Margins", "~~~~~~~", ""]
     rows = [[margin.corner, f"{margin.code}", f"{1e3 * margin.tail_node:.0f}", f"{1e3 * margin.tail:.0f}",
@@ -647,6 +820,23 @@ def report(sizing: Sizing, command: str) -> str:
              f"{100 * margin.tail_current:.1f} %"] for margin in sizing.margins]
     lines += _rst_table(rows, ["corner", "code", "tail node (mV)", "tail (mV)", "CMFB tail (mV)", "CMFB pair (mV)",
                            "load (mV)", "tail current delivered"])
+
+    bases = ", ".join(str(base) for base in sizing.choices.screen_bases)
+    lines += ["Candidates", "~~~~~~~~~~", "",
+              f"Each candidate is sized at B = {bases} and shown at its best. The one kept is marked.", ""]
+    rows = []
+    for item in sizing.candidates:
+        pair = item.devices["pair"]
+        kept = item.devices == devices and item.tail_at_16 == sizing.tail_at_16 and item.c2_units == sizing.c2_units
+        rows.append([f"{pair.length:g}", f"{pair.total_width:g}", f"{item.tail_at_16 * 1e6:g}", f"{item.c2_units}",
+                     f"{item.base}", f"{item.total * 1e6:.1f}",
+                     f"{max(item.thd.values()):.1f}", f"{max(item.noise.values()) * 1e6:.1f}", f"{max(item.q.values()):.4f}",
+                     "kept" if kept else ("meets every limit" if not item.missed else "misses " + ", ".join(item.missed))])
+    for pair, tail, reason in sizing.rejected:
+        rows.append([f"{pair.length:g}", f"{pair.total_width:g}", f"{tail * 1e6:g}", "", "", "", "", "", "", reason])
+    lines += _rst_table(rows, ["pair L (um)", "pair W (um)", "tail at 16 (uA)", "C2 units", "B", "supply (uA)",
+                               "worst THD (dB)",
+                               "worst noise (uVrms)", "highest Q", ""])
 
     state = "meets every limit" if not sizing.failures else "fails: " + "; ".join(sizing.failures)
     return "\n".join(lines + [f"The {sizing.stage} sizing {state}.", ""])
