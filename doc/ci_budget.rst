@@ -27,9 +27,9 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 24.1 s wall, 24.1 s CPU
      - 1 min
      - ``/usr/bin/time taskset -c 7 make tables``
-   * - pytest, 812 tests and 2 kept misses
-     - 56.4 s wall, 56.2 s CPU
+   * - pytest, 836 tests and 2 kept misses
+     - 115.2 s wall, 115.1 s CPU
      - 2 min
      - ``/usr/bin/time taskset -c 7 python3 -m pytest -q``
 
-The first three rows were measured at commit e5e63bd on the 8-core machine of this session, with no other work running. The tables and pytest were measured at commit 9293ee0 while one other job ran on other cores. Of the pytest time, the sizing takes 13.4 s (``python -m tidegen.design.sizing`` alone), and it runs once per session. Within the sign-off run, the specification group (40 mismatch samples each of ``benches/pair.sp`` and ``benches/mirror.sp``, and the three corners) took 29.0 s, LVS and extraction 12.0 s each, DRC 11.3 s and the fault 2.6 s, as ``build/signoff/primitives/report.json`` gives them. Those groups overlap, so their sum exceeds the wall time. The two MIM arrays (40 and 20 units) add little to LVS and extraction, far from the 2 to 3 minutes that ``signoff`` quotes for 256 MIM units.
+The first three rows were measured at commit e5e63bd on the 8-core machine of this session, with no other work running. The tables were measured at commit 9293ee0 and pytest at commit c39d6df, each while other jobs ran on other cores. Of the pytest time, the sizing takes 52.9 s (``python -m tidegen.design.sizing`` alone on one core) and runs once per session, so pytest is close to its budget. The sizing's candidate search is the part to make cheaper first.

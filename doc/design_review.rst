@@ -5,7 +5,7 @@ tidegen draws SKY130 analog primitives (MOS devices, guard rings, a common-centr
 
 Every finding changed the plan, and no requirement was eased. The fixes of the first review are in the architecture. Each case of the second review adds a rule to the part it concerns.
 
-So far the four primitives are built (MOS devices in guard rings, the differential pair, the current-mirror array and the MIM capacitor array), with our own ring and pin checks, and CI signs them off with ``signoff run signoff/primitives.toml``. The gm/ID tables, the sizing code and the lcapy derivation of w0 and Q are written (doc/sizing.rst). Every finding whose part is not built yet names the row of ``signoff/pending`` that holds it until then.
+So far the four primitives are built (MOS devices in guard rings, the differential pair, the current-mirror array and the MIM capacitor array), with our own ring and pin checks, and CI signs them off with ``signoff run signoff/primitives.toml``. The gm/ID tables, the sizing code and the lcapy derivation of w0 and Q are written (doc/sizing.rst), and two fresh reviews of the sizing follow the earlier ones. Every finding whose part is not built yet names the row of ``signoff/pending`` that holds it until then.
 
 First review
 ------------
@@ -267,3 +267,40 @@ The plan changed with the first sizing, so one fresh reviewer read only the requ
      - Covered in the sizing
 
 The reviewer found these to hold in its own circuit: tail and CMFB margins of about 95 mV or more, the CMFB diode at 0.652 V at ss_hot and code 31, trimmed codes of 14, 28 and 6, half-steps of 1.34, 0.92 and 1.80 %, a smallest step of 1.70 % without mismatch, a passband gain of −0.064 to −0.079 dB, about 214 uA from VDD and IREF at code 16, and the MIM unit and the quantization of I_unit.
+
+Second review of the sizing
+---------------------------
+
+The fixes of S2, S3, S5 and S8 changed the plan again (C2 of 14 units, pairs of three units of 4/1 um per side, the candidate search), so a second fresh reviewer read only the requirements, the plan with a note of those changes and the sizing of commit c39d6df. It built its own transistor-level filter from the report's sizes with an ideal CM feedback and its own wiring estimates, and ran it in ngspice 45 at the three corners without mismatch, outside the repository. Its circuit put f0 at the trimmed codes at 9.867, 10.014 and 10.049 MHz against the sizing's 9.873, 10.009 and 10.033 MHz, the tail nodes within 1 mV and G at code 16, tt, at 108 uS against 107.3 uS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 35 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - What we do
+     - Status
+   * - T1
+     - THD at ff_cold reads −41.6 to −42.1 dB at code 6 (two CM feedback models) against the sizing's −43.1 dB, so the estimate is 1.0 to 1.5 dB optimistic at the corner that binds, and about 2 dB is left to the −40 dB limit. THD worsens by about 0.5 dB per code lower. At tt and ss_hot the estimate is within 0.3 dB. Simulated.
+     - medium
+     - The 3 dB guard is kept, since no candidate of the search reaches the −44.5 dB that the reviewer suggests without losing trim range at ss_hot or pair offset margin. The thd bench on the schematic and on the extracted block decides, and a filter-level check of the estimate at ff_cold comes with the OTA.
+     - Open. ``biquad:spec:thd*``
+   * - T2
+     - Q reads about 2 % above the sizing at every corner (0.746, 0.738 and 0.757 against 0.733, 0.725 and 0.743), still inside the sizing's narrowed window. Q rises about 0.019 per 100 fF on each HP wire, so a CM compensation capacitor at HP uses up the 3 % guard at about 55 fF per wire. Simulated.
+     - medium to low
+     - The OTA's CM compensation gets a capacitance budget in the Q estimate before cm_step is solved, and the predicted Q is held against a transistor-level AC run with the OTA.
+     - Open. ``release1:cell:ota``, ``biquad:spec:q*``
+   * - T3
+     - Code 31 at ss_hot reaches 10.651 MHz (6.5 %), and 10.556 MHz with 30 fF more on each wire of BP, LP and HP. The 3 % left after extraction is reached at about 115 fF per wire above the routing allowance. Simulated and reasoned.
+     - low
+     - BP and LP routing is extracted early, and the trim DAC's systematic error is kept inside this margin.
+     - Open. ``biquad:spec:f0_trimmed*``
+   * - T4
+     - The current table counts six tails at 28.18 uA, while a tail delivers 92.4 % at tt, code 16, about 12 uA less in total, which uses half of the 10 % allowed between the table and the simulated supply current. Simulated and reasoned.
+     - low
+     - The comparison with the supply bench takes the delivered tail current, which the sizing already reports.
+     - Open. ``biquad:spec:supply_current*``
+
+The reviewer found these to hold in its own circuit: the tail delivering 93.2 % at ss_hot, code 31 (the sizing assumed 91.6 %), the f0 ratio over the top codes, half-steps of 3.98 % and 3.76 % beside code 6 at ff_cold, a smallest step of 1.49 % without mismatch, a passband gain of −0.068 to −0.084 dB, DC gains of 51 to 64 (two pairs) and 102 to 128 (one pair), Q inside the window with C2 of 14 units, and THD at tt and ss_hot with 6 dB or more to spare.

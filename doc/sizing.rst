@@ -54,7 +54,7 @@ A VDS margin is the drain voltage left above max(2/(gm/ID), 4 kT/q), taken with 
 Distortion
 ----------
 
-Each pair's large-signal transfer comes from the table's ID(VGS) curve at its bias, fitted with a fifth-order polynomial in log ID, with the tail held fixed. In the node equations each OTA's current G·v is replaced by that transfer, and what it adds beyond G·v is carried to the output through the transimpedance of its node at each harmonic from 2 to 9. The node voltages are those of the linear filter at 1 MHz with 100 mVpp differential at the input. The IN and LP pairs of OTA 1 each see nearly the whole input, and their distortion cancels only in part. The estimate of −40.2 dB for the first sizing read 1.8 dB better than a transistor-level run of the same sizes (the review below), so the sizing asks for −43 dB.
+Each pair's large-signal transfer comes from the table's ID(VGS) curve at its bias, fitted with a fifth-order polynomial in log ID, with the tail held fixed. In the node equations each OTA's current G·v is replaced by that transfer, and what it adds beyond G·v is carried to the output through the transimpedance of its node at each harmonic from 2 to 9. The node voltages are those of the linear filter at 1 MHz with 100 mVpp differential at the input. The IN and LP pairs of OTA 1 each see nearly the whole input, and their distortion cancels only in part. The estimate of −40.2 dB for the first sizing read 1.8 dB better than a transistor-level run of the same sizes (Design review findings, section Review of the sizing, S3), so the sizing asks for −43 dB. For the kept sizing a second reviewer's transistor-level run read −41.6 to −42.1 dB at ff_cold against the estimate's −43.1 dB, and within 0.3 dB at tt and ss_hot (section Second review of the sizing, T1).
 
 Noise
 -----
@@ -94,7 +94,7 @@ Not done yet
 * The sizing has not been run against a simulated trim sweep. That needs the OTA and the trim bench, and the comparison of the current table with the simulated supply current (within 10 %) waits for the supply bench.
 * The 30 fF per wire is an allowance for routing. The first extraction of the OTA replaces it.
 * The tail's current loss at its low VDS is interpolated between the table's curves at 0.1 and 0.2 V. A probe at VDS = 0.15 V found the interpolated current 5 % above a direct simulation, so the loss (5 % to 11 % here) is known only to a few percent.
-* The THD and noise estimates have not been held against a transistor-level bench of our own. The review below ran one of its own on the first sizing.
+* The THD and noise estimates have not been held against a transistor-level bench of our own. Both reviews of the sizing ran circuits of their own.
 * The CM loop and the DAC are not sized here (review findings S1, S6 and S7).
 
 Figures

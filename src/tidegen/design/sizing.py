@@ -174,7 +174,7 @@ def tail_node(table, pair: Device, side_current: float, iterations: int = 40) ->
         moved = gate - point.vgs
         if abs(moved - source) < 1e-6:
             return bias(table, pair, side_current, vds=VCM - moved, vsb=moved)
-        source = 0.5 * (source + moved)
+        source = moved
     raise SizingError(f"the tail node of the pair did not settle in {iterations} steps (last {source:.4f} V)")
 
 
