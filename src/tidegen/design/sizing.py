@@ -153,7 +153,7 @@ def saturation_voltage(gm_id: float, temp: float) -> float:
 # TABLES
 @cache
 def _table(model: str, corner: str, folder: str | None):
-    return gmid.load_table(model, corner, Path(folder) if folder else None) if folder else gmid.load_table(model, corner)
+    return gmid.load_table(model, corner, Path(folder)) if folder else gmid.load_table(model, corner)
 
 
 def tables(folder: Path | None = None) -> dict[tuple[str, str], object]:
