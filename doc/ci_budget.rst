@@ -28,8 +28,8 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 1 min
      - ``/usr/bin/time taskset -c 7 make tables``
    * - pytest, 836 tests and 2 kept misses
-     - 115.2 s wall, 115.1 s CPU
+     - 102.8 s wall, 102.5 s CPU
      - 2 min
      - ``/usr/bin/time taskset -c 7 python3 -m pytest -q``
 
-The first three rows were measured at commit e5e63bd on the 8-core machine of this session, with no other work running. The tables were measured at commit 9293ee0 and pytest at commit c39d6df, each while other jobs ran on other cores. Of the pytest time, the sizing takes 52.9 s (``python -m tidegen.design.sizing`` alone on one core) and runs once per session, so pytest is close to its budget. The sizing's candidate search is the part to make cheaper first.
+The first three rows were measured at commit e5e63bd on the 8-core machine of this session, with no other work running. The tables were measured at commit 9293ee0 and pytest at commit bbf22a5, with no other job running. Of the pytest time, the sizing takes 45.4 s (``python -m tidegen.design.sizing`` alone on one core) and runs once per session, so pytest is close to its budget. The sizing's candidate search, which spends most of its time in table lookups, is the part to make cheaper first.
