@@ -183,7 +183,6 @@ def tail_node(table, pair: Device, side_current: float, iterations: int = 40) ->
 class Choices:
     tails: tuple[float, ...] = TAILS
     bases: tuple[int, ...] = tuple(BASES)
-    iref: float = IREF
     pair_areas: tuple[float, ...] = PAIR_AREAS
     pair_lengths: tuple[float, ...] = PAIR_LENGTHS
     c2_units: tuple[int, ...] = C2_UNITS
@@ -608,8 +607,8 @@ def trial(tbl: dict, devices: dict[str, Device], tail_at_16: float, c2_units: in
     """One set of devices and one base B: the IREF diode count, the MIM unit that centres tt at TT_CODE, the trim
     tables, and the noise and distortion at every corner's trimmed code."""
     step = tail_at_16 / (base + 16)
-    iref_units = max(1, round(choices.iref / (step / 4)))
-    step = 4 * choices.iref / iref_units
+    iref_units = max(1, round(IREF / (step / 4)))
+    step = 4 * IREF / iref_units
 
     terms = {name: mim_terms(library, name) for name in CORNERS}
     wires = {name: wire_capacitance(tbl, devices, name, step * (base + TT_CODE), choices) for name in CORNERS}
