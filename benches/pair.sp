@@ -22,9 +22,10 @@ Xdut da db ga gb s b pair_nfet_ota
 .meas dc split_high find par('i(vdb)-i(vda)') at=1m
 .meas dc split_low find par('i(vdb)-i(vda)') at=-1m
 .meas dc gm_us param='1e6*(split_high-split_low)/2e-3'
-* The offset is left to fail, as a division by zero, where the drains do not carry the tail current.
+* The offset is the differential input that balances the drains, so a higher threshold on A reads positive.
+* It is left to fail, as a division by zero, where the drains do not carry the tail current.
 .meas dc drain_ua find par('-1e6*(i(vda)+i(vdb))') at=0
-.meas dc offset_mv param='1e3*split_zero/(1e-6*gm_us*(abs(drain_ua-tail_ua) < 0.01*tail_ua))'
+.meas dc offset_mv param='-1e3*split_zero/(1e-6*gm_us*(abs(drain_ua-tail_ua) < 0.01*tail_ua))'
 
 .control
 set num_threads=1

@@ -5,6 +5,7 @@ import pytest
 
 from tidegen.cells.reference import REFERENCE
 from tidegen.geometry.canvas import Canvas, GeometryError, Rect
+from tidegen.geometry.pair import plan_pattern
 from tidegen.primitives.differential_pair import DifferentialPair
 from tidegen.units import on_grid
 
@@ -66,8 +67,8 @@ NARROW = sorted(name for name, cell in REFERENCE.items() if hasattr(cell, "devic
 
 def source_drain_columns(cell):
     if isinstance(cell, DifferentialPair):
-        letters = cell.pattern.replace("/", "")
-        return sum(2 if letter == "D" else cell.fingers + 1 for letter in letters)
+        # Neighbouring units share a source column, so each diffusion has one column more than it has gates
+        return sum(len(island.columns) for row in plan_pattern(cell.pattern, cell.fingers) for island in row)
     return cell.units * (cell.fingers + 1)
 
 

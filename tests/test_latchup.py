@@ -35,7 +35,7 @@ def farthest_diffusion(cell):
 
 
 def test_two_rows_get_a_strip_between_them():
-    one_row = DifferentialPair(name="one", device="nfet_01v8", width=um(2), length=um(1), pattern="DABBAD", ring="ptap")
+    one_row = DifferentialPair(name="one", device="nfet_01v8", width=um(2), length=um(1), pattern="DABBABAABD", ring="ptap")
     two_rows = DifferentialPair(name="two", device="nfet_01v8", width=um(2), length=um(1), pattern="DABBAD/DBAABD", ring="ptap")
     assert region(one_row, TAP).count() == 1
     assert region(two_rows, TAP).count() == 2

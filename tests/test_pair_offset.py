@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from tidegen.cells.reference import REFERENCE
-from tidegen.design.pelgrom import (KitError, SimulationError, hand_sigma, mean_centred, monte_carlo_deck, read_offsets, run_ngspice,
-                                    sample_sigma, section_cards, sigma_agrees)
+from tidegen.design.pelgrom import (KitError, SimulationError, hand_sigma, mean_centred, monte_carlo_deck, read_offsets,
+                                    run_ngspice, sample_sigma, section_cards, section_terms, sigma_agrees)
 
 ROOT = Path(__file__).resolve().parents[1]
 DEVICE = "sky130_fd_pr__nfet_01v8"
@@ -70,6 +70,32 @@ def test_bench_nominal(library, cell, tmp_path):
     assert abs(float(figures["offset_mv"])) < 1e-3
     assert float(figures["drain_ua"]) == pytest.approx(28, rel=1e-3)
     assert 100 < float(figures["gm_us"]) < 400
+
+
+def planted_device(library, name, delvto_mv):
+    """The kit's nfet_01v8 subcircuit under another name, with delvto raised by a fixed amount."""
+    _, files = section_terms(library, "tt")
+    for path in files:
+        found = re.search(rf"(?ims)^\.subckt\s+{DEVICE}\s.*?^\.ends\b[^\n]*", path.read_text())
+        if found:
+            break
+    else:
+        pytest.fail(f"no file of section tt defines {DEVICE}")
+    text = re.sub(rf"(?i)^(\.subckt\s+){DEVICE}\b", rf"\g<1>{name}", found[0], count=1)
+    text, count = re.subn(r"(?im)^(\+\s*delvto\s*=\s*\{)([^}]*)\}", rf"\g<1>\g<2>+{delvto_mv * 1e-3}}}", text)
+    assert count == 1, f"{DEVICE} holds {count} delvto cards"
+    return text
+
+
+def test_bench_reads_a_higher_threshold_on_a_as_positive_offset(library, cell, tmp_path):
+    planted_mv = 1.0
+    lines = [planted_device(library, "planted_nfet", planted_mv)]
+    for line in cell.splitlines():
+        if line.startswith("XA"):
+            line = line.replace(DEVICE, "planted_nfet")
+        lines.append(line)
+    figures = bench_figures(run_ngspice(bench_deck(library, "\n".join(lines)), tmp_path))
+    assert float(figures["offset_mv"]) == pytest.approx(planted_mv, rel=0.02)
 
 
 def test_bench_sample_draws_an_offset(library, cell, tmp_path):

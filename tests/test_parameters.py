@@ -46,7 +46,7 @@ def refusal_text(error):
         (DifferentialPair, "width", um(0.42)),
         (DifferentialPair, "length", um(20)),
         (DifferentialPair, "fingers", 64),
-        (DifferentialPair, "pattern", "DABD/DBAD"),
+        (DifferentialPair, "pattern", "DABBAD/DBAABD"),
         (DifferentialPair, "pattern", "D" + "ABBA" * 16 + "D/D" + "BAAB" * 16 + "D"),
         (GuardRing, "width", um(100)),
         (GuardRing, "length", um(0.15)),

@@ -1,5 +1,6 @@
 import subprocess
 import sys
+from dataclasses import replace
 
 import klayout.db as kdb
 import pytest
@@ -8,7 +9,10 @@ from tidegen.cells.reference import CELLS, REFERENCE
 from tidegen.checks import CheckError
 from tidegen.checks.pins import check_pins, main, parse_pin_options
 from tidegen.primitives.differential_pair import DifferentialPair
+from tidegen.primitives.mim_array import MimArray
+from tidegen.primitives.mirror_array import MirrorArray
 from tidegen.primitives.mosfet import Mosfet
+from tidegen.tech.sky130 import LABEL_PURPOSE, LAYERS, PIN_PURPOSE
 from tidegen.units import um
 
 NAME = "pair_nfet_f2"
@@ -177,6 +181,186 @@ def test_labels_of_inner_nets_are_allowed(pair):
     assert check_pins(gds).passed
 
 
+# VIA ACCESS
+CASE = "pins_case"
+
+
+def um_box(x0, y0, x1, y1, scale=1000):
+    return kdb.Box(round(x0 * scale), round(y0 * scale), round(x1 * scale), round(y1 * scale))
+
+
+def access_case(tmp_path, layer, pin, others=(), drawn=None, dbu=0.001):
+    """Faults of a cell with one port P on layer, its pin box pin in um, and other drawn shapes (layer, box) beside it."""
+    layout = kdb.Layout()
+    layout.dbu = dbu
+    scale = 1 / dbu
+    top = layout.create_cell(CASE)
+    number, datatype = LAYERS[layer]
+    top.shapes(layout.layer(number, datatype)).insert(um_box(*(drawn or pin), scale))
+    top.shapes(layout.layer(number, PIN_PURPOSE)).insert(um_box(*pin, scale))
+    centre = kdb.Point(round((pin[0] + pin[2]) / 2 * scale), round((pin[1] + pin[3]) / 2 * scale))
+    top.shapes(layout.layer(number, LABEL_PURPOSE)).insert(kdb.Text("P", kdb.Trans(centre)))
+    for other, box in others:
+        shapes = top.shapes(layout.layer(*LAYERS[other]))
+        shapes.insert(box if isinstance(box, kdb.Polygon) else um_box(*box, scale))
+    gds = tmp_path / "gds" / f"{CASE}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    lef = tmp_path / "lef" / f"{CASE}.lef"
+    lef.parent.mkdir(parents=True, exist_ok=True)
+    rect = " ".join(f"{value:.3f}" for value in pin)
+    lef.write_text("\n".join(["VERSION 5.7 ;", f"MACRO {CASE}", "  CLASS BLOCK ;", "  SIZE 10 BY 10 ;", "  PIN P",
+                              "    DIRECTION INOUT ;", "    PORT", f"      LAYER {layer} ;", f"        RECT {rect} ;", "    END",
+                              "  END P", f"END {CASE}", "END LIBRARY", ""]))
+    return check_pins(gds, declared={"P": layer}).faults
+
+
+def test_pin_covered_by_its_own_track_fails(tmp_path):
+    pin = (1.0, 1.0, 1.32, 1.32)
+    track = (0.0, 1.02, 3.0, 1.30)
+    cut = ("via", (1.085, 1.085, 1.235, 1.235))
+    assert access_case(tmp_path, "met1", pin, [("met2", track), cut]) == (
+        "GDS pin P on met1 at (1.000, 1.000) to (1.320, 1.320) takes no via: every landing comes within 0.140 um of "
+        "met2 at (0.000, 1.020) to (3.000, 1.300)",)
+
+
+# The free landing is 0.32 um wide, centred at x = 1.16, and its met2 keeps 0.13 + 0.14 um to the left
+@pytest.mark.parametrize("end, passed", [(0.89, True), (0.895, False)])
+def test_pin_beside_the_end_of_a_track(tmp_path, end, passed):
+    pin = (1.0, 1.0, 1.32, 1.26)
+    assert (access_case(tmp_path, "met1", pin, [("met2", (0.0, 1.0, end, 1.28))]) == ()) == passed
+
+
+@pytest.mark.parametrize("layer, width, height, passed", [
+    ("met1", 0.26, 0.32, True), ("met1", 0.32, 0.26, True),
+    ("met1", 0.255, 0.32, False), ("met1", 0.26, 0.315, False),
+    ("met1", 0.32, 0.255, False), ("met1", 0.315, 0.26, False), ("met1", 0.30, 0.30, False),
+    ("met2", 0.28, 0.37, True), ("met2", 0.37, 0.28, True), ("met2", 0.275, 0.37, False), ("met2", 0.37, 0.275, False),
+    ("met3", 0.32, 0.38, True), ("met3", 0.38, 0.32, True), ("met3", 0.315, 0.38, False), ("met3", 0.38, 0.315, False),
+    ("met4", 1.18, 1.18, True), ("met4", 1.175, 1.18, False), ("met4", 1.18, 1.175, False),
+])
+def test_pin_too_small_for_its_cut_fails(tmp_path, layer, width, height, passed):
+    faults = access_case(tmp_path, layer, (1.0, 1.0, 1.0 + width, 1.0 + height))
+    assert (faults == ()) == passed
+    if not passed:
+        assert len(faults) == 1 and f"has no room on drawn {layer} for a" in faults[0]
+
+
+def test_pin_larger_than_its_metal_fails(tmp_path):
+    assert access_case(tmp_path, "met1", (1.0, 1.0, 1.4, 1.4), drawn=(1.0, 1.0, 1.2, 1.4)) == (
+        "GDS pin P on met1 at (1.000, 1.000) to (1.400, 1.400) has no room on drawn met1 for a via landing of "
+        "0.260 by 0.320 um in either orientation",)
+
+
+# A met1 pin of exactly one via landing, 0.26 by 0.32 um, fixes its cut at (1.13, 1.16). The met2 landing may
+# take its 0.085 um on either pair of sides, so a neighbour at 0.13 + 0.14 um fits on one side but not on two.
+@pytest.mark.parametrize("right, above, passed", [
+    (0.27, None, True), (0.265, None, False),
+    (None, 0.27, True), (None, 0.265, False),
+    (0.27, 0.27, False),
+    (0.30, 0.27, True), (0.295, 0.27, False),
+    (0.27, 0.30, True), (0.27, 0.295, False),
+])
+def test_upper_landing_beside_a_neighbour(tmp_path, right, above, passed):
+    x, y = 1.13, 1.16
+    others = []
+    if right is not None:
+        others.append(("met2", (x + right, y - 1.0, x + right + 0.5, y + 1.0)))
+    if above is not None:
+        others.append(("met2", (x - 1.0, y + above, x + 1.0, y + above + 0.5)))
+    faults = access_case(tmp_path, "met1", (1.0, 1.0, 1.26, 1.32), others)
+    assert (faults == ()) == passed
+    if not passed:
+        assert faults[0].startswith("GDS pin P on met1 at (1.000, 1.000) to (1.260, 1.320) takes no via: every landing "
+                                    "comes within 0.140 um of met2 at")
+
+
+# Cut centred at (1.5, 1.5) in each case: via2 and via3 land 0.33 um of met3 and met4 with 0.3 um spacing,
+# and via4 lands met5 widened to its 1.6 um width with 1.6 um spacing
+@pytest.mark.parametrize("layer, pin, upper, reach", [
+    ("met2", (1.36, 1.315, 1.64, 1.685), "met3", 0.465),
+    ("met3", (1.34, 1.31, 1.66, 1.69), "met4", 0.465),
+    ("met4", (0.91, 0.91, 2.09, 2.09), "met5", 2.4),
+])
+@pytest.mark.parametrize("shift, passed", [(0.0, True), (-0.005, False)])
+def test_upper_spacing_of_each_via(tmp_path, layer, pin, upper, reach, shift, passed):
+    edge = 1.5 + reach + shift
+    faults = access_case(tmp_path, layer, pin, [(upper, (edge, 0.0, edge + 2.0, 3.0))])
+    assert (faults == ()) == passed
+
+
+def test_met4_pin_of_a_cell_passes_and_fails_when_shrunk(tmp_path, monkeypatch):
+    cell = Mosfet(name="pins_mosfet_met4", device="nfet_01v8", width=um(1), length=um(0.5), fingers=2, ring="ptap",
+                  pin_layers={"D": "met4", "G": "met4", "S": "met4", "B": "met4"})
+    monkeypatch.setitem(REFERENCE, cell.name, cell)
+    gds = cell.write(tmp_path)[0]
+    assert check_pins(gds).faults == ()
+
+    def shrink(layout, top):
+        shapes = top.shapes(layout.layer(71, PIN_PURPOSE))
+        text = label(layout, top, (71, 5), "G")[1].text
+        pin = next(shape for shape in shapes.each() if shape.box.contains(kdb.Point(text.x, text.y)))
+        pin.box = pin.box.enlarged(-3, 0)
+
+    edit_gds(gds, shrink)
+    faults = check_pins(gds).faults
+    assert len(faults) == 1 and faults[0].startswith("GDS pin G on met4") and "via4 landing of 1.180 by 1.180 um" in faults[0]
+
+
+def test_gds_without_pin_shapes_fails(tmp_path):
+    cell = REFERENCE["mirror_pfet_1124"]
+    gds = cell.write(tmp_path)[0]
+
+    def erase(layout, top):
+        for layer in ("met1", "met2", "met3", "met4"):
+            top.shapes(layout.layer(LAYERS[layer][0], PIN_PURPOSE)).clear()
+
+    edit_gds(gds, erase)
+    assert check_pins(gds).faults == tuple(f"GDS has no pin shape under label {port} on {layer}"
+                                           for port, layer in cell.declared_pins().items())
+
+
+def test_pin_shape_away_from_its_label_fails(tmp_path):
+    assert access_case(tmp_path, "met1", (1.0, 1.0, 1.4, 1.4)) == ()
+
+    def move(layout, top):
+        shapes = top.shapes(layout.layer(68, PIN_PURPOSE))
+        for shape in shapes.each():
+            shape.box = shape.box.moved(2000, 0)
+        top.shapes(layout.layer(68, 20)).insert(kdb.Box(3000, 1000, 3400, 1400))
+
+    edit_gds(tmp_path / "gds" / f"{CASE}.gds", move)
+    assert check_pins(tmp_path / "gds" / f"{CASE}.gds", declared={"P": "met1"}).faults == ("GDS has no pin shape under label P on met1",)
+
+
+# A slanted met1 piece makes part of the pin, or a slanted met2 piece lies over it
+@pytest.mark.parametrize("metal, drawn", [("met1", (1.0, 1.0, 1.26, 1.32)), ("met2", None)])
+def test_slanted_metal_cannot_be_judged(tmp_path, metal, drawn):
+    slant = kdb.Polygon([kdb.Point(1260, 1000), kdb.Point(1600, 1000), kdb.Point(1260, 1320)])
+    faults = access_case(tmp_path, "met1", (1.0, 1.0, 1.6, 1.32), [(metal, slant)], drawn=drawn)
+    assert faults == ("GDS pin P on met1 at (1.000, 1.000) to (1.600, 1.320) or the met2 beside it is not Manhattan, "
+                      "which this check cannot judge",)
+
+
+@pytest.mark.parametrize("right, passed", [(0.27, True), (0.265, False)])
+def test_database_unit_of_half_a_nanometre(tmp_path, right, passed):
+    others = [("met2", (1.13 + right, 0.0, 2.0, 2.0))]
+    assert (access_case(tmp_path, "met1", (1.0, 1.0, 1.26, 1.32), others, dbu=0.0005) == ()) == passed
+
+
+# Every pin layer on each kind of cell, the ring's body pin included
+@pytest.mark.parametrize("layer", ["met1", "met2", "met3", "met4"])
+@pytest.mark.parametrize("cell", [
+    Mosfet(name="pins_mosfet", device="pfet_01v8", width=um(1.5), length=um(0.5), fingers=4, ring="ntap"),
+    MirrorArray(name="pins_mirror", device="nfet_01v8", width=um(1), length=um(0.5), ratios=(2, 2, 4), rows=2, ring="ptap"),
+    MimArray(name="pins_mim", ratios=(1, 2), units=2, unit_size=um(4)),
+], ids=["mosfet", "mirror", "mim"])
+def test_every_pin_layer_takes_a_via(tmp_path, monkeypatch, cell, layer):
+    cell = replace(cell, name=f"{cell.name}_{layer}", pin_layers={port: layer for port in cell.declared_pins()})
+    monkeypatch.setitem(REFERENCE, cell.name, cell)
+    assert check_pins(cell.write(tmp_path)[0]).faults == ()
+
+
 # LEF
 def test_lef_pin_on_another_metal_fails(pair):
     gds, lef = pair
@@ -265,8 +449,19 @@ def replace_text(old, new):
     return lambda lines: [line.replace(old, new) for line in lines]
 
 
+def replace_ga_rect(last):
+    """Replace what follows the third number of the RECT of PIN GA by last."""
+    def edit(lines):
+        start, end = pin_lines(lines, "GA")
+        index = next(number for number in range(start, end) if lines[number].strip().startswith("RECT"))
+        words = lines[index].split()
+        lines[index] = lines[index].replace(" ".join(words), " ".join(words[:4] + last.split()))
+        return lines
+    return edit
+
+
 NOT_LEF = "this line is not LEF"
-GA_RECT = "RECT 2.975 1.265 3.475 1.765 ;"
+THREE = "[-0-9.]+ [-0-9.]+ [-0-9.]+"
 GARBLED = {
     "cut_in_half": (lambda lines: lines[:len(lines) // 2], "the file ends inside OBS"),
     "cut_before_end_library": (lambda lines: lines[:lines.index("END LIBRARY")], "the file ends inside the library"),
@@ -283,8 +478,8 @@ GARBLED = {
     "unterminated_use": (replace_line("    USE GROUND ;", ["    USE GROUND"]), "USE in PIN B .* is not terminated by ;"),
     "unterminated_layer": (replace_text("LAYER met3 ;", "LAYER met3"), "LAYER in PORT of PIN GA .* is not terminated by ;"),
     "semicolon_joined": (replace_line("    USE GROUND ;", ["    USE GROUND;"]), "USE in PIN B .* is not terminated by ;"),
-    "rect_of_three_numbers": (replace_text(GA_RECT, "RECT 2.975 1.265 3.475 ;"), "RECT 2.975 1.265 3.475 of PORT of PIN GA .* count"),
-    "rect_with_a_word": (replace_text(GA_RECT, "RECT 2.975 1.265 3.475 top ;"), "RECT 2.975 1.265 3.475 top holds a word where a number"),
+    "rect_of_three_numbers": (replace_ga_rect(";"), f"RECT {THREE} of PORT of PIN GA .* count"),
+    "rect_with_a_word": (replace_ga_rect("top ;"), f"RECT {THREE} top holds a word where a number"),
     "rect_before_layer": (replace_line("      LAYER met1 ;", []), "RECT of PORT of PIN B .* before any LAYER"),
     "unclosed_string": (replace_line('DIVIDERCHAR "/" ;', ['DIVIDERCHAR "/ ;']), "a string is not closed"),
     "unknown_direction": (replace_line("    DIRECTION INOUT ;", ["    DIRECTION SIDEWAYS ;"]), "DIRECTION SIDEWAYS .* is no direction"),
@@ -398,7 +593,7 @@ def test_reference_cell_that_declares_nothing_fails(pair, monkeypatch):
 
 # A pair without a ring still wires B to its dummies and pins it, while a Mosfet without one has no body wire and no B pin
 @pytest.mark.parametrize("cell", [
-    DifferentialPair(name="pins_pair_no_ring", device="nfet_01v8", width=um(1), length=um(0.5), pattern="DABBAD", ring="none"),
+    DifferentialPair(name="pins_pair_no_ring", device="nfet_01v8", width=um(1), length=um(0.5), pattern="DABBAD/DBAABD", ring="none"),
     Mosfet(name="pins_mosfet_no_ring", device="pfet_01v8", width=um(1), length=um(0.5), fingers=2, ring="none"),
 ], ids=["pair", "mosfet"])
 def test_cells_without_ring_pass(tmp_path, monkeypatch, cell):

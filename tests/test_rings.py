@@ -326,7 +326,9 @@ def test_generated_strip_without_its_link_fails(tmp_path):
     taps = kdb.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS["tap"]))).merged()
     strip = next(polygon.bbox() for polygon in taps.each() if polygon.holes() == 0)
     ring_box = next(polygon.bbox() for polygon in taps.each() if polygon.holes() == 1)
+    # The strip reaches the ring on met1 at both ends, so both links are cut
     slot = kdb.Region(kdb.Box(strip.right + 100, strip.bottom - 100, ring_box.right - 410 - 100, strip.top + 100))
+    slot.insert(kdb.Box(ring_box.left + 410 + 100, strip.bottom - 100, strip.left - 100, strip.top + 100))
     met1 = top.shapes(layout.find_layer(*LAYERS["met1"]))
     remaining = kdb.Region(met1) - slot
     met1.clear()

@@ -13,7 +13,7 @@ from tidegen.units import um
 WIDTHS = (0.42, 0.425, 0.5, 0.87, 1.0, 3.3, 5.0, 12.5, 27.5, 40.0)
 LENGTHS = (0.15, 0.155, 0.18, 0.5, 1.0, 2.0, 4.0)
 FINGERS = (1, 2, 3, 4, 5, 8)
-PATTERNS = ("DABBAD", "DBAABD", "DABBAD/DBAABD", "DABABBABAD", "DABBAABBAD", "DABBAD/DBAABD/DABBAD/DBAABD")
+PATTERNS = ("DABBAD/DBAABD", "DBAABD/DABBAD", "DABBABAABD", "DABBAD/DBAABD/DABBAD/DBAABD")
 LAYERS = ("met1", "met2", "met3", "met4")
 RING_OF = {"nfet_01v8": "ptap", "pfet_01v8": "ntap"}
 
@@ -33,6 +33,10 @@ def draw(seed: int, count: int):
             ports = ("D", "G", "S", "B")
             kind, extra = Mosfet, dict(units=rng.choice((1, 2, 3)))
         pins = {port: rng.choice(LAYERS) for port in ports if rng.random() < 0.5}
+        # The two sides of a pair take one layer
+        for net_a, net_b in (("DA", "DB"), ("GA", "GB")):
+            if net_a in pins or net_b in pins:
+                pins[net_a] = pins[net_b] = pins.get(net_a, pins.get(net_b))
         try:
             cells.append(kind(**common, **extra, pin_layers=pins))
         except ValueError as error:

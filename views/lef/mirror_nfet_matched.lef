@@ -60,16 +60,16 @@ MACRO mirror_nfet_matched
       RECT 0.125 0.125 37.015 0.535 ;
       RECT 0.125 0.535 0.535 19.135 ;
       RECT 36.605 0.535 37.015 19.545 ;
-      RECT 4.695 2.035 5.035 2.205 ;
-      RECT 7.995 2.035 8.335 2.205 ;
-      RECT 11.295 2.035 11.635 2.205 ;
-      RECT 14.595 2.035 14.935 2.205 ;
-      RECT 17.895 2.035 18.235 2.205 ;
-      RECT 21.195 2.035 21.535 2.205 ;
-      RECT 24.495 2.035 24.835 2.205 ;
-      RECT 27.795 2.035 28.135 2.205 ;
-      RECT 31.095 2.035 31.435 2.205 ;
-      RECT 34.395 2.035 34.735 2.205 ;
+      RECT 4.700 2.035 5.030 2.205 ;
+      RECT 8.000 2.035 8.330 2.205 ;
+      RECT 11.300 2.035 11.630 2.205 ;
+      RECT 14.600 2.035 14.930 2.205 ;
+      RECT 17.900 2.035 18.230 2.205 ;
+      RECT 21.200 2.035 21.530 2.205 ;
+      RECT 24.500 2.035 24.830 2.205 ;
+      RECT 27.800 2.035 28.130 2.205 ;
+      RECT 31.100 2.035 31.430 2.205 ;
+      RECT 34.400 2.035 34.730 2.205 ;
       RECT 3.390 2.590 3.560 6.320 ;
       RECT 6.170 2.590 6.340 6.320 ;
       RECT 6.690 2.590 6.860 6.320 ;
@@ -91,16 +91,16 @@ MACRO mirror_nfet_matched
       RECT 33.090 2.590 33.260 6.320 ;
       RECT 35.870 2.590 36.040 6.320 ;
       RECT 3.350 9.625 36.080 10.035 ;
-      RECT 4.695 11.465 5.035 11.635 ;
-      RECT 7.995 11.465 8.335 11.635 ;
-      RECT 11.295 11.465 11.635 11.635 ;
-      RECT 14.595 11.465 14.935 11.635 ;
-      RECT 17.895 11.465 18.235 11.635 ;
-      RECT 21.195 11.465 21.535 11.635 ;
-      RECT 24.495 11.465 24.835 11.635 ;
-      RECT 27.795 11.465 28.135 11.635 ;
-      RECT 31.095 11.465 31.435 11.635 ;
-      RECT 34.395 11.465 34.735 11.635 ;
+      RECT 4.700 11.465 5.030 11.635 ;
+      RECT 8.000 11.465 8.330 11.635 ;
+      RECT 11.300 11.465 11.630 11.635 ;
+      RECT 14.600 11.465 14.930 11.635 ;
+      RECT 17.900 11.465 18.230 11.635 ;
+      RECT 21.200 11.465 21.530 11.635 ;
+      RECT 24.500 11.465 24.830 11.635 ;
+      RECT 27.800 11.465 28.130 11.635 ;
+      RECT 31.100 11.465 31.430 11.635 ;
+      RECT 34.400 11.465 34.730 11.635 ;
       RECT 3.390 12.020 3.560 15.750 ;
       RECT 6.170 12.020 6.340 15.750 ;
       RECT 6.690 12.020 6.860 15.750 ;

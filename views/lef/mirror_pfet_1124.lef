@@ -20,7 +20,7 @@ MACRO mirror_pfet_1124
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 3.910 6.030 4.410 6.530 ;
+        RECT 3.725 5.690 4.905 6.870 ;
     END
   END D1
   PIN D2
@@ -28,7 +28,7 @@ MACRO mirror_pfet_1124
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 4.810 11.810 5.310 12.090 ;
+        RECT 4.965 11.810 5.465 12.090 ;
     END
   END D2
   PIN D3
@@ -36,7 +36,7 @@ MACRO mirror_pfet_1124
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.710 5.720 6.210 6.000 ;
+        RECT 5.865 5.720 6.365 6.000 ;
     END
   END D3
   PIN D4
@@ -44,7 +44,7 @@ MACRO mirror_pfet_1124
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 6.610 5.300 7.110 5.580 ;
+        RECT 6.765 5.300 7.265 5.580 ;
     END
   END D4
   PIN S
@@ -52,7 +52,7 @@ MACRO mirror_pfet_1124
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 7.510 4.880 8.010 5.160 ;
+        RECT 7.665 4.880 8.165 5.160 ;
     END
   END S
   PIN B
@@ -196,24 +196,24 @@ MACRO mirror_pfet_1124
       RECT 2.210 1.430 21.195 1.710 ;
       RECT 0.185 4.460 21.195 4.740 ;
       RECT 21.195 4.470 21.230 4.730 ;
-      RECT 1.790 4.880 7.510 5.160 ;
-      RECT 8.010 4.880 21.195 5.160 ;
-      RECT 1.370 5.300 6.610 5.580 ;
-      RECT 7.110 5.300 21.195 5.580 ;
-      RECT 0.950 5.720 5.710 6.000 ;
-      RECT 6.210 5.720 21.195 6.000 ;
+      RECT 1.790 4.880 7.665 5.160 ;
+      RECT 8.165 4.880 21.195 5.160 ;
+      RECT 1.370 5.300 6.765 5.580 ;
+      RECT 7.265 5.300 21.195 5.580 ;
+      RECT 0.950 5.720 5.865 6.000 ;
+      RECT 6.365 5.720 21.195 6.000 ;
       RECT 2.985 6.140 21.195 6.420 ;
       RECT 0.185 7.520 21.195 7.800 ;
       RECT 2.210 7.940 21.195 8.220 ;
       RECT 0.185 10.970 21.195 11.250 ;
       RECT 21.195 10.980 21.230 11.240 ;
       RECT 1.790 11.390 21.195 11.670 ;
-      RECT 2.985 11.810 4.810 12.090 ;
-      RECT 5.310 11.810 21.195 12.090 ;
+      RECT 2.985 11.810 4.965 12.090 ;
+      RECT 5.465 11.810 21.195 12.090 ;
       RECT 1.370 12.230 21.195 12.510 ;
       RECT 0.950 12.650 21.195 12.930 ;
     LAYER met3 ;
-      RECT 3.910 6.030 4.410 6.530 ;
+      RECT 4.065 6.030 4.565 6.530 ;
   END
 END mirror_pfet_1124
 

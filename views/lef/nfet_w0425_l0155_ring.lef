@@ -45,10 +45,10 @@ MACRO nfet_w0425_l0155_ring
       RECT 0.125 0.535 0.535 4.030 ;
       RECT 4.850 0.535 5.260 4.440 ;
       RECT 1.235 1.615 2.440 1.785 ;
-      RECT 1.970 2.075 2.140 2.415 ;
-      RECT 2.405 2.075 2.575 2.415 ;
       RECT 1.100 2.080 1.270 2.410 ;
       RECT 1.535 2.080 1.705 2.410 ;
+      RECT 1.970 2.080 2.140 2.410 ;
+      RECT 2.405 2.080 2.575 2.410 ;
       RECT 0.125 4.030 4.850 4.440 ;
     LAYER met1 ;
       RECT 0.125 0.125 5.260 0.180 ;

@@ -6,13 +6,13 @@ MACRO pair_nfet_f2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pair_nfet_f2 0 0 ;
-  SIZE 9.270 BY 6.820 ;
+  SIZE 14.090 BY 6.980 ;
   PIN DA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 1.175 5.055 1.675 5.555 ;
+        RECT 4.845 1.045 6.045 2.245 ;
     END
   END DA
   PIN DB
@@ -20,7 +20,7 @@ MACRO pair_nfet_f2
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.075 5.475 2.575 5.975 ;
+        RECT 8.045 4.735 9.245 5.935 ;
     END
   END DB
   PIN GA
@@ -28,7 +28,7 @@ MACRO pair_nfet_f2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 2.975 1.265 3.475 1.765 ;
+        RECT 3.595 0.935 4.095 1.435 ;
     END
   END GA
   PIN GB
@@ -36,7 +36,7 @@ MACRO pair_nfet_f2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 3.875 1.685 4.375 2.185 ;
+        RECT 9.995 5.545 10.495 6.045 ;
     END
   END GB
   PIN S
@@ -44,7 +44,9 @@ MACRO pair_nfet_f2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 4.775 4.745 5.275 5.025 ;
+        RECT 6.795 1.925 7.295 2.205 ;
+      LAYER met2 ;
+        RECT 6.795 4.775 7.295 5.055 ;
     END
   END S
   PIN B
@@ -52,86 +54,131 @@ MACRO pair_nfet_f2
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 4.435 0.180 4.835 0.480 ;
+        RECT 6.845 0.180 7.245 0.480 ;
+      LAYER met1 ;
+        RECT 6.845 6.500 7.245 6.800 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 0.125 0.125 9.145 0.535 ;
-      RECT 0.125 0.535 0.535 6.285 ;
-      RECT 8.735 0.535 9.145 6.695 ;
-      RECT 1.230 2.455 1.570 2.625 ;
-      RECT 2.185 2.455 2.945 2.625 ;
-      RECT 3.565 2.455 4.325 2.625 ;
-      RECT 4.945 2.455 5.705 2.625 ;
-      RECT 6.325 2.455 7.085 2.625 ;
-      RECT 7.700 2.455 8.040 2.625 ;
-      RECT 1.100 2.870 1.270 3.880 ;
-      RECT 1.530 2.870 1.700 3.880 ;
-      RECT 2.050 2.870 2.220 3.880 ;
-      RECT 2.480 2.870 2.650 3.880 ;
-      RECT 2.910 2.870 3.080 3.880 ;
-      RECT 3.430 2.870 3.600 3.880 ;
-      RECT 3.860 2.870 4.030 3.880 ;
-      RECT 4.290 2.870 4.460 3.880 ;
-      RECT 4.810 2.870 4.980 3.880 ;
-      RECT 5.240 2.870 5.410 3.880 ;
-      RECT 5.670 2.870 5.840 3.880 ;
-      RECT 6.190 2.870 6.360 3.880 ;
-      RECT 6.620 2.870 6.790 3.880 ;
-      RECT 7.050 2.870 7.220 3.880 ;
-      RECT 7.570 2.870 7.740 3.880 ;
-      RECT 8.000 2.870 8.170 3.880 ;
-      RECT 0.125 6.285 8.735 6.695 ;
+      RECT 0.125 0.125 13.965 0.535 ;
+      RECT 0.125 0.535 0.535 6.445 ;
+      RECT 13.555 0.535 13.965 6.855 ;
+      RECT 4.535 1.020 4.550 2.780 ;
+      RECT 4.550 1.020 4.705 1.350 ;
+      RECT 9.385 1.020 9.555 1.350 ;
+      RECT 4.380 1.100 4.535 3.030 ;
+      RECT 5.375 1.100 6.135 1.270 ;
+      RECT 7.955 1.100 8.715 1.270 ;
+      RECT 9.555 1.100 9.710 1.350 ;
+      RECT 9.540 1.350 9.710 2.780 ;
+      RECT 4.810 1.560 4.980 2.570 ;
+      RECT 5.240 1.560 5.410 2.570 ;
+      RECT 5.670 1.560 5.840 2.570 ;
+      RECT 6.100 1.560 6.270 2.570 ;
+      RECT 6.530 1.560 6.700 2.570 ;
+      RECT 6.960 1.560 7.130 2.570 ;
+      RECT 7.390 1.560 7.560 2.570 ;
+      RECT 7.820 1.560 7.990 2.570 ;
+      RECT 8.250 1.560 8.420 2.570 ;
+      RECT 8.680 1.560 8.850 2.570 ;
+      RECT 9.110 1.560 9.280 2.570 ;
+      RECT 4.535 2.780 4.705 3.110 ;
+      RECT 9.385 2.780 9.555 3.110 ;
+      RECT 9.555 2.780 9.710 3.030 ;
+      RECT 6.235 2.860 7.855 3.030 ;
+      RECT 0.935 3.285 13.155 3.695 ;
+      RECT 4.535 3.870 4.550 5.630 ;
+      RECT 4.550 3.870 4.705 4.200 ;
+      RECT 9.385 3.870 9.555 4.200 ;
+      RECT 4.380 3.950 4.535 5.880 ;
+      RECT 6.235 3.950 7.855 4.120 ;
+      RECT 9.555 3.950 9.710 4.200 ;
+      RECT 9.540 4.200 9.710 5.630 ;
+      RECT 4.810 4.410 4.980 5.420 ;
+      RECT 5.240 4.410 5.410 5.420 ;
+      RECT 5.670 4.410 5.840 5.420 ;
+      RECT 6.100 4.410 6.270 5.420 ;
+      RECT 6.530 4.410 6.700 5.420 ;
+      RECT 6.960 4.410 7.130 5.420 ;
+      RECT 7.390 4.410 7.560 5.420 ;
+      RECT 7.820 4.410 7.990 5.420 ;
+      RECT 8.250 4.410 8.420 5.420 ;
+      RECT 8.680 4.410 8.850 5.420 ;
+      RECT 9.110 4.410 9.280 5.420 ;
+      RECT 4.535 5.630 4.705 5.960 ;
+      RECT 9.385 5.630 9.555 5.960 ;
+      RECT 9.555 5.630 9.710 5.880 ;
+      RECT 5.375 5.710 6.135 5.880 ;
+      RECT 7.955 5.710 8.715 5.880 ;
+      RECT 0.125 6.445 13.555 6.855 ;
     LAYER met1 ;
-      RECT 0.125 0.125 9.145 0.180 ;
-      RECT 0.125 0.180 4.435 0.480 ;
-      RECT 4.835 0.180 9.145 0.480 ;
-      RECT 0.125 0.480 9.145 0.535 ;
-      RECT 0.125 0.535 0.535 6.285 ;
-      RECT 8.735 0.535 9.145 6.695 ;
-      RECT 1.270 0.935 1.530 2.425 ;
-      RECT 7.740 0.935 8.000 2.425 ;
-      RECT 2.435 1.355 2.695 2.425 ;
-      RECT 6.575 1.355 6.835 2.425 ;
-      RECT 3.815 1.775 4.075 2.425 ;
-      RECT 5.195 1.775 5.455 2.425 ;
-      RECT 1.210 2.425 1.590 2.655 ;
-      RECT 2.205 2.425 2.925 2.655 ;
-      RECT 3.585 2.425 4.305 2.655 ;
-      RECT 4.965 2.425 5.685 2.655 ;
-      RECT 6.345 2.425 7.065 2.655 ;
-      RECT 7.680 2.425 8.060 2.655 ;
-      RECT 1.055 2.870 1.315 4.625 ;
-      RECT 1.485 2.870 1.745 4.625 ;
-      RECT 2.005 2.870 2.265 5.045 ;
-      RECT 2.435 2.870 2.695 5.465 ;
-      RECT 2.865 2.870 3.125 5.045 ;
-      RECT 3.385 2.870 3.645 5.045 ;
-      RECT 3.815 2.870 4.075 5.885 ;
-      RECT 4.245 2.870 4.505 5.045 ;
-      RECT 4.765 2.870 5.025 5.045 ;
-      RECT 5.195 2.870 5.455 5.885 ;
-      RECT 5.625 2.870 5.885 5.045 ;
-      RECT 6.145 2.870 6.405 5.045 ;
-      RECT 6.575 2.870 6.835 5.465 ;
-      RECT 7.005 2.870 7.265 5.045 ;
-      RECT 7.525 2.870 7.785 4.625 ;
-      RECT 7.955 2.870 8.215 4.625 ;
-      RECT 0.125 6.285 8.735 6.695 ;
+      RECT 0.125 0.125 13.965 0.180 ;
+      RECT 0.125 0.180 6.845 0.480 ;
+      RECT 7.245 0.180 13.965 0.480 ;
+      RECT 0.125 0.480 13.965 0.535 ;
+      RECT 0.125 0.535 0.535 3.285 ;
+      RECT 13.555 0.535 13.965 6.445 ;
+      RECT 5.395 1.025 6.115 1.345 ;
+      RECT 7.975 1.025 8.695 1.345 ;
+      RECT 4.335 1.485 4.595 2.645 ;
+      RECT 4.765 1.485 5.025 2.645 ;
+      RECT 5.195 1.485 5.455 2.645 ;
+      RECT 5.625 1.485 5.885 2.645 ;
+      RECT 6.055 1.485 6.315 2.645 ;
+      RECT 6.485 1.485 6.745 2.645 ;
+      RECT 6.915 1.485 7.175 2.645 ;
+      RECT 7.345 1.485 7.605 2.645 ;
+      RECT 7.775 1.485 8.035 2.645 ;
+      RECT 8.205 1.485 8.465 2.645 ;
+      RECT 8.635 1.485 8.895 2.645 ;
+      RECT 9.065 1.485 9.325 2.645 ;
+      RECT 9.495 1.485 9.755 2.645 ;
+      RECT 6.255 2.785 7.835 3.105 ;
+      RECT 0.125 3.285 13.555 3.695 ;
+      RECT 0.125 3.695 0.535 6.445 ;
+      RECT 6.255 3.875 7.835 4.195 ;
+      RECT 4.335 4.335 4.595 5.495 ;
+      RECT 4.765 4.335 5.025 5.495 ;
+      RECT 5.195 4.335 5.455 5.495 ;
+      RECT 5.625 4.335 5.885 5.495 ;
+      RECT 6.055 4.335 6.315 5.495 ;
+      RECT 6.485 4.335 6.745 5.495 ;
+      RECT 6.915 4.335 7.175 5.495 ;
+      RECT 7.345 4.335 7.605 5.495 ;
+      RECT 7.775 4.335 8.035 5.495 ;
+      RECT 8.205 4.335 8.465 5.495 ;
+      RECT 8.635 4.335 8.895 5.495 ;
+      RECT 9.065 4.335 9.325 5.495 ;
+      RECT 9.495 4.335 9.755 5.495 ;
+      RECT 5.395 5.635 6.115 5.955 ;
+      RECT 7.975 5.635 8.695 5.955 ;
+      RECT 0.125 6.445 13.965 6.500 ;
+      RECT 0.125 6.500 6.845 6.800 ;
+      RECT 7.245 6.500 13.965 6.800 ;
+      RECT 0.125 6.800 13.965 6.855 ;
     LAYER met2 ;
-      RECT 0.130 0.955 8.210 1.235 ;
-      RECT 1.060 1.375 8.210 1.655 ;
-      RECT 1.060 1.795 8.210 2.075 ;
-      RECT 0.130 4.325 8.210 4.605 ;
-      RECT 8.210 4.335 8.245 4.595 ;
-      RECT 1.060 4.745 4.775 5.025 ;
-      RECT 5.275 4.745 8.210 5.025 ;
-      RECT 1.060 5.165 8.210 5.445 ;
-      RECT 1.060 5.585 8.210 5.865 ;
+      RECT 0.935 1.045 13.155 1.325 ;
+      RECT 0.935 1.505 13.155 1.785 ;
+      RECT 0.935 1.925 6.795 2.205 ;
+      RECT 7.295 1.925 13.155 2.205 ;
+      RECT 0.935 2.345 13.155 2.625 ;
+      RECT 0.935 2.805 13.155 3.085 ;
+      RECT 0.935 3.895 13.155 4.175 ;
+      RECT 0.935 4.355 13.155 4.635 ;
+      RECT 0.935 4.775 6.795 5.055 ;
+      RECT 7.295 4.775 13.155 5.055 ;
+      RECT 0.935 5.195 13.155 5.475 ;
+      RECT 0.935 5.655 13.155 5.935 ;
     LAYER met3 ;
-      RECT 1.175 5.055 1.675 5.555 ;
-      RECT 2.075 5.475 2.575 5.975 ;
+      RECT 0.935 1.000 1.305 4.220 ;
+      RECT 5.195 1.395 5.695 1.895 ;
+      RECT 1.605 1.460 1.975 4.680 ;
+      RECT 2.275 1.880 2.645 5.100 ;
+      RECT 11.445 1.880 11.815 5.100 ;
+      RECT 12.115 2.300 12.485 5.520 ;
+      RECT 12.785 2.760 13.155 5.980 ;
+      RECT 8.395 5.085 8.895 5.585 ;
   END
 END pair_nfet_f2
 

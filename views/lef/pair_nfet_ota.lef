@@ -6,13 +6,13 @@ MACRO pair_nfet_ota
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pair_nfet_ota 0 0 ;
-  SIZE 14.940 BY 14.830 ;
+  SIZE 11.090 BY 8.850 ;
   PIN DA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.375 6.165 3.875 6.445 ;
+        RECT 4.395 1.940 4.895 2.220 ;
     END
   END DA
   PIN DB
@@ -20,7 +20,7 @@ MACRO pair_nfet_ota
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 4.275 6.585 4.775 6.865 ;
+        RECT 6.195 6.630 6.695 6.910 ;
     END
   END DB
   PIN GA
@@ -28,7 +28,7 @@ MACRO pair_nfet_ota
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.175 1.375 5.675 1.655 ;
+        RECT 3.495 0.980 3.995 1.260 ;
     END
   END GA
   PIN GB
@@ -36,7 +36,7 @@ MACRO pair_nfet_ota
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 6.075 1.795 6.575 2.075 ;
+        RECT 7.095 7.590 7.595 7.870 ;
     END
   END GB
   PIN S
@@ -44,7 +44,9 @@ MACRO pair_nfet_ota
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 6.975 5.745 7.475 6.025 ;
+        RECT 5.295 2.360 5.795 2.640 ;
+      LAYER met2 ;
+        RECT 5.295 6.210 5.795 6.490 ;
     END
   END S
   PIN B
@@ -52,136 +54,131 @@ MACRO pair_nfet_ota
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 7.270 0.180 7.670 0.480 ;
+        RECT 5.345 0.180 5.745 0.480 ;
+      LAYER met1 ;
+        RECT 5.345 8.370 5.745 8.670 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 0.125 0.125 14.815 0.535 ;
-      RECT 0.125 0.535 0.535 14.295 ;
-      RECT 14.405 0.535 14.815 14.705 ;
-      RECT 3.945 2.455 4.285 2.625 ;
-      RECT 5.745 2.455 6.085 2.625 ;
-      RECT 7.545 2.455 7.885 2.625 ;
-      RECT 9.345 2.455 9.685 2.625 ;
-      RECT 11.150 2.455 11.480 2.625 ;
-      RECT 12.945 2.455 13.285 2.625 ;
-      RECT 3.390 2.860 3.560 4.890 ;
-      RECT 4.670 2.860 4.840 4.890 ;
-      RECT 5.190 2.860 5.360 4.890 ;
-      RECT 6.470 2.860 6.640 4.890 ;
-      RECT 6.990 2.860 7.160 4.890 ;
-      RECT 8.270 2.860 8.440 4.890 ;
-      RECT 8.790 2.860 8.960 4.890 ;
-      RECT 10.070 2.860 10.240 4.890 ;
-      RECT 10.590 2.860 10.760 4.890 ;
-      RECT 11.870 2.860 12.040 4.890 ;
-      RECT 12.390 2.860 12.560 4.890 ;
-      RECT 13.670 2.860 13.840 4.890 ;
-      RECT 3.350 7.205 13.880 7.615 ;
-      RECT 3.945 9.465 4.285 9.635 ;
-      RECT 5.745 9.465 6.085 9.635 ;
-      RECT 7.545 9.465 7.885 9.635 ;
-      RECT 9.345 9.465 9.685 9.635 ;
-      RECT 11.150 9.465 11.480 9.635 ;
-      RECT 12.945 9.465 13.285 9.635 ;
-      RECT 3.390 9.870 3.560 11.900 ;
-      RECT 4.670 9.870 4.840 11.900 ;
-      RECT 5.190 9.870 5.360 11.900 ;
-      RECT 6.470 9.870 6.640 11.900 ;
-      RECT 6.990 9.870 7.160 11.900 ;
-      RECT 8.270 9.870 8.440 11.900 ;
-      RECT 8.790 9.870 8.960 11.900 ;
-      RECT 10.070 9.870 10.240 11.900 ;
-      RECT 10.590 9.870 10.760 11.900 ;
-      RECT 11.870 9.870 12.040 11.900 ;
-      RECT 12.390 9.870 12.560 11.900 ;
-      RECT 13.670 9.870 13.840 11.900 ;
-      RECT 0.125 14.295 14.405 14.705 ;
+      RECT 0.125 0.125 10.965 0.535 ;
+      RECT 0.125 0.535 0.535 8.315 ;
+      RECT 10.555 0.535 10.965 8.725 ;
+      RECT 1.740 0.955 1.910 1.285 ;
+      RECT 9.180 0.955 9.350 1.205 ;
+      RECT 1.100 1.035 1.740 1.205 ;
+      RECT 2.940 1.035 3.270 1.205 ;
+      RECT 7.820 1.035 8.150 1.205 ;
+      RECT 9.350 1.035 9.990 1.205 ;
+      RECT 1.100 1.205 1.270 3.795 ;
+      RECT 9.180 1.205 9.350 1.285 ;
+      RECT 9.820 1.205 9.990 3.795 ;
+      RECT 2.380 1.485 2.550 3.515 ;
+      RECT 3.660 1.485 3.830 3.515 ;
+      RECT 4.180 1.485 4.350 3.515 ;
+      RECT 5.460 1.485 5.630 3.515 ;
+      RECT 6.740 1.485 6.910 3.515 ;
+      RECT 7.260 1.485 7.430 3.515 ;
+      RECT 8.540 1.485 8.710 3.515 ;
+      RECT 1.740 3.715 1.910 4.045 ;
+      RECT 9.180 3.715 9.350 3.795 ;
+      RECT 1.100 3.795 1.740 3.965 ;
+      RECT 4.740 3.795 5.070 3.965 ;
+      RECT 6.020 3.795 6.350 3.965 ;
+      RECT 9.180 3.795 9.350 4.045 ;
+      RECT 9.350 3.795 9.990 3.965 ;
+      RECT 1.060 4.220 10.030 4.630 ;
+      RECT 1.740 4.805 1.910 5.135 ;
+      RECT 9.180 4.805 9.350 5.055 ;
+      RECT 1.100 4.885 1.740 5.055 ;
+      RECT 4.740 4.885 5.070 5.055 ;
+      RECT 6.020 4.885 6.350 5.055 ;
+      RECT 9.350 4.885 9.990 5.055 ;
+      RECT 1.100 5.055 1.270 7.645 ;
+      RECT 9.180 5.055 9.350 5.135 ;
+      RECT 9.820 5.055 9.990 7.645 ;
+      RECT 2.380 5.335 2.550 7.365 ;
+      RECT 3.660 5.335 3.830 7.365 ;
+      RECT 4.180 5.335 4.350 7.365 ;
+      RECT 5.460 5.335 5.630 7.365 ;
+      RECT 6.740 5.335 6.910 7.365 ;
+      RECT 7.260 5.335 7.430 7.365 ;
+      RECT 8.540 5.335 8.710 7.365 ;
+      RECT 1.740 7.565 1.910 7.895 ;
+      RECT 9.180 7.565 9.350 7.645 ;
+      RECT 1.100 7.645 1.740 7.815 ;
+      RECT 2.940 7.645 3.270 7.815 ;
+      RECT 7.820 7.645 8.150 7.815 ;
+      RECT 9.180 7.645 9.350 7.895 ;
+      RECT 9.350 7.645 9.990 7.815 ;
+      RECT 0.125 8.315 10.555 8.725 ;
     LAYER met1 ;
-      RECT 0.125 0.125 14.815 0.180 ;
-      RECT 0.125 0.180 7.270 0.480 ;
-      RECT 7.670 0.180 14.815 0.480 ;
-      RECT 0.125 0.480 14.815 0.535 ;
-      RECT 0.125 0.535 0.535 14.295 ;
-      RECT 14.405 0.535 14.815 14.295 ;
-      RECT 3.985 0.935 4.245 2.425 ;
-      RECT 12.985 0.935 13.245 2.425 ;
-      RECT 2.645 1.355 2.905 9.105 ;
-      RECT 5.785 1.355 6.045 2.425 ;
-      RECT 11.185 1.355 11.445 2.425 ;
-      RECT 2.225 1.775 2.485 8.685 ;
-      RECT 7.585 1.775 7.845 2.425 ;
-      RECT 9.385 1.775 9.645 2.425 ;
-      RECT 3.925 2.425 4.305 2.655 ;
-      RECT 5.725 2.425 6.105 2.655 ;
-      RECT 7.525 2.425 7.905 2.655 ;
-      RECT 9.325 2.425 9.705 2.655 ;
-      RECT 11.125 2.425 11.505 2.655 ;
-      RECT 12.925 2.425 13.305 2.655 ;
-      RECT 3.345 2.830 3.605 5.625 ;
-      RECT 4.625 2.830 4.885 5.625 ;
-      RECT 5.145 2.830 5.405 6.045 ;
-      RECT 6.425 2.830 6.685 6.465 ;
-      RECT 6.945 2.830 7.205 6.045 ;
-      RECT 8.225 2.830 8.485 6.885 ;
-      RECT 8.745 2.830 9.005 6.045 ;
-      RECT 10.025 2.830 10.285 6.885 ;
-      RECT 10.545 2.830 10.805 6.045 ;
-      RECT 11.825 2.830 12.085 6.465 ;
-      RECT 12.345 2.830 12.605 5.625 ;
-      RECT 13.625 2.830 13.885 5.625 ;
-      RECT 1.805 5.725 2.065 13.055 ;
-      RECT 1.385 6.145 1.645 13.895 ;
-      RECT 0.965 6.565 1.225 13.475 ;
-      RECT 3.350 7.205 14.405 7.615 ;
-      RECT 3.985 7.945 4.245 9.435 ;
-      RECT 12.985 7.945 13.245 9.435 ;
-      RECT 5.785 8.365 6.045 9.435 ;
-      RECT 11.185 8.365 11.445 9.435 ;
-      RECT 7.585 8.785 7.845 9.435 ;
-      RECT 9.385 8.785 9.645 9.435 ;
-      RECT 3.925 9.435 4.305 9.665 ;
-      RECT 5.725 9.435 6.105 9.665 ;
-      RECT 7.525 9.435 7.905 9.665 ;
-      RECT 9.325 9.435 9.705 9.665 ;
-      RECT 11.125 9.435 11.505 9.665 ;
-      RECT 12.925 9.435 13.305 9.665 ;
-      RECT 3.345 9.840 3.605 12.635 ;
-      RECT 4.625 9.840 4.885 12.635 ;
-      RECT 5.145 9.840 5.405 13.055 ;
-      RECT 6.425 9.840 6.685 13.475 ;
-      RECT 6.945 9.840 7.205 13.055 ;
-      RECT 8.225 9.840 8.485 13.895 ;
-      RECT 8.745 9.840 9.005 13.055 ;
-      RECT 10.025 9.840 10.285 13.895 ;
-      RECT 10.545 9.840 10.805 13.055 ;
-      RECT 11.825 9.840 12.085 13.475 ;
-      RECT 12.345 9.840 12.605 12.635 ;
-      RECT 13.625 9.840 13.885 12.635 ;
-      RECT 0.125 14.295 14.815 14.705 ;
+      RECT 0.125 0.125 10.965 0.180 ;
+      RECT 0.125 0.180 5.345 0.480 ;
+      RECT 5.745 0.180 10.965 0.480 ;
+      RECT 0.125 0.480 10.965 0.535 ;
+      RECT 0.125 0.535 0.535 4.220 ;
+      RECT 10.555 0.535 10.965 8.315 ;
+      RECT 2.960 0.960 3.250 1.280 ;
+      RECT 7.840 0.960 8.130 1.280 ;
+      RECT 1.055 1.420 1.315 3.580 ;
+      RECT 2.335 1.420 2.595 3.580 ;
+      RECT 3.615 1.420 3.875 3.580 ;
+      RECT 4.135 1.420 4.395 3.580 ;
+      RECT 5.415 1.420 5.675 3.580 ;
+      RECT 6.695 1.420 6.955 3.580 ;
+      RECT 7.215 1.420 7.475 3.580 ;
+      RECT 8.495 1.420 8.755 3.580 ;
+      RECT 9.775 1.420 10.035 3.580 ;
+      RECT 4.760 3.720 5.050 4.040 ;
+      RECT 6.040 3.720 6.330 4.040 ;
+      RECT 0.125 4.220 10.555 4.630 ;
+      RECT 0.125 4.630 0.535 8.315 ;
+      RECT 4.760 4.810 5.050 5.130 ;
+      RECT 6.040 4.810 6.330 5.130 ;
+      RECT 1.055 5.270 1.315 7.430 ;
+      RECT 2.335 5.270 2.595 7.430 ;
+      RECT 3.615 5.270 3.875 7.430 ;
+      RECT 4.135 5.270 4.395 7.430 ;
+      RECT 5.415 5.270 5.675 7.430 ;
+      RECT 6.695 5.270 6.955 7.430 ;
+      RECT 7.215 5.270 7.475 7.430 ;
+      RECT 8.495 5.270 8.755 7.430 ;
+      RECT 9.775 5.270 10.035 7.430 ;
+      RECT 2.960 7.570 3.250 7.890 ;
+      RECT 7.840 7.570 8.130 7.890 ;
+      RECT 0.125 8.315 10.965 8.370 ;
+      RECT 0.125 8.370 5.345 8.670 ;
+      RECT 5.745 8.370 10.965 8.670 ;
+      RECT 0.125 8.670 10.965 8.725 ;
     LAYER met2 ;
-      RECT 0.130 0.955 13.880 1.235 ;
-      RECT 2.575 1.375 5.175 1.655 ;
-      RECT 5.675 1.375 13.880 1.655 ;
-      RECT 2.155 1.795 6.075 2.075 ;
-      RECT 6.575 1.795 13.880 2.075 ;
-      RECT 0.130 5.325 13.880 5.605 ;
-      RECT 13.880 5.335 13.915 5.595 ;
-      RECT 1.735 5.745 6.975 6.025 ;
-      RECT 7.475 5.745 13.880 6.025 ;
-      RECT 1.315 6.165 3.375 6.445 ;
-      RECT 3.875 6.165 13.880 6.445 ;
-      RECT 0.895 6.585 4.275 6.865 ;
-      RECT 4.775 6.585 13.880 6.865 ;
-      RECT 0.130 7.965 13.880 8.245 ;
-      RECT 2.155 8.385 13.880 8.665 ;
-      RECT 2.575 8.805 13.880 9.085 ;
-      RECT 0.130 12.335 13.880 12.615 ;
-      RECT 13.880 12.345 13.915 12.605 ;
-      RECT 1.735 12.755 13.880 13.035 ;
-      RECT 0.895 13.175 13.880 13.455 ;
-      RECT 1.315 13.595 13.880 13.875 ;
+      RECT 1.060 0.980 3.495 1.260 ;
+      RECT 3.995 0.980 10.030 1.260 ;
+      RECT 1.060 1.940 4.395 2.220 ;
+      RECT 4.895 1.940 10.030 2.220 ;
+      RECT 1.060 2.360 5.295 2.640 ;
+      RECT 5.795 2.360 10.030 2.640 ;
+      RECT 1.025 2.370 1.060 2.630 ;
+      RECT 10.030 2.370 10.065 2.630 ;
+      RECT 1.060 2.780 10.030 3.060 ;
+      RECT 1.060 3.740 10.030 4.020 ;
+      RECT 1.060 4.830 10.030 5.110 ;
+      RECT 1.060 5.790 10.030 6.070 ;
+      RECT 1.060 6.210 5.295 6.490 ;
+      RECT 5.795 6.210 10.030 6.490 ;
+      RECT 1.025 6.220 1.060 6.480 ;
+      RECT 10.030 6.220 10.065 6.480 ;
+      RECT 1.060 6.630 6.195 6.910 ;
+      RECT 6.695 6.630 10.030 6.910 ;
+      RECT 1.060 7.590 7.095 7.870 ;
+      RECT 7.595 7.590 10.030 7.870 ;
+    LAYER met3 ;
+      RECT 1.060 0.935 1.430 5.155 ;
+      RECT 1.730 1.895 2.100 6.115 ;
+      RECT 2.400 2.315 2.770 6.535 ;
+      RECT 8.320 2.315 8.690 6.535 ;
+      RECT 8.990 2.735 9.360 6.955 ;
+      RECT 9.660 3.695 10.030 7.915 ;
   END
 END pair_nfet_ota
 

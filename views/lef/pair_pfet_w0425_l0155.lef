@@ -6,13 +6,13 @@ MACRO pair_pfet_w0425_l0155
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pair_pfet_w0425_l0155 0 0 ;
-  SIZE 7.690 BY 6.355 ;
+  SIZE 10.700 BY 6.970 ;
   PIN DA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.230 4.645 1.730 4.925 ;
+        RECT 4.200 1.495 4.700 1.775 ;
     END
   END DA
   PIN DB
@@ -20,7 +20,7 @@ MACRO pair_pfet_w0425_l0155
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 2.130 5.065 2.630 5.345 ;
+        RECT 6.000 5.190 6.500 5.470 ;
     END
   END DB
   PIN GA
@@ -28,7 +28,7 @@ MACRO pair_pfet_w0425_l0155
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.030 1.430 3.530 1.710 ;
+        RECT 3.300 1.035 3.800 1.315 ;
     END
   END GA
   PIN GB
@@ -36,7 +36,7 @@ MACRO pair_pfet_w0425_l0155
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.930 1.850 4.430 2.130 ;
+        RECT 6.900 5.655 7.400 5.935 ;
     END
   END GB
   PIN S
@@ -44,7 +44,9 @@ MACRO pair_pfet_w0425_l0155
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 4.830 4.225 5.330 4.505 ;
+        RECT 5.100 1.915 5.600 2.195 ;
+      LAYER met2 ;
+        RECT 5.100 4.770 5.600 5.050 ;
     END
   END S
   PIN B
@@ -52,79 +54,117 @@ MACRO pair_pfet_w0425_l0155
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 3.645 0.235 4.045 0.535 ;
+        RECT 5.150 0.235 5.550 0.535 ;
+      LAYER met1 ;
+        RECT 5.150 6.435 5.550 6.735 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 0.180 0.180 7.510 0.590 ;
-      RECT 0.180 0.590 0.590 5.765 ;
-      RECT 7.100 0.590 7.510 6.175 ;
-      RECT 1.285 2.510 1.625 2.680 ;
-      RECT 2.245 2.510 2.585 2.680 ;
-      RECT 3.200 2.510 3.540 2.680 ;
-      RECT 4.155 2.510 4.495 2.680 ;
-      RECT 5.105 2.510 5.445 2.680 ;
-      RECT 6.065 2.510 6.405 2.680 ;
-      RECT 2.110 2.970 2.280 3.310 ;
-      RECT 2.545 2.970 2.715 3.310 ;
-      RECT 3.065 2.970 3.235 3.310 ;
-      RECT 3.500 2.970 3.670 3.310 ;
-      RECT 4.020 2.970 4.190 3.310 ;
-      RECT 4.455 2.970 4.625 3.310 ;
-      RECT 4.975 2.970 5.145 3.310 ;
-      RECT 5.410 2.970 5.580 3.310 ;
-      RECT 5.930 2.970 6.100 3.310 ;
-      RECT 6.365 2.970 6.535 3.310 ;
-      RECT 1.155 2.975 1.325 3.305 ;
-      RECT 1.590 2.975 1.760 3.305 ;
-      RECT 0.180 5.765 7.100 6.175 ;
+      RECT 0.180 0.180 10.520 0.590 ;
+      RECT 0.180 0.590 0.590 6.380 ;
+      RECT 10.110 0.590 10.520 6.790 ;
+      RECT 3.600 1.010 3.610 2.775 ;
+      RECT 3.610 1.010 3.770 1.340 ;
+      RECT 6.930 1.010 7.100 1.340 ;
+      RECT 3.440 1.090 3.600 3.025 ;
+      RECT 4.015 1.090 4.345 1.260 ;
+      RECT 6.360 1.090 6.690 1.260 ;
+      RECT 7.100 1.090 7.260 1.340 ;
+      RECT 7.090 1.340 7.260 2.775 ;
+      RECT 3.875 1.890 4.045 2.220 ;
+      RECT 4.310 1.890 4.480 2.220 ;
+      RECT 4.830 1.890 5.000 2.220 ;
+      RECT 5.265 1.890 5.435 2.220 ;
+      RECT 5.700 1.890 5.870 2.220 ;
+      RECT 6.220 1.890 6.390 2.220 ;
+      RECT 6.655 1.890 6.825 2.220 ;
+      RECT 3.600 2.775 3.770 3.105 ;
+      RECT 6.930 2.775 7.100 3.105 ;
+      RECT 7.100 2.775 7.260 3.025 ;
+      RECT 4.970 2.855 5.735 3.025 ;
+      RECT 0.990 3.280 9.710 3.690 ;
+      RECT 3.600 3.865 3.610 5.630 ;
+      RECT 3.610 3.865 3.770 4.195 ;
+      RECT 6.930 3.865 7.100 4.195 ;
+      RECT 3.440 3.945 3.600 5.880 ;
+      RECT 4.970 3.945 5.735 4.115 ;
+      RECT 7.100 3.945 7.260 4.195 ;
+      RECT 7.090 4.195 7.260 5.630 ;
+      RECT 3.875 4.745 4.045 5.075 ;
+      RECT 4.310 4.745 4.480 5.075 ;
+      RECT 4.830 4.745 5.000 5.075 ;
+      RECT 5.265 4.745 5.435 5.075 ;
+      RECT 5.700 4.745 5.870 5.075 ;
+      RECT 6.220 4.745 6.390 5.075 ;
+      RECT 6.655 4.745 6.825 5.075 ;
+      RECT 3.600 5.630 3.770 5.960 ;
+      RECT 6.930 5.630 7.100 5.960 ;
+      RECT 7.100 5.630 7.260 5.880 ;
+      RECT 4.015 5.710 4.345 5.880 ;
+      RECT 6.360 5.710 6.690 5.880 ;
+      RECT 0.180 6.380 10.110 6.790 ;
     LAYER met1 ;
-      RECT 0.180 0.180 7.510 0.235 ;
-      RECT 0.180 0.235 3.645 0.535 ;
-      RECT 4.045 0.235 7.510 0.535 ;
-      RECT 0.180 0.535 7.510 0.590 ;
-      RECT 0.180 0.590 0.590 5.765 ;
-      RECT 7.100 0.590 7.510 6.175 ;
-      RECT 1.325 0.990 1.585 2.480 ;
-      RECT 6.105 0.990 6.365 2.480 ;
-      RECT 2.285 1.410 2.545 2.480 ;
-      RECT 5.145 1.410 5.405 2.480 ;
-      RECT 3.240 1.830 3.500 2.480 ;
-      RECT 4.195 1.830 4.455 2.480 ;
-      RECT 1.265 2.480 1.645 2.710 ;
-      RECT 2.225 2.480 2.605 2.710 ;
-      RECT 3.180 2.480 3.560 2.710 ;
-      RECT 4.135 2.480 4.515 2.710 ;
-      RECT 5.085 2.480 5.465 2.710 ;
-      RECT 6.045 2.480 6.425 2.710 ;
-      RECT 1.110 2.995 1.370 4.105 ;
-      RECT 1.545 2.995 1.805 4.105 ;
-      RECT 2.065 2.995 2.325 4.525 ;
-      RECT 2.500 2.995 2.760 4.945 ;
-      RECT 3.020 2.995 3.280 4.525 ;
-      RECT 3.455 2.995 3.715 5.365 ;
-      RECT 3.975 2.995 4.235 4.525 ;
-      RECT 4.410 2.995 4.670 5.365 ;
-      RECT 4.930 2.995 5.190 4.525 ;
-      RECT 5.365 2.995 5.625 4.945 ;
-      RECT 5.885 2.995 6.145 4.105 ;
-      RECT 6.320 2.995 6.580 4.105 ;
-      RECT 0.180 5.765 7.100 6.175 ;
+      RECT 0.180 0.180 10.520 0.235 ;
+      RECT 0.180 0.235 5.150 0.535 ;
+      RECT 5.550 0.235 10.520 0.535 ;
+      RECT 0.180 0.535 10.520 0.590 ;
+      RECT 0.180 0.590 0.590 3.280 ;
+      RECT 10.110 0.590 10.520 6.380 ;
+      RECT 4.035 1.015 4.325 1.335 ;
+      RECT 6.380 1.015 6.670 1.335 ;
+      RECT 3.395 1.475 3.655 2.640 ;
+      RECT 3.830 1.475 4.090 2.640 ;
+      RECT 4.265 1.475 4.525 2.640 ;
+      RECT 4.785 1.475 5.045 2.640 ;
+      RECT 5.220 1.475 5.480 2.640 ;
+      RECT 5.655 1.475 5.915 2.640 ;
+      RECT 6.175 1.475 6.435 2.640 ;
+      RECT 6.610 1.475 6.870 2.640 ;
+      RECT 7.045 1.475 7.305 2.640 ;
+      RECT 4.990 2.780 5.715 3.100 ;
+      RECT 0.180 3.280 10.110 3.690 ;
+      RECT 0.180 3.690 0.590 6.380 ;
+      RECT 4.990 3.870 5.715 4.190 ;
+      RECT 3.395 4.330 3.655 5.495 ;
+      RECT 3.830 4.330 4.090 5.495 ;
+      RECT 4.265 4.330 4.525 5.495 ;
+      RECT 4.785 4.330 5.045 5.495 ;
+      RECT 5.220 4.330 5.480 5.495 ;
+      RECT 5.655 4.330 5.915 5.495 ;
+      RECT 6.175 4.330 6.435 5.495 ;
+      RECT 6.610 4.330 6.870 5.495 ;
+      RECT 7.045 4.330 7.305 5.495 ;
+      RECT 4.035 5.635 4.325 5.955 ;
+      RECT 6.380 5.635 6.670 5.955 ;
+      RECT 0.180 6.380 10.520 6.435 ;
+      RECT 0.180 6.435 5.150 6.735 ;
+      RECT 5.550 6.435 10.520 6.735 ;
+      RECT 0.180 6.735 10.520 6.790 ;
     LAYER met2 ;
-      RECT 0.185 1.010 6.575 1.290 ;
-      RECT 1.115 1.430 3.030 1.710 ;
-      RECT 3.530 1.430 6.575 1.710 ;
-      RECT 1.115 1.850 3.930 2.130 ;
-      RECT 4.430 1.850 6.575 2.130 ;
-      RECT 0.185 3.805 6.575 4.085 ;
-      RECT 6.575 3.815 6.610 4.075 ;
-      RECT 1.115 4.225 4.830 4.505 ;
-      RECT 5.330 4.225 6.575 4.505 ;
-      RECT 1.115 4.645 1.230 4.925 ;
-      RECT 1.730 4.645 6.575 4.925 ;
-      RECT 1.115 5.065 2.130 5.345 ;
-      RECT 2.630 5.065 6.575 5.345 ;
+      RECT 0.990 1.035 3.300 1.315 ;
+      RECT 3.800 1.035 9.710 1.315 ;
+      RECT 0.990 1.495 4.200 1.775 ;
+      RECT 4.700 1.495 9.710 1.775 ;
+      RECT 0.990 1.915 5.100 2.195 ;
+      RECT 5.600 1.915 9.710 2.195 ;
+      RECT 0.990 2.335 9.710 2.615 ;
+      RECT 0.990 2.800 9.710 3.080 ;
+      RECT 0.990 3.890 9.710 4.170 ;
+      RECT 0.990 4.350 9.710 4.630 ;
+      RECT 0.990 4.770 5.100 5.050 ;
+      RECT 5.600 4.770 9.710 5.050 ;
+      RECT 0.990 5.190 6.000 5.470 ;
+      RECT 6.500 5.190 9.710 5.470 ;
+      RECT 0.990 5.655 6.900 5.935 ;
+      RECT 7.400 5.655 9.710 5.935 ;
+    LAYER met3 ;
+      RECT 0.990 0.990 1.360 4.215 ;
+      RECT 1.660 1.450 2.030 4.675 ;
+      RECT 2.330 1.870 2.700 5.095 ;
+      RECT 8.000 1.870 8.370 5.095 ;
+      RECT 8.670 2.290 9.040 5.515 ;
+      RECT 9.340 2.755 9.710 5.980 ;
   END
 END pair_pfet_w0425_l0155
 

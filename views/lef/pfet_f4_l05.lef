@@ -12,7 +12,7 @@ MACRO pfet_f4_l05
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 1.230 4.350 1.730 4.850 ;
+        RECT 1.230 4.265 1.730 4.765 ;
     END
   END D
   PIN G
@@ -20,7 +20,7 @@ MACRO pfet_f4_l05
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 2.130 0.900 2.630 1.400 ;
+        RECT 1.945 0.985 3.125 2.165 ;
     END
   END G
   PIN S
@@ -28,7 +28,7 @@ MACRO pfet_f4_l05
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.030 4.040 3.530 4.320 ;
+        RECT 3.185 4.040 3.685 4.320 ;
     END
   END S
   PIN B
@@ -65,13 +65,13 @@ MACRO pfet_f4_l05
       RECT 0.180 5.160 5.010 5.570 ;
     LAYER met2 ;
       RECT 1.115 1.010 4.485 1.290 ;
-      RECT 1.115 4.040 3.030 4.320 ;
-      RECT 3.530 4.040 4.485 4.320 ;
+      RECT 1.115 4.040 3.185 4.320 ;
+      RECT 3.685 4.040 4.485 4.320 ;
       RECT 1.080 4.050 1.115 4.310 ;
       RECT 4.485 4.050 4.520 4.310 ;
       RECT 1.115 4.460 4.485 4.740 ;
     LAYER met3 ;
-      RECT 2.130 0.900 2.630 1.400 ;
+      RECT 2.285 0.985 2.785 1.485 ;
   END
 END pfet_f4_l05
 

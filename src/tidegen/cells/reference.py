@@ -17,11 +17,12 @@ CELLS = [
            pin_layers={"D": "met3", "G": "met4", "B": "met2"}),
     # DIFFERENTIAL PAIRS
     DifferentialPair(name="pair_nfet_ota", device="nfet_01v8", width=um(2), length=um(1), pattern="DABBAD/DBAABD", ring="ptap"),
-    DifferentialPair(name="pair_nfet_f2", device="nfet_01v8", width=um(1), length=um(0.15), fingers=2, pattern="DABBAD", ring="ptap",
+    DifferentialPair(name="pair_nfet_f2", device="nfet_01v8", width=um(1), length=um(0.15), fingers=2, pattern="DABBAD/DBAABD", ring="ptap",
                      pin_layers={"GA": "met3", "GB": "met3", "DA": "met4", "DB": "met4"}),
     DifferentialPair(name="pair_nfet_interdigitated", device="nfet_01v8", width=um(1), length=um(0.5), fingers=4,
-                     pattern="DABABBABAD", ring="ptap"),
-    DifferentialPair(name="pair_pfet_w0425_l0155", device="pfet_01v8", width=um(0.425), length=um(0.155), pattern="DABBAD", ring="ntap"),
+                     pattern="DABBABAABD", ring="ptap"),
+    DifferentialPair(name="pair_pfet_w0425_l0155", device="pfet_01v8", width=um(0.425), length=um(0.155), pattern="DABBAD/DBAABD",
+                     ring="ntap"),
     DifferentialPair(name="pair_pfet_2row", device="pfet_01v8", width=um(2), length=um(0.5), fingers=2, pattern="DABBAD/DBAABD",
                      ring="ntap", pin_layers={"DA": "met1", "DB": "met1", "S": "met1"}),
     # MIRROR ARRAYS

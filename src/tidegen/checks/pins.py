@@ -11,6 +11,7 @@ import klayout.db as kdb
 
 from tidegen.checks import CheckError, declared_cell, read_gds
 from tidegen.tech import sky130
+from tidegen.units import GRID_NM
 
 # Conductors whose labels can place a port on a layer
 LABELLED = ("li1",) + sky130.PIN_LAYERS
@@ -94,8 +95,8 @@ def _lies_on(drawn: kdb.Region, point: kdb.Point) -> bool:
     return not (drawn & probe).is_empty()
 
 
-def gds_faults(layout: kdb.Layout, top: kdb.Cell, declared: dict[str, str]) -> list[str]:
-    """Port labels in the top cell that are missing, on another metal, or on no drawn shape of their metal."""
+def _labels(layout: kdb.Layout, top: kdb.Cell, declared: dict[str, str]) -> dict[str, list[tuple[str, kdb.Point]]]:
+    """Labels of declared ports in the top cell, with their layer and place."""
     labels: dict[str, list[tuple[str, kdb.Point]]] = {}
     for layer in LABELLED:
         index = layout.find_layer(sky130.LAYERS[layer][0], sky130.LABEL_PURPOSE)
@@ -105,7 +106,17 @@ def gds_faults(layout: kdb.Layout, top: kdb.Cell, declared: dict[str, str]) -> l
             text = shape.text
             if text.string in declared:
                 labels.setdefault(text.string, []).append((layer, kdb.Point(text.x, text.y)))
+    return labels
 
+
+def _drawn(layout: kdb.Layout, top: kdb.Cell, layer: str) -> kdb.Region:
+    index = layout.find_layer(*sky130.LAYERS[layer])
+    return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index)).merged()
+
+
+def gds_faults(layout: kdb.Layout, top: kdb.Cell, declared: dict[str, str]) -> list[str]:
+    """Port labels in the top cell that are missing, on another metal, or on no drawn shape of their metal."""
+    labels = _labels(layout, top, declared)
     drawn: dict[str, kdb.Region] = {}
     faults = []
     for port, metal in declared.items():
@@ -118,11 +129,149 @@ def gds_faults(layout: kdb.Layout, top: kdb.Cell, declared: dict[str, str]) -> l
             faults.append(f"GDS has no label {port} on {metal}")
             continue
         if metal not in drawn:
-            index = layout.find_layer(*sky130.LAYERS[metal])
-            drawn[metal] = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
+            drawn[metal] = _drawn(layout, top, metal)
         for point in points:
             if not _lies_on(drawn[metal], point):
                 faults.append(f"GDS label {port} at ({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f}) lies on no drawn {metal}")
+    return faults
+
+
+# ACCESS
+# Landings are shrunk by 2 nm before they are fitted. Drawn edges lie on the 5 nm grid, so a via
+# on that grid fits exactly when its shrunk landing fits, and a landing that only meets an edge,
+# as the rules allow, still counts.
+SLACK = 2
+
+
+@dataclass(frozen=True)
+class Via:
+    """The via that a pin on one metal takes from the layer above, with landing half sizes in nm in both orientations."""
+
+    name: str
+    upper: str
+    lower: tuple[tuple[int, int], ...]
+    keep_out: tuple[tuple[int, int], ...]   # upper landing grown by the upper spacing
+    offset: int                             # of a cut centre from the grid
+
+
+def _nm(value: float) -> int:
+    return round(value * 1000)
+
+
+def _halves(cut: int, enclosure: tuple[float, float], least: int = 0) -> tuple[tuple[int, int], ...]:
+    around, opposite = _nm(enclosure[0]), _nm(enclosure[1])
+    smallest = -(-least // 2)
+    halves = {(max(cut // 2 + x, smallest), max(cut // 2 + y, smallest)) for x, y in ((opposite, around), (around, opposite))}
+    return tuple(sorted(halves))
+
+
+def via_above(layer: str) -> Via:
+    name, upper = sky130.VIA_ABOVE[layer]
+    size, _, below, above = sky130.CUTS[name]
+    cut = _nm(size)
+    space = _nm(sky130.METAL_SPACE[upper])
+    # A met5 landing is widened to m5.1, since via4 with its enclosure spans only 1.42 um
+    landing = _halves(cut, above, _nm(sky130.METAL_WIDTH[upper]))
+    return Via(name, upper, _halves(cut, below), tuple((x + space, y + space) for x, y in landing), (cut // 2) % GRID_NM)
+
+
+def _in_nm(layout: kdb.Layout, region: kdb.Region) -> kdb.Region:
+    scale = layout.dbu * 1000
+    return region if scale == 1 else region.transformed(kdb.ICplxTrans(scale))
+
+
+def _manhattan(region: kdb.Region) -> bool:
+    return all(polygon.is_rectilinear() for polygon in region.each())
+
+
+def _place(region: kdb.Region, offset: int) -> kdb.Point | None:
+    """A point on the grid inside a Manhattan region, or None."""
+    for piece in region.decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each():
+        if not piece.is_box():
+            raise CheckError(f"a region of via centres at {_box_text(piece.bbox())} is not Manhattan")
+        box = piece.bbox()
+        x = -((offset - box.left) // GRID_NM) * GRID_NM + offset
+        y = -((offset - box.bottom) // GRID_NM) * GRID_NM + offset
+        if x <= box.right and y <= box.top:
+            return kdb.Point(x, y)
+    return None
+
+
+def _box_text(box: kdb.Box) -> str:
+    return f"({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) to ({box.right / 1000:.3f}, {box.top / 1000:.3f})"
+
+
+def access_fault(port: str, metal: str, pin: kdb.Region, lower: kdb.Region, upper: kdb.Region) -> str | None:
+    """Why a pin takes no via from the layer above, or None when a via centre exists.
+
+    All regions are in nm. The cut with its lower enclosures must lie inside the pin and on drawn
+    metal, and the upper landing grown by the upper spacing must touch no drawn shape of the upper
+    layer, own net included.
+    """
+    via = via_above(metal)
+    box = _box_text(pin.bbox())
+    slanted = f"GDS pin {port} on {metal} at {box} or the {via.upper} beside it is not Manhattan, which this check cannot judge"
+    area = pin & lower
+    if not _manhattan(area):
+        return slanted
+    centres = kdb.Region()
+    for x, y in via.lower:
+        centres += area.sized(-(x - SLACK), -(y - SLACK), 2)
+    centres.merge()
+    if centres.is_empty():
+        x, y = via.lower[0]
+        return f"GDS pin {port} on {metal} at {box} has no room on drawn {metal} for a {via.name} landing of " \
+               f"{2 * x / 1000:.3f} by {2 * y / 1000:.3f} um in either orientation"
+
+    reach = max(max(x, y) for x, y in via.keep_out)
+    near = upper.interacting(kdb.Region(centres.bbox().enlarged(reach, reach)))
+    if not _manhattan(near):
+        return slanted
+    blocked = None
+    for x, y in via.keep_out:
+        grown = near.sized(x - SLACK, y - SLACK, 2)
+        blocked = grown if blocked is None else blocked & grown
+    if _place(centres - blocked, via.offset) is not None:
+        return None
+
+    in_way = near.interacting(centres.sized(reach, reach, 2))
+    shapes = sorted((polygon.bbox() for polygon in in_way.each()), key=lambda b: (b.bottom, b.left))
+    listed = ", ".join(f"{via.upper} at {_box_text(shape)}" for shape in shapes[:3])
+    more = f" and {len(shapes) - 3} more" if len(shapes) > 3 else ""
+    space = sky130.METAL_SPACE[via.upper]
+    return f"GDS pin {port} on {metal} at {box} takes no {via.name}: every landing comes within {space:.3f} um of {listed}{more}"
+
+
+def access_faults(layout: kdb.Layout, top: kdb.Cell, declared: dict[str, str]) -> list[str]:
+    """Ports whose pin under a label on drawn metal cannot take a via from the layer above.
+
+    The pin is the pin shape (purpose 16) in the top cell under the label, and not the LEF PIN
+    RECT, so that the pin and the metal in its way come from the one file that DRC and LVS judge.
+    A label on no drawn metal is a fault of its own and is not tried here.
+    """
+    labels = _labels(layout, top, declared)
+    drawn: dict[str, kdb.Region] = {}
+    faults = []
+    for port, metal in declared.items():
+        points = [point for layer, point in labels.get(port, []) if layer == metal]
+        if not points:
+            continue
+        upper = sky130.VIA_ABOVE[metal][1]
+        for layer in (metal, upper):
+            if layer not in drawn:
+                drawn[layer] = _drawn(layout, top, layer)
+        index = layout.find_layer(sky130.LAYERS[metal][0], sky130.PIN_PURPOSE)
+        pins = kdb.Region() if index is None else kdb.Region(top.shapes(index)).merged()
+        for point in points:
+            if not _lies_on(drawn[metal], point):
+                continue
+            under = kdb.Region([polygon for polygon in pins.each() if _lies_on(kdb.Region(polygon), point)])
+            if under.is_empty():
+                faults.append(f"GDS has no pin shape under label {port} on {metal}")
+                continue
+            fault = access_fault(port, metal, _in_nm(layout, under), _in_nm(layout, drawn[metal]), _in_nm(layout, drawn[upper]))
+            if fault:
+                faults.append(fault)
     return faults
 
 
@@ -395,7 +544,7 @@ def check_pins(gds: Path, lef: Path | None = None, declared: dict[str, str] | No
     except CheckError as error:
         raise CheckError(f"{gds}: {error}") from None
     lef = Path(os.path.normpath(gds.parent / ".." / "lef" / f"{cell}.lef")) if lef is None else Path(lef)
-    faults = gds_faults(layout, top, pins) + lef_faults(lef, cell, pins)
+    faults = gds_faults(layout, top, pins) + access_faults(layout, top, pins) + lef_faults(lef, cell, pins)
     return PinReport(cell, len(pins), tuple(faults))
 
 

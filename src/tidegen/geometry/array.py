@@ -17,6 +17,10 @@ TRACK_PITCH = TRACK + RULES["m2.2"]
 VIA_PAD = CUTS["via"][0] + 2 * RULES["via.4a"]
 STRAP_PITCH = 0.42
 PIN_PITCH = 0.9
+PAD = 0.5                       # met2 and met3 pin pads
+MET4_PAD = CUTS["via4"][0] + 2 * RULES["via4.4"]            # a via4 landing, so that met5 can reach the pin
+VIA3_CLEAR = CUTS["via3"][0] / 2 + RULES["m4.3"] + RULES["m4.2"]   # met4 keep-out of a met3 pin's via3, from its centre
+MET1_PIN = 0.4                  # the free part of a met1 pin, beyond the met2 spacing to its track end
 RING_WIDTH = 0.41
 RING_MARGIN = 0.4
 LATCHUP_REACH = 14.8            # from a tap contact, inside the 14.915 um that Magic grows for LU.2 and LU.3
@@ -41,8 +45,9 @@ class Track:
 
 def min_area(layer: str, box: Rect) -> Rect:
     """Grow a short metal box along its longer side until it meets the layer's area rule."""
+    # Rounded, so that a box exactly at the rule and its mirror image are judged alike
     need = METAL_AREA[layer]
-    if box.width * box.height >= need:
+    if round(box.width * box.height, 6) >= need:
         return box
     if box.width >= box.height:
         extra = snap_up((need / box.height - box.width) / 2 + 0.005)
@@ -212,39 +217,73 @@ def draw_ring(canvas: Canvas, inner: Rect, kind: str) -> Rect:
     return outer
 
 
-def pin_stack(canvas: Canvas, x: float, y: float, layer: str) -> Rect:
-    """The pin box of a port on a met2 track at (x, y), with vias to the declared layer."""
+def _pad(y: float, size: float, reach: float, low: float | None, high: float | None) -> tuple[float, float]:
+    """Bottom and top of a pad of size over a via that needs reach either side of y, between low and high where the via allows."""
+    centre = y
+    if high is not None:
+        centre = min(centre, high - size / 2)
+    if low is not None:
+        centre = max(centre, low + size / 2)
+    centre = snap(min(max(centre, y + reach - size / 2), y - reach + size / 2))
+    return centre - size / 2, centre + size / 2
+
+
+def pin_stack(canvas: Canvas, x: float, y: float, layer: str, low: float | None = None, high: float | None = None) -> Rect:
+    """The pin box of a port on a met2 track at (x, y), with vias up to the declared layer.
+
+    A met4 pin is a whole via4 landing. The met3 and met4 pads stay between low and high where
+    their vias allow.
+    """
     if layer == "met2":
-        return Rect(x - 0.25, y - TRACK / 2, x + 0.25, y + TRACK / 2)
-    if layer == "met1":
-        size = CUTS["via"][0]
-        canvas.cut("via", x - size / 2, y - size / 2)
-        box = Rect(snap(x - 0.16), snap(y - 0.16), snap(x + 0.16), snap(y + 0.16))
-        canvas.add("met1", box)
-        return box
+        return Rect(x - PAD / 2, y - TRACK / 2, x + PAD / 2, y + TRACK / 2)
+    if layer not in ("met3", "met4"):
+        raise GeometryError(f"no pin stack for {layer}")
     size = CUTS["via2"][0]
     canvas.cut("via2", x - size / 2, y - size / 2)
     canvas.rect("met2", x - size / 2 - RULES["via2.5"], y - TRACK / 2, x + size / 2 + RULES["via2.5"], y + TRACK / 2)
-    box3 = Rect(snap(x - 0.25), snap(y - 0.25), snap(x + 0.25), snap(y + 0.25))
-    canvas.add("met3", box3)
+    bottom, top = _pad(y, PAD, size / 2 + RULES["m3.4"], low, high)
+    box3 = canvas.rect("met3", x - PAD / 2, bottom, x + PAD / 2, top)
     if layer == "met3":
         return box3
-    if layer != "met4":
-        raise GeometryError(f"no pin stack for {layer}")
     canvas.cut("via3", x - size / 2, y - size / 2)
-    canvas.add("met4", box3)
-    return box3
+    bottom, top = _pad(y, MET4_PAD, size / 2 + RULES["m4.3"], low, high)
+    return canvas.rect("met4", x - MET4_PAD / 2, bottom, x + MET4_PAD / 2, top)
 
 
-def stack_up(canvas: Canvas, x: float, y: float, layer: str) -> Rect:
+def stack_up(canvas: Canvas, x: float, y: float, layer: str, low: float | None = None, high: float | None = None) -> Rect:
     """Vias from a met1 shape at (x, y) up to the declared pin layer; returns the pin box."""
     if layer == "met1":
         return Rect(snap(x - 0.2), snap(y - 0.15), snap(x + 0.2), snap(y + 0.15))
     via1(canvas, x, y)
-    box = canvas.rect("met2", x - 0.25, y - TRACK / 2, x + 0.25, y + TRACK / 2)
+    box = canvas.rect("met2", x - PAD / 2, y - TRACK / 2, x + PAD / 2, y + TRACK / 2)
     if layer == "met2":
         return box
-    return pin_stack(canvas, x, y, layer)
+    return pin_stack(canvas, x, y, layer, low, high)
+
+
+def met1_pin(canvas: Canvas, x: float, y: float) -> Rect:
+    """A met1 pin hanging right off a met2 track that ends at a via1 centred on (x, y).
+
+    The track must end at the via1 and no other met2 may lie right of it, so that a via1 from
+    above lands on the pin clear of met2.
+    """
+    size = CUTS["via"][0]
+    canvas.cut("via", x - size / 2, y - size / 2)
+    half = size / 2 + RULES["via.4a"]
+    landing = size / 2 + RULES["via.5a"]
+    start = x + landing + RULES["m2.2"]
+    canvas.rect("met1", x - landing, y - half, start + MET1_PIN, y + half)
+    return Rect(snap(start), snap(y - half), snap(start + MET1_PIN), snap(y + half))
+
+
+def pin_pitch(left: str, right: str) -> float:
+    """Centre distance of two neighbouring pin columns, so that each keeps room for a via from above."""
+    layers = {left, right}
+    if layers == {"met4"}:
+        return max(PIN_PITCH, MET4_PAD + RULES["m4.2"])
+    if layers == {"met3", "met4"}:
+        return max(PIN_PITCH, MET4_PAD / 2 + VIA3_CLEAR)
+    return PIN_PITCH
 
 
 def far_from_taps(canvas: Canvas) -> bool:
@@ -313,35 +352,45 @@ def draw_layout(
             track.x0 = min(track.x0, x - 0.2)
 
     # PINS
-    # Pins above met1 sit on their own track inside the array, each in its own column so that
-    # met3 and met4 pads never meet. A met1 pin needs a pad clear of the straps below, so it
-    # goes to a column right of the array.
-    pin_x = {}
-    inner_column = 0
-    outer_column = 0
+    # Pins above met1 stand on their own tracks, each in its own column, inside the array while they
+    # fit and right of it after. A met1 pin hangs off the end of its track, right of every other
+    # track, because the risers and straps below leave no room for it inside.
+    inside = canvas.bbox()
+    columns: list[tuple[str, float]] = []
+    hanging: list[str] = []
     for port in ports:
-        if port == body and ring != "none":
-            continue
-        if port == body and port not in tracks:
+        if port == body and (ring != "none" or port not in tracks):
             continue
         if port not in tracks:
             raise GeometryError(f"port {port} has no wire in the array")
-        x = snap(core.x0 + 0.4 + inner_column * PIN_PITCH)
-        if pin_layers[port] != "met1" and x + 0.25 <= core.x1 - 0.1:
-            inner_column += 1
-        else:
-            x = snap(core.x1 + 0.6 + outer_column * PIN_PITCH)
-            outer_column += 1
-        pin_x[port] = x
-    inside = canvas.bbox()
-    if pin_x:
-        inside = inside.union(Rect(inside.x0, inside.y0, max(pin_x.values()) + 0.3, inside.y1))
-    for port, x in pin_x.items():
+        layer = pin_layers[port]
+        if layer == "met1":
+            hanging.append(port)
+            continue
+        half = MET4_PAD / 2 if layer == "met4" else PAD / 2
+        x = snap(max(core.x0 + 0.4, inside.x0 + half))
+        if columns:
+            x = max(x, snap(columns[-1][1] + pin_pitch(pin_layers[columns[-1][0]], layer)))
+        if x + half > core.x1 - 0.1:
+            x = max(x, snap(core.x1 + 0.6))
+        columns.append((port, x))
+    right = inside.x1
+    for port, x in columns:
         track = tracks[port][0]
-        track.x0 = min(track.x0, x - 0.25)
-        track.x1 = max(track.x1, x + 0.25)
-        box = pin_stack(canvas, x, track.y, pin_layers[port])
+        track.x0 = min(track.x0, x - PAD / 2)
+        track.x1 = max(track.x1, x + PAD / 2)
+        box = pin_stack(canvas, x, track.y, pin_layers[port], inside.y0, inside.y1)
         canvas.label(pin_layers[port], port, box)
+        right = max(right, box.x1 + 0.05)
+    if hanging:
+        x = snap(max(core.x1 + 0.6, columns[-1][1] + PIN_PITCH if columns else 0.0))
+        for port in hanging:
+            track = tracks[port][0]
+            track.x1 = max(track.x1, x + CUTS["via"][0] / 2 + RULES["m2.5"])
+            box = met1_pin(canvas, x, track.y)
+            canvas.label("met1", port, box)
+            right = max(right, box.x1 + 0.05)
+    inside = Rect(inside.x0, inside.y0, max(inside.x1, right), inside.y1)
 
     # RING
     if ring != "none":
@@ -361,7 +410,8 @@ def draw_layout(
             canvas.rect("met1", bar.x0, bar.y1 - 0.1, bar.x1, top + 0.1)
         x = snap(inner.cx)
         y = snap(outer.y0 + RING_WIDTH / 2)
-        box = stack_up(canvas, x, y, pin_layers[body])
+        # The pads of the body pin hang below the ring, clear of the pads inside it
+        box = stack_up(canvas, x, y, pin_layers[body], high=y)
         canvas.label(pin_layers[body], body, box)
     elif device.startswith("pfet"):
         canvas.add("nwell", core.grow(RULES["difftap.8"] + 0.1))

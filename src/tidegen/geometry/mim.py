@@ -2,7 +2,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from tidegen.geometry.array import PIN_PITCH, TRACK, TRACK_PITCH, VIA_PAD, pin_stack, via1
+from tidegen.geometry.array import MET4_PAD, PIN_PITCH, TRACK, TRACK_PITCH, VIA3_CLEAR, VIA_PAD, pin_stack, stack_up, via1
 from tidegen.geometry.canvas import Canvas, Rect
 from tidegen.tech.sky130 import CUTS, RULES
 from tidegen.units import snap
@@ -37,7 +37,7 @@ def draw_mim(grid: list[list[Plate]], size: float, buses: list[str], pin_layers:
     A unit's bottom plate runs down on met3 to the highest bus of its net in the channel below, and
     its top plate up on met4 to the lowest in the channel above, where via3 and via2 take it to the
     bus. Every bus meets each met1 strap of its net at the left, and each port is pinned on its
-    outermost strap in the lowest channel.
+    outermost strap: on met2 and met3 at its lowest bus, on met1 and met4 below every bus.
     """
     canvas = Canvas()
     rows, columns = len(grid), len(grid[0])
@@ -78,6 +78,14 @@ def draw_mim(grid: list[list[Plate]], size: float, buses: list[str], pin_layers:
     # The straps stand in the order of the buses, the first one nearest the array
     right = snap(columns * pitch_x - PLATE_GAP)
     straps = [snap(-STRAP_CLEAR - index * PIN_PITCH) for index in range(len(buses))]
+
+    # Pins on met1 and met4 stand below the lowest bus, clear of the via3 keep-out of a met3 pin on
+    # it. Neighbouring pads of 1.18 um do not fit beside straps 0.9 um apart, so they alternate
+    # between two levels.
+    below = sorted((net for net in nets if pin_layers[net] in ("met1", "met4")), key=lambda net: -straps[highest[net]])
+    level = snap(bus_y(0, 0) - VIA3_CLEAR - MET4_PAD / 2)
+    pin_y = {net: snap(level - (index % 2) * (MET4_PAD + RULES["m4.2"])) for index, net in enumerate(below)}
+
     for net in nets:
         tracks = [track for track, name in enumerate(buses) if name == net]
         low, high = bus_y(0, tracks[0]), bus_y(rows, tracks[-1])
@@ -93,8 +101,14 @@ def draw_mim(grid: list[list[Plate]], size: float, buses: list[str], pin_layers:
 
         # PIN
         layer = pin_layers[net]
-        if layer == "met1":
-            box = Rect(outer - VIA_PAD / 2, low - 0.16, outer + VIA_PAD / 2, low + 0.16)
+        if net in pin_y:
+            y = pin_y[net]
+            landing = CUTS["via"][0] / 2 + RULES["via.5a"]
+            canvas.rect("met1", outer - VIA_PAD / 2, y - landing, outer + VIA_PAD / 2, low)
+            if layer == "met1":
+                box = Rect(outer - VIA_PAD / 2, y - landing, outer + VIA_PAD / 2, y + landing)
+            else:
+                box = stack_up(canvas, outer, y, layer)
         else:
             box = pin_stack(canvas, outer, low, layer)
         canvas.label(layer, net, box)

@@ -6,7 +6,9 @@ from pydantic import BeforeValidator
 from pydantic.dataclasses import dataclass
 
 from tidegen.geometry.array import Unit
-from tidegen.primitives.base import FROZEN, pattern_rows
+from tidegen.geometry.canvas import Canvas
+from tidegen.geometry.pair import centroid_error, draw_pair
+from tidegen.primitives.base import FROZEN, pattern_rows, resolve_pins
 from tidegen.primitives.transistor_array import TransistorArray
 from tidegen.units import ParameterError
 
@@ -38,16 +40,37 @@ Pattern = Annotated[str, BeforeValidator(check_pattern)]
 class DifferentialPair(TransistorArray):
     """Two matched devices A and B with a common source, placed common centroid with dummies."""
 
-    pattern: Pattern = "DABBAD"
+    pattern: Pattern = "DABBAD/DBAABD"
+
+    def __post_init__(self) -> None:
+        layers = resolve_pins(self.ports, self.pin_layers, "B")
+        for net_a, net_b in (("DA", "DB"), ("GA", "GB")):
+            if layers[net_a] != layers[net_b]:
+                raise ParameterError(f"pin_layers puts {net_a} on {layers[net_a]} and {net_b} on {layers[net_b]}; the two sides of a pair "
+                                     "take the same layer, so that their wiring stays alike")
+        super().__post_init__()
+        self.check_centroids()
 
     @property
     def ports(self) -> tuple[str, ...]:
         return ("DA", "DB", "GA", "GB", "S", "B")
 
     def unit(self, letter: str) -> Unit:
+        # A dummy has the fingers of the units beside it, and every terminal on S
         if letter == "D":
-            return Unit("D", "B", "B", "B", 1)
+            return Unit("D", "S", "S", "S", self.fingers)
         return Unit(letter, f"G{letter}", "S", f"D{letter}", self.fingers)
 
     def unit_rows(self) -> list[list[Unit]]:
         return [[self.unit(letter) for letter in row] for row in self.pattern.split("/")]
+
+    def draw(self) -> Canvas:
+        layout = draw_pair(self.device, self.pattern, float(self.width), float(self.length), self.fingers, self.ring,
+                           resolve_pins(self.ports, self.pin_layers, "B"))
+        layout.canvas.places = layout.gates
+        return layout.canvas
+
+    def check_centroids(self) -> None:
+        error = centroid_error(self.canvas.places)
+        if error:
+            raise ParameterError(f"pattern = {self.pattern!r} is not common centroid as drawn at {self.fingers} finger(s): {error}")

@@ -26,6 +26,8 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "boundary": (235, 4),
 }
@@ -36,6 +38,9 @@ PIN_PURPOSE = 16
 
 # Via below each metal, with the metal it lands on
 VIA_BELOW = {"met1": ("mcon", "li1"), "met2": ("via", "met1"), "met3": ("via2", "met2"), "met4": ("via3", "met3")}
+
+# Via above each pin layer, with the metal it lands on
+VIA_ABOVE = {"met1": ("via", "met2"), "met2": ("via2", "met3"), "met3": ("via3", "met4"), "met4": ("via4", "met5")}
 
 # RULES (um)
 # Names are those of the SkyWater periphery rules, values those of the kit's KLayout deck and Magic tech file.
@@ -113,6 +118,13 @@ RULES = {
     "m4.2": 0.3,
     "m4.3": 0.065,
     "m4.4a": 0.24,          # um2
+    "via4.1": 0.8,
+    "via4.2": 0.8,
+    "via4.4": 0.19,         # met4 enclosure of via4
+    "m5.1": 1.6,
+    "m5.2": 1.6,
+    "m5.3": 0.31,           # met5 enclosure of via4
+    "m5.4": 4.0,            # um2
     # MIM capacitor
     "capm.1": 1.0,          # capm width
     "capm.2a": 0.84,        # capm spacing
@@ -132,11 +144,15 @@ CUTS = {
     "via": (RULES["via.1a"], RULES["via.2"], (RULES["via.4a"], RULES["via.5a"]), (RULES["m2.4"], RULES["m2.5"])),
     "via2": (RULES["via2.1a"], RULES["via2.2"], (RULES["via2.4"], RULES["via2.5"]), (RULES["m3.4"], RULES["m3.4"])),
     "via3": (RULES["via3.1"], RULES["via3.2"], (RULES["via3.4"], RULES["via3.5"]), (RULES["m4.3"], RULES["m4.3"])),
+    "via4": (RULES["via4.1"], RULES["via4.2"], (RULES["via4.4"], RULES["via4.4"]), (RULES["m5.3"], RULES["m5.3"])),
 }
 
-METAL_WIDTH = {"li1": RULES["li.1"], "met1": RULES["m1.1"], "met2": RULES["m2.1"], "met3": RULES["m3.1"], "met4": RULES["m4.1"]}
-METAL_SPACE = {"li1": RULES["li.3"], "met1": RULES["m1.2"], "met2": RULES["m2.2"], "met3": RULES["m3.2"], "met4": RULES["m4.2"]}
-METAL_AREA = {"li1": RULES["li.6"], "met1": RULES["m1.6"], "met2": RULES["m2.6"], "met3": RULES["m3.6"], "met4": RULES["m4.4a"]}
+METAL_WIDTH = {"li1": RULES["li.1"], "met1": RULES["m1.1"], "met2": RULES["m2.1"], "met3": RULES["m3.1"], "met4": RULES["m4.1"],
+               "met5": RULES["m5.1"]}
+METAL_SPACE = {"li1": RULES["li.3"], "met1": RULES["m1.2"], "met2": RULES["m2.2"], "met3": RULES["m3.2"], "met4": RULES["m4.2"],
+               "met5": RULES["m5.2"]}
+METAL_AREA = {"li1": RULES["li.6"], "met1": RULES["m1.6"], "met2": RULES["m2.6"], "met3": RULES["m3.6"], "met4": RULES["m4.4a"],
+              "met5": RULES["m5.4"]}
 
 
 class KitError(RuntimeError):
