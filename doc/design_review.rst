@@ -5,7 +5,7 @@ tidegen draws SKY130 analog primitives (MOS devices, guard rings, a common-centr
 
 Every finding changed the plan, and no requirement was eased. The fixes of the first review are in the architecture. Each case of the second review adds a rule to the part it concerns.
 
-So far the four primitives are built (MOS devices in guard rings, the differential pair, the current-mirror array and the MIM capacitor array), with our own ring and pin checks, and CI signs them off with ``signoff run signoff/primitives.toml``. The gm/ID tables, the sizing code and the lcapy derivation of w0 and Q are written (doc/sizing.rst), and two fresh reviews of the sizing follow the earlier ones. Every finding whose part is not built yet names the row of ``signoff/pending`` that holds it until then.
+So far the four primitives are built (MOS devices in guard rings, the differential pair, the current-mirror array and the MIM capacitor array), with our own ring and pin checks, and CI signs them off with ``signoff run signoff/primitives.toml``. The pair was redrawn after the review of the first landing. The gm/ID tables, the sizing code and the lcapy derivation of w0 and Q are written (doc/sizing.rst), and two fresh reviews of the sizing follow the earlier ones. Every finding whose part is not built yet names the row of ``signoff/pending`` that holds it until then.
 
 First review
 ------------
@@ -206,10 +206,55 @@ The rules taken from the second review change the plan, and the primitives added
    * - C7
      - Bars drawn only where needed could give A and B units unlike neighbours. R.
      - low
-     - Held already. Once any bar is needed, every gap between units gets one.
+     - Held already. Once any bar is needed, every gap between units gets one. The redrawn pair has no bars and refuses a width that leaves diffusion out of reach of its ring and strips.
      - Covered now
 
 The reviewer found these to hold: the 234 uA current table, the loss of CM control in OTA 1 and OTA 2 at I_T/4 (simulated), the settling of two CM loops on one node (simulated), the systematic CM error of unit mirrors well inside 25 mV, f0 staying at w0 with a grounded capacitor on HP, the planted faults being unaffected by the CM gate, and gradient cancellation in the two-row pair with a strip between its rows.
+
+Review of the first landing
+---------------------------
+
+A layout review of the signed-off primitives at commit dc97603 read their extraction, tried bad inputs as a new user would and drew cells from the whole parameter space with unused seeds. Its findings are listed in the design review of the plan (section Review of the first landing). L1, L2, L3 and L7 concern the differential pair and are repaired. The pair is now drawn so that the array maps onto itself turned half a turn with A and B exchanged (Layout of the differential pair).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 35 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - What we do
+     - Status
+   * - L1
+     - Tracks were stacked in the order nets first appear, so A and B wires differed in neighbours and crossings. Extracted GA against GB differed by 25 % in pair_nfet_f2 (3.19 against 2.40 fF), and DA-S against DB-S by 18 % in pair_nfet_ota (4.13 against 3.40 fF).
+     - high
+     - Every row is drawn alike with GA below, DA, S and DB over the diffusion and GB above, A straps at the left and B straps at the right, and a pattern that is not symmetric under the half turn with A and B exchanged is refused. The own row ``pair_balance`` reads the capacitors of the extracted netlist of every reference pair (3 %, or 0.05 fF where both are under 1.7 fF).
+     - Covered now. ``pair_balance`` reads 0.00 to 0.30 at commit 6cf0a5a against 20.4 to 60.1 at ab9d101. ``tests/test_balance.py`` holds the reading, and an AC run of an extracted pair agrees with it.
+   * - L2
+     - Dummies had one finger beside units of several, and the centroid check counted letters, so DBDADABABD at 4 fingers was accepted with the centroids 0.78 um apart.
+     - medium
+     - Dummies have the units' fingers, and the centroids are checked on the drawn gates to one grid step. DBDADABABD is refused by the symmetry rule.
+     - Covered now. ``tests/cases/pair/patterns.toml`` and ``tests/test_pair_layout.py``.
+   * - L3
+     - The met1 pins of pair_pfet_2row lay 88 % under their own met2 track, so no via1 could land on them.
+     - high
+     - A met1 pin hangs off the end of its track beyond all met2, and a met4 pin is a whole via4 landing. The pin check holds that every pin takes a via from the layer above clear of other metal on both layers.
+     - Covered now. ``make pins`` on every built GDS, with a pin covered by its own track among the failing cases of ``tests/test_pins.py``.
+   * - L4, L5, L6
+     - Cells drawn with ring="none" fail alone, two random-draw survivors, and bad inputs that get through.
+     - high, high, medium
+     - Repairs of the primitives' robustness.
+     - Open. ``release1:primitive:ring_none``, ``release1:score:*``, ``release1:input:bad_inputs``
+   * - L7
+     - pair_nfet_ota held 16 um² of gate in 221.6 um², with seven met2 tracks a row and every unit its own diffusion.
+     - medium
+     - Sources are shared, drains never, tracks lie over the diffusion, dummies are tied on li1 beside themselves and pins stand on the row tracks.
+     - Covered now. The ``[[goal]]`` of at most 150 um² reads 98.1 um² (``signoff run signoff/primitives.toml`` at commit 6cf0a5a).
+   * - L8
+     - Blocks need hierarchy, instances, ports and one routing module.
+     - medium
+     - The netlist model and the OTA cell.
+     - Open. ``release1:cell:ota``
 
 Review of the sizing
 --------------------

@@ -4,7 +4,7 @@ Input offset of the reference pair
 The reference pair ``pair_nfet_ota`` is the input pair of the OTA. Each side
 holds four ``sky130_fd_pr__nfet_01v8`` units of W = 2 um and L = 1 um with one
 finger each, placed in the common-centroid pattern ``DABBAD/DBAABD`` with four
-dummies tied to B. A side therefore has 8 um² of gate area in four
+dummies shorted on S. A side therefore has 8 um² of gate area in four
 independently drawn devices. The specification (row ``pair_offset`` in
 ``signoff/primitives.limits.toml``) holds the sigma of its input offset over
 40 mismatch samples to at most 2.5 mV.
@@ -24,8 +24,13 @@ S        28 uA out           ideal tail source, 14 uA a side
 B        0 V
 ======== =================== ===============================================
 
-The bench prints ``offset_mv = (I_A - I_B) / gm`` at vd = 0, where gm is the
-slope of I_A - I_B over the ±1 mV step. The offset is left to fail as a
+The bench prints ``offset_mv = -(I_A - I_B) / gm`` at vd = 0, where gm is the
+slope of I_A - I_B over the ±1 mV step. This is the differential input that
+balances the drains, so a higher threshold on A reads positive.
+``tests/test_pair_offset.py`` plants a delvto of +1 mV on the A devices (a
+renamed copy of the kit's subcircuit with 1 mV added to its delvto) and reads
++1.00 mV. Before commit 6cf0a5a the bench printed the opposite sign, which
+left every sigma unchanged. The offset is left to fail as a
 division by zero when the two drain currents do not add up to the tail within
 1 %, and a DC sweep that does not converge aborts before any measure is
 printed. The
@@ -101,11 +106,16 @@ Run                                         Sigma       Command
 Hand calculation                            1.979 mV    as above
 40 copies in one deck, seed 1               1.958 mV    ``python3 -m pytest -s tests/test_pair_offset.py -k sigma``
 signoff, schematic, seeds 1 to 40           1.665 mV    ``signoff sim signoff/primitives.toml pair --schematic --corner tt``
-signoff, extracted layout, seeds 1 to 40    1.780 mV    ``signoff run signoff/primitives.toml`` (row ``pair_offset``)
+signoff, extracted layout, seeds 1 to 40    1.780 mV    ``signoff run signoff/primitives.toml`` (row ``pair_offset``), commit 717521c
+signoff, extracted layout, seeds 1 to 40    2.203 mV    the same, commit 6cf0a5a, after the pair was redrawn
 =========================================== =========== =====================================================================
 
-Both signoff rows were run at commit 717521c. The extracted figure is the
-one that signs off the row. Every figure is below the 2.5 mV limit.
+The schematic row was run at commit 717521c. The extracted figure is the one
+that signs off the row, and every figure is below the 2.5 mV limit. The
+redrawn pair (Layout of the differential pair) has the same devices and no
+systematic offset, and its extracted netlist numbers the devices in another
+order, so the 40 samples draw their thresholds in another order. The two
+extracted figures lie within about one sampling spread (11 %) of the hand figure.
 
 The test passes when the simulated sigma lies within 0.72 to 1.30 of the hand
 figure. With the hand figure this accurate, the spread is set by sampling. The

@@ -1,3 +1,4 @@
+* Written by make_cases.py in this folder
 * DA total and its B side 3.04 % apart, A larger
 .subckt past_total_d_a DA DB GA GB S B
 X0 DA GA S B sky130_fd_pr__nfet_01v8 w=1 l=0.15

@@ -1,3 +1,4 @@
+* Written by make_cases.py in this folder
 * no capacitor on DA
 .subckt bare_da DA DB GA GB S B
 X0 DA GA S B sky130_fd_pr__nfet_01v8 w=1 l=0.15

@@ -1,3 +1,4 @@
+* Written by make_cases.py in this folder
 * GA-S and GB-S under 1.7 fF, 0.051 fF apart, A larger
 .subckt small_past_a DA DB GA GB S B
 X0 DA GA S B sky130_fd_pr__nfet_01v8 w=1 l=0.15

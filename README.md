@@ -46,11 +46,11 @@ Every length carries its unit (`um(...)`, `nm(...)` or text such as `"425nm"`) a
 | `MirrorArray` | G, Dk for each output, S B | device, width, length, fingers, ratios, diode, placement, rows, pattern, ring, pin_layers |
 | `MimArray` | Pk Nk for each capacitor, DUM | ratios, units, unit_size, split, pin_layers |
 
-A pattern is one or more rows of unit letters separated by `/` (for example `DABBAD/DBAABD`). A and B are the two devices, D is a dummy with every terminal on B, every row begins and ends with a dummy, and the centroids of A and B must coincide. Ports are placed on met2 and the body on met1 unless `pin_layers` names another metal (met1 to met4).
+A pattern is one or more rows of unit letters separated by `/` (for example `DABBAD/DBAABD`). A and B are the two devices, D is a dummy with the units' fingers and every terminal on S, and every row begins and ends with a dummy. The centroids of A and B must coincide, both in the letters and in the drawn gates. The pattern must also read the same when it is turned half a turn with A and B exchanged (`DABBAD/DBAABD` and `DABBABAABD` do, `DABBAD` does not), because the pair is drawn with that symmetry so that every A wire has the shape of a B wire. Ports are placed on met2 and the body on met1 unless `pin_layers` names another metal (met1 to met4), and DA and DB, like GA and GB, take the same layer. doc/pair_layout.rst describes the layout, and the own row `pair_balance` holds its balance on the extracted netlist.
 
 A `MirrorArray` holds units on one gate G and one source S, `ratios[k]` units for entry k, and drives port Dk from entry k (D1, D2, ... in the order of `ratios`). With `diode=True` (the default) entry 1 is the diode-connected input, its drain is G, and it has no port of its own, so `ratios=(1, 6)` gives the ports G D2 S B. With `placement="common_centroid"` (the default) the units are placed point symmetric about the centre of `rows` rows, and every entry's centroid, taken on the drawn units, must coincide. At most one entry may have an odd count, and it sits at the centre. `placement="interdigitated"` spreads the entries evenly along the rows without that promise, which suits ratios such as 1:1:2:4. A `pattern` such as `D2221222D` (digits for entries, D for a dummy) overrides the placement. Dummies have the fingers of the units and every terminal on B.
 
-Each unit is its own diffusion with its fingers. Gates are contacted below the diffusion and joined on met2 tracks under the row, and sources and drains rise on met1 to met2 tracks above it. Rows of one cell are joined by met1 straps at the left. With a ring, a tap strip lies between rows and, where the fingers are long, a tap bar between units, so that no diffusion is 15 um or more from a tap (LU.2, LU.3). A size that even then leaves diffusion out of reach (fingers longer than about 25 um in units wider than about 29 um) is refused when the object is made, and more units of fewer fingers are the remedy. With `ring="none"` the level above must tie the body, and a cell whose body has no wire of its own (a `Mosfet`) then has no body pin in its GDS and LEF.
+In a `Mosfet` or `MirrorArray` each unit is its own diffusion with its fingers. Gates are contacted below the diffusion and joined on met2 tracks under the row, and sources and drains rise on met1 to met2 tracks above it. Rows of one cell are joined by met1 straps at the left. With a ring, a tap strip lies between rows and, where the fingers are long, a tap bar between units, so that no diffusion is 15 um or more from a tap (LU.2, LU.3). A size that even then leaves diffusion out of reach (fingers longer than about 25 um in units wider than about 29 um) is refused when the object is made, and more units of fewer fingers are the remedy. With `ring="none"` the level above must tie the body, and a cell whose body has no wire of its own (a `Mosfet`) then has no body pin in its GDS and LEF.
 
 A `MimArray` draws capacitor k as `units * ratios[k]` square sky130_fd_pr__cap_mim_m3_1 units of side `unit_size`, bottom plates on met3 and top plates on met4, between ports Pk and Nk. With `split=True` (the default) half of each capacitor's units have the top plate on Pk and the other half on Nk, so both wires of a differential node see the same bottom-plate parasitic, and each capacitor needs an even unit count. Every unit and its point mirror about the array's centre belong to one capacitor (with split, one unit of each half), so every capacitor has its centroid at the centre. One ring of dummy units, both plates on DUM, surrounds the array. Channels between the rows carry a met2 bus for every net, with DUM buses between the capacitors' pairs of buses so that neighbouring nets see the same coupling, and met1 straps at the left join them.
 
@@ -69,7 +69,9 @@ Two invariants that `signoff` does not judge are held by our own checks, which `
 | command | fails when |
 |---|---|
 | `make rings` (`python -m tidegen.checks.rings GDS ...`) | a declared guard ring is not one closed polygon of tap diffusion (tap with psdm, or tap with nsdm inside nwell) with one hole that holds exactly the declared transistors, dummies included, or an inner tap strip or bar touches the ring or has no metal path to it. Metal over a gap does not close a ring. |
-| `make pins` (`python -m tidegen.checks.pins GDS ...`) | a port's label is missing from its declared metal or lies on no shape of it in the GDS, or its LEF pin is missing, on another layer, or not a port, or the LEF cannot be read |
+| `make pins` (`python -m tidegen.checks.pins GDS ...`) | a port's label is missing from its declared metal or lies on no shape of it in the GDS, a pin cannot take a via from the layer above clear of other metal on both layers, or its LEF pin is missing, on another layer, or not a port, or the LEF cannot be read |
+
+`python -m tidegen.checks.balance NETLIST --cells CELL ...` is the command behind the own row `pair_balance`: it reads the capacitors of extracted pairs and prints the largest difference between their A and B nets.
 
 Both look the cell up among the reference cells by the GDS's top cell name. For any other layout, `--guard ptap:12` and `--pin DA:met3` give the declaration. A file that is missing or cannot be read fails. The planted fault `tests/faults/guard_ring_open.patch` opens the tap of every ring under its metal, and the sign-off's fault run holds that the ring check then fails.
 
