@@ -15,21 +15,21 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 0.82 s wall, 0.81 s CPU
      - 5 s
      - ``/usr/bin/time taskset -c 7 make views``
-   * - Ring and pin checks on every built GDS
-     - 1.52 s wall, 1.51 s CPU
+   * - Ring and pin checks on every built GDS, pin via access included
+     - 1.75 s wall, 1.74 s CPU
      - 10 s
      - ``/usr/bin/time taskset -c 7 make rings pins``
-   * - ``signoff run signoff/primitives.toml``, whole, with the guard_ring_open fault
-     - 32.1 s wall, 29.4 s CPU
+   * - ``signoff run signoff/primitives.toml``, whole, with the guard_ring_open fault and the pair_balance command
+     - 36.0 s wall, 34.3 s CPU
      - 8 min
      - ``/usr/bin/time taskset -c 7 signoff run signoff/primitives.toml``
    * - gm/ID tables rebuilt for the sign-off's comparison, 30 ngspice runs
      - 24.1 s wall, 24.1 s CPU
      - 1 min
      - ``/usr/bin/time taskset -c 7 make tables``
-   * - pytest, 836 tests and 2 kept misses
-     - 102.8 s wall, 102.5 s CPU
+   * - pytest, 1015 tests and 2 kept misses
+     - 83.4 s wall, 83.2 s CPU
      - 2 min
      - ``/usr/bin/time taskset -c 7 python3 -m pytest -q``
 
-The first three rows were measured at commit e5e63bd on the 8-core machine of this session, with no other work running. The tables were measured at commit 9293ee0 and pytest at commit bbf22a5, with no other job running. Of the pytest time, the sizing takes 45.4 s (``python -m tidegen.design.sizing`` alone on one core) and runs once per session, so pytest is close to its budget. The sizing's candidate search, which spends most of its time in table lookups, is the part to make cheaper first.
+``make views`` was measured at commit e5e63bd and the tables at commit 9293ee0. The checks, the sign-off and pytest were measured at commit 854639f, the sign-off and the checks on one core while pytest ran on another, with no other work on the 8-core machine. Of the pytest time, the sizing takes 45.4 s (``python -m tidegen.design.sizing`` alone on one core) and runs once per session, which leaves pytest 37 s inside its budget. The sizing's candidate search, which spends most of its time in table lookups, is the part to make cheaper first.

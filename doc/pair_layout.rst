@@ -69,6 +69,13 @@ kept), the extracted GA-S coupling read 0.309 fF against 0.239 fF for GB-S,
 ``tests/test_pair_layout.py`` draws or refuses are in
 ``tests/cases/pair/patterns.toml``.
 
+A pattern that is both common centroid and symmetric this way has its A
+centroid at the centre of the array, which no arrangement of three units per
+side reaches. The sizing's pair of three units of 4/1 um per side
+(doc/sizing.rst) is therefore drawn as four units of 3/1 um per side in
+``DABBAD/DBAABD``, with the same 12 um² of gate. The gm/ID tables serve
+fingers of 3 to 5 um.
+
 The pin layers of DA and DB, and of GA and GB, must be the same. Pins stand on
 the row tracks in five columns about the middle (GA, DA, S, DB, GB, left to
 right), the A pins on the first row and the B pins on the last. A met1 pin
