@@ -64,13 +64,11 @@ MACRO pair_nfet_f2
       RECT 0.125 0.125 13.965 0.535 ;
       RECT 0.125 0.535 0.535 6.445 ;
       RECT 13.555 0.535 13.965 6.855 ;
-      RECT 4.535 1.020 4.550 2.780 ;
-      RECT 4.550 1.020 4.705 1.350 ;
-      RECT 9.385 1.020 9.555 1.350 ;
-      RECT 4.380 1.100 4.535 3.030 ;
+      RECT 4.380 1.020 4.705 1.350 ;
+      RECT 9.385 1.020 9.710 1.350 ;
       RECT 5.375 1.100 6.135 1.270 ;
       RECT 7.955 1.100 8.715 1.270 ;
-      RECT 9.555 1.100 9.710 1.350 ;
+      RECT 4.380 1.350 4.550 2.780 ;
       RECT 9.540 1.350 9.710 2.780 ;
       RECT 4.810 1.560 4.980 2.570 ;
       RECT 5.240 1.560 5.410 2.570 ;
@@ -83,17 +81,14 @@ MACRO pair_nfet_f2
       RECT 8.250 1.560 8.420 2.570 ;
       RECT 8.680 1.560 8.850 2.570 ;
       RECT 9.110 1.560 9.280 2.570 ;
-      RECT 4.535 2.780 4.705 3.110 ;
-      RECT 9.385 2.780 9.555 3.110 ;
-      RECT 9.555 2.780 9.710 3.030 ;
+      RECT 4.380 2.780 4.705 3.110 ;
+      RECT 9.385 2.780 9.710 3.110 ;
       RECT 6.235 2.860 7.855 3.030 ;
       RECT 0.935 3.285 13.155 3.695 ;
-      RECT 4.535 3.870 4.550 5.630 ;
-      RECT 4.550 3.870 4.705 4.200 ;
-      RECT 9.385 3.870 9.555 4.200 ;
-      RECT 4.380 3.950 4.535 5.880 ;
+      RECT 4.380 3.870 4.705 4.200 ;
+      RECT 9.385 3.870 9.710 4.200 ;
       RECT 6.235 3.950 7.855 4.120 ;
-      RECT 9.555 3.950 9.710 4.200 ;
+      RECT 4.380 4.200 4.550 5.630 ;
       RECT 9.540 4.200 9.710 5.630 ;
       RECT 4.810 4.410 4.980 5.420 ;
       RECT 5.240 4.410 5.410 5.420 ;
@@ -106,9 +101,8 @@ MACRO pair_nfet_f2
       RECT 8.250 4.410 8.420 5.420 ;
       RECT 8.680 4.410 8.850 5.420 ;
       RECT 9.110 4.410 9.280 5.420 ;
-      RECT 4.535 5.630 4.705 5.960 ;
-      RECT 9.385 5.630 9.555 5.960 ;
-      RECT 9.555 5.630 9.710 5.880 ;
+      RECT 4.380 5.630 4.705 5.960 ;
+      RECT 9.385 5.630 9.710 5.960 ;
       RECT 5.375 5.710 6.135 5.880 ;
       RECT 7.955 5.710 8.715 5.880 ;
       RECT 0.125 6.445 13.555 6.855 ;

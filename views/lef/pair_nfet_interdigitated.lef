@@ -62,17 +62,13 @@ MACRO pair_nfet_interdigitated
       RECT 0.125 0.125 33.445 0.535 ;
       RECT 0.125 0.535 0.535 3.465 ;
       RECT 33.035 0.535 33.445 3.875 ;
-      RECT 1.490 0.955 1.660 1.285 ;
-      RECT 31.910 0.955 32.080 1.205 ;
-      RECT 1.100 1.035 1.490 1.205 ;
+      RECT 1.100 0.955 1.660 1.285 ;
+      RECT 31.910 0.955 32.470 1.285 ;
       RECT 4.530 1.035 7.200 1.205 ;
       RECT 13.890 1.035 16.560 1.205 ;
-      RECT 20.130 1.035 22.800 1.205 ;
-      RECT 23.250 1.035 25.920 1.205 ;
-      RECT 32.080 1.035 32.470 1.205 ;
-      RECT 1.100 1.205 1.270 2.795 ;
-      RECT 31.910 1.205 32.080 1.285 ;
-      RECT 32.300 1.205 32.470 2.795 ;
+      RECT 20.130 1.035 25.920 1.205 ;
+      RECT 1.100 1.285 1.270 2.715 ;
+      RECT 32.300 1.285 32.470 2.715 ;
       RECT 1.880 1.495 2.050 2.505 ;
       RECT 2.660 1.495 2.830 2.505 ;
       RECT 3.440 1.495 3.610 2.505 ;
@@ -112,15 +108,11 @@ MACRO pair_nfet_interdigitated
       RECT 29.960 1.495 30.130 2.505 ;
       RECT 30.740 1.495 30.910 2.505 ;
       RECT 31.520 1.495 31.690 2.505 ;
-      RECT 1.490 2.715 1.660 3.045 ;
-      RECT 31.910 2.715 32.080 2.795 ;
-      RECT 1.100 2.795 1.490 2.965 ;
-      RECT 7.650 2.795 10.320 2.965 ;
-      RECT 10.770 2.795 13.440 2.965 ;
+      RECT 1.100 2.715 1.660 3.045 ;
+      RECT 31.910 2.715 32.470 3.045 ;
+      RECT 7.650 2.795 13.440 2.965 ;
       RECT 17.010 2.795 19.680 2.965 ;
       RECT 26.370 2.795 29.040 2.965 ;
-      RECT 31.910 2.795 32.080 3.045 ;
-      RECT 32.080 2.795 32.470 2.965 ;
       RECT 0.125 3.465 33.035 3.875 ;
     LAYER met1 ;
       RECT 0.125 0.125 33.445 0.180 ;
@@ -131,8 +123,7 @@ MACRO pair_nfet_interdigitated
       RECT 33.035 0.535 33.445 3.520 ;
       RECT 4.550 0.960 7.180 1.280 ;
       RECT 13.910 0.960 16.540 1.280 ;
-      RECT 20.150 0.960 22.780 1.280 ;
-      RECT 23.270 0.960 25.900 1.280 ;
+      RECT 20.150 0.960 25.900 1.280 ;
       RECT 1.055 1.420 1.315 2.580 ;
       RECT 1.835 1.420 2.095 2.580 ;
       RECT 2.615 1.420 2.875 2.580 ;
@@ -174,8 +165,7 @@ MACRO pair_nfet_interdigitated
       RECT 30.695 1.420 30.955 2.580 ;
       RECT 31.475 1.420 31.735 2.580 ;
       RECT 32.255 1.420 32.515 2.580 ;
-      RECT 7.670 2.720 10.300 3.040 ;
-      RECT 10.790 2.720 13.420 3.040 ;
+      RECT 7.670 2.720 13.420 3.040 ;
       RECT 17.030 2.720 19.660 3.040 ;
       RECT 26.390 2.720 29.020 3.040 ;
       RECT 0.125 3.465 33.035 3.520 ;

@@ -64,15 +64,12 @@ MACRO pair_nfet_ota
       RECT 0.125 0.125 10.965 0.535 ;
       RECT 0.125 0.535 0.535 8.315 ;
       RECT 10.555 0.535 10.965 8.725 ;
-      RECT 1.740 0.955 1.910 1.285 ;
-      RECT 9.180 0.955 9.350 1.205 ;
-      RECT 1.100 1.035 1.740 1.205 ;
+      RECT 1.100 0.955 1.910 1.285 ;
+      RECT 9.180 0.955 9.990 1.285 ;
       RECT 2.940 1.035 3.270 1.205 ;
       RECT 7.820 1.035 8.150 1.205 ;
-      RECT 9.350 1.035 9.990 1.205 ;
-      RECT 1.100 1.205 1.270 3.795 ;
-      RECT 9.180 1.205 9.350 1.285 ;
-      RECT 9.820 1.205 9.990 3.795 ;
+      RECT 1.100 1.285 1.270 3.715 ;
+      RECT 9.820 1.285 9.990 3.715 ;
       RECT 2.380 1.485 2.550 3.515 ;
       RECT 3.660 1.485 3.830 3.515 ;
       RECT 4.180 1.485 4.350 3.515 ;
@@ -80,23 +77,15 @@ MACRO pair_nfet_ota
       RECT 6.740 1.485 6.910 3.515 ;
       RECT 7.260 1.485 7.430 3.515 ;
       RECT 8.540 1.485 8.710 3.515 ;
-      RECT 1.740 3.715 1.910 4.045 ;
-      RECT 9.180 3.715 9.350 3.795 ;
-      RECT 1.100 3.795 1.740 3.965 ;
-      RECT 4.740 3.795 5.070 3.965 ;
-      RECT 6.020 3.795 6.350 3.965 ;
-      RECT 9.180 3.795 9.350 4.045 ;
-      RECT 9.350 3.795 9.990 3.965 ;
+      RECT 1.100 3.715 1.910 4.045 ;
+      RECT 9.180 3.715 9.990 4.045 ;
+      RECT 4.740 3.795 6.350 3.965 ;
       RECT 1.060 4.220 10.030 4.630 ;
-      RECT 1.740 4.805 1.910 5.135 ;
-      RECT 9.180 4.805 9.350 5.055 ;
-      RECT 1.100 4.885 1.740 5.055 ;
-      RECT 4.740 4.885 5.070 5.055 ;
-      RECT 6.020 4.885 6.350 5.055 ;
-      RECT 9.350 4.885 9.990 5.055 ;
-      RECT 1.100 5.055 1.270 7.645 ;
-      RECT 9.180 5.055 9.350 5.135 ;
-      RECT 9.820 5.055 9.990 7.645 ;
+      RECT 1.100 4.805 1.910 5.135 ;
+      RECT 9.180 4.805 9.990 5.135 ;
+      RECT 4.740 4.885 6.350 5.055 ;
+      RECT 1.100 5.135 1.270 7.565 ;
+      RECT 9.820 5.135 9.990 7.565 ;
       RECT 2.380 5.335 2.550 7.365 ;
       RECT 3.660 5.335 3.830 7.365 ;
       RECT 4.180 5.335 4.350 7.365 ;
@@ -104,13 +93,10 @@ MACRO pair_nfet_ota
       RECT 6.740 5.335 6.910 7.365 ;
       RECT 7.260 5.335 7.430 7.365 ;
       RECT 8.540 5.335 8.710 7.365 ;
-      RECT 1.740 7.565 1.910 7.895 ;
-      RECT 9.180 7.565 9.350 7.645 ;
-      RECT 1.100 7.645 1.740 7.815 ;
+      RECT 1.100 7.565 1.910 7.895 ;
+      RECT 9.180 7.565 9.990 7.895 ;
       RECT 2.940 7.645 3.270 7.815 ;
       RECT 7.820 7.645 8.150 7.815 ;
-      RECT 9.180 7.645 9.350 7.895 ;
-      RECT 9.350 7.645 9.990 7.815 ;
       RECT 0.125 8.315 10.555 8.725 ;
     LAYER met1 ;
       RECT 0.125 0.125 10.965 0.180 ;
@@ -130,12 +116,10 @@ MACRO pair_nfet_ota
       RECT 7.215 1.420 7.475 3.580 ;
       RECT 8.495 1.420 8.755 3.580 ;
       RECT 9.775 1.420 10.035 3.580 ;
-      RECT 4.760 3.720 5.050 4.040 ;
-      RECT 6.040 3.720 6.330 4.040 ;
+      RECT 4.760 3.720 6.330 4.040 ;
       RECT 0.125 4.220 10.555 4.630 ;
       RECT 0.125 4.630 0.535 8.315 ;
-      RECT 4.760 4.810 5.050 5.130 ;
-      RECT 6.040 4.810 6.330 5.130 ;
+      RECT 4.760 4.810 6.330 5.130 ;
       RECT 1.055 5.270 1.315 7.430 ;
       RECT 2.335 5.270 2.595 7.430 ;
       RECT 3.615 5.270 3.875 7.430 ;

@@ -64,15 +64,12 @@ MACRO pair_pfet_2row
       RECT 0.180 0.180 13.410 0.590 ;
       RECT 0.180 0.590 0.590 8.370 ;
       RECT 13.000 0.590 13.410 8.780 ;
-      RECT 2.420 1.010 2.590 1.340 ;
-      RECT 11.000 1.010 11.170 1.260 ;
-      RECT 2.030 1.090 2.420 1.260 ;
+      RECT 2.030 1.010 2.590 1.340 ;
+      RECT 11.000 1.010 11.560 1.340 ;
       RECT 3.900 1.090 5.010 1.260 ;
       RECT 8.580 1.090 9.690 1.260 ;
-      RECT 11.170 1.090 11.560 1.260 ;
-      RECT 2.030 1.260 2.200 3.850 ;
-      RECT 11.000 1.260 11.170 1.340 ;
-      RECT 11.390 1.260 11.560 3.850 ;
+      RECT 2.030 1.340 2.200 3.770 ;
+      RECT 11.390 1.340 11.560 3.770 ;
       RECT 2.810 1.540 2.980 3.570 ;
       RECT 3.590 1.540 3.760 3.570 ;
       RECT 4.370 1.540 4.540 3.570 ;
@@ -84,23 +81,15 @@ MACRO pair_pfet_2row
       RECT 9.050 1.540 9.220 3.570 ;
       RECT 9.830 1.540 10.000 3.570 ;
       RECT 10.610 1.540 10.780 3.570 ;
-      RECT 2.420 3.770 2.590 4.100 ;
-      RECT 11.000 3.770 11.170 3.850 ;
-      RECT 2.030 3.850 2.420 4.020 ;
-      RECT 5.460 3.850 6.570 4.020 ;
-      RECT 7.020 3.850 8.130 4.020 ;
-      RECT 11.000 3.850 11.170 4.100 ;
-      RECT 11.170 3.850 11.560 4.020 ;
+      RECT 2.030 3.770 2.590 4.100 ;
+      RECT 11.000 3.770 11.560 4.100 ;
+      RECT 5.460 3.850 8.130 4.020 ;
       RECT 1.490 4.275 12.100 4.685 ;
-      RECT 2.420 4.860 2.590 5.190 ;
-      RECT 11.000 4.860 11.170 5.110 ;
-      RECT 2.030 4.940 2.420 5.110 ;
-      RECT 5.460 4.940 6.570 5.110 ;
-      RECT 7.020 4.940 8.130 5.110 ;
-      RECT 11.170 4.940 11.560 5.110 ;
-      RECT 2.030 5.110 2.200 7.700 ;
-      RECT 11.000 5.110 11.170 5.190 ;
-      RECT 11.390 5.110 11.560 7.700 ;
+      RECT 2.030 4.860 2.590 5.190 ;
+      RECT 11.000 4.860 11.560 5.190 ;
+      RECT 5.460 4.940 8.130 5.110 ;
+      RECT 2.030 5.190 2.200 7.620 ;
+      RECT 11.390 5.190 11.560 7.620 ;
       RECT 2.810 5.390 2.980 7.420 ;
       RECT 3.590 5.390 3.760 7.420 ;
       RECT 4.370 5.390 4.540 7.420 ;
@@ -112,13 +101,10 @@ MACRO pair_pfet_2row
       RECT 9.050 5.390 9.220 7.420 ;
       RECT 9.830 5.390 10.000 7.420 ;
       RECT 10.610 5.390 10.780 7.420 ;
-      RECT 2.420 7.620 2.590 7.950 ;
-      RECT 11.000 7.620 11.170 7.700 ;
-      RECT 2.030 7.700 2.420 7.870 ;
+      RECT 2.030 7.620 2.590 7.950 ;
+      RECT 11.000 7.620 11.560 7.950 ;
       RECT 3.900 7.700 5.010 7.870 ;
       RECT 8.580 7.700 9.690 7.870 ;
-      RECT 11.000 7.700 11.170 7.950 ;
-      RECT 11.170 7.700 11.560 7.870 ;
       RECT 0.180 8.370 13.000 8.780 ;
     LAYER met1 ;
       RECT 0.180 0.180 13.410 0.235 ;
@@ -144,12 +130,10 @@ MACRO pair_pfet_2row
       RECT 11.345 1.475 11.605 3.635 ;
       RECT 1.350 2.005 1.810 2.265 ;
       RECT 1.350 2.425 1.810 2.685 ;
-      RECT 5.480 3.775 6.550 4.095 ;
-      RECT 7.040 3.775 8.110 4.095 ;
+      RECT 5.480 3.775 8.110 4.095 ;
       RECT 0.180 4.275 13.000 4.685 ;
       RECT 0.180 4.685 0.590 8.370 ;
-      RECT 5.480 4.865 6.550 5.185 ;
-      RECT 7.040 4.865 8.110 5.185 ;
+      RECT 5.480 4.865 8.110 5.185 ;
       RECT 1.985 5.325 2.245 7.485 ;
       RECT 2.765 5.325 3.025 7.485 ;
       RECT 3.545 5.325 3.805 7.485 ;

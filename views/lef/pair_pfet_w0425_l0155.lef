@@ -64,13 +64,11 @@ MACRO pair_pfet_w0425_l0155
       RECT 0.180 0.180 10.520 0.590 ;
       RECT 0.180 0.590 0.590 6.380 ;
       RECT 10.110 0.590 10.520 6.790 ;
-      RECT 3.600 1.010 3.610 2.775 ;
-      RECT 3.610 1.010 3.770 1.340 ;
-      RECT 6.930 1.010 7.100 1.340 ;
-      RECT 3.440 1.090 3.600 3.025 ;
+      RECT 3.440 1.010 3.770 1.340 ;
+      RECT 6.930 1.010 7.260 1.340 ;
       RECT 4.015 1.090 4.345 1.260 ;
       RECT 6.360 1.090 6.690 1.260 ;
-      RECT 7.100 1.090 7.260 1.340 ;
+      RECT 3.440 1.340 3.610 2.775 ;
       RECT 7.090 1.340 7.260 2.775 ;
       RECT 3.875 1.890 4.045 2.220 ;
       RECT 4.310 1.890 4.480 2.220 ;
@@ -79,17 +77,14 @@ MACRO pair_pfet_w0425_l0155
       RECT 5.700 1.890 5.870 2.220 ;
       RECT 6.220 1.890 6.390 2.220 ;
       RECT 6.655 1.890 6.825 2.220 ;
-      RECT 3.600 2.775 3.770 3.105 ;
-      RECT 6.930 2.775 7.100 3.105 ;
-      RECT 7.100 2.775 7.260 3.025 ;
+      RECT 3.440 2.775 3.770 3.105 ;
+      RECT 6.930 2.775 7.260 3.105 ;
       RECT 4.970 2.855 5.735 3.025 ;
       RECT 0.990 3.280 9.710 3.690 ;
-      RECT 3.600 3.865 3.610 5.630 ;
-      RECT 3.610 3.865 3.770 4.195 ;
-      RECT 6.930 3.865 7.100 4.195 ;
-      RECT 3.440 3.945 3.600 5.880 ;
+      RECT 3.440 3.865 3.770 4.195 ;
+      RECT 6.930 3.865 7.260 4.195 ;
       RECT 4.970 3.945 5.735 4.115 ;
-      RECT 7.100 3.945 7.260 4.195 ;
+      RECT 3.440 4.195 3.610 5.630 ;
       RECT 7.090 4.195 7.260 5.630 ;
       RECT 3.875 4.745 4.045 5.075 ;
       RECT 4.310 4.745 4.480 5.075 ;
@@ -98,9 +93,8 @@ MACRO pair_pfet_w0425_l0155
       RECT 5.700 4.745 5.870 5.075 ;
       RECT 6.220 4.745 6.390 5.075 ;
       RECT 6.655 4.745 6.825 5.075 ;
-      RECT 3.600 5.630 3.770 5.960 ;
-      RECT 6.930 5.630 7.100 5.960 ;
-      RECT 7.100 5.630 7.260 5.880 ;
+      RECT 3.440 5.630 3.770 5.960 ;
+      RECT 6.930 5.630 7.260 5.960 ;
       RECT 4.015 5.710 4.345 5.880 ;
       RECT 6.360 5.710 6.690 5.880 ;
       RECT 0.180 6.380 10.110 6.790 ;

@@ -25,6 +25,9 @@ CELLS = [
                      ring="ntap"),
     DifferentialPair(name="pair_pfet_2row", device="pfet_01v8", width=um(2), length=um(0.5), fingers=2, pattern="DABBAD/DBAABD",
                      ring="ntap", pin_layers={"DA": "met1", "DB": "met1", "S": "met1"}),
+    DifferentialPair(name="pair_nfet_l018", device="nfet_01v8", width=um(0.5), length=um(0.18), pattern="DABBABAABD", ring="ptap",
+                     pin_layers={"B": "met3"}),
+    DifferentialPair(name="pair_pfet_inner_dummy", device="pfet_01v8", width=um(1), length=um(0.3), pattern="DABBADBAABD", ring="ntap"),
     # MIRROR ARRAYS
     MirrorArray(name="mirror_nfet_1to6", device="nfet_01v8", width=um(2), length=um(1), fingers=2, ratios=(1, 6), ring="ptap"),
     MirrorArray(name="mirror_nfet_matched", device="nfet_01v8", width=um(4), length=um(2.5), ratios=(2, 2, 4, 8), rows=2, ring="ptap"),

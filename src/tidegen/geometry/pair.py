@@ -13,7 +13,6 @@ STRAP_HALF = 0.16               # gate strap half height, holding a via1 landing
 BAR_HALF = CONTACT / 2 + RULES["licon.8a"]
 STRIP_GAP = 0.34                # gate contact centre to the tap strip, for li1 spacing to a dummy's contact pad
 ROW_GAP = 0.55                  # gate contact centres of two rows without a strip between, set by poly spacing
-SHARED_BAR_LENGTH = 0.25        # below this, gate contacts of neighbouring fingers on one side must be one bar
 VIA2_PAD = CUTS["via2"][0] + 2 * 0.085          # met3 around via2, 0.085 um on every side (via2.5 asks it on two adjacent ones)
 STRAP_PITCH = snap_up(VIA2_PAD + RULES["m3.2"])
 CENTROID_TOLERANCE = 0.005      # um, one grid step
@@ -171,7 +170,8 @@ def draw_island(canvas: Canvas, x: float, y: float, island: Island, frame: RowFr
         gate_x = x + END + number * pitch
         gates.append((letter, Rect(gate_x, y, gate_x + length, y + width)))
         same = runs and island.gates[runs[-1][-1]][1] == unit
-        joined = runs and length < SHARED_BAR_LENGTH and letter != "D" and island.gates[runs[-1][-1]][0] == letter
+        # Neighbouring units of one letter share one bar, since their npc and at short lengths their poly could not keep apart
+        joined = runs and letter != "D" and island.gates[runs[-1][-1]][0] == letter
         if same or joined:
             runs[-1].append(number)
         else:
@@ -232,11 +232,22 @@ def draw_dummy_gates(canvas: Canvas, x: float, y: float, island: Island, run: li
         gate_x = x + END + run[-1] * pitch
         cut_x = max(centred(run[-1]), snap_up(gate_x + RULES["licon.8"]))
         places = [(cut_x, columns[run[-1] + 1][0])] * 2
-    elif free_left or flush:
+    elif free_left:
         places = [(centred(run[0]), columns[run[0]][0]), (centred(run[-1]), columns[run[-1] + 1][0])]
-    elif len(run) >= 3:
+    elif len(run) >= 3 or (len(run) == 2 and flush):
+        # Between two units the dummy joins a column of its own, clear of the neighbours' pads
         middle = (len(run) - 1) // 2
-        places = [(centred(run[middle]), columns[run[middle]][0]), (centred(run[-1 - middle]), columns[run[-1 - middle] + 1][0])]
+        places = [(centred(run[middle]), columns[run[middle] + 1][0]), (centred(run[-1 - middle]), columns[run[-1 - middle]][0])]
+    elif len(run) == 1 and flush:
+        # One finger has only shared columns: each contact joins the column whose neighbour is contacted on the other side
+        left, right = island.gates[run[0] - 1][0], island.gates[run[0] + 1][0]
+        places = []
+        for facing in ("A", "B"):
+            if left == facing and right == facing:
+                raise GeometryError(f"a dummy of one finger between two units of {facing} has no column clear of both their gate pads; "
+                                    "allowed: two or more fingers, or a pattern with the dummy at the row ends")
+            column = columns[run[0] + 1][0] if left == facing else columns[run[0]][0]
+            places.append((centred(run[0]), column))
     else:
         raise GeometryError(f"a dummy of {len(run)} finger(s) between two units at length {length:g} um has no room for its gate "
                             f"contact; allowed: dummies at the row ends, three or more fingers, or length {CONTACT + 2 * RULES['licon.8']:g} um or more")
@@ -258,8 +269,8 @@ def draw_dummy_gates(canvas: Canvas, x: float, y: float, island: Island, run: li
         if not free_right and high_x + SOURCE_DRAIN - neighbour < npc_high + RULES["npc.2"]:
             npc_high = high_x + SOURCE_DRAIN - neighbour
         canvas.rect("npc", npc_low, cut.y0 - RULES["licon.15"], npc_high, cut.y1 + RULES["licon.15"])
-        canvas.rect("li1", min(cut.x0, column - CONTACT / 2), cut.y0, max(cut.x1, column + CONTACT / 2), cut.y1)
-        canvas.rect("li1", cut.x0, cut.y0 - RULES["li.5"], cut.x1, cut.y1 + RULES["li.5"])
+        # The pad runs to the column at its full height, so that no notch is left between them
+        canvas.rect("li1", min(cut.x0, column - CONTACT / 2), cut.y0 - RULES["li.5"], max(cut.x1, column + CONTACT / 2), cut.y1 + RULES["li.5"])
         canvas.rect("li1", column - CONTACT / 2, min(y + frame.width / 2, centre_y), column + CONTACT / 2, max(y + frame.width / 2, centre_y))
 
 

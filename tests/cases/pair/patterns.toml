@@ -27,6 +27,12 @@ pattern = "DABBADBAABD"
 fingers = [4]
 length = 0.15
 
+# A dummy of one finger between an A and a B unit, at a length where its contact fits its gate
+[[drawn]]
+pattern = "DABBADBAABD"
+fingers = [1, 2]
+length = 0.3
+
 # The review's case: a dummy of one finger beside units of four put the centroids 0.78 um apart
 [[refused]]
 pattern = "DBDADABABD"
@@ -58,3 +64,10 @@ pattern = "DABBADBAABD"
 fingers = 2
 length = 0.15
 says = "has no room for its gate contact"
+
+# Dummies of one finger between two B units, and between two A units, have no column clear of both neighbours' pads
+[[refused]]
+pattern = "DABDBABADABD"
+fingers = 1
+length = 0.3
+says = "has no column clear of both"
