@@ -11,8 +11,8 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - Measured
      - Budget
      - Command
-   * - ``make views``, all 15 reference cells
-     - 0.82 s wall, 0.81 s CPU
+   * - ``make views``, all 17 reference cells
+     - 1.03 s wall, 1.02 s CPU
      - 5 s
      - ``/usr/bin/time taskset -c 7 make views``
    * - Ring and pin checks on every built GDS, pin via access included
@@ -27,9 +27,9 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 24.1 s wall, 24.1 s CPU
      - 1 min
      - ``/usr/bin/time taskset -c 7 make tables``
-   * - pytest, 1015 tests and 2 kept misses
+   * - pytest, 1015 tests and 2 kept misses (1029 since commit 079fb51)
      - 83.4 s wall, 83.2 s CPU
      - 2 min
      - ``/usr/bin/time taskset -c 7 python3 -m pytest -q``
 
-``make views`` was measured at commit e5e63bd and the tables at commit 9293ee0. The checks, the sign-off and pytest were measured at commit 854639f, the sign-off and the checks on one core while pytest ran on another, with no other work on the 8-core machine. Of the pytest time, the sizing takes 45.4 s (``python -m tidegen.design.sizing`` alone on one core) and runs once per session, which leaves pytest 37 s inside its budget. The sizing's candidate search, which spends most of its time in table lookups, is the part to make cheaper first.
+``make views`` was measured at commit 079fb51 and the tables at commit 9293ee0. The checks, the sign-off and pytest were measured at commit 854639f, the sign-off and the checks on one core while pytest ran on another, with no other work on the 8-core machine. Of the pytest time, the sizing takes 45.4 s (``python -m tidegen.design.sizing`` alone on one core) and runs once per session, which leaves pytest 37 s inside its budget. The sizing's candidate search, which spends most of its time in table lookups, is the part to make cheaper first.

@@ -229,7 +229,7 @@ A layout review of the signed-off primitives at commit dc97603 read their extrac
      - Tracks were stacked in the order nets first appear, so A and B wires differed in neighbours and crossings. Extracted GA against GB differed by 25 % in pair_nfet_f2 (3.19 against 2.40 fF), and DA-S against DB-S by 18 % in pair_nfet_ota (4.13 against 3.40 fF).
      - high
      - Every row is drawn alike with GA below, DA, S and DB over the diffusion and GB above, A straps at the left and B straps at the right, and a pattern that is not symmetric under the half turn with A and B exchanged is refused. The own row ``pair_balance`` reads the capacitors of the extracted netlist of every reference pair (3 %, or 0.05 fF where both are under 1.7 fF).
-     - Covered now. ``pair_balance`` reads 0.00 to 0.30 at commit 6cf0a5a against 20.4 to 60.1 at ab9d101. ``tests/test_balance.py`` holds the reading, and an AC run of an extracted pair agrees with it.
+     - Covered now. ``pair_balance`` reads 0.00 to 0.30 over seven reference pairs at commit 079fb51, against 20.4 to 60.1 over the five pairs at ab9d101. ``tests/test_balance.py`` holds the reading, and an AC run of an extracted pair agrees with it.
    * - L2
      - Dummies had one finger beside units of several, and the centroid check counted letters, so DBDADABABD at 4 fingers was accepted with the centroids 0.78 um apart.
      - medium
@@ -249,7 +249,7 @@ A layout review of the signed-off primitives at commit dc97603 read their extrac
      - pair_nfet_ota held 16 um² of gate in 221.6 um², with seven met2 tracks a row and every unit its own diffusion.
      - medium
      - Sources are shared, drains never, tracks lie over the diffusion, dummies are tied on li1 beside themselves and pins stand on the row tracks.
-     - Covered now. The ``[[goal]]`` of at most 150 um² reads 98.1 um² (``signoff run signoff/primitives.toml`` at commit 6cf0a5a).
+     - Covered now. The ``[[goal]]`` of at most 150 um² reads 98.1 um² (``signoff run signoff/primitives.toml`` at commit 079fb51).
    * - L8
      - Blocks need hierarchy, instances, ports and one routing module.
      - medium

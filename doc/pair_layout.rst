@@ -59,7 +59,9 @@ turned half a turn with A and B exchanged the pattern reads ``DABABDBDAD``.
 Patterns
 --------
 
-The smallest accepted arrays are ``DABBAD/DBAABD`` (two rows of two units per
+Neighbouring units of one letter in one diffusion share one gate bar, because
+their bars and npc could not keep their spacing apart at short lengths. The
+smallest accepted arrays are ``DABBAD/DBAABD`` (two rows of two units per
 side) and ``DABBABAABD`` (one row of four per side). A single row with two
 units per side, such as ``DABBAD``, is refused because its A units sit beside
 the dummies and its B units beside each other. In a trial drawing of
@@ -89,7 +91,7 @@ Balance on the extracted netlist
 --------------------------------
 
 The own row ``pair_balance`` runs ``python -m tidegen.checks.balance`` on the
-extracted netlists of the five reference pairs. For each pair it compares the
+extracted netlists of the seven reference pairs. For each pair it compares the
 total capacitance of DA with DB and of GA with GB, and the coupling of each to
 S and to B. It prints the largest difference, in percent of the larger value.
 Where both values are under 1.7 fF the difference is scaled so that 0.05 fF
@@ -99,15 +101,16 @@ The device capacitances are equal by the schematic.
 An ngspice AC analysis of pair_nfet_ota, extracted in the test, agrees with the
 reading. With the transistors taken out, a current of 1 A at 1 MHz into GA
 gives 6.54763 fF, and the sum of the capacitors on GA is 6.54763 fF. GB gives
-the same (``pytest tests/test_balance.py -s`` at commit 6cf0a5a). A doubled
+the same (``pytest tests/test_balance.py -s`` at commit 6cf0a5a). At commit 079fb51,
+with the B units of a diffusion on one gate bar, both read 6.76028 fF. A doubled
 capacitor or a swapped net fails the 5 % agreement in that test.
 
 Before and after
 ----------------
 
 Before: ``signoff run signoff/primitives.toml`` on the views built at commit
-ab9d101. After: the same run at commit 6cf0a5a. Three reference pairs changed
-pattern, because their patterns are now refused.
+ab9d101. After: the same run at commit 079fb51. Three reference pairs changed
+pattern, because their patterns are now refused, and two were added.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +128,7 @@ pattern, because their patterns are now refused.
      - 221.6
      - 98.1
      - 36.38
-     - 26.56
+     - 26.99
      - 20.39
      - 0.00
    * - pair_nfet_f2
@@ -133,7 +136,7 @@ pattern, because their patterns are now refused.
      - 63.2
      - 98.3
      - 12.28
-     - 30.32
+     - 30.34
      - 45.26
      - 0.00
    * - pair_nfet_interdigitated
@@ -141,7 +144,7 @@ pattern, because their patterns are now refused.
      - 228.9
      - 134.3
      - 45.69
-     - 41.45
+     - 41.68
      - 60.08
      - 0.00
    * - pair_pfet_w0425_l0155
@@ -149,7 +152,7 @@ pattern, because their patterns are now refused.
      - 48.9
      - 74.6
      - 15.87
-     - 33.05
+     - 33.06
      - 38.70
      - 0.30
    * - pair_pfet_2row
@@ -157,17 +160,39 @@ pattern, because their patterns are now refused.
      - 267.0
      - 121.8
      - 76.82
-     - 50.37
+     - 50.67
      - 40.24
+     - 0.00
+   * - pair_nfet_l018
+     - DABBABAABD, new
+     - 
+     - 36.3
+     - 
+     - 10.39
+     - 
+     - 0.00
+   * - pair_pfet_inner_dummy
+     - DABBADBAABD, new
+     - 
+     - 45.0
+     - 
+     - 19.78
+     - 
      - 0.00
 
 The two cells that grew hold twice the units they held before, since a single
 row of two units per side is refused. Per unit of gate they shrank as well.
+pair_nfet_l018 and pair_pfet_inner_dummy
+were added when a random draw (``make score SEED=13 COUNT=40``) found li1 and
+npc spacing faults at lengths from 0.18 to 0.35 um, which the first five
+pairs did not reach. After the repair that draw of 40 cells passes DRC, LVS,
+extraction and the LEF check, and its 19 pairs read at most 0.36 on the
+balance command. Per unit of gate they shrank as well.
 The balance figures before were read by the same command from the netlists of
 the run at ab9d101. The area goal of the specification's pair (at most 150
 um² for pair_nfet_ota) is met at 98.1 um².
 
-The offset row ``pair_offset`` reads 2.203 mV after the change against 1.780 mV
+The offset row ``pair_offset`` reads 2.203 mV after the change (at 6cf0a5a and 079fb51) against 1.780 mV
 before (limit 2.5 mV, hand calculation 1.979 mV). The devices are the same, and
 without mismatch the offset is below 1e-9 mV at all three corners
 (``signoff sim signoff/primitives.toml pair --samples 0``). The extracted
