@@ -119,6 +119,16 @@ class Rows:
     bars: list[tuple[Rect, int]]    # met1 over the tap bars between units, with their row
 
 
+def draw_implants(canvas: Canvas, device: str) -> None:
+    """One source and drain implant box per row, since islands 0.27 um apart would leave slivers between their own implants."""
+    implant = "nsdm" if device.startswith("nfet") else "psdm"
+    reach = RULES["difftap.3"] / 2 + 0.01
+    for polygon in canvas.region("diff").sized(round(reach * 1000)).merged().each():
+        bounds = polygon.bbox()
+        row = Rect(bounds.left / 1000 + reach, bounds.bottom / 1000 + reach, bounds.right / 1000 - reach, bounds.top / 1000 - reach)
+        canvas.add(implant, row.grow(RULES["nsd.5a"]))
+
+
 def draw_tap(canvas: Canvas, box: Rect, kind: str) -> None:
     """A contacted tap piece with li1 and met1 over its whole length."""
     canvas.add("tap", box)
@@ -332,14 +342,7 @@ def draw_layout(
     tracks = drawn.tracks
     core = canvas.bbox()
 
-    # IMPLANTS
-    implant = "nsdm" if device.startswith("nfet") else "psdm"
-    # One implant box per row, since islands 0.27 um apart would leave slivers between their own implants
-    reach = RULES["difftap.3"] / 2 + 0.01
-    for polygon in canvas.region("diff").sized(round(reach * 1000)).merged().each():
-        bounds = polygon.bbox()
-        row = Rect(bounds.left / 1000 + reach, bounds.bottom / 1000 + reach, bounds.right / 1000 - reach, bounds.top / 1000 - reach)
-        canvas.add(implant, row.grow(RULES["nsd.5a"]))
+    draw_implants(canvas, device)
 
     # STRAPS BETWEEN ROWS AND SIDES
     strapped = [net for net in tracks if len(tracks[net]) > 1 and not (net == body and ring != "none")]

@@ -2,8 +2,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from tidegen.geometry.array import (CONTACT, END, POLY_CONTACT_GAP, RING_MARGIN, RING_WIDTH, SOURCE_DRAIN, TRACK, TRACK_PITCH, draw_ring,
-                                    draw_tap, far_from_taps, min_area, stack_up, via1)
+from tidegen.geometry.array import (CONTACT, END, POLY_CONTACT_GAP, RING_MARGIN, RING_WIDTH, SOURCE_DRAIN, TRACK, TRACK_PITCH, draw_implants,
+                                    draw_ring, draw_tap, far_from_taps, min_area, stack_up, via1)
 from tidegen.geometry.canvas import Canvas, GeometryError, Rect
 from tidegen.tech.sky130 import CUTS, RULES
 from tidegen.units import snap, snap_down, snap_up
@@ -19,7 +19,8 @@ CENTROID_TOLERANCE = 0.005      # um, one grid step
 
 # PIN PADS (um)
 PAD = {"met2": 0.5, "met3": 0.5, "met4": 1.2}
-VIA4_PAD = 0.8 + 2 * 0.19       # via4.1 and via4.4, for a via from met5
+PIN_PITCH = 0.9                 # pin columns, each pad with room for a via from above beside its neighbour's
+MET4_PIN_PITCH = 1.6
 MET1_PIN = 0.36                 # the free part of a met1 pin pad, one via1 landing with slack
 
 
@@ -127,25 +128,16 @@ class RowFrame:
         return {"GA": self.contact_low, "DA": snap(middle - TRACK_PITCH), "S": middle, "DB": snap(middle + TRACK_PITCH),
                 "GB": self.contact_high}[net]
 
-    @property
-    def bottom(self) -> float:
-        return self.contact_low - BAR_HALF
-
-    @property
-    def top(self) -> float:
-        return self.contact_high + BAR_HALF
-
 
 def island_width(island: Island, length: float) -> float:
     return 2 * END + len(island.gates) * length + (len(island.gates) - 1) * SOURCE_DRAIN
 
 
 def draw_island(canvas: Canvas, x: float, y: float, island: Island, frame: RowFrame, length: float, sides: dict[int, str],
-                gates: list[tuple[str, Rect]]) -> tuple[list[tuple[float, str]], list[tuple[int, str, float, float]]]:
+                gates: list[tuple[str, Rect]]) -> tuple[list[tuple[float, str]], list[tuple[float, float]]]:
     """Diffusion, poly, contacts and columns of one island.
 
-    Returns the column centres with their nets, and for each run of gates under one contact bar its
-    unit indices with side and x span.
+    Returns the column centres with their nets, and the place of each unit's via1 onto its gate track.
     """
     width = frame.width
     right = x + island_width(island, length)
@@ -205,7 +197,7 @@ def draw_island(canvas: Canvas, x: float, y: float, island: Island, frame: RowFr
         for unit in units:
             unit_gates = [number for number in run if island.gates[number][1] == unit]
             unit_x = snap((x + END + unit_gates[0] * pitch + x + END + unit_gates[-1] * pitch + length) / 2)
-            bars.append((unit, side, unit_x, centre_y))
+            bars.append((unit_x, centre_y))
     return columns, bars
 
 
@@ -312,8 +304,7 @@ def draw_pair(device: str, pattern: str, width: float, length: float, fingers: i
             columns, bars = draw_island(canvas, x, y, island, frame, length, sides[index], gates)
             for centre, net in columns:
                 vias.append((centre, y + frame.track(net)))
-            for _, side, unit_x, centre_y in bars:
-                vias.append((unit_x, centre_y))
+            vias += bars
             x += island_width(island, length) + RULES["difftap.3"]
     for via_x, via_y in vias:
         via1(canvas, via_x, via_y)
@@ -324,7 +315,7 @@ def draw_pair(device: str, pattern: str, width: float, length: float, fingers: i
     multirow = len(rows) > 1
     strap_zone = 3 * STRAP_PITCH if multirow else 0.0
     stacked = [port for port in ("GA", "DA", "S", "DB", "GB") if pin_layers[port] != "met1"]
-    pitch = 1.6 if any(pin_layers[port] == "met4" for port in stacked) else 0.9
+    pitch = MET4_PIN_PITCH if any(pin_layers[port] == "met4" for port in stacked) else PIN_PITCH
     pad = max((PAD[pin_layers[port]] for port in stacked), default=0.0)
     centre = snap(span / 2)
     half = span / 2
@@ -371,13 +362,7 @@ def draw_pair(device: str, pattern: str, width: float, length: float, fingers: i
             track_y = base + frame.track(net)
             canvas.rect("met2", low, track_y - TRACK / 2, high, track_y + TRACK / 2)
 
-    # IMPLANTS
-    implant = "nsdm" if device.startswith("nfet") else "psdm"
-    reach = RULES["difftap.3"] / 2 + 0.01
-    for polygon in canvas.region("diff").sized(round(reach * 1000)).merged().each():
-        bounds = polygon.bbox()
-        box = Rect(bounds.left / 1000 + reach, bounds.bottom / 1000 + reach, bounds.right / 1000 - reach, bounds.top / 1000 - reach)
-        canvas.add(implant, box.grow(RULES["nsd.5a"]))
+    draw_implants(canvas, device)
 
     for layer, port, box in pins:
         canvas.label(layer, port, box)
