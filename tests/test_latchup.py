@@ -82,3 +82,49 @@ def test_reach_just_inside_and_just_past(gap, far):
 
 def test_uncontacted_tap_reaches_nothing():
     assert far_from_taps(canvas_with_tap(1.0, contacted=False))
+
+
+# WITHOUT A RING
+NWELL = (64, 20)
+LICON = (66, 44)
+
+
+def ring_polygons(cell):
+    """Tap polygons that hold a hole, which only a closed ring does."""
+    return [polygon for polygon in region(cell, TAP).each() if polygon.holes()]
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_ringless_cells_draw_contacted_rails_and_no_closed_ring(device):
+    cells = [
+        Mosfet(name="bare", device=device, width=um(1), length=um(0.5), fingers=2, ring="none"),
+        DifferentialPair(name="bare_pair", device=device, width=um(1), length=um(0.5), pattern="DABBAD/DBAABD", ring="none"),
+    ]
+    for cell in cells:
+        taps = region(cell, TAP)
+        assert ring_polygons(cell) == []
+        assert taps.count() >= 2
+        assert all(not (region(cell, LICON) & kdb.Region(polygon)).is_empty() for polygon in taps.each())
+        assert "B" in cell.declared_pins()
+        assert "PIN B" in cell.lef()
+        if device == "pfet_01v8":
+            assert (taps - region(cell, NWELL)).is_empty()
+            assert (region(cell, DIFF) - region(cell, NWELL)).is_empty()
+        assert farthest_diffusion(cell) < 15.0
+
+
+def test_ringed_cell_has_one_closed_ring():
+    cell = Mosfet(name="ringed", device="nfet_01v8", width=um(1), length=um(0.5), fingers=2, ring="ptap")
+    assert len(ring_polygons(cell)) == 1
+
+
+def test_ringless_tall_unit_gets_bars_at_both_ends():
+    cell = Mosfet(name="tall_bare", device="nfet_01v8", width=um(100), length=um(0.15), ring="none")
+    assert region(cell, TAP).count() == 4
+    assert farthest_diffusion(cell) < 15.0
+
+
+def test_ringless_pair_too_wide_is_refused_naming_the_reach():
+    DifferentialPair(name="wide", device="nfet_01v8", width=um(27.4), length=um(0.15), pattern="DABBABAABD", ring="none")
+    with pytest.raises(ValueError, match=r"width = 27.45 um leaves diffusion .* up to about 27.4 um without a ring"):
+        DifferentialPair(name="wide", device="nfet_01v8", width=um(27.45), length=um(0.15), pattern="DABBABAABD", ring="none")

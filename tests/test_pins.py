@@ -591,7 +591,7 @@ def test_reference_cell_that_declares_nothing_fails(pair, monkeypatch):
         check_pins(gds)
 
 
-# A pair without a ring still wires B to its dummies and pins it, while a Mosfet without one has no body wire and no B pin
+# Without a ring, B is pinned on the open tap rails of the pair and of the Mosfet alike
 @pytest.mark.parametrize("cell", [
     DifferentialPair(name="pins_pair_no_ring", device="nfet_01v8", width=um(1), length=um(0.5), pattern="DABBAD/DBAABD", ring="none"),
     Mosfet(name="pins_mosfet_no_ring", device="pfet_01v8", width=um(1), length=um(0.5), fingers=2, ring="none"),

@@ -10,6 +10,7 @@ from tidegen.cells.reference import CELLS, REFERENCE
 from tidegen.primitives.differential_pair import DifferentialPair
 from tidegen.primitives.mim_array import MimArray
 from tidegen.primitives.mirror_array import MirrorArray
+from tidegen.primitives.mosfet import Mosfet
 from tidegen.primitives.transistor_array import TransistorArray
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,6 +29,16 @@ def test_reference_cells_cover_both_devices_and_patterns():
     assert any("/" in pattern for pattern in patterns) and any("/" not in pattern for pattern in patterns)
     assert {cell.fingers for cell in transistors} >= {1, 4}
     assert any(float(cell.width) == 0.425 and float(cell.length) == 0.155 for cell in transistors)
+
+
+def test_reference_cells_cover_every_ring_option_of_each_kind():
+    for kind in (Mosfet, DifferentialPair, MirrorArray):
+        cells = [cell for cell in CELLS if type(cell) is kind or (kind is Mosfet and isinstance(cell, Mosfet))]
+        options = {(cell.device, cell.ring) for cell in cells}
+        assert {("nfet_01v8", "ptap"), ("pfet_01v8", "ntap")} <= options, kind.__name__
+        assert any(ring == "none" for _, ring in options), kind.__name__
+    ringless = {cell.device for cell in CELLS if isinstance(cell, TransistorArray) and cell.ring == "none"}
+    assert ringless == {"nfet_01v8", "pfet_01v8"}
 
 
 def test_reference_mirrors_cover_both_devices_and_placements():

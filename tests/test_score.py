@@ -12,3 +12,9 @@ def test_refused_sizes_are_counted_apart():
     cells, refused = draw(6, 30)
     assert len(cells) + len(refused) == 30
     assert all("LU.2, LU.3" in reason for _, reason in refused)
+
+
+def test_draw_holds_every_ring_option():
+    for seed in (1, 13, 1224):
+        cells, _ = draw(seed, 40)
+        assert {cell.ring for cell in cells} == {"ptap", "ntap", "none"}

@@ -6,6 +6,7 @@ import random
 import sys
 from pathlib import Path
 
+from tidegen.primitives.base import RINGS
 from tidegen.primitives.differential_pair import DifferentialPair
 from tidegen.primitives.mosfet import Mosfet
 from tidegen.units import um
@@ -25,7 +26,7 @@ def draw(seed: int, count: int):
     for index in range(count):
         device = rng.choice(sorted(RING_OF))
         common = dict(name=f"score{seed}_{index}", device=device, width=um(rng.choice(WIDTHS)), length=um(rng.choice(LENGTHS)),
-                      fingers=rng.choice(FINGERS), ring=RING_OF[device])
+                      fingers=rng.choice(FINGERS), ring=rng.choice((RING_OF[device], "none")))
         if rng.random() < 0.5:
             ports = ("DA", "DB", "GA", "GB", "S", "B")
             kind, extra = DifferentialPair, dict(pattern=rng.choice(PATTERNS))
@@ -69,7 +70,8 @@ def main(argv: list[str] | None = None) -> int:
     (args.out / "cells.txt").write_text("".join(f"{cell!r}\n" for cell in cells))
     for name, reason in refused:
         print(f"refused {name}: {reason}")
-    print(f"{len(cells)} cells drawn, {len(refused)} refused; run: signoff run {config} --only drc,lvs,pex,lef")
+    rings = ", ".join(f"{sum(cell.ring == ring for cell in cells)} {ring}" for ring in RINGS)
+    print(f"{len(cells)} cells drawn ({rings}), {len(refused)} refused; run: signoff run {config} --only drc,lvs,pex,lef")
     return 0
 
 

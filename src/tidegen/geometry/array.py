@@ -143,21 +143,23 @@ def draw_tap(canvas: Canvas, box: Rect, kind: str) -> None:
         canvas.cut_row("mcon", box, 0.12, 0.1)
 
 
-def draw_rows(canvas: Canvas, rows: list[list[Unit]], width: float, length: float, taps: str, bars: bool) -> Rows:
+def draw_rows(canvas: Canvas, rows: list[list[Unit]], width: float, length: float, taps: str, bars: bool, ends: bool = False) -> Rows:
     """Rows of units with their met2 tracks: gate tracks below each row, source and drain tracks above it.
 
-    With taps set, a tap strip lies between rows, and with bars a tap bar between units, so that
-    no diffusion is 15 um or more from a tap (LU.2, LU.3).
+    A tap strip of the kind taps lies between rows, and with bars a tap bar between units, so that
+    no diffusion is 15 um or more from a tap (LU.2, LU.3). With ends, bars close every row at both
+    ends too, where no ring side lies beside the row.
     """
     tracks: dict[str, list[Track]] = {}
     strips: list[Rect] = []
     bar_boxes: list[tuple[Rect, int]] = []
     gap = 2 * RULES["difftap.3"] + RING_WIDTH if bars else RULES["difftap.3"]
-    row_width = max(sum(unit_width(length, u.fingers) for u in row) + (len(row) - 1) * gap for row in rows)
+    end = gap - RULES["difftap.3"] if bars and ends else 0.0
+    row_width = max(sum(unit_width(length, u.fingers) for u in row) + (len(row) - 1) * gap + 2 * end for row in rows)
     base = 0.0
     strap_half = VIA_PAD / 2
     for index, row in enumerate(rows):
-        if index and taps != "none":
+        if index:
             strip = Rect(0.0, snap(base + 0.2), snap(row_width), snap(base + 0.2 + RING_WIDTH))
             draw_tap(canvas, strip, taps)
             strips.append(strip)
@@ -167,7 +169,7 @@ def draw_rows(canvas: Canvas, rows: list[list[Unit]], width: float, length: floa
         gate_y = [snap(base + TRACK / 2 + k * TRACK_PITCH) for k in range(len(gate_nets))]
         first_gate_track_top = gate_y[-1] + TRACK / 2
         diff_y = snap_up(first_gate_track_top + 0.35 + POLY_CONTACT_GAP + CONTACT + RULES["m1.4"])
-        x = 0.0
+        x = end
         top_of_diff = diff_y + width
         side_y = [snap(top_of_diff + 0.45 + TRACK / 2 + k * TRACK_PITCH) for k in range(len(side_nets))]
         row_tracks: dict[tuple[str, str], Track] = {}
@@ -175,11 +177,14 @@ def draw_rows(canvas: Canvas, rows: list[list[Unit]], width: float, length: floa
             row_tracks[("g", net)] = Track(net, gate_y[number], 0.0, row_width)
         for number, net in enumerate(side_nets):
             row_tracks[("s", net)] = Track(net, side_y[number], 0.0, row_width)
-        for position, unit in enumerate(row):
-            if position and bars:
+        for position in range(len(row) + 1):
+            if bars and (0 < position < len(row) or (ends and position in (0, len(row)))):
                 bar = Rect(snap(x - RULES["difftap.3"] - RING_WIDTH), diff_y, snap(x - RULES["difftap.3"]), snap(top_of_diff))
                 draw_tap(canvas, bar, taps)
                 bar_boxes.append((bar, index))
+            if position == len(row):
+                break
+            unit = row[position]
             columns, gate_strap, island = draw_unit(canvas, x, diff_y, unit, width, length)
             canvas.places.append((unit.letter, island))
             track = row_tracks[("g", unit.gate)]
@@ -197,10 +202,15 @@ def draw_rows(canvas: Canvas, rows: list[list[Unit]], width: float, length: floa
     return Rows(tracks, strips, bar_boxes)
 
 
-def draw_ring(canvas: Canvas, inner: Rect, kind: str) -> Rect:
+def tap_kind(device: str) -> str:
+    return "ptap" if device.startswith("nfet") else "ntap"
+
+
+def draw_ring(canvas: Canvas, inner: Rect, kind: str, closed: bool = True) -> Rect:
     """A closed tap ring around inner, with li1 and met1 straps over the whole ring.
 
-    Returns the outer edge of the tap.
+    Open, the tap lies only along the bottom and the top, as rails that a block can join to its
+    own ring, and met1 alone runs up the left and right sides to join them. Returns the outer edge.
     """
     outer = inner.grow(RING_WIDTH)
     sides = [
@@ -210,6 +220,9 @@ def draw_ring(canvas: Canvas, inner: Rect, kind: str) -> Rect:
         Rect(inner.x1, inner.y0, outer.x1, inner.y1),
     ]
     for index, side in enumerate(sides):
+        if index >= 2 and not closed:
+            canvas.add("met1", side)
+            continue
         canvas.add("tap", side)
         canvas.add("li1", side)
         canvas.add("met1", side)
@@ -313,7 +326,7 @@ def draw_array(device: str, rows: list[list[Unit]], width: float, length: float,
     """The array in its ring, with tap bars between units only where the ring and the strips between rows reach too little."""
     canvas = Canvas()
     draw_layout(canvas, device, rows, width, length, ports, body, ring, pin_layers, bars=False)
-    if ring == "none" or not far_from_taps(canvas):
+    if not far_from_taps(canvas):
         return canvas
     canvas = Canvas()
     draw_layout(canvas, device, rows, width, length, ports, body, ring, pin_layers, bars=True)
@@ -338,14 +351,17 @@ def draw_layout(
     pin_layers: dict[str, str],
     bars: bool,
 ) -> None:
-    drawn = draw_rows(canvas, rows, width, length, ring, bars)
+    # Without a ring the cell keeps its strips and draws open tap rails, so its rows and their
+    # reach to a tap are those of the ringed cell
+    taps = tap_kind(device)
+    drawn = draw_rows(canvas, rows, width, length, taps, bars, ends=ring == "none")
     tracks = drawn.tracks
     core = canvas.bbox()
 
     draw_implants(canvas, device)
 
     # STRAPS BETWEEN ROWS AND SIDES
-    strapped = [net for net in tracks if len(tracks[net]) > 1 and not (net == body and ring != "none")]
+    strapped = [net for net in tracks if len(tracks[net]) > 1 and net != body]
     for index, net in enumerate(strapped):
         x = snap(core.x0 - 0.45 - index * STRAP_PITCH)
         ys = [t.y for t in tracks[net]]
@@ -362,7 +378,7 @@ def draw_layout(
     columns: list[tuple[str, float]] = []
     hanging: list[str] = []
     for port in ports:
-        if port == body and (ring != "none" or port not in tracks):
+        if port == body:
             continue
         if port not in tracks:
             raise GeometryError(f"port {port} has no wire in the array")
@@ -395,29 +411,26 @@ def draw_layout(
             right = max(right, box.x1 + 0.05)
     inside = Rect(inside.x0, inside.y0, max(inside.x1, right), inside.y1)
 
-    # RING
-    if ring != "none":
-        inner = Rect(snap(inside.x0 - RING_MARGIN), snap(inside.y0 - RING_MARGIN), snap(inside.x1 + RING_MARGIN), snap(inside.y1 + RING_MARGIN))
-        outer = draw_ring(canvas, inner, ring)
-        ring_x = snap(inner.x0 - RING_WIDTH / 2)
-        for track in tracks.get(body, []):
-            via1(canvas, ring_x, track.y)
-            track.x0 = ring_x - 0.2
-        for strip in drawn.strips:
-            canvas.rect("met1", strip.x0, strip.y0, inner.x1, strip.y1)
-            # The strip's implant runs into the ring's, since a short gap between them breaks nsd.2
-            implant_box = strip.grow(RULES["nsd.5a"])
-            canvas.rect("psdm" if ring == "ptap" else "nsdm", inner.x0, implant_box.y0, inner.x1, implant_box.y1)
-        for bar, row in drawn.bars:
-            top = drawn.strips[row].y0 if row < len(drawn.strips) else inner.y1
-            canvas.rect("met1", bar.x0, bar.y1 - 0.1, bar.x1, top + 0.1)
-        x = snap(inner.cx)
-        y = snap(outer.y0 + RING_WIDTH / 2)
-        # The pads of the body pin hang below the ring, clear of the pads inside it
-        box = stack_up(canvas, x, y, pin_layers[body], high=y)
-        canvas.label(pin_layers[body], body, box)
-    elif device.startswith("pfet"):
-        canvas.add("nwell", core.grow(RULES["difftap.8"] + 0.1))
+    # RING OR RAILS
+    inner = Rect(snap(inside.x0 - RING_MARGIN), snap(inside.y0 - RING_MARGIN), snap(inside.x1 + RING_MARGIN), snap(inside.y1 + RING_MARGIN))
+    outer = draw_ring(canvas, inner, taps, closed=ring != "none")
+    ring_x = snap(inner.x0 - RING_WIDTH / 2)
+    for track in tracks.get(body, []):
+        via1(canvas, ring_x, track.y)
+        track.x0 = ring_x - 0.2
+    for strip in drawn.strips:
+        canvas.rect("met1", strip.x0, strip.y0, inner.x1, strip.y1)
+        # The strip's implant runs into the ring's, since a short gap between them breaks nsd.2
+        implant_box = strip.grow(RULES["nsd.5a"])
+        canvas.rect("psdm" if taps == "ptap" else "nsdm", inner.x0, implant_box.y0, inner.x1, implant_box.y1)
+    for bar, row in drawn.bars:
+        top = drawn.strips[row].y0 if row < len(drawn.strips) else inner.y1
+        canvas.rect("met1", bar.x0, bar.y1 - 0.1, bar.x1, top + 0.1)
+    x = snap(inner.cx)
+    y = snap(outer.y0 + RING_WIDTH / 2)
+    # The pads of the body pin hang below the ring, clear of the pads inside it
+    box = stack_up(canvas, x, y, pin_layers[body], high=y)
+    canvas.label(pin_layers[body], body, box)
 
     # TRACKS
     for net_tracks in tracks.values():

@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from tidegen.geometry.array import (CONTACT, END, POLY_CONTACT_GAP, RING_MARGIN, RING_WIDTH, SOURCE_DRAIN, TRACK, TRACK_PITCH, draw_implants,
-                                    draw_ring, draw_tap, far_from_taps, min_area, stack_up, via1)
+                                    draw_ring, draw_tap, far_from_taps, min_area, stack_up, tap_kind, via1)
 from tidegen.geometry.canvas import Canvas, GeometryError, Rect
 from tidegen.tech.sky130 import CUTS, RULES
 from tidegen.units import snap, snap_down, snap_up
@@ -12,7 +12,6 @@ from tidegen.units import snap, snap_down, snap_up
 STRAP_HALF = 0.16               # gate strap half height, holding a via1 landing
 BAR_HALF = CONTACT / 2 + RULES["licon.8a"]
 STRIP_GAP = 0.34                # gate contact centre to the tap strip, for li1 spacing to a dummy's contact pad
-ROW_GAP = 0.55                  # gate contact centres of two rows without a strip between, set by poly spacing
 VIA2_PAD = CUTS["via2"][0] + 2 * 0.085          # met3 around via2, 0.085 um on every side (via2.5 asks it on two adjacent ones)
 STRAP_PITCH = snap_up(VIA2_PAD + RULES["m3.2"])
 CENTROID_TOLERANCE = 0.005      # um, one grid step
@@ -286,15 +285,13 @@ def draw_pair(device: str, pattern: str, width: float, length: float, fingers: i
     bases = []
     strips = []
     y = 0.0
+    # Every ring option keeps a tap strip between rows, so the rows and their wiring are alike in all
     for index, plan in enumerate(plans):
         if index:
             previous = bases[-1] + frame.contact_high
-            if ring != "none":
-                strip = Rect(0.0, snap(previous + STRIP_GAP), snap(span), snap(previous + STRIP_GAP + RING_WIDTH))
-                strips.append(strip)
-                y = snap(strip.y1 + STRIP_GAP - frame.contact_low)
-            else:
-                y = snap(previous + ROW_GAP - frame.contact_low)
+            strip = Rect(0.0, snap(previous + STRIP_GAP), snap(span), snap(previous + STRIP_GAP + RING_WIDTH))
+            strips.append(strip)
+            y = snap(strip.y1 + STRIP_GAP - frame.contact_low)
         bases.append(y)
     vias = []
     for index, plan in enumerate(plans):
@@ -308,7 +305,6 @@ def draw_pair(device: str, pattern: str, width: float, length: float, fingers: i
             x += island_width(island, length) + RULES["difftap.3"]
     for via_x, via_y in vias:
         via1(canvas, via_x, via_y)
-    units = canvas.bbox()
 
     # TRACK EXTENT
     # Every track of every row runs the same length, so that A and B nets see the same wire
@@ -367,29 +363,28 @@ def draw_pair(device: str, pattern: str, width: float, length: float, fingers: i
     for layer, port, box in pins:
         canvas.label(layer, port, box)
 
-    # RING AND STRIPS
+    # RING OR RAILS, AND STRIPS
+    taps = tap_kind(device)
     inside = canvas.bbox()
-    if ring != "none":
-        for strip in strips:
-            strip = Rect(low, strip.y0, high, strip.y1)
-            draw_tap(canvas, strip, ring)
-        inner = Rect(snap(inside.x0 - RING_MARGIN), snap(inside.y0 - RING_MARGIN), snap(inside.x1 + RING_MARGIN), snap(inside.y1 + RING_MARGIN))
-        outer = draw_ring(canvas, inner, ring)
-        for strip in strips:
-            canvas.rect("met1", inner.x0, strip.y0, inner.x1, strip.y1)
-            implant_box = strip.grow(RULES["nsd.5a"])
-            canvas.rect("psdm" if ring == "ptap" else "nsdm", inner.x0, implant_box.y0, inner.x1, implant_box.y1)
-        # Body pins at the middle of the bottom and top sides, so that both gate tracks see the same
-        # Their met3 and met4 pads hang outward, clear of the ring's inside
-        bottom, top = snap(outer.y0 + RING_WIDTH / 2), snap(outer.y1 - RING_WIDTH / 2)
-        for box in (stack_up(canvas, snap(inner.cx), bottom, pin_layers["B"], high=bottom),
-                    stack_up(canvas, snap(inner.cx), top, pin_layers["B"], low=top)):
-            canvas.label(pin_layers["B"], "B", box)
-        if far_from_taps(canvas):
-            raise GeometryError(f"width = {width:g} um leaves diffusion 15 um or more from every tap (LU.2, LU.3); allowed: width up to "
-                                "about 29 um, so split the device over more units or rows")
-    elif device.startswith("pfet"):
-        canvas.add("nwell", units.grow(RULES["difftap.8"] + 0.1))
+    for strip in strips:
+        strip = Rect(low, strip.y0, high, strip.y1)
+        draw_tap(canvas, strip, taps)
+    inner = Rect(snap(inside.x0 - RING_MARGIN), snap(inside.y0 - RING_MARGIN), snap(inside.x1 + RING_MARGIN), snap(inside.y1 + RING_MARGIN))
+    outer = draw_ring(canvas, inner, taps, closed=ring != "none")
+    for strip in strips:
+        canvas.rect("met1", inner.x0, strip.y0, inner.x1, strip.y1)
+        implant_box = strip.grow(RULES["nsd.5a"])
+        canvas.rect("psdm" if taps == "ptap" else "nsdm", inner.x0, implant_box.y0, inner.x1, implant_box.y1)
+    # Body pins at the middle of the bottom and top sides, so that both gate tracks see the same
+    # Their met3 and met4 pads hang outward, clear of the ring's inside
+    bottom, top = snap(outer.y0 + RING_WIDTH / 2), snap(outer.y1 - RING_WIDTH / 2)
+    for box in (stack_up(canvas, snap(inner.cx), bottom, pin_layers["B"], high=bottom),
+                stack_up(canvas, snap(inner.cx), top, pin_layers["B"], low=top)):
+        canvas.label(pin_layers["B"], "B", box)
+    if far_from_taps(canvas):
+        reach = "about 27.4 um without a ring" if ring == "none" else "about 29 um"
+        raise GeometryError(f"width = {width:g} um leaves diffusion 15 um or more from every tap (LU.2, LU.3); allowed: width up to "
+                            f"{reach}, so split the device over more units or rows")
 
     canvas.add("boundary", canvas.bbox())
     return PairLayout(canvas, gates)

@@ -63,9 +63,7 @@ class Cell:
         return spice.subcircuit(self.name, self.ports, self.devices())
 
     def lef(self) -> str:
-        # Without a ring the body is tied by the level above, and a cell with no body wire has no body pin
-        unpinned = ("B",) if getattr(self, "ring", "") == "none" else ()
-        return lef.abstract(self.name, self.ports, self.directions(), self.uses(), self.canvas, unpinned)
+        return lef.abstract(self.name, self.ports, self.directions(), self.uses(), self.canvas)
 
     def layout(self):
         return gds.layout(self.name, self.canvas)

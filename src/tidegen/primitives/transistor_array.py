@@ -46,11 +46,7 @@ class TransistorArray(Cell):
         return devices
 
     def declared_pins(self) -> dict[str, str]:
-        layers = resolve_pins(self.ports, self.pin_layers, "B")
-        body_wired = any("B" in (unit.gate, unit.source, unit.drain) for row in self.unit_rows() for unit in row)
-        if self.ring == "none" and not body_wired:
-            layers.pop("B")
-        return layers
+        return resolve_pins(self.ports, self.pin_layers, "B")
 
     def guards(self) -> list[Guard]:
         return [] if self.ring == "none" else [Guard(self.ring, len(self.devices()))]

@@ -25,8 +25,7 @@ def _dbu_box(box: Rect) -> kdb.Box:
     return kdb.Box(round(box.x0 * 1000), round(box.y0 * 1000), round(box.x1 * 1000), round(box.y1 * 1000))
 
 
-def abstract(name: str, ports: tuple[str, ...], directions: dict[str, str], uses: dict[str, str], canvas: Canvas,
-             unpinned: tuple[str, ...] = ()) -> str:
+def abstract(name: str, ports: tuple[str, ...], directions: dict[str, str], uses: dict[str, str], canvas: Canvas) -> str:
     bounds = canvas.boxes["boundary"][0]
     width = round((bounds.x1 - bounds.x0) * 1000)
     height = round((bounds.y1 - bounds.y0) * 1000)
@@ -46,8 +45,6 @@ def abstract(name: str, ports: tuple[str, ...], directions: dict[str, str], uses
     pin_boxes: dict[str, kdb.Region] = {}
     for port in ports:
         pins = [(layer, box) for layer, text, box in canvas.pins if text == port]
-        if not pins and port in unpinned:
-            continue
         if not pins:
             raise ValueError(f"port {port} has no pin shape")
         lines += [f"  PIN {port}", f"    DIRECTION {directions[port]} ;", f"    USE {uses[port]} ;", "    PORT"]
