@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV = $(CURDIR)/.venv
+PYTHON ?= $(VENV)/bin/python
 BUILD ?= build
 KIT = $(PDK_ROOT)/sky130A
 KIT_FILES = $(KIT)/libs.tech/klayout/drc/sky130A_mr.drc $(KIT)/libs.tech/magic/sky130A.tech $(KIT)/libs.tech/combined/sky130.lib.spice
@@ -7,9 +8,20 @@ TOOLS = signoff ngspice magic netgen klayout
 # The generator is taken from this tree, so that a fault planted in a copy of it reaches that copy's build
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
+# The environment comes first on PATH because the sign-off runs the balance bench as a bare python3
+export PATH := $(VENV)/bin:$(PATH)
+
 .PHONY: all views kit tools test rings pins signoff pending check update-views gmid tables sizing score clean
 
 all: views
+
+# PYTHON ENVIRONMENT
+ENVIRONMENT = $(VENV)/installed
+
+$(ENVIRONMENT): pyproject.toml
+	test -x $(VENV)/bin/python || python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
 
 # KIT AND TOOLS
 kit:
@@ -20,7 +32,7 @@ tools:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "make: tool $$tool is not on PATH" >&2; exit 1; }; done
 
 # VIEWS
-views: kit
+views: kit $(ENVIRONMENT)
 	rm -rf $(BUILD)/gds $(BUILD)/spice $(BUILD)/lef
 	$(PYTHON) -m tidegen.cli build --out $(BUILD) > /dev/null
 
@@ -31,24 +43,24 @@ update-views: views
 
 # GM/ID TABLES
 # JOBS=N sets the number of ngspice runs at a time (one per core by default, at most 8)
-gmid: kit
+gmid: kit $(ENVIRONMENT)
 	$(PYTHON) -m tidegen.design.gmid --out views/gmid --runs $(BUILD)/gmid $(if $(JOBS),--jobs $(JOBS))
 
 # The tables rebuilt apart from the committed ones, for the sign-off to hold them equal
-tables: kit
+tables: kit $(ENVIRONMENT)
 	$(PYTHON) -m tidegen.design.gmid --out $(BUILD)/gmid_tables --runs $(BUILD)/gmid $(if $(JOBS),--jobs $(JOBS)) > /dev/null
 
-sizing: kit
+sizing: kit $(ENVIRONMENT)
 	$(PYTHON) -m tidegen.design.sizing --out doc/sizing_report.rst
 
 # CHECKS
-test:
+test: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q
 
-rings:
+rings: $(ENVIRONMENT)
 	$(PYTHON) -m tidegen.checks.rings $(BUILD)/gds/*.gds
 
-pins:
+pins: $(ENVIRONMENT)
 	$(PYTHON) -m tidegen.checks.pins $(BUILD)/gds/*.gds
 
 signoff: tools views tables
@@ -63,7 +75,7 @@ check: kit tools test views rings pins signoff pending
 # A fixed-seed random draw of primitives, scored at review and kept out of CI
 SEED ?= 1
 COUNT ?= 30
-score: kit tools
+score: kit tools $(ENVIRONMENT)
 	rm -rf $(BUILD)/score
 	$(PYTHON) -m tidegen.score --seed $(SEED) --count $(COUNT) --out $(BUILD)/score
 	signoff run $(BUILD)/score/score.toml --only drc,lvs,pex,lef

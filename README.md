@@ -6,11 +6,10 @@ tidegen draws SKY130 analog layout primitives from typed parameters. Each primit
 
 On a fresh machine with the tools below, from the repository's root:
 
-    python3 -m pip install -e ".[test]"
-    make            # builds GDS, SPICE and LEF of every reference cell into build/
-    make check      # runs the tests, the own ring and pin checks and the sign-off, then prints signoff/pending
+    make
+    make check
 
-`.ci/run` does the same and also installs any missing Debian package.
+`make` creates a virtual environment in `.venv`, installs the project into it (again only after `pyproject.toml` changes) and builds GDS, SPICE and LEF of every reference cell into `build/`. `make check` runs the tests, the own ring and pin checks and the sign-off, and then prints `signoff/pending`. `.ci/run` installs any missing Debian package and then runs the same two commands.
 
 ## Tools
 
@@ -84,4 +83,4 @@ Both look the cell up among the reference cells by the GDS's top cell name. For 
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `views` | committed LEF and SPICE views, and the generated gm/ID tables |
 | `doc` | design notes, the review table and the CI budget |
-| `tests` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
+| `tests` | pytest tests, the test inputs that we write in `cases/`, files taken from elsewhere in `fixtures/` and the planted faults in `faults/` |
