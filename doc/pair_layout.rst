@@ -25,7 +25,10 @@ above the row  gate contacts of the B units and the GB track
 Every source and drain column carries met1 over the whole track block and
 takes one via1 to its own track, so a DA column crosses S and DB exactly as a
 DB column crosses DA and S. Rows of several are separated by a contacted tap
-strip, joined to the ring on met1 at both ends. Tracks of one net in different
+strip, joined to the ring on met1 at both ends. A pair drawn without a ring
+keeps these strips and draws contacted tap rails below and above the rows in
+place of the ring, joined on met1 up both sides, so its rows and wires are those
+of the ringed pair. Tracks of one net in different
 rows are joined by met3 straps: the A nets (GA, DA) at the left edge, the B
 nets at the right edge and S at both. Every track of every row runs the full
 width of the array.
