@@ -118,7 +118,7 @@ REFUSED = {
     "units above 64": (Mosfet, dict(units=65), "units", "65", "1 to 64"),
     "pair fingers above 64": (DifferentialPair, dict(fingers=65), "fingers", "65", "1 to 64"),
     "ring cell units above 64": (GuardRing, dict(units=65), "units", "65", "1 to 64"),
-    "pair units above 64": (DifferentialPair, dict(pattern=TOO_LONG), "pattern", repr(TOO_LONG), "1 to 64"),
+    "pair units above 64": (DifferentialPair, dict(pattern=TOO_LONG), "pattern", f"{TOO_LONG[:40]!r}... (132 characters)", "1 to 64"),
     # devices
     "device of no kit": (Mosfet, dict(device="nokit"), "device", "'nokit'", "nfet_01v8, pfet_01v8"),
     "pair device of no kit": (DifferentialPair, dict(device="nokit"), "device", "'nokit'", "nfet_01v8, pfet_01v8"),

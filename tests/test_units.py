@@ -1,6 +1,6 @@
 import pytest
 
-from tidegen.units import Micrometres, ParameterError, nm, on_grid, parse_length, snap, snap_down, snap_up, um
+from tidegen.units import Micrometres, ParameterError, echo, nm, on_grid, parse_length, snap, snap_down, snap_up, um
 
 
 # CONSTRUCTORS
@@ -25,14 +25,10 @@ def test_nm_converts_to_micrometres():
     "text, expected",
     [
         ("0.425um", 0.425),
-        ("0.425 um", 0.425),
-        ("  0.425um ", 0.425),
-        ("0.425u", 0.425),
         ("425nm", 0.425),
-        ("425 nm", 0.425),
-        ("425n", 0.425),
-        ("1e-1um", 0.1),
-        ("+2um", 2.0),
+        ("425.0nm", 0.425),
+        ("0.1um", 0.1),
+        ("2um", 2.0),
         ("100um", 100.0),
     ],
 )
@@ -63,7 +59,8 @@ def test_bare_number_as_text_is_refused(text):
     assert "not a length" in str(refused.value)
 
 
-@pytest.mark.parametrize("text", ["", "um", "0.4x5um", "0.425mm", "0.425umm", "um0.425", "0.425 u m", "1..2um", "abc", "0.425/um"])
+@pytest.mark.parametrize("text", ["", "um", "0.4x5um", "0.425mm", "0.425umm", "um0.425", "0.425 u m", "1..2um", "abc", "0.425/um",
+                                  "0.425 um", "  0.425um ", "0.425u", "425 nm", "425n", "1e-1um", "+2um", "2um\n", "\uff12um"])
 def test_garbled_text_is_refused(text):
     with pytest.raises(ParameterError) as refused:
         parse_length(text)
@@ -73,6 +70,21 @@ def test_garbled_text_is_refused(text):
 def test_missing_value_is_refused():
     with pytest.raises(ParameterError):
         parse_length(None)
+
+
+# ECHO
+def test_echo_keeps_text_of_40_characters_whole():
+    assert echo("a" * 40) == repr("a" * 40)
+
+
+def test_echo_cuts_text_of_41_characters():
+    assert echo("a" * 41) == repr("a" * 40) + "... (41 characters)"
+
+
+def test_echo_cuts_a_long_tuple():
+    text = echo(tuple(range(100)))
+    assert text.startswith("(0, 1, 2, ") and text.endswith(f"... ({len(repr(tuple(range(100))))} characters)")
+    assert len(text) < 70
 
 
 # GRID

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from tidegen.tech.sky130 import KitError, pdk_root
+from tidegen.writers.files import WriteError, reason
 
 
 def build(out: Path, names: list[str]) -> int:
@@ -26,20 +27,27 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tidegen")
     commands = parser.add_subparsers(dest="command", required=True)
     build_command = commands.add_parser("build", help="write GDS, SPICE and LEF of the reference cells")
-    build_command.add_argument("--out", type=Path, default=Path("build"))
+    build_command.add_argument("--out", default="build")
     build_command.add_argument("cells", nargs="*")
     commands.add_parser("cells", help="list the reference cells")
     args = parser.parse_args(argv)
     try:
         if args.command == "build":
-            return build(args.out, args.cells)
+            # An empty --out would write into the current folder
+            if not args.out.strip():
+                print(f"tidegen: --out {args.out!r} names no folder (give one, such as --out build)", file=sys.stderr)
+                return 2
+            return build(Path(args.out), args.cells)
         from tidegen.cells.reference import REFERENCE
 
         for name in REFERENCE:
             print(name)
         return 0
-    except KitError as error:
+    except (KitError, WriteError) as error:
         print(f"tidegen: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"tidegen: {error.filename or ''}: {reason(error)}", file=sys.stderr)
         return 2
 
 

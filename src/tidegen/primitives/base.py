@@ -1,15 +1,18 @@
 from __future__ import annotations
 
+import dataclasses
+import difflib
 import re
 from dataclasses import dataclass
 from typing import Annotated, Any
 
 from pydantic import BeforeValidator, ConfigDict
+from pydantic_core import ArgsKwargs
 
 from tidegen.tech import sky130
-from tidegen.units import Count, Length, ParameterError
+from tidegen.units import Count, Length, ParameterError, echo
 
-FROZEN = ConfigDict(frozen=True, arbitrary_types_allowed=True)
+FROZEN = ConfigDict(frozen=True, arbitrary_types_allowed=True, extra="forbid")
 
 WIDTH = Length(0.42, 100.0)
 GATE_LENGTH = Length(0.15, 20.0)
@@ -20,13 +23,13 @@ RINGS = ("ptap", "ntap", "none")
 
 def _device(value: Any) -> str:
     if value not in sky130.DEVICES:
-        raise ParameterError(f"{value!r} is not a device of the kit (allowed: {', '.join(sky130.DEVICES)})")
+        raise ParameterError(f"{echo(value)} is not a device of the kit (allowed: {', '.join(sky130.DEVICES)})")
     return value
 
 
 def _ring(value: Any) -> str:
     if value not in RINGS:
-        raise ParameterError(f"{value!r} is not a guard ring (allowed: {', '.join(RINGS)})")
+        raise ParameterError(f"{echo(value)} is not a guard ring (allowed: {', '.join(RINGS)})")
     return value
 
 
@@ -35,24 +38,51 @@ def _pin_layers(value: Any) -> tuple[tuple[str, str], ...]:
     try:
         pairs = tuple((str(port), str(layer)) for port, layer in items)
     except (TypeError, ValueError):
-        raise ParameterError(f"{value!r} is not a map of port to pin layer") from None
+        raise ParameterError(f"{echo(value)} is not a map of port to pin layer") from None
+    seen = set()
     for port, layer in pairs:
         if layer not in sky130.PIN_LAYERS:
-            raise ParameterError(f"pin layer {layer!r} of port {port} does not exist (allowed: {', '.join(sky130.PIN_LAYERS)})")
+            raise ParameterError(f"pin layer {echo(layer)} of port {echo(port)} does not exist (allowed: {', '.join(sky130.PIN_LAYERS)})")
+        if port in seen:
+            raise ParameterError(f"pin_layers names port {echo(port)} twice (allowed: one layer for each port)")
+        seen.add(port)
     return pairs
+
+
+# GDSII readers take structure names of up to 32 characters
+NAME_LENGTH = 32
+_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*", re.ASCII)
+
+
+def check_name(name: Any) -> str:
+    allowed = f"allowed: 1 to {NAME_LENGTH} ASCII letters, digits and _, starting with a letter"
+    if not isinstance(name, str) or not _NAME.fullmatch(name):
+        raise ParameterError(f"name = {echo(name)} is not a cell name ({allowed})")
+    if len(name) > NAME_LENGTH:
+        raise ParameterError(f"name = {echo(name)} has {len(name)} characters ({allowed})")
+    return name
+
+
+def check_keywords(cls: type, values: Any) -> Any:
+    """Refuse a keyword that is not a field, so that a misspelt one is not dropped for its default."""
+    keywords = {}
+    if isinstance(values, ArgsKwargs):
+        keywords = values.kwargs or {}
+    elif isinstance(values, dict):
+        keywords = values
+    allowed = [field.name for field in dataclasses.fields(cls)]
+    for keyword in keywords:
+        if keyword not in allowed:
+            close = difflib.get_close_matches(str(keyword), allowed, n=1)
+            hint = f"; did you mean {close[0]}?" if close else ""
+            raise ParameterError(f"{cls.__name__} has no field {echo(keyword)} (allowed fields: {', '.join(allowed)}){hint}")
+    return values
 
 
 Device = Annotated[str, BeforeValidator(_device)]
 Ring = Annotated[str, BeforeValidator(_ring)]
 PinLayers = Annotated[tuple[tuple[str, str], ...], BeforeValidator(_pin_layers)]
-
-_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
-
-
-def check_name(name: str) -> str:
-    if not _NAME.match(name):
-        raise ParameterError(f"cell name {name!r} must start with a letter and hold only letters, digits and _")
-    return name
+Name = Annotated[str, BeforeValidator(check_name)]
 
 
 def pattern_rows(value: str, letters: str, allowed: str, shortest: int) -> list[str]:
@@ -61,11 +91,11 @@ def pattern_rows(value: str, letters: str, allowed: str, shortest: int) -> list[
     for row in rows:
         unknown = set(row) - set(letters)
         if unknown:
-            raise ParameterError(f"pattern = {value!r} holds {''.join(sorted(unknown))!r} (allowed letters: {allowed})")
+            raise ParameterError(f"pattern = {echo(value)} holds {echo(''.join(sorted(unknown)))} (allowed letters: {allowed})")
         if len(row) < shortest or row[0] != "D" or row[-1] != "D":
-            raise ParameterError(f"pattern = {value!r} needs a dummy D at both ends of every row and a device between")
+            raise ParameterError(f"pattern = {echo(value)} needs a dummy D at both ends of every row and a device between")
     if len({len(row) for row in rows}) != 1:
-        raise ParameterError(f"pattern = {value!r} has rows of unequal length")
+        raise ParameterError(f"pattern = {echo(value)} has rows of unequal length")
     return rows
 
 
@@ -114,6 +144,6 @@ def resolve_pins(ports: tuple[str, ...], given: tuple[tuple[str, str], ...], bod
     layers = {port: ("met1" if port == body else "met2") for port in ports}
     for port, layer in given:
         if port not in layers:
-            raise ParameterError(f"pin_layers names port {port!r}, which the cell does not have (ports: {' '.join(ports)})")
+            raise ParameterError(f"pin_layers names port {echo(port)}, which the cell does not have (ports: {' '.join(ports)})")
         layers[port] = layer
     return layers

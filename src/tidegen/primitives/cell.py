@@ -6,7 +6,7 @@ from pathlib import Path
 from tidegen.geometry.canvas import Canvas, GeometryError
 from tidegen.primitives.base import Guard, Transistor
 from tidegen.units import ParameterError
-from tidegen.writers import gds, lef, spice
+from tidegen.writers import files, gds, lef, spice
 
 
 class Cell:
@@ -71,10 +71,10 @@ class Cell:
         return gds.layout(self.name, self.canvas)
 
     def write(self, build: Path) -> list[Path]:
-        build = Path(build)
-        paths = [build / "gds" / f"{self.name}.gds", build / "spice" / f"{self.name}.spice", build / "lef" / f"{self.name}.lef"]
-        gds.write(self.name, self.canvas, paths[0])
-        for path, text in ((paths[1], self.spice()), (paths[2], self.lef())):
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
-        return paths
+        """Write GDS, SPICE and LEF under build, all three or none (WriteError names the path that failed)."""
+        views = {
+            Path("gds", f"{self.name}.gds"): lambda path: gds.write(self.name, self.canvas, path),
+            Path("spice", f"{self.name}.spice"): lambda path: path.write_text(self.spice()),
+            Path("lef", f"{self.name}.lef"): lambda path: path.write_text(self.lef()),
+        }
+        return files.write_together(Path(build), views)

@@ -10,7 +10,7 @@ from tidegen.geometry.canvas import Canvas
 from tidegen.geometry.pair import centroid_error, draw_pair
 from tidegen.primitives.base import FROZEN, pattern_rows, resolve_pins
 from tidegen.primitives.transistor_array import TransistorArray
-from tidegen.units import ParameterError
+from tidegen.units import ParameterError, echo
 
 MAX_UNITS = 64
 
@@ -18,18 +18,18 @@ MAX_UNITS = 64
 def check_pattern(value: Any) -> str:
     """Rows of A, B and D (dummy) separated by '/', common centroid, a dummy at both ends of each row."""
     if not isinstance(value, str) or not value:
-        raise ParameterError(f"pattern = {value!r} must be rows of unit letters such as 'DABBAD/DBAABD'")
+        raise ParameterError(f"pattern = {echo(value)} must be rows of unit letters such as 'DABBAD/DBAABD'")
     rows = pattern_rows(value, "ABD", "A, B and D for a dummy", 4)
     places = {letter: [(x, y) for y, row in enumerate(rows) for x, item in enumerate(row) if item == letter] for letter in "AB"}
     if len(places["A"]) != len(places["B"]) or not places["A"]:
-        raise ParameterError(f"pattern = {value!r} has {len(places['A'])} A and {len(places['B'])} B units (they must be equal and at least 1)")
+        raise ParameterError(f"pattern = {echo(value)} has {len(places['A'])} A and {len(places['B'])} B units (they must be equal and at least 1)")
     if len(places["A"]) > MAX_UNITS:
-        raise ParameterError(f"pattern = {value!r} has {len(places['A'])} units per device (allowed 1 to {MAX_UNITS})")
+        raise ParameterError(f"pattern = {echo(value)} has {len(places['A'])} units per device (allowed 1 to {MAX_UNITS})")
     centres = {}
     for letter, spots in places.items():
         centres[letter] = (sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots))
     if abs(centres["A"][0] - centres["B"][0]) > 1e-9 or abs(centres["A"][1] - centres["B"][1]) > 1e-9:
-        raise ParameterError(f"pattern = {value!r} is not common centroid (A at {centres['A']}, B at {centres['B']})")
+        raise ParameterError(f"pattern = {echo(value)} is not common centroid (A at {centres['A']}, B at {centres['B']})")
     return value
 
 
@@ -73,4 +73,4 @@ class DifferentialPair(TransistorArray):
     def check_centroids(self) -> None:
         error = centroid_error(self.canvas.places)
         if error:
-            raise ParameterError(f"pattern = {self.pattern!r} is not common centroid as drawn at {self.fingers} finger(s): {error}")
+            raise ParameterError(f"pattern = {echo(self.pattern)} is not common centroid as drawn at {self.fingers} finger(s): {error}")

@@ -4,7 +4,7 @@ from pydantic.dataclasses import dataclass
 
 from tidegen.primitives.base import FROZEN
 from tidegen.primitives.mosfet import Mosfet
-from tidegen.units import ParameterError
+from tidegen.units import ParameterError, echo
 
 
 @dataclass(config=FROZEN)
@@ -15,8 +15,8 @@ class GuardRing(Mosfet):
 
     def __post_init__(self) -> None:
         if self.ring not in ("ptap", "ntap"):
-            raise ParameterError(f"ring = {self.ring!r} is not a guard ring (allowed: ptap, ntap)")
+            raise ParameterError(f"ring = {echo(self.ring)} is not a guard ring (allowed: ptap, ntap)")
         needed = "ptap" if self.device.startswith("nfet") else "ntap"
         if self.ring != needed:
-            raise ParameterError(f"ring = {self.ring!r} cannot guard a {self.device} (allowed: {needed})")
+            raise ParameterError(f"ring = {echo(self.ring)} cannot guard a {self.device} (allowed: {needed})")
         super().__post_init__()

@@ -2,15 +2,15 @@ from __future__ import annotations
 
 from typing import Annotated, Any
 
-from pydantic import BeforeValidator, field_validator
+from pydantic import BeforeValidator, model_validator
 from pydantic.dataclasses import dataclass
 
 from tidegen.geometry.canvas import Canvas
 from tidegen.geometry.mim import Plate, draw_mim
-from tidegen.primitives.base import FROZEN, Capacitor, PinLayers, check_name, resolve_pins
+from tidegen.primitives.base import FROZEN, Capacitor, Name, PinLayers, check_keywords, resolve_pins
 from tidegen.primitives.cell import Cell
 from tidegen.tech import sky130
-from tidegen.units import Count, Length, ParameterError
+from tidegen.units import Count, Length, ParameterError, echo
 
 MODEL = sky130.model_name("cap_mim_m3_1")
 CAPACITORS = (2, 4)
@@ -28,20 +28,20 @@ NEIGHBOUR = 0.3
 def check_ratios(value: Any) -> tuple[int, ...]:
     allowed = f"allowed {CAPACITORS[0]} to {CAPACITORS[1]} whole numbers, each {RATIO[0]} to {RATIO[1]}"
     if not isinstance(value, (tuple, list)):
-        raise ParameterError(f"ratios = {value!r} is not a tuple of whole numbers ({allowed})")
+        raise ParameterError(f"ratios = {echo(value)} is not a tuple of whole numbers ({allowed})")
     if not CAPACITORS[0] <= len(value) <= CAPACITORS[1]:
-        raise ParameterError(f"ratios = {tuple(value)!r} has {len(value)} entries ({allowed})")
+        raise ParameterError(f"ratios = {echo(tuple(value))} has {len(value)} entries ({allowed})")
     for item in value:
         if isinstance(item, bool) or not isinstance(item, int):
-            raise ParameterError(f"ratios = {tuple(value)!r} holds {item!r}, which is not a whole number ({allowed})")
+            raise ParameterError(f"ratios = {echo(tuple(value))} holds {echo(item)}, which is not a whole number ({allowed})")
         if not RATIO[0] <= item <= RATIO[1]:
-            raise ParameterError(f"ratios = {tuple(value)!r} holds {item}, outside the allowed range ({allowed})")
+            raise ParameterError(f"ratios = {echo(tuple(value))} holds {item}, outside the allowed range ({allowed})")
     return tuple(value)
 
 
 def check_split(value: Any) -> bool:
     if not isinstance(value, bool):
-        raise ParameterError(f"split = {value!r} is not a boolean (allowed: True, False)")
+        raise ParameterError(f"split = {echo(value)} is not a boolean (allowed: True, False)")
     return value
 
 
@@ -112,14 +112,14 @@ class MimArray(Cell):
     on Nk, and each unit of half A is the point mirror of one of half B.
     """
 
-    name: str
+    name: Name
     ratios: Ratios
     units: UNITS
     unit_size: UNIT_SIZE
     split: Split = True
     pin_layers: PinLayers = ()
 
-    _check_name = field_validator("name")(classmethod(lambda cls, value: check_name(value)))
+    _check_keywords = model_validator(mode="before")(classmethod(check_keywords))
 
     def __post_init__(self) -> None:
         resolve_pins(self.ports, self.pin_layers, "")

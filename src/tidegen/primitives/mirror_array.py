@@ -10,7 +10,7 @@ from tidegen.geometry.array import Unit
 from tidegen.geometry.canvas import Rect
 from tidegen.primitives.base import FROZEN, pattern_rows
 from tidegen.primitives.transistor_array import TransistorArray
-from tidegen.units import Count, ParameterError
+from tidegen.units import Count, ParameterError, echo
 
 PLACEMENTS = ("common_centroid", "interdigitated")
 MAX_ENTRIES = 9
@@ -20,27 +20,27 @@ CENTROID_TOLERANCE = 0.005      # um, one grid step
 
 def check_ratios(value: Any) -> tuple[int, ...]:
     if isinstance(value, (str, bytes)) or not hasattr(value, "__iter__"):
-        raise ParameterError(f"ratios = {value!r} must be a tuple of whole numbers such as (1, 6) (allowed 2 to {MAX_ENTRIES} entries)")
+        raise ParameterError(f"ratios = {echo(value)} must be a tuple of whole numbers such as (1, 6) (allowed 2 to {MAX_ENTRIES} entries)")
     ratios = tuple(value)
     if not 2 <= len(ratios) <= MAX_ENTRIES:
-        raise ParameterError(f"ratios = {ratios!r} has {len(ratios)} entries (allowed 2 to {MAX_ENTRIES})")
+        raise ParameterError(f"ratios = {echo(ratios)} has {len(ratios)} entries (allowed 2 to {MAX_ENTRIES})")
     for ratio in ratios:
         if isinstance(ratio, bool) or not isinstance(ratio, int) or not 1 <= ratio <= MAX_UNITS:
-            raise ParameterError(f"ratios = {ratios!r} holds {ratio!r} (allowed whole numbers 1 to {MAX_UNITS})")
+            raise ParameterError(f"ratios = {echo(ratios)} holds {echo(ratio)} (allowed whole numbers 1 to {MAX_UNITS})")
     if sum(ratios) > MAX_UNITS:
-        raise ParameterError(f"ratios = {ratios!r} add up to {sum(ratios)} units (allowed at most {MAX_UNITS})")
+        raise ParameterError(f"ratios = {echo(ratios)} add up to {sum(ratios)} units (allowed at most {MAX_UNITS})")
     return ratios
 
 
 def check_placement(value: Any) -> str:
     if value not in PLACEMENTS:
-        raise ParameterError(f"placement = {value!r} is not a placement (allowed: {', '.join(PLACEMENTS)})")
+        raise ParameterError(f"placement = {echo(value)} is not a placement (allowed: {', '.join(PLACEMENTS)})")
     return value
 
 
 def check_pattern_text(value: Any) -> str:
     if not isinstance(value, str):
-        raise ParameterError(f"pattern = {value!r} must be text such as 'D2221222D', or '' to draw it from the placement")
+        raise ParameterError(f"pattern = {echo(value)} must be text such as 'D2221222D', or '' to draw it from the placement")
     return value
 
 
@@ -111,7 +111,7 @@ def parse_pattern(value: str, ratios: tuple[int, ...]) -> list[list[int]]:
     for index, ratio in enumerate(ratios):
         found = value.count(str(index + 1))
         if found != ratio:
-            raise ParameterError(f"pattern = {value!r} holds {found} units of entry {index + 1}, where ratios = {ratios} asks for {ratio}")
+            raise ParameterError(f"pattern = {echo(value)} holds {found} units of entry {index + 1}, where ratios = {ratios} asks for {ratio}")
     return [[0 if letter == "D" else int(letter) for letter in row[1:-1]] for row in rows]
 
 
@@ -183,6 +183,6 @@ class MirrorArray(TransistorArray):
         offset = centroid_offset(self.canvas.places)
         if offset is not None:
             letter, (x, y), first, (x0, y0) = offset
-            raise ParameterError(f"pattern {self.drawn_pattern!r} is not common centroid as drawn: entry {letter[1:-1]} lies at "
+            raise ParameterError(f"pattern {echo(self.drawn_pattern)} is not common centroid as drawn: entry {letter[1:-1]} lies at "
                                  f"({x:.3f}, {y:.3f}) um and entry {first[1:-1]} at ({x0:.3f}, {y0:.3f}) um; use placement = "
                                  "'interdigitated' or another pattern")

@@ -1,12 +1,12 @@
 from __future__ import annotations
 
-from pydantic import field_validator
+from pydantic import model_validator
 from pydantic.dataclasses import dataclass
 
 from tidegen.geometry.array import Unit, draw_array
 from tidegen.geometry.canvas import Canvas
-from tidegen.primitives.base import (FINGERS, FROZEN, GATE_LENGTH, WIDTH, Device, Guard, PinLayers, Ring, Transistor, check_name, check_ring,
-                                     resolve_pins)
+from tidegen.primitives.base import (FINGERS, FROZEN, GATE_LENGTH, WIDTH, Device, Guard, Name, PinLayers, Ring, Transistor, check_keywords,
+                                     check_ring, resolve_pins)
 from tidegen.primitives.cell import Cell
 from tidegen.tech import sky130
 
@@ -15,7 +15,7 @@ from tidegen.tech import sky130
 class TransistorArray(Cell):
     """Units of one device type in rows, with the body on port B and an optional guard ring."""
 
-    name: str
+    name: Name
     device: Device
     width: WIDTH
     length: GATE_LENGTH
@@ -23,7 +23,7 @@ class TransistorArray(Cell):
     ring: Ring = "none"
     pin_layers: PinLayers = ()
 
-    _check_name = field_validator("name")(classmethod(lambda cls, value: check_name(value)))
+    _check_keywords = model_validator(mode="before")(classmethod(check_keywords))
 
     def __post_init__(self) -> None:
         check_ring(self.device, self.ring)
