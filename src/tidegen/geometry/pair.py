@@ -6,7 +6,7 @@ from tidegen.geometry.array import (CONTACT, END, POLY_CONTACT_GAP, RING_MARGIN,
                                     draw_ring, draw_tap, far_from_taps, min_area, stack_up, tap_kind, via1)
 from tidegen.geometry.canvas import Canvas, GeometryError, Rect
 from tidegen.tech.sky130 import CUTS, RULES
-from tidegen.units import snap, snap_down, snap_up
+from tidegen.units import echo, snap, snap_down, snap_up
 
 # ROW GEOMETRY (um)
 STRAP_HALF = 0.16               # gate strap half height, holding a via1 landing
@@ -81,8 +81,8 @@ def plan_pattern(pattern: str, fingers: int) -> list[list[Island]]:
     count = len(rows)
     images = ["".join(swap(letter) for letter in reversed(row)) for row in reversed(rows)]
     if images != rows:
-        raise GeometryError(f"pattern = {pattern!r} cannot be wired with A and B alike: turned half a turn with A and B exchanged it reads "
-                            f"{'/'.join(images)!r}; allowed: patterns that read the same, such as 'DABBAD/DBAABD' or 'DABBABAABD'")
+        raise GeometryError(f"pattern = {echo(pattern)} cannot be wired with A and B alike: turned half a turn with A and B exchanged it reads "
+                            f"{echo('/'.join(images))}; allowed: patterns that read the same, such as 'DABBAD/DBAABD' or 'DABBABAABD'")
     plans: list[list[Island]] = [[] for _ in rows]
     for index in range(count):
         mirror = count - 1 - index
@@ -91,7 +91,7 @@ def plan_pattern(pattern: str, fingers: int) -> list[list[Island]]:
             continue
         plans[index] = plan_row(rows[index], fingers)
         if mirror == index and shape(image(plans[index], len(rows[index]))) != shape(plans[index]):
-            raise GeometryError(f"pattern = {pattern!r} at {fingers} finger(s) leaves the middle row without a diffusion plan that reads "
+            raise GeometryError(f"pattern = {echo(pattern)} at {fingers} finger(s) leaves the middle row without a diffusion plan that reads "
                                 "the same turned half a turn; allowed: an even finger count, or an even number of rows")
     return plans
 
