@@ -35,7 +35,7 @@ pair = DifferentialPair(name="pair_in", device="nfet_01v8", width=um(2), length=
 pair.write("build")     # build/gds/pair_in.gds, build/spice/pair_in.spice, build/lef/pair_in.lef
 ```
 
-Every length carries its unit (`um(...)`, `nm(...)` or text such as `"425nm"`) and must lie on the 5 nm grid. A value out of range fails when the object is made, with an error that names the field, the value and the allowed range, and nothing is written.
+Every length carries its unit (`um(...)`, `nm(...)` or text such as `"425nm"`) and must lie on the 5 nm grid, where it is stored exactly. Text is ASCII digits with an optional decimal fraction and `um` or `nm`, with no sign, exponent or space. A cell name is 1 to 32 ASCII letters, digits and `_`, starting with a letter, because GDSII readers take structure names of up to 32 characters. A value out of range, a keyword that is no field of the primitive and a port named twice in `pin_layers` fail when the object is made, with an error that names the field, the value (cut after 40 characters) and the allowed form or range, and nothing is written. `write` puts the three views in a staging folder inside the build folder and moves them into place only when all three are written, so a failure leaves no view behind and names the path.
 
 | primitive | ports | parameters |
 |---|---|---|
