@@ -1,35 +1,43 @@
 CI budget
 =========
 
-CI must finish within 60 minutes on a 2-core machine. We measure each part on one core, pinned with ``taskset``, so that the figures add up to CPU time and do not depend on how many cores the machine has. The table holds the parts that exist now. The filter's benches, the Monte Carlo runs of the block and the faults are added with the parts that they test.
+CI must finish within 60 minutes on a 2-core machine. We measure each part on one core, so that the figures add up to CPU time and do not depend on how many cores the machine has. Each figure is the median of several whole-process runs pinned to one core of the 8-core machine, with the user and system time of the process and its children. The table holds the parts that exist now. The filter's benches, the Monte Carlo runs of the block and the faults are added with the parts that they test.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 42
+   :widths: 30 16 12 42
 
    * - Part
-     - Measured
+     - Measured (median)
      - Budget
-     - Command
-   * - ``make views``, all 17 reference cells
-     - 1.03 s wall, 1.02 s CPU
+     - Command and runs
+   * - ``make`` on a fresh clone, the virtual environment made and the project installed, views built
+     - 35.6 s wall, 33.5 s CPU (36.3 s CPU with an empty HOME, which downloads every package)
+     - 2 min
+     - ``taskset -c 6 make``, one run each, commit 7118688
+   * - ``make`` again, the environment present
+     - 1.07 s wall, 1.06 s CPU
      - 5 s
-     - ``/usr/bin/time taskset -c 7 make views``
+     - ``taskset -c 6 make``, one run, commit 7118688
+   * - ``make views``, all 24 reference cells
+     - 1.08 s wall, 1.06 s CPU
+     - 5 s
+     - ``taskset -c 7 make -s views``, 5 runs, commit fb33be7
    * - Ring and pin checks on every built GDS, pin via access included
-     - 1.75 s wall, 1.74 s CPU
+     - 1.70 s wall, 1.70 s CPU
      - 10 s
-     - ``/usr/bin/time taskset -c 7 make rings pins``
-   * - ``signoff run signoff/primitives.toml``, whole, with the guard_ring_open fault and the pair_balance command
-     - 36.0 s wall, 34.3 s CPU
+     - ``taskset -c 7 make -s rings pins``, 5 runs, commit fb33be7
+   * - ``signoff run signoff/primitives.toml``, whole, with the guard_ring_open fault and the pair_balance command on nine pairs
+     - 42.9 s wall, 36.7 s CPU
      - 8 min
-     - ``/usr/bin/time taskset -c 7 signoff run signoff/primitives.toml``
+     - ``taskset -c 7 signoff run signoff/primitives.toml``, 3 runs, commit fb33be7
    * - gm/ID tables rebuilt for the sign-off's comparison, 30 ngspice runs
      - 24.1 s wall, 24.1 s CPU
      - 1 min
-     - ``/usr/bin/time taskset -c 7 make tables``
-   * - pytest, 1015 tests and 2 kept misses (1029 since commit 079fb51)
-     - 83.4 s wall, 83.2 s CPU
+     - ``taskset -c 7 make tables``, commit 9293ee0
+   * - pytest, 1193 tests and 2 kept misses
+     - 97.6 s wall, 96.5 s CPU
      - 2 min
-     - ``/usr/bin/time taskset -c 7 python3 -m pytest -q``
+     - ``taskset -c 7 .venv/bin/python -m pytest -q``, 2 runs, commit fb33be7
 
-``make views`` was measured at commit 079fb51 and the tables at commit 9293ee0. The checks, the sign-off and pytest were measured at commit 854639f, the sign-off and the checks on one core while pytest ran on another, with no other work on the 8-core machine. Of the pytest time, the sizing takes 45.4 s (``python -m tidegen.design.sizing`` alone on one core) and runs once per session, which leaves pytest 37 s inside its budget. The sizing's candidate search, which spends most of its time in table lookups, is the part to make cheaper first.
+The tables were not measured again, because nothing that they run has changed since commit 9293ee0. Of the pytest time, the sizing takes 45.4 s (``python -m tidegen.design.sizing`` alone on one core, commit 854639f) and runs once per session, which leaves pytest about 51 s inside its budget. The sizing's candidate search, which spends most of its time in table lookups, is the part to make cheaper first. The whole ``.ci/run`` on a fresh clone with an empty HOME took 2 min 29 s wall and 3 min 9 s CPU on all eight cores at commit 7118688, before the reference cells without a ring and the input cases were added.

@@ -240,11 +240,21 @@ A layout review of the signed-off primitives at commit dc97603 read their extrac
      - high
      - A met1 pin hangs off the end of its track beyond all met2, and a met4 pin is a whole via4 landing. The pin check holds that every pin takes a via from the layer above clear of other metal on both layers.
      - Covered now. ``make pins`` on every built GDS, with a pin covered by its own track among the failing cases of ``tests/test_pins.py``.
-   * - L4, L5, L6
-     - Cells drawn with ring="none" fail alone, two random-draw survivors, and bad inputs that get through.
-     - high, high, medium
-     - Repairs of the primitives' robustness.
-     - Open. ``release1:primitive:ring_none``, ``release1:score:*``, ``release1:input:bad_inputs``
+   * - L4
+     - Every cell drawn with ``ring="none"`` failed on its own: LU.2, LU.3 and for a pfet nwell.4 in DRC, B unlabelled (Mosfet) or untied (pairs) in LVS, and no extraction. No reference cell and no score draw used the option.
+     - high
+     - Without a ring a cell keeps the rows, strips and pins of the ringed cell and draws its tap as two contacted rails below and above the rows, joined on met1 up both sides, under the n-well of a pfet. Arrays that need tap bars get them at both row ends as well, and B is pinned on the rails. Latch-up reach is checked when the object is made, so a pair wider than about 27.4 um is refused without a ring. A block may join the rails to its own ring (C5 still holds for the block's GDS).
+     - Covered now. Six reference cells without a ring (Mosfet, pair and mirror, nfet and pfet) sign off in CI, and ``make score`` draws every ring option (SEED=2412 COUNT=48 at commit fb33be7: 46 cells drawn, 25 of them without a ring, all pass DRC, LVS, extraction and the LEF check).
+   * - L5
+     - Two random draws survived the repairs of the time. An nfet Mosfet (W 0.42 um, L 0.18 um, 3 fingers, ptap, D and S on met3, G and B on met4) broke met3.2 and met4.2. A three-row pfet pair (W 1.11 um, L 0.205 um, 8 fingers, ``DDBABBBD/DAAAAAAD/DBBBABDD``, no ring, DB and S on met4) broke met1.2 between rows.
+     - high
+     - The Mosfet's G and B pads met across the ring margin, 0.265 um apart against 0.3 um, because the margin was taken before the pads were drawn and the B pad was centred on the ring. Commit 6cf0a5a holds the inner pads above the cell's contents and hangs the B pads below the ring's centre, which leaves at least 0.415 um. At commit 3a79ee4 every combination of met1 to met4 for D, G, S and B at widths 0.42, 1 and 5 um, lengths 0.15, 0.18 and 1 um and 1, 3 or 4 fingers (13,824 cells, nfet with ptap and pfet with ntap) passes DRC and LVS, where 2,016 of them failed at ab9d101. The pair's rows were stacked without a strip by a gap set by poly spacing alone. Every ring option now draws the strip between rows, so no such gap is left. Its pattern is refused by the symmetry rule of L1, so it is kept with the same sizes and pins and the accepted three-row pattern ``DDAABBDD/DBBDDAAD/DDAABBDD``.
+     - Covered now. ``nfet_w042_l018_upper_pins`` and ``pair_pfet_3row_none`` are reference cells that CI signs off, and the pair is among the cells of ``pair_balance``.
+   * - L6
+     - A name ending in a newline, misspelt keywords, a port named twice in ``pin_layers``, full-width and signed length text, unsnapped lengths near the grid, unbounded echoes, and writes that stopped half way were all accepted.
+     - medium
+     - Names are matched whole, ASCII, 1 to 32 characters. Unknown keywords and a port named twice are refused. Length text is ASCII digits with a fraction and ``um`` or ``nm``, stored exactly on the grid. Echoed values are cut after 40 characters. Views are staged inside the build folder and moved into place only when all three are written, and an error names the path.
+     - Covered now. Each bad input is a case in ``tests/cases/inputs/``, read by ``tests/test_inputs.py`` with a neighbour just inside each limit, and the writing cases leave nothing behind.
    * - L7
      - pair_nfet_ota held 16 um² of gate in 221.6 um², with seven met2 tracks a row and every unit its own diffusion.
      - medium
