@@ -19,7 +19,7 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 1.07 s wall, 1.06 s CPU
      - 5 s
      - ``taskset -c 6 make``, one run, commit 7118688
-   * - ``make views``, all 24 reference cells
+   * - ``make views``, all reference cells (24 at that commit, 26 now)
      - 1.08 s wall, 1.06 s CPU
      - 5 s
      - ``taskset -c 7 make -s views``, 5 runs, commit fb33be7
@@ -27,7 +27,7 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 1.70 s wall, 1.70 s CPU
      - 10 s
      - ``taskset -c 7 make -s rings pins``, 5 runs, commit fb33be7
-   * - ``signoff run signoff/primitives.toml``, whole, with the guard_ring_open fault and the pair_balance command on nine pairs
+   * - ``signoff run signoff/primitives.toml``, whole, with the guard_ring_open fault and the pair_balance command (24 cells and nine pairs at that commit, 26 cells and ten pairs now)
      - 42.9 s wall, 36.7 s CPU
      - 8 min
      - ``taskset -c 7 signoff run signoff/primitives.toml``, 3 runs, commit fb33be7

@@ -244,7 +244,7 @@ A layout review of the signed-off primitives at commit dc97603 read their extrac
      - Every cell drawn with ``ring="none"`` failed on its own: LU.2, LU.3 and for a pfet nwell.4 in DRC, B unlabelled (Mosfet) or untied (pairs) in LVS, and no extraction. No reference cell and no score draw used the option.
      - high
      - Without a ring a cell keeps the rows, strips and pins of the ringed cell and draws its tap as two contacted rails below and above the rows, joined on met1 up both sides, under the n-well of a pfet. Arrays that need tap bars get them at both row ends as well, and B is pinned on the rails. Latch-up reach is checked when the object is made, so a pair wider than about 27.4 um is refused without a ring. A block may join the rails to its own ring (C5 still holds for the block's GDS).
-     - Covered now. Six reference cells without a ring (Mosfet, pair and mirror, nfet and pfet) sign off in CI, and ``make score`` draws every ring option (SEED=2412 COUNT=48 at commit fb33be7: 46 cells drawn, 25 of them without a ring, all pass DRC, LVS, extraction and the LEF check).
+     - Covered now. Eight reference cells without a ring (Mosfet, pair and mirror, nfet and pfet) sign off in CI, and ``make score`` draws every ring option (SEED=2412 COUNT=48 at commit fb33be7: 46 cells drawn, 25 of them without a ring, all pass DRC, LVS, extraction and the LEF check). Two of the eight are the ringless draws of the review of the second landing (N1, npc.2 in a pair and met1.2 in a mirror between rows without a strip), which pass now that every ring option keeps its strips.
    * - L5
      - Two random draws survived the repairs of the time. An nfet Mosfet (W 0.42 um, L 0.18 um, 3 fingers, ptap, D and S on met3, G and B on met4) broke met3.2 and met4.2. A three-row pfet pair (W 1.11 um, L 0.205 um, 8 fingers, ``DDBABBBD/DAAAAAAD/DBBBABDD``, no ring, DB and S on met4) broke met1.2 between rows.
      - high

@@ -36,6 +36,7 @@ CELLS = [
     DifferentialPair(name="pair_nfet_none", device="nfet_01v8", width=um(2), length=um(1), pattern="DABBAD/DBAABD", ring="none"),
     DifferentialPair(name="pair_pfet_3row_none", device="pfet_01v8", width=um(1.11), length=um(0.205), fingers=8,
                      pattern="DDAABBDD/DBBDDAAD/DDAABBDD", ring="none", pin_layers={"DA": "met4", "DB": "met4", "S": "met4"}),
+    DifferentialPair(name="pair_nfet_w042_none", device="nfet_01v8", width=um(0.42), length=um(0.15), ring="none"),
     # MIRROR ARRAYS
     MirrorArray(name="mirror_nfet_1to6", device="nfet_01v8", width=um(2), length=um(1), fingers=2, ratios=(1, 6), ring="ptap"),
     MirrorArray(name="mirror_nfet_matched", device="nfet_01v8", width=um(4), length=um(2.5), ratios=(2, 2, 4, 8), rows=2, ring="ptap"),
@@ -44,6 +45,8 @@ CELLS = [
     MirrorArray(name="mirror_nfet_none", device="nfet_01v8", width=um(1), length=um(0.5), ratios=(1, 4), ring="none"),
     MirrorArray(name="mirror_pfet_none", device="pfet_01v8", width=um(1), length=um(1), fingers=2, ratios=(2, 2), rows=2,
                 placement="interdigitated", ring="none", pin_layers={"B": "met3"}),
+    MirrorArray(name="mirror_nfet_rows_none", device="nfet_01v8", width=um(0.42), length=um(0.15), ratios=(1, 2), rows=2,
+                placement="interdigitated", ring="none"),
     # MIM ARRAYS
     MimArray(name="mim_1to2_small", ratios=(1, 2), units=2, unit_size=um(4)),
     MimArray(name="mim_c1c2", ratios=(1, 2), units=6, unit_size=um(9.6)),

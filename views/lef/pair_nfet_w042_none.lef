@@ -1,0 +1,163 @@
+# pair_nfet_w042_none, written by tidegen from its geometry
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO pair_nfet_w042_none
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN pair_nfet_w042_none 0 0 ;
+  SIZE 10.590 BY 6.850 ;
+  PIN DA
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 4.145 1.440 4.645 1.720 ;
+    END
+  END DA
+  PIN DB
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 5.945 5.130 6.445 5.410 ;
+    END
+  END DB
+  PIN GA
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 3.245 0.980 3.745 1.260 ;
+    END
+  END GA
+  PIN GB
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 6.845 5.590 7.345 5.870 ;
+    END
+  END GB
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 5.045 1.860 5.545 2.140 ;
+      LAYER met2 ;
+        RECT 5.045 4.710 5.545 4.990 ;
+    END
+  END S
+  PIN B
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 5.095 0.180 5.495 0.480 ;
+      LAYER met1 ;
+        RECT 5.095 6.370 5.495 6.670 ;
+    END
+  END B
+  OBS
+    LAYER li1 ;
+      RECT 0.125 0.125 10.465 0.535 ;
+      RECT 3.400 0.955 3.725 1.285 ;
+      RECT 6.865 0.955 7.190 1.285 ;
+      RECT 3.965 1.035 4.295 1.205 ;
+      RECT 6.295 1.035 6.625 1.205 ;
+      RECT 3.400 1.285 3.570 2.715 ;
+      RECT 7.020 1.285 7.190 2.715 ;
+      RECT 3.830 1.835 4.000 2.165 ;
+      RECT 4.260 1.835 4.430 2.165 ;
+      RECT 4.780 1.835 4.950 2.165 ;
+      RECT 5.210 1.835 5.380 2.165 ;
+      RECT 5.640 1.835 5.810 2.165 ;
+      RECT 6.160 1.835 6.330 2.165 ;
+      RECT 6.590 1.835 6.760 2.165 ;
+      RECT 3.400 2.715 3.725 3.045 ;
+      RECT 6.865 2.715 7.190 3.045 ;
+      RECT 4.915 2.795 5.675 2.965 ;
+      RECT 0.935 3.220 9.655 3.630 ;
+      RECT 3.400 3.805 3.725 4.135 ;
+      RECT 6.865 3.805 7.190 4.135 ;
+      RECT 4.915 3.885 5.675 4.055 ;
+      RECT 3.400 4.135 3.570 5.565 ;
+      RECT 7.020 4.135 7.190 5.565 ;
+      RECT 3.830 4.685 4.000 5.015 ;
+      RECT 4.260 4.685 4.430 5.015 ;
+      RECT 4.780 4.685 4.950 5.015 ;
+      RECT 5.210 4.685 5.380 5.015 ;
+      RECT 5.640 4.685 5.810 5.015 ;
+      RECT 6.160 4.685 6.330 5.015 ;
+      RECT 6.590 4.685 6.760 5.015 ;
+      RECT 3.400 5.565 3.725 5.895 ;
+      RECT 6.865 5.565 7.190 5.895 ;
+      RECT 3.965 5.645 4.295 5.815 ;
+      RECT 6.295 5.645 6.625 5.815 ;
+      RECT 0.125 6.315 10.465 6.725 ;
+    LAYER met1 ;
+      RECT 0.125 0.125 10.465 0.180 ;
+      RECT 0.125 0.180 5.095 0.480 ;
+      RECT 5.495 0.180 10.465 0.480 ;
+      RECT 0.125 0.480 10.465 0.535 ;
+      RECT 0.125 0.535 0.535 3.220 ;
+      RECT 10.055 0.535 10.465 6.315 ;
+      RECT 3.985 0.960 4.275 1.280 ;
+      RECT 6.315 0.960 6.605 1.280 ;
+      RECT 3.355 1.420 3.615 2.580 ;
+      RECT 3.785 1.420 4.045 2.580 ;
+      RECT 4.215 1.420 4.475 2.580 ;
+      RECT 4.735 1.420 4.995 2.580 ;
+      RECT 5.165 1.420 5.425 2.580 ;
+      RECT 5.595 1.420 5.855 2.580 ;
+      RECT 6.115 1.420 6.375 2.580 ;
+      RECT 6.545 1.420 6.805 2.580 ;
+      RECT 6.975 1.420 7.235 2.580 ;
+      RECT 4.935 2.720 5.655 3.040 ;
+      RECT 0.125 3.220 10.055 3.630 ;
+      RECT 0.125 3.630 0.535 6.315 ;
+      RECT 4.935 3.810 5.655 4.130 ;
+      RECT 3.355 4.270 3.615 5.430 ;
+      RECT 3.785 4.270 4.045 5.430 ;
+      RECT 4.215 4.270 4.475 5.430 ;
+      RECT 4.735 4.270 4.995 5.430 ;
+      RECT 5.165 4.270 5.425 5.430 ;
+      RECT 5.595 4.270 5.855 5.430 ;
+      RECT 6.115 4.270 6.375 5.430 ;
+      RECT 6.545 4.270 6.805 5.430 ;
+      RECT 6.975 4.270 7.235 5.430 ;
+      RECT 3.985 5.570 4.275 5.890 ;
+      RECT 6.315 5.570 6.605 5.890 ;
+      RECT 0.125 6.315 10.465 6.370 ;
+      RECT 0.125 6.370 5.095 6.670 ;
+      RECT 5.495 6.370 10.465 6.670 ;
+      RECT 0.125 6.670 10.465 6.725 ;
+    LAYER met2 ;
+      RECT 0.935 0.980 3.245 1.260 ;
+      RECT 3.745 0.980 9.655 1.260 ;
+      RECT 0.935 1.440 4.145 1.720 ;
+      RECT 4.645 1.440 9.655 1.720 ;
+      RECT 0.935 1.860 5.045 2.140 ;
+      RECT 5.545 1.860 9.655 2.140 ;
+      RECT 0.935 2.280 9.655 2.560 ;
+      RECT 0.935 2.740 9.655 3.020 ;
+      RECT 0.935 3.830 9.655 4.110 ;
+      RECT 0.935 4.290 9.655 4.570 ;
+      RECT 0.935 4.710 5.045 4.990 ;
+      RECT 5.545 4.710 9.655 4.990 ;
+      RECT 0.935 5.130 5.945 5.410 ;
+      RECT 6.445 5.130 9.655 5.410 ;
+      RECT 0.935 5.590 6.845 5.870 ;
+      RECT 7.345 5.590 9.655 5.870 ;
+    LAYER met3 ;
+      RECT 0.935 0.935 1.305 4.155 ;
+      RECT 1.605 1.395 1.975 4.615 ;
+      RECT 2.275 1.815 2.645 5.035 ;
+      RECT 7.945 1.815 8.315 5.035 ;
+      RECT 8.615 2.235 8.985 5.455 ;
+      RECT 9.285 2.695 9.655 5.915 ;
+  END
+END pair_nfet_w042_none
+
+END LIBRARY
