@@ -177,14 +177,15 @@ def draw_rows(canvas: Canvas, rows: list[list[Unit]], width: float, length: floa
             row_tracks[("g", net)] = Track(net, gate_y[number], 0.0, row_width)
         for number, net in enumerate(side_nets):
             row_tracks[("s", net)] = Track(net, side_y[number], 0.0, row_width)
-        for position in range(len(row) + 1):
-            if bars and (0 < position < len(row) or (ends and position in (0, len(row)))):
-                bar = Rect(snap(x - RULES["difftap.3"] - RING_WIDTH), diff_y, snap(x - RULES["difftap.3"]), snap(top_of_diff))
-                draw_tap(canvas, bar, taps)
-                bar_boxes.append((bar, index))
-            if position == len(row):
-                break
-            unit = row[position]
+
+        def bar_before(x: float) -> None:
+            bar = Rect(snap(x - RULES["difftap.3"] - RING_WIDTH), diff_y, snap(x - RULES["difftap.3"]), snap(top_of_diff))
+            draw_tap(canvas, bar, taps)
+            bar_boxes.append((bar, index))
+
+        for position, unit in enumerate(row):
+            if bars and (position or ends):
+                bar_before(x)
             columns, gate_strap, island = draw_unit(canvas, x, diff_y, unit, width, length)
             canvas.places.append((unit.letter, island))
             track = row_tracks[("g", unit.gate)]
@@ -196,6 +197,8 @@ def draw_rows(canvas: Canvas, rows: list[list[Unit]], width: float, length: floa
                 canvas.rect("met1", column_x - VIA_PAD / 2, low, column_x + VIA_PAD / 2, track.y + VIA_PAD / 2 + 0.03)
                 via1(canvas, column_x, track.y)
             x = island.x1 + gap
+        if bars and ends:
+            bar_before(x)
         for track in row_tracks.values():
             tracks.setdefault(track.net, []).append(track)
         base = side_y[-1] + TRACK / 2 + RULES["m2.2"]
