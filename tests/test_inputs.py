@@ -33,8 +33,10 @@ CASE_KEYS = {"refused": {"id", "kind", "arguments", "says", "omits"}, "accepted"
 
 # CASE FILES
 def value_of(raw):
-    """A case value: { um = x } and { nm = x } are lengths, { repeat, times, before, after } a long value, the rest as read."""
+    """A case value: { um = x } and { nm = x } are lengths, { set = [...] } a set, { repeat, times, before, after } a long value, the rest as read."""
     if isinstance(raw, dict):
+        if set(raw) == {"set"}:
+            return {tuple(item) if isinstance(item, list) else item for item in raw["set"]}
         if set(raw) == {"um"}:
             return um(raw["um"])
         if set(raw) == {"nm"}:
@@ -96,7 +98,7 @@ ACCEPTED = load_cases("accepted")
 
 def test_every_case_file_is_read():
     sources = {path.stem for path in CASES.glob("*.toml")}
-    assert len(sources) == 6
+    assert len(sources) == 7
     for cases in (REFUSED, ACCEPTED):
         assert {param.id.split(":")[0] for param in cases} == sources
     assert len({param.id for param in REFUSED + ACCEPTED}) == len(REFUSED) + len(ACCEPTED)
@@ -141,6 +143,8 @@ def test_accepted_and_stored(case):
         stored = getattr(cell, field)
         if field == "pin_layers":
             expected = tuple(tuple(pair) for pair in (expected.items() if isinstance(expected, dict) else expected))
+        elif isinstance(expected, list):
+            expected = tuple(expected)
         assert stored == expected, field
     for value in vars(cell).values():
         if isinstance(value, Micrometres):
@@ -302,3 +306,10 @@ def test_cli_out_that_is_a_file_has_no_traceback(tmp_path):
     assert result.returncode == 2
     assert result.stderr.startswith("tidegen: ") and "out" in result.stderr and "Traceback" not in result.stderr
     assert listing(tmp_path) == ["out"]
+
+
+def test_ringless_body_is_pinned_on_its_given_layer():
+    cell = Mosfet(name="probe", device="nfet_01v8", width=um(1), length=um(0.15), ring="none", pin_layers={"B": "met3"})
+    lef = cell.lef()
+    body = lef[lef.index("PIN B"):lef.index("END B")]
+    assert "LAYER met3 ;" in body

@@ -1,4 +1,7 @@
+import sys
+import tomllib
 from collections import Counter
+from pathlib import Path
 
 import pytest
 from pydantic import ValidationError
@@ -71,11 +74,76 @@ def test_pattern_that_is_not_common_centroid_is_refused():
     assert "not common centroid" in refusal(ratios=(1, 6), pattern="D1222222D")
 
 
-def test_rows_of_unequal_height_are_refused_on_drawn_positions():
-    # The letters are common centroid, but the middle row carries fewer tracks, so its units sit off the drawn centre
-    text = refusal(ratios=(2, 2, 2), pattern="D12D/D33D/D21D")
-    assert "not common centroid as drawn" in text
-    assert mirror(ratios=(2, 2, 2), pattern="D12D/D33D/D21D", placement="interdigitated")
+# PATTERN CASES
+CASES = Path(__file__).parent / "cases" / "mirror"
+CASE_KEYS = {"drawn": {"id", "arguments", "pattern"}, "refused": {"id", "arguments", "says", "omits"}}
+
+
+def load_cases(outcome):
+    cases = []
+    for source in sorted(CASES.glob("*.toml")):
+        with source.open("rb") as handle:
+            table = tomllib.load(handle)
+        if not set(table) <= set(CASE_KEYS):
+            raise ValueError(f"{source.name}: tables {sorted(table)} (allowed: {sorted(CASE_KEYS)})")
+        for case in table.get(outcome, []):
+            if not set(case) <= CASE_KEYS[outcome] or not {"id", "arguments"} <= set(case) or len(case) < 3:
+                raise ValueError(f"{source.name}: case {case.get('id')!r} holds {sorted(case)} (allowed: {sorted(CASE_KEYS[outcome])})")
+            cases.append(pytest.param(case, id=case["id"]))
+    return cases
+
+
+def case_mirror(case):
+    arguments = dict(case["arguments"])
+    for field in ("width", "length"):
+        if field in arguments:
+            arguments[field] = um(arguments[field])
+    if "ratios" in arguments:
+        arguments["ratios"] = tuple(arguments["ratios"])
+    return mirror(**arguments)
+
+
+def row_pitches(cell):
+    """The distances between the drawn rows, taken from the bottoms of their islands."""
+    bottoms = sorted({round(island.y0, 3) for _, island in cell.canvas.places})
+    return [round(high - low, 3) for low, high in zip(bottoms, bottoms[1:])]
+
+
+def test_every_case_is_read():
+    assert len(load_cases("drawn")) >= 10 and len(load_cases("refused")) >= 4
+
+
+@pytest.mark.parametrize("case", load_cases("drawn"))
+def test_pattern_case_is_drawn(case):
+    cell = case_mirror(case)
+    assert cell.drawn_pattern == case["pattern"]
+    assert cell.rows == case["pattern"].count("/") + 1
+    assert len(set(row_pitches(cell))) <= 1
+    if cell.placement == "common_centroid":
+        assert centroid_offset(cell.canvas.places) is None
+
+
+@pytest.mark.parametrize("case", load_cases("refused"))
+def test_pattern_case_is_refused(case):
+    with pytest.raises((ValidationError, ValueError)) as caught:
+        case_mirror(case)
+    for words in case["says"]:
+        assert words in str(caught.value)
+    for words in case.get("omits", []):
+        assert words not in str(caught.value)
+
+
+def test_rows_of_other_nets_are_drawn_at_one_pitch():
+    # The middle row holds entry 3 alone, and it carries the tracks of entries 1 and 2 all the same
+    cell = mirror(ratios=(2, 2, 2), pattern="D12D/D33D/D21D")
+    assert len(row_pitches(cell)) == 2 and row_pitches(cell)[0] == row_pitches(cell)[1]
+
+
+def test_garbled_pattern_case_is_refused(tmp_path, monkeypatch):
+    (tmp_path / "bad.toml").write_text('[[drawn]]\nid = "no pattern"\narguments = { ratios = [1, 6] }\n')
+    monkeypatch.setattr(sys.modules[__name__], "CASES", tmp_path)
+    with pytest.raises(ValueError, match="no pattern"):
+        load_cases("drawn")
 
 
 def islands(shift_x, shift_y, moved):
@@ -106,7 +174,7 @@ def test_centroid_offset_of_one_grid_step(moved, shift_x, shift_y, offset):
     (dict(ratios=(32, 33)), "add up to 65 units (allowed at most 64)"),
     (dict(ratios=(1, True)), "holds True"),
     (dict(ratios=(1, 2.0)), "holds 2.0"),
-    (dict(ratios="16"), "must be a tuple of whole numbers"),
+    (dict(ratios="16"), "must be a tuple or list of whole numbers"),
     (dict(ratios=(1, 6), placement="centroid"), "allowed: common_centroid, interdigitated"),
     (dict(ratios=(1, 6), rows=0), "outside the allowed range 1 to 8"),
     (dict(ratios=(1, 6), rows=9), "outside the allowed range 1 to 8"),

@@ -202,7 +202,7 @@ def test_missing_field_is_refused():
 
 # REFERENCE INSTANCES
 def test_reference_names_are_unique():
-    assert len(CELLS) == 26
+    assert len(CELLS) == 28
     assert sorted(REFERENCE) == sorted(cell.name for cell in CELLS)
 
 

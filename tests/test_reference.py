@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from tidegen.cells.reference import CELLS, REFERENCE
+from tidegen.geometry.canvas import Rect
 from tidegen.primitives.differential_pair import DifferentialPair
 from tidegen.primitives.mim_array import MimArray
 from tidegen.primitives.mirror_array import MirrorArray
@@ -48,6 +49,28 @@ def test_reference_mirrors_cover_both_devices_and_placements():
     assert {cell.placement for cell in mirrors} == {"common_centroid", "interdigitated"}
     assert {cell.diode for cell in mirrors} == {True, False}
     assert any(cell.ratios == (1, 6) for cell in mirrors) and any(len(cell.ratios) >= 4 for cell in mirrors)
+
+
+def test_reference_mirrors_hold_the_grids_of_the_second_review():
+    grids = {(cell.ratios, cell.rows, cell.placement) for cell in CELLS if isinstance(cell, MirrorArray)}
+    assert {((2, 4), 3, "common_centroid"), ((1, 4), 3, "common_centroid")} <= grids
+
+
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if isinstance(cell, (TransistorArray, DifferentialPair)) and len(cell.unit_rows()) > 1],
+                         ids=lambda cell: cell.name)
+def test_rows_face_a_tap_strip_and_never_each_other(cell):
+    # Every band between two rows of units holds a tap strip across the rows' whole span
+    canvas = cell.canvas
+    rows = sorted({(round(place.y0, 3), round(place.y1, 3)) for _, place in canvas.places})
+    assert len(rows) == len(cell.unit_rows())
+    left = round(min(place.x0 for _, place in canvas.places), 3)
+    right = round(max(place.x1 for _, place in canvas.places), 3)
+    taps = []
+    for polygon in canvas.region("tap").each():
+        bounds = polygon.bbox()
+        taps.append(Rect(bounds.left / 1000, bounds.bottom / 1000, bounds.right / 1000, bounds.top / 1000))
+    for (_, top), (bottom, _) in zip(rows, rows[1:]):
+        assert any(top < box.y0 and box.y1 < bottom and box.x0 <= left and box.x1 >= right for box in taps)
 
 
 def test_reference_mim_arrays_hold_a_small_one_and_the_filter_size():

@@ -131,7 +131,7 @@ MACRO mirror_nfet_matched
       RECT 36.605 0.535 37.015 19.545 ;
       RECT 4.735 0.935 4.995 2.005 ;
       RECT 34.435 0.935 34.695 2.005 ;
-      RECT 2.645 1.355 2.905 17.895 ;
+      RECT 2.645 1.355 2.905 18.735 ;
       RECT 8.035 1.355 8.295 2.005 ;
       RECT 11.335 1.355 11.595 2.005 ;
       RECT 14.635 1.355 14.895 2.005 ;
@@ -171,9 +171,9 @@ MACRO mirror_nfet_matched
       RECT 33.045 2.690 33.305 7.205 ;
       RECT 35.825 2.690 36.085 7.205 ;
       RECT 2.225 7.305 2.485 17.055 ;
-      RECT 1.805 7.725 2.065 18.315 ;
-      RECT 1.385 8.145 1.645 18.735 ;
-      RECT 0.965 8.565 1.225 17.475 ;
+      RECT 1.805 7.725 2.065 17.475 ;
+      RECT 1.385 8.145 1.645 17.895 ;
+      RECT 0.965 8.565 1.225 18.315 ;
       RECT 3.350 9.625 36.605 10.035 ;
       RECT 4.735 10.365 4.995 11.435 ;
       RECT 34.435 10.365 34.695 11.435 ;
@@ -198,21 +198,21 @@ MACRO mirror_nfet_matched
       RECT 3.345 12.120 3.605 16.635 ;
       RECT 6.125 12.120 6.385 16.635 ;
       RECT 6.645 12.120 6.905 17.055 ;
-      RECT 9.425 12.120 9.685 17.475 ;
+      RECT 9.425 12.120 9.685 18.315 ;
       RECT 9.945 12.120 10.205 17.055 ;
-      RECT 12.725 12.120 12.985 17.475 ;
+      RECT 12.725 12.120 12.985 18.315 ;
       RECT 13.245 12.120 13.505 17.055 ;
-      RECT 16.025 12.120 16.285 17.895 ;
+      RECT 16.025 12.120 16.285 18.735 ;
       RECT 16.545 12.120 16.805 17.055 ;
-      RECT 19.325 12.120 19.585 18.315 ;
+      RECT 19.325 12.120 19.585 17.475 ;
       RECT 19.845 12.120 20.105 17.055 ;
-      RECT 22.625 12.120 22.885 17.475 ;
+      RECT 22.625 12.120 22.885 18.315 ;
       RECT 23.145 12.120 23.405 17.055 ;
-      RECT 25.925 12.120 26.185 17.475 ;
+      RECT 25.925 12.120 26.185 18.315 ;
       RECT 26.445 12.120 26.705 17.055 ;
-      RECT 29.225 12.120 29.485 18.735 ;
+      RECT 29.225 12.120 29.485 17.895 ;
       RECT 29.745 12.120 30.005 17.055 ;
-      RECT 32.525 12.120 32.785 18.315 ;
+      RECT 32.525 12.120 32.785 17.475 ;
       RECT 33.045 12.120 33.305 16.635 ;
       RECT 35.825 12.120 36.085 16.635 ;
       RECT 0.125 19.135 36.605 19.545 ;
@@ -236,10 +236,10 @@ MACRO mirror_nfet_matched
       RECT 0.130 16.335 36.080 16.615 ;
       RECT 36.080 16.345 36.115 16.605 ;
       RECT 2.155 16.755 36.080 17.035 ;
-      RECT 0.895 17.175 36.080 17.455 ;
-      RECT 2.575 17.595 36.080 17.875 ;
-      RECT 1.735 18.015 36.080 18.295 ;
-      RECT 1.315 18.435 36.080 18.715 ;
+      RECT 1.735 17.175 36.080 17.455 ;
+      RECT 1.315 17.595 36.080 17.875 ;
+      RECT 0.895 18.015 36.080 18.295 ;
+      RECT 2.575 18.435 36.080 18.715 ;
   END
 END mirror_nfet_matched
 

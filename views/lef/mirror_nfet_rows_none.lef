@@ -6,7 +6,7 @@ MACRO mirror_nfet_rows_none
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN mirror_nfet_rows_none 0 0 ;
-  SIZE 7.100 BY 10.410 ;
+  SIZE 7.100 BY 10.830 ;
   PIN G
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -67,17 +67,17 @@ MACRO mirror_nfet_rows_none
       RECT 4.880 7.510 5.050 7.840 ;
       RECT 5.400 7.510 5.570 7.840 ;
       RECT 5.830 7.510 6.000 7.840 ;
-      RECT 0.125 9.875 6.975 10.285 ;
+      RECT 0.125 10.295 6.975 10.705 ;
     LAYER met1 ;
       RECT 0.125 0.125 6.975 0.180 ;
       RECT 0.125 0.180 3.350 0.480 ;
       RECT 3.750 0.180 6.975 0.480 ;
       RECT 0.125 0.480 6.975 0.535 ;
-      RECT 0.125 0.535 0.535 9.875 ;
-      RECT 6.565 0.535 6.975 9.875 ;
+      RECT 0.125 0.535 0.535 10.295 ;
+      RECT 6.565 0.535 6.975 10.295 ;
       RECT 2.720 0.935 2.980 2.005 ;
       RECT 5.570 0.935 5.830 2.005 ;
-      RECT 1.805 1.355 2.065 6.685 ;
+      RECT 1.805 1.355 2.065 9.895 ;
       RECT 3.670 1.355 3.930 2.005 ;
       RECT 4.620 1.355 4.880 2.005 ;
       RECT 2.660 2.005 3.040 2.235 ;
@@ -111,7 +111,7 @@ MACRO mirror_nfet_rows_none
       RECT 4.835 7.530 5.095 8.635 ;
       RECT 5.355 7.530 5.615 8.635 ;
       RECT 5.785 7.530 6.045 8.635 ;
-      RECT 0.125 9.875 6.975 10.285 ;
+      RECT 0.125 10.295 6.975 10.705 ;
     LAYER met2 ;
       RECT 0.130 0.955 6.040 1.235 ;
       RECT 1.735 1.375 2.535 1.655 ;
@@ -129,6 +129,7 @@ MACRO mirror_nfet_rows_none
       RECT 6.040 8.345 6.075 8.605 ;
       RECT 1.315 8.755 6.040 9.035 ;
       RECT 0.895 9.175 6.040 9.455 ;
+      RECT 1.735 9.595 6.040 9.875 ;
   END
 END mirror_nfet_rows_none
 

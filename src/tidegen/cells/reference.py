@@ -47,6 +47,8 @@ CELLS = [
                 placement="interdigitated", ring="none", pin_layers={"B": "met3"}),
     MirrorArray(name="mirror_nfet_rows_none", device="nfet_01v8", width=um(0.42), length=um(0.15), ratios=(1, 2), rows=2,
                 placement="interdigitated", ring="none"),
+    MirrorArray(name="mirror_nfet_2to4_3rows", device="nfet_01v8", width=um(1), length=um(0.5), ratios=(2, 4), rows=3, ring="ptap"),
+    MirrorArray(name="mirror_pfet_1to4_3rows_none", device="pfet_01v8", width=um(1), length=um(0.5), ratios=(1, 4), rows=3, ring="none"),
     # MIM ARRAYS
     MimArray(name="mim_1to2_small", ratios=(1, 2), units=2, unit_size=um(4)),
     MimArray(name="mim_c1c2", ratios=(1, 2), units=6, unit_size=um(9.6)),

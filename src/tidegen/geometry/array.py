@@ -158,14 +158,17 @@ def draw_rows(canvas: Canvas, rows: list[list[Unit]], width: float, length: floa
     row_width = max(sum(unit_width(length, u.fingers) for u in row) + (len(row) - 1) * gap + 2 * end for row in rows)
     base = 0.0
     strap_half = VIA_PAD / 2
+
+    # Every row carries the tracks of all rows, so that rows are drawn alike and at one pitch, and a
+    # point-symmetric grid stays common centroid as drawn
+    gate_nets = list(dict.fromkeys(u.gate for row in rows for u in row))
+    side_nets = list(dict.fromkeys(n for row in rows for u in row for n in (u.source, u.drain)))
     for index, row in enumerate(rows):
         if index:
             strip = Rect(0.0, snap(base + 0.2), snap(row_width), snap(base + 0.2 + RING_WIDTH))
             draw_tap(canvas, strip, taps)
             strips.append(strip)
             base = strip.y1 + 0.35
-        gate_nets = list(dict.fromkeys(u.gate for u in row))
-        side_nets = list(dict.fromkeys(n for u in row for n in (u.source, u.drain)))
         gate_y = [snap(base + TRACK / 2 + k * TRACK_PITCH) for k in range(len(gate_nets))]
         first_gate_track_top = gate_y[-1] + TRACK / 2
         diff_y = snap_up(first_gate_track_top + 0.35 + POLY_CONTACT_GAP + CONTACT + RULES["m1.4"])

@@ -34,6 +34,8 @@ def _ring(value: Any) -> str:
 
 
 def _pin_layers(value: Any) -> tuple[tuple[str, str], ...]:
+    if isinstance(value, (set, frozenset)):
+        raise ParameterError(f"{echo(value)} is a set, which has no order (allowed: a map of port to pin layer, or a list of (port, layer) pairs)")
     items = value.items() if isinstance(value, dict) else value
     try:
         pairs = tuple((str(port), str(layer)) for port, layer in items)

@@ -1,10 +1,12 @@
 from __future__ import annotations
 
+import dataclasses
 import math
 from typing import Annotated, Any
 
-from pydantic import BeforeValidator, StrictBool
+from pydantic import BeforeValidator, StrictBool, model_validator
 from pydantic.dataclasses import dataclass
+from pydantic_core import ArgsKwargs
 
 from tidegen.geometry.array import Unit
 from tidegen.geometry.canvas import Rect
@@ -19,8 +21,10 @@ CENTROID_TOLERANCE = 0.005      # um, one grid step
 
 
 def check_ratios(value: Any) -> tuple[int, ...]:
-    if isinstance(value, (str, bytes)) or not hasattr(value, "__iter__"):
-        raise ParameterError(f"ratios = {echo(value)} must be a tuple of whole numbers such as (1, 6) (allowed 2 to {MAX_ENTRIES} entries)")
+    # A set or a map has no order of its own, and the order names the ports
+    if not isinstance(value, (tuple, list)):
+        raise ParameterError(f"ratios = {echo(value)} must be a tuple or list of whole numbers such as (1, 6), in the order of the ports "
+                             f"(allowed 2 to {MAX_ENTRIES} entries)")
     ratios = tuple(value)
     if not 2 <= len(ratios) <= MAX_ENTRIES:
         raise ParameterError(f"ratios = {echo(ratios)} has {len(ratios)} entries (allowed 2 to {MAX_ENTRIES})")
@@ -66,15 +70,25 @@ def interleave(counts: list[int]) -> list[int]:
 def centroid_slots(counts: list[int], rows: int) -> list[list[int]]:
     """Entries (1 and up, 0 for a filler dummy) on a grid of rows, point symmetric about its centre."""
     active = sum(counts)
-    columns = math.ceil(active / rows)
-    filler = rows * columns - active
-    groups = [filler] + counts
-    odd = [index for index, count in enumerate(groups) if count % 2]
-    centre = rows * columns % 2 == 1
-    if len(odd) > (1 if centre else 0):
+    shortest = math.ceil(active / rows)
+
+    # One odd count can sit at the centre of a grid of odd rows and columns, so a row longer by one
+    # unit is taken where that turns the grid odd
+    for columns in (shortest, shortest + 1):
+        filler = rows * columns - active
+        odd = [index for index, count in enumerate([filler] + counts) if count % 2]
+        centre = rows * columns % 2 == 1
+        if len(odd) <= (1 if centre else 0):
+            break
+    else:
+        columns = shortest
+        filler = rows * columns - active
+        odd = [index for index, count in enumerate([filler] + counts) if count % 2]
         names = ", ".join("filler dummies" if index == 0 else f"entry {index}" for index in odd)
-        raise ParameterError(f"a common centroid of {counts} units on {rows} row(s) of {columns} holds at most one odd count, at the centre "
-                             f"of an odd grid, but {names} are odd; double the ratios or use placement = 'interdigitated'")
+        rows_hint = ", take an odd number of rows" if rows % 2 == 0 and sum(count % 2 for count in counts) == 1 else ""
+        raise ParameterError(f"a common centroid of {counts} units on {rows} row(s) holds at most one odd count, at the centre of a grid "
+                             f"of odd rows and columns, but {names} are odd on {rows} row(s) of {columns}; double the ratios{rows_hint} "
+                             "or use placement = 'interdigitated'")
 
     grid = [[0] * columns for _ in range(rows)]
     mid_row, mid_column = (rows - 1) / 2, (columns - 1) / 2
@@ -129,6 +143,27 @@ def centroid_offset(places: list[tuple[str, Rect]]):
     return None
 
 
+def rows_of_pattern(cls: type, values: Any) -> Any:
+    """Take rows from a given pattern, and refuse rows given beside it with another count."""
+    if not isinstance(values, ArgsKwargs):
+        return values
+    names = [field.name for field in dataclasses.fields(cls)]
+    if len(values.args or ()) > len(names):
+        return values
+    keywords = {**dict(zip(names, values.args or ())), **(values.kwargs or {})}
+    pattern = keywords.get("pattern")
+    if not isinstance(pattern, str) or not pattern:
+        return values
+    count = pattern.count("/") + 1
+    if "rows" not in keywords:
+        keywords["rows"] = count
+        return ArgsKwargs((), keywords)
+    if keywords["rows"] != count:
+        raise ParameterError(f"rows = {echo(keywords['rows'])} disagrees with pattern = {echo(pattern)}, which has {count} row(s) "
+                             "(allowed: rows left out or equal to the pattern's row count)")
+    return values
+
+
 @dataclass(config=FROZEN)
 class MirrorArray(TransistorArray):
     """Units of one device on a common gate and source, ratios[k] units on the drain of entry k, dummies at the row ends.
@@ -141,6 +176,8 @@ class MirrorArray(TransistorArray):
     placement: Placement = "common_centroid"
     rows: Count(1, 8) = 1
     pattern: PatternText = ""
+
+    _rows_of_pattern = model_validator(mode="before")(classmethod(rows_of_pattern))
 
     def __post_init__(self) -> None:
         if not self.ratios:

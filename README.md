@@ -35,7 +35,7 @@ pair = DifferentialPair(name="pair_in", device="nfet_01v8", width=um(2), length=
 pair.write("build")     # build/gds/pair_in.gds, build/spice/pair_in.spice, build/lef/pair_in.lef
 ```
 
-Every length carries its unit (`um(...)`, `nm(...)` or text such as `"425nm"`) and must lie on the 5 nm grid, where it is stored exactly. Text is ASCII digits with an optional decimal fraction and `um` or `nm`, with no sign, exponent or space. A cell name is 1 to 32 ASCII letters, digits and `_`, starting with a letter, because GDSII readers take structure names of up to 32 characters. A value out of range, a keyword that is no field of the primitive and a port named twice in `pin_layers` fail when the object is made, with an error that names the field, the value (cut after 40 characters) and the allowed form or range, and nothing is written. `write` puts the three views in a staging folder inside the build folder and moves them into place only when all three are written, so a failure leaves no view behind and names the path.
+Every length carries its unit (`um(...)`, `nm(...)` or text such as `"425nm"`) and must lie on the 5 nm grid, where it is stored exactly. Text is ASCII digits with an optional decimal fraction and `um` or `nm`, with no sign, exponent or space. A cell name is 1 to 32 ASCII letters, digits and `_`, starting with a letter, because GDSII readers take structure names of up to 32 characters. A value out of range, a keyword that is no field of the primitive, a port named twice in `pin_layers` or one the cell does not have, and a set where an ordered value is needed fail when the object is made, with an error that names the field, the value (cut after 40 characters) and the allowed form or range, and nothing is written. `write` puts the three views in a staging folder inside the build folder and moves them into place only when all three are written, so a failure leaves no view behind and names the path.
 
 | primitive | ports | parameters |
 |---|---|---|
@@ -47,7 +47,7 @@ Every length carries its unit (`um(...)`, `nm(...)` or text such as `"425nm"`) a
 
 A pattern is one or more rows of unit letters separated by `/` (for example `DABBAD/DBAABD`). A and B are the two devices, D is a dummy with the units' fingers and every terminal on S, and every row begins and ends with a dummy. The centroids of A and B must coincide, both in the letters and in the drawn gates. The pattern must also read the same when it is turned half a turn with A and B exchanged (`DABBAD/DBAABD` and `DABBABAABD` do, `DABBAD` does not), because the pair is drawn with that symmetry so that every A wire has the shape of a B wire. Ports are placed on met2 and the body on met1 unless `pin_layers` names another metal (met1 to met4), and DA and DB, like GA and GB, take the same layer. doc/pair_layout.rst describes the layout, and the own row `pair_balance` holds its balance on the extracted netlist.
 
-A `MirrorArray` holds units on one gate G and one source S, `ratios[k]` units for entry k, and drives port Dk from entry k (D1, D2, ... in the order of `ratios`). With `diode=True` (the default) entry 1 is the diode-connected input, its drain is G, and it has no port of its own, so `ratios=(1, 6)` gives the ports G D2 S B. With `placement="common_centroid"` (the default) the units are placed point symmetric about the centre of `rows` rows, and every entry's centroid, taken on the drawn units, must coincide. At most one entry may have an odd count, and it sits at the centre. `placement="interdigitated"` spreads the entries evenly along the rows without that promise, which suits ratios such as 1:1:2:4. A `pattern` such as `D2221222D` (digits for entries, D for a dummy) overrides the placement. Dummies have the fingers of the units and every terminal on B.
+A `MirrorArray` holds units on one gate G and one source S, `ratios[k]` units for entry k, and drives port Dk from entry k (D1, D2, ... in the order of `ratios`). With `diode=True` (the default) entry 1 is the diode-connected input, its drain is G, and it has no port of its own, so `ratios=(1, 6)` gives the ports G D2 S B. `ratios` must be a tuple or a list, since its order names the ports. With `placement="common_centroid"` (the default) the units are placed point symmetric about the centre of `rows` rows, and every entry's centroid, taken on the drawn units, must coincide. Every row carries the tracks of all rows and is drawn at one height, so a point-symmetric grid is common centroid as drawn. At most one count (an entry's or the filler dummies') may be odd, and it sits at the centre of a grid with an odd number of rows and columns. A row is made one unit longer where that turns the grid odd, so `ratios=(1, 4), rows=3` is drawn as `DD2DD/D212D/DD2DD`. `placement="interdigitated"` spreads the entries evenly along the rows without that promise, which suits ratios such as 1:1:2:4. A `pattern` such as `D2221222D` (digits for entries, D for a dummy) overrides the placement and sets `rows`. A `rows` given beside it must equal its row count. Dummies have the fingers of the units and every terminal on B.
 
 In a `Mosfet` or `MirrorArray` each unit is its own diffusion with its fingers. Gates are contacted below the diffusion and joined on met2 tracks under the row, and sources and drains rise on met1 to met2 tracks above it. Rows of one cell are joined by met1 straps at the left. A tap strip lies between rows and, where the fingers are long, a tap bar between units, so that no diffusion is 15 um or more from a tap (LU.2, LU.3). A size that even then leaves diffusion out of reach (fingers longer than about 25 um in units wider than about 29 um) is refused when the object is made, and more units of fewer fingers are the remedy.
 
