@@ -5,45 +5,152 @@ import json
 import random
 import sys
 from pathlib import Path
+from typing import Any, NamedTuple
+
+from pydantic import ValidationError
 
 from tidegen.primitives.base import RINGS
 from tidegen.primitives.differential_pair import DifferentialPair
+from tidegen.primitives.guard_ring import GuardRing
+from tidegen.primitives.mim_array import MimArray
+from tidegen.primitives.mirror_array import PLACEMENTS, MirrorArray
 from tidegen.primitives.mosfet import Mosfet
-from tidegen.units import um
+from tidegen.units import ParameterError, um
 
-WIDTHS = (0.42, 0.425, 0.5, 0.87, 1.0, 3.3, 5.0, 12.5, 27.5, 40.0)
-LENGTHS = (0.15, 0.155, 0.18, 0.5, 1.0, 2.0, 4.0)
-FINGERS = (1, 2, 3, 4, 5, 8)
-PATTERNS = ("DABBAD/DBAABD", "DBAABD/DABBAD", "DABBABAABD", "DABBAD/DBAABD/DABBAD/DBAABD")
+KINDS = (Mosfet, GuardRing, DifferentialPair, MirrorArray, MimArray)
 LAYERS = ("met1", "met2", "met3", "met4")
 RING_OF = {"nfet_01v8": "ptap", "pfet_01v8": "ntap"}
 
+# TRANSISTORS
+WIDTHS = (0.42, 0.425, 0.5, 0.87, 1.0, 3.3, 5.0, 12.5, 27.5, 40.0)
+LENGTHS = (0.15, 0.155, 0.18, 0.5, 1.0, 2.0, 4.0)
+FINGERS = (1, 2, 3, 4, 5, 8)
+PAIR_PATTERNS = ("DABBAD/DBAABD", "DBAABD/DABBAD", "DABBABAABD", "DABBAD/DBAABD/DABBAD/DBAABD")
 
-def draw(seed: int, count: int):
-    """A fixed-seed random draw of primitives. Sizes the generator refuses are counted apart."""
+# MIRRORS
+MIRROR_RATIOS = ((1, 1), (1, 2), (1, 4), (2, 2), (2, 4), (4, 4), (1, 6), (1, 2, 4), (1, 4, 4), (2, 2, 4), (1, 1, 2, 4), (2, 2, 2, 2))
+MIRROR_ROWS = (1, 2, 3, 4)
+MIRROR_PATTERNS = (
+    ((1, 2), "D212D"),
+    ((1, 6), "D2221222D"),
+    ((1, 6), "D1222222D"),
+    ((2, 2), "D12D/D21D"),
+    ((2, 4), "D212D/D212D"),
+    ((4, 4), "D1221D/D2112D"),
+    ((4, 4), "D12D/D21D/D12D/D21D"),
+    ((1, 2, 4), "D3231323D"),
+    ((1, 4, 4), "D323D/D212D/D323D"),
+    ((2, 2, 4), "D3123D/D3213D"),
+    ((2, 2, 2, 2), "D12D/D34D/D43D/D21D"),
+)
+
+# CAPACITORS
+MIM_RATIOS = (1, 1, 2, 3, 4, 5, 8, 16)
+MIM_UNITS = (1, 2, 2, 3, 4, 6, 8)
+MIM_SIZES = (2.0, 2.005, 3.3, 5.0, 9.6, 15.0, 30.0)
+
+
+class Refusal(NamedTuple):
+    name: str
+    kind: str
+    ring: str
+    reason: str
+
+
+def pin_layers(rng: random.Random, ports: tuple[str, ...]) -> dict[str, str]:
+    return {port: rng.choice(LAYERS) for port in ports if rng.random() < 0.5}
+
+
+def transistor(rng: random.Random) -> dict[str, Any]:
+    device = rng.choice(sorted(RING_OF))
+    return dict(device=device, width=um(rng.choice(WIDTHS)), length=um(rng.choice(LENGTHS)), fingers=rng.choice(FINGERS),
+                ring=rng.choice((RING_OF[device], "none")))
+
+
+def mosfet(rng: random.Random) -> dict[str, Any]:
+    return dict(**transistor(rng), units=rng.choice((1, 2, 3)), pin_layers=pin_layers(rng, ("D", "G", "S", "B")))
+
+
+def guard_ring(rng: random.Random) -> dict[str, Any]:
+    arguments = mosfet(rng)
+    arguments["ring"] = RING_OF[arguments["device"]]
+    return arguments
+
+
+def differential_pair(rng: random.Random) -> dict[str, Any]:
+    arguments = dict(**transistor(rng), pattern=rng.choice(PAIR_PATTERNS))
+    pins = pin_layers(rng, ("DA", "DB", "GA", "GB", "S", "B"))
+
+    # The two sides of a pair take one layer
+    for net_a, net_b in (("DA", "DB"), ("GA", "GB")):
+        if net_a in pins or net_b in pins:
+            pins[net_a] = pins[net_b] = pins.get(net_a, pins.get(net_b))
+    return dict(**arguments, pin_layers=pins)
+
+
+def mirror_array(rng: random.Random) -> dict[str, Any]:
+    arguments = transistor(rng)
+    if rng.random() < 0.3:
+        ratios, pattern = rng.choice(MIRROR_PATTERNS)
+        rows = pattern.count("/") + 1
+    else:
+        ratios, pattern, rows = rng.choice(MIRROR_RATIOS), "", rng.choice(MIRROR_ROWS)
+    diode = rng.random() < 0.5
+    drains = tuple(f"D{entry}" for entry in range(2 if diode else 1, len(ratios) + 1))
+    return dict(**arguments, ratios=ratios, diode=diode, placement=rng.choice(PLACEMENTS), rows=rows, pattern=pattern,
+                pin_layers=pin_layers(rng, ("G", *drains, "S", "B")))
+
+
+def mim_array(rng: random.Random) -> dict[str, Any]:
+    ratios = tuple(rng.choice(MIM_RATIOS) for _ in range(rng.randint(2, 4)))
+    ports = (*(f"{side}{index}" for index in range(1, len(ratios) + 1) for side in "PN"), "DUM")
+    return dict(ratios=ratios, units=rng.choice(MIM_UNITS), unit_size=um(rng.choice(MIM_SIZES)), split=rng.random() < 0.5,
+                pin_layers=pin_layers(rng, ports))
+
+
+ARGUMENTS = {Mosfet: mosfet, GuardRing: guard_ring, DifferentialPair: differential_pair, MirrorArray: mirror_array, MimArray: mim_array}
+
+
+def choices(seed: int, count: int) -> list[tuple[type, dict[str, Any]]]:
+    """The kind and keyword arguments of every cell of a draw, refused ones included."""
     rng = random.Random(seed)
-    cells, refused = [], []
+    drawn = []
     for index in range(count):
-        device = rng.choice(sorted(RING_OF))
-        common = dict(name=f"score{seed}_{index}", device=device, width=um(rng.choice(WIDTHS)), length=um(rng.choice(LENGTHS)),
-                      fingers=rng.choice(FINGERS), ring=rng.choice((RING_OF[device], "none")))
-        if rng.random() < 0.5:
-            ports = ("DA", "DB", "GA", "GB", "S", "B")
-            kind, extra = DifferentialPair, dict(pattern=rng.choice(PATTERNS))
-        else:
-            ports = ("D", "G", "S", "B")
-            kind, extra = Mosfet, dict(units=rng.choice((1, 2, 3)))
-        pins = {port: rng.choice(LAYERS) for port in ports if rng.random() < 0.5}
-        # The two sides of a pair take one layer
-        for net_a, net_b in (("DA", "DB"), ("GA", "GB")):
-            if net_a in pins or net_b in pins:
-                pins[net_a] = pins[net_b] = pins.get(net_a, pins.get(net_b))
+        kind = rng.choice(KINDS)
+        drawn.append((kind, dict(name=f"score{seed}_{index}", **ARGUMENTS[kind](rng))))
+    return drawn
+
+
+def reason_of(error: Exception) -> str:
+    """The message of the ParameterError behind a refusal; any other error is a fault of the draw and is raised again."""
+    if isinstance(error, ValidationError):
+        cause = error.errors()[0].get("ctx", {}).get("error")
+        if isinstance(cause, ParameterError):
+            return str(cause)
+        raise error
+    return str(error)
+
+
+def draw(seed: int, count: int) -> tuple[list, list[Refusal]]:
+    """A fixed-seed random draw of primitives. Sizes the generator refuses are counted apart."""
+    cells, refused = [], []
+    for kind, arguments in choices(seed, count):
         try:
-            cells.append(kind(**common, **extra, pin_layers=pins))
-        except ValueError as error:
-            reason = error.errors()[0]["msg"] if hasattr(error, "errors") else str(error)
-            refused.append((common["name"], reason))
+            cells.append(kind(**arguments))
+        except (ParameterError, ValidationError) as error:
+            refused.append(Refusal(arguments["name"], kind.__name__, arguments.get("ring", ""), reason_of(error)))
     return cells, refused
+
+
+def tally(cells: list, refused: list[Refusal]) -> list[str]:
+    lines = [f"{'':18}{'drawn':>7}{'refused':>9}"]
+    for kind in KINDS:
+        made = sum(type(cell) is kind for cell in cells)
+        lines.append(f"{kind.__name__:18}{made:7}{sum(item.kind == kind.__name__ for item in refused):9}")
+    for ring in RINGS:
+        made = sum(getattr(cell, "ring", "") == ring for cell in cells)
+        lines.append(f"{'ring ' + ring:18}{made:7}{sum(item.ring == ring for item in refused):9}")
+    return lines
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -68,10 +175,10 @@ def main(argv: list[str] | None = None) -> int:
         f'lef = ["{args.out}/lef/{{cell}}.lef"]\n'
     )
     (args.out / "cells.txt").write_text("".join(f"{cell!r}\n" for cell in cells))
-    for name, reason in refused:
-        print(f"refused {name}: {reason}")
-    rings = ", ".join(f"{sum(cell.ring == ring for cell in cells)} {ring}" for ring in RINGS)
-    print(f"{len(cells)} cells drawn ({rings}), {len(refused)} refused; run: signoff run {config} --only drc,lvs,pex,lef")
+    for item in refused:
+        print(f"refused {item.name}: {item.reason}")
+    print("\n".join(tally(cells, refused)))
+    print(f"{len(cells)} cells drawn, {len(refused)} refused; run: signoff run {config} --only drc,lvs,pex,lef")
     return 0
 
 
