@@ -6,7 +6,7 @@ MACRO mirror_nfet_matched
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN mirror_nfet_matched 0 0 ;
-  SIZE 37.140 BY 19.670 ;
+  SIZE 37.140 BY 19.300 ;
   PIN G
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -58,8 +58,8 @@ MACRO mirror_nfet_matched
   OBS
     LAYER li1 ;
       RECT 0.125 0.125 37.015 0.535 ;
-      RECT 0.125 0.535 0.535 19.135 ;
-      RECT 36.605 0.535 37.015 19.545 ;
+      RECT 0.125 0.535 0.535 18.765 ;
+      RECT 36.605 0.535 37.015 19.175 ;
       RECT 4.700 2.035 5.030 2.205 ;
       RECT 8.000 2.035 8.330 2.205 ;
       RECT 11.300 2.035 11.630 2.205 ;
@@ -90,48 +90,48 @@ MACRO mirror_nfet_matched
       RECT 32.570 2.590 32.740 6.320 ;
       RECT 33.090 2.590 33.260 6.320 ;
       RECT 35.870 2.590 36.040 6.320 ;
-      RECT 3.350 9.625 36.080 10.035 ;
-      RECT 4.700 11.465 5.030 11.635 ;
-      RECT 8.000 11.465 8.330 11.635 ;
-      RECT 11.300 11.465 11.630 11.635 ;
-      RECT 14.600 11.465 14.930 11.635 ;
-      RECT 17.900 11.465 18.230 11.635 ;
-      RECT 21.200 11.465 21.530 11.635 ;
-      RECT 24.500 11.465 24.830 11.635 ;
-      RECT 27.800 11.465 28.130 11.635 ;
-      RECT 31.100 11.465 31.430 11.635 ;
-      RECT 34.400 11.465 34.730 11.635 ;
-      RECT 3.390 12.020 3.560 15.750 ;
-      RECT 6.170 12.020 6.340 15.750 ;
-      RECT 6.690 12.020 6.860 15.750 ;
-      RECT 9.470 12.020 9.640 15.750 ;
-      RECT 9.990 12.020 10.160 15.750 ;
-      RECT 12.770 12.020 12.940 15.750 ;
-      RECT 13.290 12.020 13.460 15.750 ;
-      RECT 16.070 12.020 16.240 15.750 ;
-      RECT 16.590 12.020 16.760 15.750 ;
-      RECT 19.370 12.020 19.540 15.750 ;
-      RECT 19.890 12.020 20.060 15.750 ;
-      RECT 22.670 12.020 22.840 15.750 ;
-      RECT 23.190 12.020 23.360 15.750 ;
-      RECT 25.970 12.020 26.140 15.750 ;
-      RECT 26.490 12.020 26.660 15.750 ;
-      RECT 29.270 12.020 29.440 15.750 ;
-      RECT 29.790 12.020 29.960 15.750 ;
-      RECT 32.570 12.020 32.740 15.750 ;
-      RECT 33.090 12.020 33.260 15.750 ;
-      RECT 35.870 12.020 36.040 15.750 ;
-      RECT 0.125 19.135 36.605 19.545 ;
+      RECT 3.350 9.445 36.080 9.855 ;
+      RECT 4.700 11.095 5.030 11.265 ;
+      RECT 8.000 11.095 8.330 11.265 ;
+      RECT 11.300 11.095 11.630 11.265 ;
+      RECT 14.600 11.095 14.930 11.265 ;
+      RECT 17.900 11.095 18.230 11.265 ;
+      RECT 21.200 11.095 21.530 11.265 ;
+      RECT 24.500 11.095 24.830 11.265 ;
+      RECT 27.800 11.095 28.130 11.265 ;
+      RECT 31.100 11.095 31.430 11.265 ;
+      RECT 34.400 11.095 34.730 11.265 ;
+      RECT 3.390 11.650 3.560 15.380 ;
+      RECT 6.170 11.650 6.340 15.380 ;
+      RECT 6.690 11.650 6.860 15.380 ;
+      RECT 9.470 11.650 9.640 15.380 ;
+      RECT 9.990 11.650 10.160 15.380 ;
+      RECT 12.770 11.650 12.940 15.380 ;
+      RECT 13.290 11.650 13.460 15.380 ;
+      RECT 16.070 11.650 16.240 15.380 ;
+      RECT 16.590 11.650 16.760 15.380 ;
+      RECT 19.370 11.650 19.540 15.380 ;
+      RECT 19.890 11.650 20.060 15.380 ;
+      RECT 22.670 11.650 22.840 15.380 ;
+      RECT 23.190 11.650 23.360 15.380 ;
+      RECT 25.970 11.650 26.140 15.380 ;
+      RECT 26.490 11.650 26.660 15.380 ;
+      RECT 29.270 11.650 29.440 15.380 ;
+      RECT 29.790 11.650 29.960 15.380 ;
+      RECT 32.570 11.650 32.740 15.380 ;
+      RECT 33.090 11.650 33.260 15.380 ;
+      RECT 35.870 11.650 36.040 15.380 ;
+      RECT 0.125 18.765 36.605 19.175 ;
     LAYER met1 ;
       RECT 0.125 0.125 37.015 0.180 ;
       RECT 0.125 0.180 18.370 0.480 ;
       RECT 18.770 0.180 37.015 0.480 ;
       RECT 0.125 0.480 37.015 0.535 ;
-      RECT 0.125 0.535 0.535 19.135 ;
-      RECT 36.605 0.535 37.015 19.545 ;
+      RECT 0.125 0.535 0.535 18.765 ;
+      RECT 36.605 0.535 37.015 19.175 ;
       RECT 4.735 0.935 4.995 2.005 ;
       RECT 34.435 0.935 34.695 2.005 ;
-      RECT 2.645 1.355 2.905 18.735 ;
+      RECT 2.645 1.355 2.905 18.365 ;
       RECT 8.035 1.355 8.295 2.005 ;
       RECT 11.335 1.355 11.595 2.005 ;
       RECT 14.635 1.355 14.895 2.005 ;
@@ -170,52 +170,52 @@ MACRO mirror_nfet_matched
       RECT 32.525 2.690 32.785 8.885 ;
       RECT 33.045 2.690 33.305 7.205 ;
       RECT 35.825 2.690 36.085 7.205 ;
-      RECT 2.225 7.305 2.485 17.055 ;
-      RECT 1.805 7.725 2.065 17.475 ;
-      RECT 1.385 8.145 1.645 17.895 ;
-      RECT 0.965 8.565 1.225 18.315 ;
-      RECT 3.350 9.625 36.605 10.035 ;
-      RECT 4.735 10.365 4.995 11.435 ;
-      RECT 34.435 10.365 34.695 11.435 ;
-      RECT 8.035 10.785 8.295 11.435 ;
-      RECT 11.335 10.785 11.595 11.435 ;
-      RECT 14.635 10.785 14.895 11.435 ;
-      RECT 17.935 10.785 18.195 11.435 ;
-      RECT 21.235 10.785 21.495 11.435 ;
-      RECT 24.535 10.785 24.795 11.435 ;
-      RECT 27.835 10.785 28.095 11.435 ;
-      RECT 31.135 10.785 31.395 11.435 ;
-      RECT 4.675 11.435 5.055 11.665 ;
-      RECT 7.975 11.435 8.355 11.665 ;
-      RECT 11.275 11.435 11.655 11.665 ;
-      RECT 14.575 11.435 14.955 11.665 ;
-      RECT 17.875 11.435 18.255 11.665 ;
-      RECT 21.175 11.435 21.555 11.665 ;
-      RECT 24.475 11.435 24.855 11.665 ;
-      RECT 27.775 11.435 28.155 11.665 ;
-      RECT 31.075 11.435 31.455 11.665 ;
-      RECT 34.375 11.435 34.755 11.665 ;
-      RECT 3.345 12.120 3.605 16.635 ;
-      RECT 6.125 12.120 6.385 16.635 ;
-      RECT 6.645 12.120 6.905 17.055 ;
-      RECT 9.425 12.120 9.685 18.315 ;
-      RECT 9.945 12.120 10.205 17.055 ;
-      RECT 12.725 12.120 12.985 18.315 ;
-      RECT 13.245 12.120 13.505 17.055 ;
-      RECT 16.025 12.120 16.285 18.735 ;
-      RECT 16.545 12.120 16.805 17.055 ;
-      RECT 19.325 12.120 19.585 17.475 ;
-      RECT 19.845 12.120 20.105 17.055 ;
-      RECT 22.625 12.120 22.885 18.315 ;
-      RECT 23.145 12.120 23.405 17.055 ;
-      RECT 25.925 12.120 26.185 18.315 ;
-      RECT 26.445 12.120 26.705 17.055 ;
-      RECT 29.225 12.120 29.485 17.895 ;
-      RECT 29.745 12.120 30.005 17.055 ;
-      RECT 32.525 12.120 32.785 17.475 ;
-      RECT 33.045 12.120 33.305 16.635 ;
-      RECT 35.825 12.120 36.085 16.635 ;
-      RECT 0.125 19.135 36.605 19.545 ;
+      RECT 2.225 7.305 2.485 16.685 ;
+      RECT 1.805 7.725 2.065 17.105 ;
+      RECT 1.385 8.145 1.645 17.525 ;
+      RECT 0.965 8.565 1.225 17.945 ;
+      RECT 3.350 9.445 36.605 9.855 ;
+      RECT 4.735 9.995 4.995 11.065 ;
+      RECT 34.435 9.995 34.695 11.065 ;
+      RECT 8.035 10.415 8.295 11.065 ;
+      RECT 11.335 10.415 11.595 11.065 ;
+      RECT 14.635 10.415 14.895 11.065 ;
+      RECT 17.935 10.415 18.195 11.065 ;
+      RECT 21.235 10.415 21.495 11.065 ;
+      RECT 24.535 10.415 24.795 11.065 ;
+      RECT 27.835 10.415 28.095 11.065 ;
+      RECT 31.135 10.415 31.395 11.065 ;
+      RECT 4.675 11.065 5.055 11.295 ;
+      RECT 7.975 11.065 8.355 11.295 ;
+      RECT 11.275 11.065 11.655 11.295 ;
+      RECT 14.575 11.065 14.955 11.295 ;
+      RECT 17.875 11.065 18.255 11.295 ;
+      RECT 21.175 11.065 21.555 11.295 ;
+      RECT 24.475 11.065 24.855 11.295 ;
+      RECT 27.775 11.065 28.155 11.295 ;
+      RECT 31.075 11.065 31.455 11.295 ;
+      RECT 34.375 11.065 34.755 11.295 ;
+      RECT 3.345 11.750 3.605 16.265 ;
+      RECT 6.125 11.750 6.385 16.265 ;
+      RECT 6.645 11.750 6.905 16.685 ;
+      RECT 9.425 11.750 9.685 17.945 ;
+      RECT 9.945 11.750 10.205 16.685 ;
+      RECT 12.725 11.750 12.985 17.945 ;
+      RECT 13.245 11.750 13.505 16.685 ;
+      RECT 16.025 11.750 16.285 18.365 ;
+      RECT 16.545 11.750 16.805 16.685 ;
+      RECT 19.325 11.750 19.585 17.105 ;
+      RECT 19.845 11.750 20.105 16.685 ;
+      RECT 22.625 11.750 22.885 17.945 ;
+      RECT 23.145 11.750 23.405 16.685 ;
+      RECT 25.925 11.750 26.185 17.945 ;
+      RECT 26.445 11.750 26.705 16.685 ;
+      RECT 29.225 11.750 29.485 17.525 ;
+      RECT 29.745 11.750 30.005 16.685 ;
+      RECT 32.525 11.750 32.785 17.105 ;
+      RECT 33.045 11.750 33.305 16.265 ;
+      RECT 35.825 11.750 36.085 16.265 ;
+      RECT 0.125 18.765 36.605 19.175 ;
     LAYER met2 ;
       RECT 0.130 0.955 36.080 1.235 ;
       RECT 2.575 1.375 3.375 1.655 ;
@@ -231,15 +231,15 @@ MACRO mirror_nfet_matched
       RECT 0.895 8.585 6.075 8.865 ;
       RECT 6.575 8.585 36.080 8.865 ;
       RECT 2.575 9.005 36.080 9.285 ;
-      RECT 0.130 10.385 36.080 10.665 ;
-      RECT 2.575 10.805 36.080 11.085 ;
-      RECT 0.130 16.335 36.080 16.615 ;
-      RECT 36.080 16.345 36.115 16.605 ;
-      RECT 2.155 16.755 36.080 17.035 ;
-      RECT 1.735 17.175 36.080 17.455 ;
-      RECT 1.315 17.595 36.080 17.875 ;
-      RECT 0.895 18.015 36.080 18.295 ;
-      RECT 2.575 18.435 36.080 18.715 ;
+      RECT 0.130 10.015 36.080 10.295 ;
+      RECT 2.575 10.435 36.080 10.715 ;
+      RECT 0.130 15.965 36.080 16.245 ;
+      RECT 36.080 15.975 36.115 16.235 ;
+      RECT 2.155 16.385 36.080 16.665 ;
+      RECT 1.735 16.805 36.080 17.085 ;
+      RECT 1.315 17.225 36.080 17.505 ;
+      RECT 0.895 17.645 36.080 17.925 ;
+      RECT 2.575 18.065 36.080 18.345 ;
   END
 END mirror_nfet_matched
 

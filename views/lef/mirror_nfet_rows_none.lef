@@ -6,7 +6,7 @@ MACRO mirror_nfet_rows_none
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN mirror_nfet_rows_none 0 0 ;
-  SIZE 7.100 BY 10.830 ;
+  SIZE 7.100 BY 10.460 ;
   PIN G
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -54,30 +54,30 @@ MACRO mirror_nfet_rows_none
       RECT 4.880 2.500 5.050 2.830 ;
       RECT 5.400 2.500 5.570 2.830 ;
       RECT 5.830 2.500 6.000 2.830 ;
-      RECT 2.510 5.205 6.040 5.615 ;
-      RECT 2.685 7.045 3.015 7.215 ;
-      RECT 3.635 7.045 3.965 7.215 ;
-      RECT 4.585 7.045 4.915 7.215 ;
-      RECT 5.535 7.045 5.865 7.215 ;
-      RECT 2.550 7.510 2.720 7.840 ;
-      RECT 2.980 7.510 3.150 7.840 ;
-      RECT 3.500 7.510 3.670 7.840 ;
-      RECT 3.930 7.510 4.100 7.840 ;
-      RECT 4.450 7.510 4.620 7.840 ;
-      RECT 4.880 7.510 5.050 7.840 ;
-      RECT 5.400 7.510 5.570 7.840 ;
-      RECT 5.830 7.510 6.000 7.840 ;
-      RECT 0.125 10.295 6.975 10.705 ;
+      RECT 2.510 5.025 6.040 5.435 ;
+      RECT 2.685 6.675 3.015 6.845 ;
+      RECT 3.635 6.675 3.965 6.845 ;
+      RECT 4.585 6.675 4.915 6.845 ;
+      RECT 5.535 6.675 5.865 6.845 ;
+      RECT 2.550 7.140 2.720 7.470 ;
+      RECT 2.980 7.140 3.150 7.470 ;
+      RECT 3.500 7.140 3.670 7.470 ;
+      RECT 3.930 7.140 4.100 7.470 ;
+      RECT 4.450 7.140 4.620 7.470 ;
+      RECT 4.880 7.140 5.050 7.470 ;
+      RECT 5.400 7.140 5.570 7.470 ;
+      RECT 5.830 7.140 6.000 7.470 ;
+      RECT 0.125 9.925 6.975 10.335 ;
     LAYER met1 ;
       RECT 0.125 0.125 6.975 0.180 ;
       RECT 0.125 0.180 3.350 0.480 ;
       RECT 3.750 0.180 6.975 0.480 ;
       RECT 0.125 0.480 6.975 0.535 ;
-      RECT 0.125 0.535 0.535 10.295 ;
-      RECT 6.565 0.535 6.975 10.295 ;
+      RECT 0.125 0.535 0.535 9.925 ;
+      RECT 6.565 0.535 6.975 9.925 ;
       RECT 2.720 0.935 2.980 2.005 ;
       RECT 5.570 0.935 5.830 2.005 ;
-      RECT 1.805 1.355 2.065 9.895 ;
+      RECT 1.805 1.355 2.065 9.525 ;
       RECT 3.670 1.355 3.930 2.005 ;
       RECT 4.620 1.355 4.880 2.005 ;
       RECT 2.660 2.005 3.040 2.235 ;
@@ -92,26 +92,26 @@ MACRO mirror_nfet_rows_none
       RECT 4.835 2.520 5.095 4.885 ;
       RECT 5.355 2.520 5.615 3.625 ;
       RECT 5.785 2.520 6.045 3.625 ;
-      RECT 1.385 3.725 1.645 9.055 ;
-      RECT 0.965 4.145 1.225 9.475 ;
-      RECT 2.510 5.205 6.565 5.615 ;
-      RECT 2.720 5.945 2.980 7.015 ;
-      RECT 4.620 5.945 4.880 7.015 ;
-      RECT 5.570 5.945 5.830 7.015 ;
-      RECT 3.670 6.365 3.930 7.015 ;
-      RECT 2.660 7.015 3.040 7.245 ;
-      RECT 3.610 7.015 3.990 7.245 ;
-      RECT 4.560 7.015 4.940 7.245 ;
-      RECT 5.510 7.015 5.890 7.245 ;
-      RECT 2.505 7.530 2.765 8.635 ;
-      RECT 2.935 7.530 3.195 8.635 ;
-      RECT 3.455 7.530 3.715 9.055 ;
-      RECT 3.885 7.530 4.145 9.475 ;
-      RECT 4.405 7.530 4.665 8.635 ;
-      RECT 4.835 7.530 5.095 8.635 ;
-      RECT 5.355 7.530 5.615 8.635 ;
-      RECT 5.785 7.530 6.045 8.635 ;
-      RECT 0.125 10.295 6.975 10.705 ;
+      RECT 1.385 3.725 1.645 8.685 ;
+      RECT 0.965 4.145 1.225 9.105 ;
+      RECT 2.510 5.025 6.565 5.435 ;
+      RECT 2.720 5.575 2.980 6.645 ;
+      RECT 4.620 5.575 4.880 6.645 ;
+      RECT 5.570 5.575 5.830 6.645 ;
+      RECT 3.670 5.995 3.930 6.645 ;
+      RECT 2.660 6.645 3.040 6.875 ;
+      RECT 3.610 6.645 3.990 6.875 ;
+      RECT 4.560 6.645 4.940 6.875 ;
+      RECT 5.510 6.645 5.890 6.875 ;
+      RECT 2.505 7.160 2.765 8.265 ;
+      RECT 2.935 7.160 3.195 8.265 ;
+      RECT 3.455 7.160 3.715 8.685 ;
+      RECT 3.885 7.160 4.145 9.105 ;
+      RECT 4.405 7.160 4.665 8.265 ;
+      RECT 4.835 7.160 5.095 8.265 ;
+      RECT 5.355 7.160 5.615 8.265 ;
+      RECT 5.785 7.160 6.045 8.265 ;
+      RECT 0.125 9.925 6.975 10.335 ;
     LAYER met2 ;
       RECT 0.130 0.955 6.040 1.235 ;
       RECT 1.735 1.375 2.535 1.655 ;
@@ -123,13 +123,13 @@ MACRO mirror_nfet_rows_none
       RECT 0.895 4.165 3.435 4.445 ;
       RECT 3.935 4.165 6.040 4.445 ;
       RECT 1.735 4.585 6.040 4.865 ;
-      RECT 0.130 5.965 6.040 6.245 ;
-      RECT 1.735 6.385 6.040 6.665 ;
-      RECT 0.130 8.335 6.040 8.615 ;
-      RECT 6.040 8.345 6.075 8.605 ;
-      RECT 1.315 8.755 6.040 9.035 ;
-      RECT 0.895 9.175 6.040 9.455 ;
-      RECT 1.735 9.595 6.040 9.875 ;
+      RECT 0.130 5.595 6.040 5.875 ;
+      RECT 1.735 6.015 6.040 6.295 ;
+      RECT 0.130 7.965 6.040 8.245 ;
+      RECT 6.040 7.975 6.075 8.235 ;
+      RECT 1.315 8.385 6.040 8.665 ;
+      RECT 0.895 8.805 6.040 9.085 ;
+      RECT 1.735 9.225 6.040 9.505 ;
   END
 END mirror_nfet_rows_none
 

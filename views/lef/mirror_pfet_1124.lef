@@ -6,7 +6,7 @@ MACRO mirror_pfet_1124
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN mirror_pfet_1124 0 0 ;
-  SIZE 23.150 BY 14.780 ;
+  SIZE 23.150 BY 14.410 ;
   PIN G
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -66,8 +66,8 @@ MACRO mirror_pfet_1124
   OBS
     LAYER li1 ;
       RECT 0.180 0.180 22.970 0.590 ;
-      RECT 0.180 0.590 0.590 14.190 ;
-      RECT 22.560 0.590 22.970 14.600 ;
+      RECT 0.180 0.590 0.590 13.820 ;
+      RECT 22.560 0.590 22.970 14.230 ;
       RECT 4.425 2.090 6.035 2.260 ;
       RECT 7.505 2.090 9.115 2.260 ;
       RECT 10.585 2.090 12.195 2.260 ;
@@ -92,42 +92,42 @@ MACRO mirror_pfet_1124
       RECT 19.265 2.585 19.435 3.935 ;
       RECT 20.545 2.585 20.715 3.935 ;
       RECT 21.825 2.585 21.995 3.935 ;
-      RECT 3.825 7.180 22.035 7.590 ;
-      RECT 4.425 9.020 6.035 9.190 ;
-      RECT 7.505 9.020 9.115 9.190 ;
-      RECT 10.585 9.020 12.195 9.190 ;
-      RECT 13.665 9.020 15.275 9.190 ;
-      RECT 16.745 9.020 18.355 9.190 ;
-      RECT 19.825 9.020 21.435 9.190 ;
-      RECT 3.865 9.515 4.035 10.865 ;
-      RECT 5.145 9.515 5.315 10.865 ;
-      RECT 6.425 9.515 6.595 10.865 ;
-      RECT 6.945 9.515 7.115 10.865 ;
-      RECT 8.225 9.515 8.395 10.865 ;
-      RECT 9.505 9.515 9.675 10.865 ;
-      RECT 10.025 9.515 10.195 10.865 ;
-      RECT 11.305 9.515 11.475 10.865 ;
-      RECT 12.585 9.515 12.755 10.865 ;
-      RECT 13.105 9.515 13.275 10.865 ;
-      RECT 14.385 9.515 14.555 10.865 ;
-      RECT 15.665 9.515 15.835 10.865 ;
-      RECT 16.185 9.515 16.355 10.865 ;
-      RECT 17.465 9.515 17.635 10.865 ;
-      RECT 18.745 9.515 18.915 10.865 ;
-      RECT 19.265 9.515 19.435 10.865 ;
-      RECT 20.545 9.515 20.715 10.865 ;
-      RECT 21.825 9.515 21.995 10.865 ;
-      RECT 0.180 14.190 22.560 14.600 ;
+      RECT 3.825 7.000 22.035 7.410 ;
+      RECT 4.425 8.650 6.035 8.820 ;
+      RECT 7.505 8.650 9.115 8.820 ;
+      RECT 10.585 8.650 12.195 8.820 ;
+      RECT 13.665 8.650 15.275 8.820 ;
+      RECT 16.745 8.650 18.355 8.820 ;
+      RECT 19.825 8.650 21.435 8.820 ;
+      RECT 3.865 9.145 4.035 10.495 ;
+      RECT 5.145 9.145 5.315 10.495 ;
+      RECT 6.425 9.145 6.595 10.495 ;
+      RECT 6.945 9.145 7.115 10.495 ;
+      RECT 8.225 9.145 8.395 10.495 ;
+      RECT 9.505 9.145 9.675 10.495 ;
+      RECT 10.025 9.145 10.195 10.495 ;
+      RECT 11.305 9.145 11.475 10.495 ;
+      RECT 12.585 9.145 12.755 10.495 ;
+      RECT 13.105 9.145 13.275 10.495 ;
+      RECT 14.385 9.145 14.555 10.495 ;
+      RECT 15.665 9.145 15.835 10.495 ;
+      RECT 16.185 9.145 16.355 10.495 ;
+      RECT 17.465 9.145 17.635 10.495 ;
+      RECT 18.745 9.145 18.915 10.495 ;
+      RECT 19.265 9.145 19.435 10.495 ;
+      RECT 20.545 9.145 20.715 10.495 ;
+      RECT 21.825 9.145 21.995 10.495 ;
+      RECT 0.180 13.820 22.560 14.230 ;
     LAYER met1 ;
       RECT 0.180 0.180 22.970 0.235 ;
       RECT 0.180 0.235 11.375 0.535 ;
       RECT 11.775 0.235 22.970 0.535 ;
       RECT 0.180 0.535 22.970 0.590 ;
-      RECT 0.180 0.590 0.590 14.190 ;
-      RECT 22.560 0.590 22.970 14.600 ;
+      RECT 0.180 0.590 0.590 13.820 ;
+      RECT 22.560 0.590 22.970 14.230 ;
       RECT 5.100 0.990 5.360 2.060 ;
       RECT 20.500 0.990 20.760 2.060 ;
-      RECT 3.120 1.410 3.380 8.660 ;
+      RECT 3.120 1.410 3.380 8.290 ;
       RECT 8.180 1.410 8.440 2.060 ;
       RECT 11.260 1.410 11.520 2.060 ;
       RECT 14.340 1.410 14.600 2.060 ;
@@ -156,43 +156,43 @@ MACRO mirror_pfet_1124
       RECT 19.220 2.575 19.480 4.760 ;
       RECT 20.500 2.575 20.760 4.760 ;
       RECT 21.780 2.575 22.040 4.760 ;
-      RECT 2.700 4.860 2.960 12.110 ;
-      RECT 2.280 5.280 2.540 12.530 ;
-      RECT 1.860 5.700 2.120 12.950 ;
-      RECT 1.440 6.120 1.700 13.370 ;
-      RECT 1.020 6.540 1.280 13.790 ;
-      RECT 3.825 7.180 22.560 7.590 ;
-      RECT 5.100 7.920 5.360 8.990 ;
-      RECT 20.500 7.920 20.760 8.990 ;
-      RECT 8.180 8.340 8.440 8.990 ;
-      RECT 11.260 8.340 11.520 8.990 ;
-      RECT 14.340 8.340 14.600 8.990 ;
-      RECT 17.420 8.340 17.680 8.990 ;
-      RECT 4.445 8.990 6.015 9.220 ;
-      RECT 7.525 8.990 9.095 9.220 ;
-      RECT 10.605 8.990 12.175 9.220 ;
-      RECT 13.685 8.990 15.255 9.220 ;
-      RECT 16.765 8.990 18.335 9.220 ;
-      RECT 19.845 8.990 21.415 9.220 ;
-      RECT 3.820 9.505 4.080 11.690 ;
-      RECT 5.100 9.505 5.360 11.690 ;
-      RECT 6.380 9.505 6.640 11.690 ;
-      RECT 6.900 9.505 7.160 12.110 ;
-      RECT 8.180 9.505 8.440 13.790 ;
-      RECT 9.460 9.505 9.720 12.110 ;
-      RECT 9.980 9.505 10.240 12.110 ;
-      RECT 11.260 9.505 11.520 12.530 ;
-      RECT 12.540 9.505 12.800 12.110 ;
-      RECT 13.060 9.505 13.320 12.110 ;
-      RECT 14.340 9.505 14.600 12.950 ;
-      RECT 15.620 9.505 15.880 12.110 ;
-      RECT 16.140 9.505 16.400 12.110 ;
-      RECT 17.420 9.505 17.680 12.530 ;
-      RECT 18.700 9.505 18.960 12.110 ;
-      RECT 19.220 9.505 19.480 11.690 ;
-      RECT 20.500 9.505 20.760 11.690 ;
-      RECT 21.780 9.505 22.040 11.690 ;
-      RECT 0.180 14.190 22.560 14.600 ;
+      RECT 2.700 4.860 2.960 11.740 ;
+      RECT 2.280 5.280 2.540 12.160 ;
+      RECT 1.860 5.700 2.120 12.580 ;
+      RECT 1.440 6.120 1.700 13.000 ;
+      RECT 1.020 6.540 1.280 13.420 ;
+      RECT 3.825 7.000 22.560 7.410 ;
+      RECT 5.100 7.550 5.360 8.620 ;
+      RECT 20.500 7.550 20.760 8.620 ;
+      RECT 8.180 7.970 8.440 8.620 ;
+      RECT 11.260 7.970 11.520 8.620 ;
+      RECT 14.340 7.970 14.600 8.620 ;
+      RECT 17.420 7.970 17.680 8.620 ;
+      RECT 4.445 8.620 6.015 8.850 ;
+      RECT 7.525 8.620 9.095 8.850 ;
+      RECT 10.605 8.620 12.175 8.850 ;
+      RECT 13.685 8.620 15.255 8.850 ;
+      RECT 16.765 8.620 18.335 8.850 ;
+      RECT 19.845 8.620 21.415 8.850 ;
+      RECT 3.820 9.135 4.080 11.320 ;
+      RECT 5.100 9.135 5.360 11.320 ;
+      RECT 6.380 9.135 6.640 11.320 ;
+      RECT 6.900 9.135 7.160 11.740 ;
+      RECT 8.180 9.135 8.440 13.420 ;
+      RECT 9.460 9.135 9.720 11.740 ;
+      RECT 9.980 9.135 10.240 11.740 ;
+      RECT 11.260 9.135 11.520 12.160 ;
+      RECT 12.540 9.135 12.800 11.740 ;
+      RECT 13.060 9.135 13.320 11.740 ;
+      RECT 14.340 9.135 14.600 12.580 ;
+      RECT 15.620 9.135 15.880 11.740 ;
+      RECT 16.140 9.135 16.400 11.740 ;
+      RECT 17.420 9.135 17.680 12.160 ;
+      RECT 18.700 9.135 18.960 11.740 ;
+      RECT 19.220 9.135 19.480 11.320 ;
+      RECT 20.500 9.135 20.760 11.320 ;
+      RECT 21.780 9.135 22.040 11.320 ;
+      RECT 0.180 13.820 22.560 14.230 ;
     LAYER met2 ;
       RECT 0.185 1.010 22.035 1.290 ;
       RECT 3.050 1.430 22.035 1.710 ;
@@ -207,15 +207,15 @@ MACRO mirror_pfet_1124
       RECT 1.370 6.140 22.035 6.420 ;
       RECT 0.950 6.560 5.805 6.840 ;
       RECT 6.305 6.560 22.035 6.840 ;
-      RECT 0.185 7.940 22.035 8.220 ;
-      RECT 3.050 8.360 22.035 8.640 ;
-      RECT 0.185 11.390 22.035 11.670 ;
-      RECT 22.035 11.400 22.070 11.660 ;
-      RECT 2.630 11.810 22.035 12.090 ;
-      RECT 2.210 12.230 22.035 12.510 ;
-      RECT 1.790 12.650 22.035 12.930 ;
-      RECT 1.370 13.070 22.035 13.350 ;
-      RECT 0.950 13.490 22.035 13.770 ;
+      RECT 0.185 7.570 22.035 7.850 ;
+      RECT 3.050 7.990 22.035 8.270 ;
+      RECT 0.185 11.020 22.035 11.300 ;
+      RECT 22.035 11.030 22.070 11.290 ;
+      RECT 2.630 11.440 22.035 11.720 ;
+      RECT 2.210 11.860 22.035 12.140 ;
+      RECT 1.790 12.280 22.035 12.560 ;
+      RECT 1.370 12.700 22.035 12.980 ;
+      RECT 0.950 13.120 22.035 13.400 ;
     LAYER met3 ;
       RECT 4.905 6.030 5.405 6.530 ;
   END

@@ -26,6 +26,55 @@ RING_MARGIN = 0.4
 LATCHUP_REACH = 14.8            # from a tap contact, inside the 14.915 um that Magic grows for LU.2 and LU.3
 
 
+# FACING LAYERS
+# Least distance across a gap between shapes on two layers, for every layer that a row or a tap strip
+# holds (um). Poly to tap is Magic's poly.5, and a poly contact keeps POLY_CONTACT_GAP from any diffusion.
+POLY_TO_TAP = 0.055
+FACING = {
+    ("diff", "diff"): RULES["difftap.3"],
+    ("diff", "tap"): RULES["difftap.3"],
+    ("tap", "tap"): RULES["difftap.3"],
+    ("poly", "poly"): RULES["poly.2"],
+    ("diff", "poly"): RULES["poly.4"],
+    ("poly", "tap"): POLY_TO_TAP,
+    ("licon", "licon"): RULES["licon.2"],
+    ("diff", "licon"): POLY_CONTACT_GAP,
+    ("licon", "tap"): POLY_CONTACT_GAP,
+    ("licon", "npc"): RULES["licon.13"],
+    ("npc", "npc"): RULES["npc.2"],
+    ("li1", "li1"): RULES["li.3"],
+    ("mcon", "mcon"): RULES["ct.2"],
+    ("met1", "met1"): RULES["m1.2"],
+    ("via", "via"): RULES["via.2"],
+    ("met2", "met2"): RULES["m2.2"],
+    ("via2", "via2"): RULES["via2.2"],
+    ("met3", "met3"): RULES["m3.2"],
+    ("via3", "via3"): RULES["via3.2"],
+    ("met4", "met4"): RULES["m4.2"],
+    ("nsdm", "nsdm"): RULES["nsd.2"],
+    ("psdm", "psdm"): RULES["nsd.2"],
+    ("nsdm", "psdm"): 0.0,
+}
+FACING_LAYERS = {layer for pair in FACING for layer in pair}
+
+
+def facing_gap(below: Canvas, above: Canvas) -> float:
+    """The least shift up of above at which every shape of it clears every shape of below by the rule of their layers.
+
+    Only heights are compared, so shapes apart in x are held apart as if they faced each other.
+    """
+    tops = {layer: max(box.y1 for box in boxes) for layer, boxes in below.boxes.items() if boxes}
+    bottoms = {layer: min(box.y0 for box in boxes) for layer, boxes in above.boxes.items() if boxes}
+    unknown = (set(tops) | set(bottoms)) - FACING_LAYERS
+    if unknown:
+        raise GeometryError(f"no facing rule for layer {', '.join(sorted(unknown))}")
+    need = [top + FACING[tuple(sorted((low, high)))] - bottom for low, top in tops.items() for high, bottom in bottoms.items()
+            if tuple(sorted((low, high))) in FACING]
+    if not need:
+        raise GeometryError("no facing layers between the two parts")
+    return snap_up(max(need) - 1e-9)
+
+
 @dataclass(frozen=True)
 class Unit:
     letter: str
@@ -156,56 +205,81 @@ def draw_rows(canvas: Canvas, rows: list[list[Unit]], width: float, length: floa
     gap = 2 * RULES["difftap.3"] + RING_WIDTH if bars else RULES["difftap.3"]
     end = gap - RULES["difftap.3"] if bars and ends else 0.0
     row_width = max(sum(unit_width(length, u.fingers) for u in row) + (len(row) - 1) * gap + 2 * end for row in rows)
-    base = 0.0
-    strap_half = VIA_PAD / 2
 
     # Every row carries the tracks of all rows, so that rows are drawn alike and at one pitch, and a
     # point-symmetric grid stays common centroid as drawn
     gate_nets = list(dict.fromkeys(u.gate for row in rows for u in row))
     side_nets = list(dict.fromkeys(n for row in rows for u in row for n in (u.source, u.drain)))
+
+    def draw_row(target: Canvas, base: float, index: int, row: list[Unit]) -> dict[tuple[str, str], Track]:
+        return _draw_row(target, base, index, row, gate_nets, side_nets, width, length, taps, bars, ends, gap, end, row_width, bar_boxes)
+
+    # ROW PITCH
+    # The strip and the next row sit as low as every layer at their facing edges allows, taken over all rows
+    alone = []
     for index, row in enumerate(rows):
+        scratch = Canvas()
+        for track in _draw_row(scratch, 0.0, index, row, gate_nets, side_nets, width, length, taps, bars, ends, gap, end, row_width,
+                               []).values():
+            scratch.rect("met2", track.x0, track.y - TRACK / 2, track.x1, track.y + TRACK / 2)
+        alone.append(scratch)
+    strip_alone = Canvas()
+    draw_tap(strip_alone, Rect(0.0, 0.0, snap(row_width), RING_WIDTH), taps)
+    to_strip = max(facing_gap(row, strip_alone) for row in alone)
+    from_strip = max(facing_gap(strip_alone, row) for row in alone)
+    to_row = max(facing_gap(low, high) for low in alone for high in alone)
+    pitch = max(to_strip + from_strip, to_row)
+
+    for index, row in enumerate(rows):
+        base = index * pitch
         if index:
-            strip = Rect(0.0, snap(base + 0.2), snap(row_width), snap(base + 0.2 + RING_WIDTH))
+            strip = Rect(0.0, snap(base - from_strip), snap(row_width), snap(base - from_strip + RING_WIDTH))
             draw_tap(canvas, strip, taps)
             strips.append(strip)
-            base = strip.y1 + 0.35
-        gate_y = [snap(base + TRACK / 2 + k * TRACK_PITCH) for k in range(len(gate_nets))]
-        first_gate_track_top = gate_y[-1] + TRACK / 2
-        diff_y = snap_up(first_gate_track_top + 0.35 + POLY_CONTACT_GAP + CONTACT + RULES["m1.4"])
-        x = end
-        top_of_diff = diff_y + width
-        side_y = [snap(top_of_diff + 0.45 + TRACK / 2 + k * TRACK_PITCH) for k in range(len(side_nets))]
-        row_tracks: dict[tuple[str, str], Track] = {}
-        for number, net in enumerate(gate_nets):
-            row_tracks[("g", net)] = Track(net, gate_y[number], 0.0, row_width)
-        for number, net in enumerate(side_nets):
-            row_tracks[("s", net)] = Track(net, side_y[number], 0.0, row_width)
-
-        def bar_before(x: float) -> None:
-            bar = Rect(snap(x - RULES["difftap.3"] - RING_WIDTH), diff_y, snap(x - RULES["difftap.3"]), snap(top_of_diff))
-            draw_tap(canvas, bar, taps)
-            bar_boxes.append((bar, index))
-
-        for position, unit in enumerate(row):
-            if bars and (position or ends):
-                bar_before(x)
-            columns, gate_strap, island = draw_unit(canvas, x, diff_y, unit, width, length)
-            canvas.places.append((unit.letter, island))
-            track = row_tracks[("g", unit.gate)]
-            centre = snap(gate_strap.cx)
-            canvas.rect("met1", centre - strap_half, track.y - VIA_PAD / 2 - 0.03, centre + strap_half, gate_strap.y1)
-            via1(canvas, centre, track.y)
-            for column_x, net, low in columns:
-                track = row_tracks[("s", net)]
-                canvas.rect("met1", column_x - VIA_PAD / 2, low, column_x + VIA_PAD / 2, track.y + VIA_PAD / 2 + 0.03)
-                via1(canvas, column_x, track.y)
-            x = island.x1 + gap
-        if bars and ends:
-            bar_before(x)
-        for track in row_tracks.values():
+        for track in draw_row(canvas, base, index, row).values():
             tracks.setdefault(track.net, []).append(track)
-        base = side_y[-1] + TRACK / 2 + RULES["m2.2"]
     return Rows(tracks, strips, bar_boxes)
+
+
+def _draw_row(canvas: Canvas, base: float, index: int, row: list[Unit], gate_nets: list[str], side_nets: list[str], width: float,
+              length: float, taps: str, bars: bool, ends: bool, gap: float, end: float, row_width: float,
+              bar_boxes: list[tuple[Rect, int]]) -> dict[tuple[str, str], Track]:
+    """One row of units from base up: its gate tracks, the units with their bars, and its source and drain tracks."""
+    strap_half = VIA_PAD / 2
+    gate_y = [snap(base + TRACK / 2 + k * TRACK_PITCH) for k in range(len(gate_nets))]
+    first_gate_track_top = gate_y[-1] + TRACK / 2
+    diff_y = snap_up(first_gate_track_top + 0.35 + POLY_CONTACT_GAP + CONTACT + RULES["m1.4"])
+    x = end
+    top_of_diff = diff_y + width
+    side_y = [snap(top_of_diff + 0.45 + TRACK / 2 + k * TRACK_PITCH) for k in range(len(side_nets))]
+    row_tracks: dict[tuple[str, str], Track] = {}
+    for number, net in enumerate(gate_nets):
+        row_tracks[("g", net)] = Track(net, gate_y[number], 0.0, row_width)
+    for number, net in enumerate(side_nets):
+        row_tracks[("s", net)] = Track(net, side_y[number], 0.0, row_width)
+
+    def bar_before(x: float) -> None:
+        bar = Rect(snap(x - RULES["difftap.3"] - RING_WIDTH), diff_y, snap(x - RULES["difftap.3"]), snap(top_of_diff))
+        draw_tap(canvas, bar, taps)
+        bar_boxes.append((bar, index))
+
+    for position, unit in enumerate(row):
+        if bars and (position or ends):
+            bar_before(x)
+        columns, gate_strap, island = draw_unit(canvas, x, diff_y, unit, width, length)
+        canvas.places.append((unit.letter, island))
+        track = row_tracks[("g", unit.gate)]
+        centre = snap(gate_strap.cx)
+        canvas.rect("met1", centre - strap_half, track.y - VIA_PAD / 2 - 0.03, centre + strap_half, gate_strap.y1)
+        via1(canvas, centre, track.y)
+        for column_x, net, low in columns:
+            track = row_tracks[("s", net)]
+            canvas.rect("met1", column_x - VIA_PAD / 2, low, column_x + VIA_PAD / 2, track.y + VIA_PAD / 2 + 0.03)
+            via1(canvas, column_x, track.y)
+        x = island.x1 + gap
+    if bars and ends:
+        bar_before(x)
+    return row_tracks
 
 
 def tap_kind(device: str) -> str:

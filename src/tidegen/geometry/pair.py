@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from tidegen.geometry.array import (CONTACT, END, POLY_CONTACT_GAP, RING_MARGIN, RING_WIDTH, SOURCE_DRAIN, TRACK, TRACK_PITCH, draw_implants,
-                                    draw_ring, draw_tap, far_from_taps, min_area, stack_up, tap_kind, via1)
+                                    draw_ring, draw_tap, facing_gap, far_from_taps, min_area, stack_up, tap_kind, via1)
 from tidegen.geometry.canvas import Canvas, GeometryError, Rect
 from tidegen.tech.sky130 import CUTS, RULES
 from tidegen.units import echo, snap, snap_down, snap_up
@@ -11,7 +11,6 @@ from tidegen.units import echo, snap, snap_down, snap_up
 # ROW GEOMETRY (um)
 STRAP_HALF = 0.16               # gate strap half height, holding a via1 landing
 BAR_HALF = CONTACT / 2 + RULES["licon.8a"]
-STRIP_GAP = 0.34                # gate contact centre to the tap strip, for li1 spacing to a dummy's contact pad
 VIA2_PAD = CUTS["via2"][0] + 2 * 0.085          # met3 around via2, 0.085 um on every side (via2.5 asks it on two adjacent ones)
 STRAP_PITCH = snap_up(VIA2_PAD + RULES["m3.2"])
 CENTROID_TOLERANCE = 0.005      # um, one grid step
@@ -282,29 +281,42 @@ def draw_pair(device: str, pattern: str, width: float, length: float, fingers: i
     # ROWS
     spans = [sum(island_width(island, length) for island in plan) + (len(plan) - 1) * RULES["difftap.3"] for plan in plans]
     span = max(spans)
-    bases = []
-    strips = []
-    y = 0.0
-    # Every ring option keeps a tap strip between rows, so the rows and their wiring are alike in all
-    for index, plan in enumerate(plans):
-        if index:
-            previous = bases[-1] + frame.contact_high
-            strip = Rect(0.0, snap(previous + STRIP_GAP), snap(span), snap(previous + STRIP_GAP + RING_WIDTH))
-            strips.append(strip)
-            y = snap(strip.y1 + STRIP_GAP - frame.contact_low)
-        bases.append(y)
-    vias = []
-    for index, plan in enumerate(plans):
-        y = bases[index]
+    taps = tap_kind(device)
+
+    def draw_row(target: Canvas, index: int, y: float, drawn: list[tuple[str, Rect]]) -> None:
+        vias = []
         x = snap((span - spans[index]) / 2)
-        for island in plan:
-            columns, bars = draw_island(canvas, x, y, island, frame, length, sides[index], gates)
+        for island in plans[index]:
+            columns, bars = draw_island(target, x, y, island, frame, length, sides[index], drawn)
             for centre, net in columns:
                 vias.append((centre, y + frame.track(net)))
             vias += bars
             x += island_width(island, length) + RULES["difftap.3"]
-    for via_x, via_y in vias:
-        via1(canvas, via_x, via_y)
+        for via_x, via_y in vias:
+            via1(target, via_x, via_y)
+
+    # ROW PITCH
+    # Every ring option keeps a tap strip between rows, so the rows and their wiring are alike in all.
+    # The strip and the next row sit as low as every layer at their facing edges allows, over all rows.
+    pitch = 0.0
+    from_strip = 0.0
+    if len(plans) > 1:
+        alone = []
+        for index in range(len(plans)):
+            scratch = Canvas()
+            draw_row(scratch, index, 0.0, [])
+            for net in ("GA", "DA", "S", "DB", "GB"):
+                scratch.rect("met2", 0.0, frame.track(net) - TRACK / 2, span, frame.track(net) + TRACK / 2)
+            alone.append(scratch)
+        strip_alone = Canvas()
+        draw_tap(strip_alone, Rect(0.0, 0.0, snap(span), RING_WIDTH), taps)
+        from_strip = max(facing_gap(strip_alone, row) for row in alone)
+        to_row = max(facing_gap(low, high) for low in alone for high in alone)
+        pitch = max(max(facing_gap(row, strip_alone) for row in alone) + from_strip, to_row)
+    bases = [index * pitch for index in range(len(plans))]
+    strips = [Rect(0.0, snap(base - from_strip), snap(span), snap(base - from_strip + RING_WIDTH)) for base in bases[1:]]
+    for index, base in enumerate(bases):
+        draw_row(canvas, index, base, gates)
 
     # TRACK EXTENT
     # Every track of every row runs the same length, so that A and B nets see the same wire
@@ -364,7 +376,6 @@ def draw_pair(device: str, pattern: str, width: float, length: float, fingers: i
         canvas.label(layer, port, box)
 
     # RING OR RAILS, AND STRIPS
-    taps = tap_kind(device)
     inside = canvas.bbox()
     for strip in strips:
         strip = Rect(low, strip.y0, high, strip.y1)
