@@ -359,3 +359,45 @@ The fixes of S2, S3, S5 and S8 changed the plan again (C2 of 14 units, pairs of 
      - Open. ``biquad:spec:supply_current*``
 
 The reviewer found these to hold in its own circuit: the tail delivering 93.2 % at ss_hot, code 31 (the sizing assumed 91.6 %), the f0 ratio over the top codes, half-steps of 3.98 % and 3.76 % beside code 6 at ff_cold, a smallest step of 1.49 % without mismatch, a passband gain of −0.068 to −0.084 dB, DC gains of 51 to 64 (two pairs) and 102 to 128 (one pair), Q inside the window with C2 of 14 units, and THD at tt and ss_hot with 6 dB or more to spare.
+
+Review of the second landing
+----------------------------
+
+A second layout review of the signed-off primitives drew 40 cells of all five kinds with an unused seed, ran 2,500 more draws through the constructors alone and ran fresh Monte Carlo decks of the pair and mirror benches on the extracted netlists. Its findings are listed in the design review of the plan (section Review of the second landing). N1 was found on cells without a ring, which the ring options of L4 redrew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 35 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - What we do
+     - Status
+   * - N1
+     - Rows without a tap strip between them: an nfet pair of W 0.42 um, L 0.15 um without a ring broke npc.2 (0.18 um against 0.27 um), and a two-row interdigitated nfet mirror of the same size broke met1.2 (0.10 um), because the gap between rows followed poly spacing alone.
+     - high
+     - Every ring option draws a tap strip between rows, so rows never face each other. The strip and the row above it are placed by the spacing rules of every layer at their facing edges (diff, tap, poly, npc, licon, li1, mcon, met1 and up, and the implants), taken over all rows so that rows stand at one pitch. In the mirrors met1 binds, and the cells are 0.37 um shorter per strip than with the earlier fixed gaps. In the pair li1 and the poly contacts bind, 0.005 um below the earlier gap.
+     - Covered now. Both reproducers are reference cells (pair_nfet_w042_none, mirror_nfet_rows_none). ``tests/test_reference.py`` holds that a tap strip spans every band between rows of every multi-row reference cell, and ``tests/test_facing.py`` holds the gap rule.
+   * - N2
+     - Common-centroid mirrors that the README promises were refused. Ratios (2, 4) and (4, 4) on three rows and (2, 6) on four read 0.105 um apart in y, because a row holding other nets got other tracks and another height. (1, 4) on three rows was refused for an odd filler count that a 3 by 3 grid holds.
+     - medium
+     - Every row carries the tracks of all rows and is drawn at one height, so a point-symmetric grid is common centroid as drawn. Where one count is odd, a row is made one unit longer if that gives a grid of odd rows and columns with the odd count at its centre, so (1, 4) on three rows is drawn as ``DD2DD/D212D/DD2DD``.
+     - Covered now. ``tests/cases/mirror/patterns.toml`` holds 13 drawn and 5 refused patterns with the refusal text, and every drawn case is checked for one row pitch and coincident centroids. mirror_nfet_2to4_3rows and mirror_pfet_1to4_3rows_none are reference cells.
+   * - N3
+     - Inputs were taken without a word: rows beside a pattern of another row count, ratios given as a set or a dict (order arbitrary), and a B pin layer on a ring-none Mosfet, whose B pin was dropped.
+     - medium
+     - A pattern sets rows, and rows given beside it must equal its row count. Ratios must be a tuple or a list, and pin layers a map or a list of pairs. A pin layer for a port the cell lacks is refused with the ports it has. A ring-none Mosfet has a B pin since L4, on the layer given.
+     - Covered now. ``tests/cases/inputs/silent.toml`` (11 refused and 4 accepted cases) and a test that the ring-none body pin takes its given layer.
+   * - N4
+     - The README's ``pip install -e`` stopped with "externally-managed-environment" on the machine's Debian python3.
+     - medium
+     - ``make`` creates its own virtual environment in ``.venv`` with the first python3 on PATH and installs the project there, and the README's set-up is ``make`` and ``make check``. ``.ci/run`` installs python3-venv where it is missing.
+     - Covered now. The set-up was run with Debian's python3 3.13.5 first on PATH and an empty HOME: the bare ``pip install`` stops as reported, and ``make`` and ``make check`` pass (the closing note of this work gives the run).
+   * - N5
+     - The pair bench holds both drains at one ideal voltage with an ideal tail, so pair_offset is the pair's threshold offset alone. No bench measures the OTA's offset with its loads and tail mirror mismatched, and the lowpass output is DC coupled.
+     - low
+     - An OTA and filter output offset figure under mismatch, as a stretch row of our own with the filter.
+     - Open. ``release1:stretch:output_offset``
+
+``make score`` now draws all five kinds. With seed 5117 and 80 draws at commit f2ef769 it drew 74 cells (10 mirrors, 9 MIM arrays, 24 without a ring), and every one passed DRC, LVS, extraction and the LEF check. With seed 5231 and 60 draws at commit 6686a47, after the strips were placed by their facing layers, it drew 56 cells (7 mirrors, 12 MIM arrays, 9 without a ring), and every one passed. The refused draws were pairs and Mosfets out of latch-up reach, mirrors with two odd counts and MIM arrays over the area limit or with more than one odd count.

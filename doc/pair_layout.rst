@@ -25,7 +25,10 @@ above the row  gate contacts of the B units and the GB track
 Every source and drain column carries met1 over the whole track block and
 takes one via1 to its own track, so a DA column crosses S and DB exactly as a
 DB column crosses DA and S. Rows of several are separated by a contacted tap
-strip, joined to the ring on met1 at both ends. A pair drawn without a ring
+strip, joined to the ring on met1 at both ends. The strip and the row above it
+sit as close as the spacing rule of every layer at their facing edges allows
+(poly, npc, licon, li1, met1 and up), taken over all rows so that the rows stand
+at one pitch. In the pair li1 and the poly contacts bind. A pair drawn without a ring
 keeps these strips and draws contacted tap rails below and above the rows in
 place of the ring, joined on met1 up both sides, so its rows and wires are those
 of the ringed pair. Tracks of one net in different

@@ -131,13 +131,13 @@ class MimArray(Cell):
         if self.split and odd:
             index, count = odd[0]
             raise ParameterError(f"units = {self.units} with ratios = {self.ratios} gives C{index} {count} units, which split = True "
-                                 "cannot halve (allowed: an even unit count for every capacitor, so an even units or even ratios, "
+                                 "cannot halve (allowed: an even unit count for every capacitor, so an even value of units or even ratios, "
                                  "or split = False)")
         if len(odd) > 1:
             names = " and ".join(f"C{index} ({count})" for index, count in odd)
             raise ParameterError(f"units = {self.units} with ratios = {self.ratios} gives odd unit counts to {names}, and only one "
                                  "capacitor can hold the centre slot of a common centroid (allowed: at most one odd count, so an "
-                                 "even units or even ratios)")
+                                 "even value of units or even ratios)")
         self.check_drawable()
 
     # LOGICAL VIEW

@@ -49,13 +49,13 @@ A pattern is one or more rows of unit letters separated by `/` (for example `DAB
 
 A `MirrorArray` holds units on one gate G and one source S, `ratios[k]` units for entry k, and drives port Dk from entry k (D1, D2, ... in the order of `ratios`). With `diode=True` (the default) entry 1 is the diode-connected input, its drain is G, and it has no port of its own, so `ratios=(1, 6)` gives the ports G D2 S B. `ratios` must be a tuple or a list, since its order names the ports. With `placement="common_centroid"` (the default) the units are placed point symmetric about the centre of `rows` rows, and every entry's centroid, taken on the drawn units, must coincide. Every row carries the tracks of all rows and is drawn at one height, so a point-symmetric grid is common centroid as drawn. At most one count (an entry's or the filler dummies') may be odd, and it sits at the centre of a grid with an odd number of rows and columns. A row is made one unit longer where that turns the grid odd, so `ratios=(1, 4), rows=3` is drawn as `DD2DD/D212D/DD2DD`. `placement="interdigitated"` spreads the entries evenly along the rows without that promise, which suits ratios such as 1:1:2:4. A `pattern` such as `D2221222D` (digits for entries, D for a dummy) overrides the placement and sets `rows`. A `rows` given beside it must equal its row count. Dummies have the fingers of the units and every terminal on B.
 
-In a `Mosfet` or `MirrorArray` each unit is its own diffusion with its fingers. Gates are contacted below the diffusion and joined on met2 tracks under the row, and sources and drains rise on met1 to met2 tracks above it. Rows of one cell are joined by met1 straps at the left. A tap strip lies between rows and, where the fingers are long, a tap bar between units, so that no diffusion is 15 um or more from a tap (LU.2, LU.3). A size that even then leaves diffusion out of reach (fingers longer than about 25 um in units wider than about 29 um) is refused when the object is made, and more units of fewer fingers are the remedy.
+In a `Mosfet` or `MirrorArray` each unit is its own diffusion with its fingers. Gates are contacted below the diffusion and joined on met2 tracks under the row, and sources and drains rise on met1 to met2 tracks above it. Rows of one cell are joined by met1 straps at the left. A tap strip lies between rows, placed with the row above it as close as the spacing rule of every layer at their facing edges allows, and, where the fingers are long, a tap bar between units, so that no diffusion is 15 um or more from a tap (LU.2, LU.3). A size that even then leaves diffusion out of reach (fingers longer than about 25 um in units wider than about 29 um) is refused when the object is made, and more units of fewer fingers are the remedy.
 
 Every ring option gives a cell that passes DRC, LVS, extraction and the LEF check on its own. `ring="ptap"` (nfet) and `ring="ntap"` (pfet, with its n-well) close a tap ring around the cell. `ring="none"` is meant for a block that draws one shared ring around several primitives. The cell then keeps the same rows and strips but draws its tap only as two contacted rails, below and above the rows, joined by met1 up both sides, and a pfet cell keeps its n-well over the rails. Without ring sides, a `Mosfet` or `MirrorArray` that needs tap bars gets one at both ends of every row too, and a `DifferentialPair` accepts widths up to about 27.4 um. B is pinned on the bottom rail (the pair pins it on both rails) with every ring option, and the block may join the rails to its ring.
 
 A `MimArray` draws capacitor k as `units * ratios[k]` square sky130_fd_pr__cap_mim_m3_1 units of side `unit_size`, bottom plates on met3 and top plates on met4, between ports Pk and Nk. With `split=True` (the default) half of each capacitor's units have the top plate on Pk and the other half on Nk, so both wires of a differential node see the same bottom-plate parasitic, and each capacitor needs an even unit count. Every unit and its point mirror about the array's centre belong to one capacitor (with split, one unit of each half), so every capacitor has its centroid at the centre. One ring of dummy units, both plates on DUM, surrounds the array. Channels between the rows carry a met2 bus for every net, with DUM buses between the capacitors' pairs of buses so that neighbouring nets see the same coupling, and met1 straps at the left join them.
 
-`make score SEED=1 COUNT=30` draws that many transistor primitives (`Mosfet` and `DifferentialPair`, with a ring or without one) with random parameters from a fixed seed and runs DRC, LVS, extraction and the LEF check on them. It is a score for review and is not part of `make check`.
+`make score SEED=1 COUNT=30` draws that many primitives of all five kinds with random parameters from a fixed seed (transistors with a ring or without one, mirrors with both placements, one to four rows and some given patterns, and MIM arrays) and runs DRC, LVS, extraction and the LEF check on them. Draws that a constructor refuses are printed with their reason and counted apart. It is a score for review and is not part of `make check`.
 
 The reference cells are listed in `src/tidegen/cells/reference.py`, and `tidegen cells` prints them. Their LEF and SPICE views are committed under `views/` and held equal to the built ones by the sign-off (`make update-views` refreshes them).
 
