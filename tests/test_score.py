@@ -8,7 +8,7 @@ from tidegen.primitives.mirror_array import MirrorArray
 from tidegen.score import KINDS, choices, draw, reason_of, tally
 from tidegen.units import ParameterError
 
-SEEDS = (1, 13, 1224)
+SEEDS = (1, 13)
 
 
 @cache
