@@ -40,4 +40,4 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 2 min
      - ``farm-bench -n 2 --pin 6 -- .venv/bin/python -m pytest -q``, commit 9200f53
 
-The tables were not measured again, because nothing that they run has changed since commit 9293ee0. pytest is over its budget by about 5 s on this machine. The same command at commit 7bf6781 (1200 tests) took 124.1 s CPU (median of two runs) in the same session, where a run at fb33be7 had taken 96.5 s in an earlier one, so the machine is slower today and the tests added since then cost about 1 s. The figures of the earlier rows were not measured again on this machine. Of the pytest time, the sizing takes 45.4 s (``python -m tidegen.design.sizing`` alone on one core, commit 854639f) and runs once per session, which leaves pytest about 51 s inside its budget. The sizing's candidate search, which spends most of its time in table lookups, is the part to make cheaper first. The whole ``.ci/run`` on a fresh clone with an empty HOME took 2 min 29 s wall and 3 min 9 s CPU on all eight cores at commit 7118688, before the reference cells without a ring and the input cases were added.
+The tables were not measured again, because nothing that they run has changed since commit 9293ee0. pytest is over its budget by about 5 s on this machine (a first pair of runs at 9200f53 read 127 and 145 s, so the machine was noisy too). The same command at commit 7bf6781 (1200 tests) took 124.1 s CPU (median of two runs) in the same session, where a run at fb33be7 had taken 96.5 s in an earlier one, so the machine is slower today and the tests added since then cost about 1 s. The figures of the earlier rows were not measured again on this machine. Of the pytest time, the sizing takes 45.4 s (``python -m tidegen.design.sizing`` alone on one core, commit 854639f) and runs once per session. The sizing's candidate search, which spends most of its time in table lookups, is the part to make cheaper first. The whole ``.ci/run`` on a fresh clone with an empty HOME took 2 min 29 s wall and 3 min 9 s CPU on all eight cores at commit 7118688, before the reference cells without a ring and the input cases were added.
