@@ -2,7 +2,6 @@ import contextlib
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -17,6 +16,8 @@ from tidegen.primitives.mosfet import Mosfet
 from tidegen.units import ECHO_LIMIT, Micrometres, ParameterError, nm, um
 from tidegen.writers import files, gds
 from tidegen.writers.files import WriteError
+
+from case_files import case_tables
 
 CASES = Path(__file__).parent / "cases" / "inputs"
 KINDS = {kind.__name__: kind for kind in (Mosfet, GuardRing, DifferentialPair, MirrorArray, MimArray)}
@@ -63,11 +64,7 @@ def check_case(outcome, case, source):
 
 def load_cases(outcome):
     cases = []
-    for source in sorted(CASES.glob("*.toml")):
-        with source.open("rb") as handle:
-            table = tomllib.load(handle)
-        if not set(table) <= set(CASE_KEYS):
-            raise ValueError(f"{source}: tables {sorted(table)} (allowed: {sorted(CASE_KEYS)})")
+    for source, table in case_tables(CASES, CASE_KEYS):
         for case in table.get(outcome, []):
             check_case(outcome, case, source.name)
             cases.append(pytest.param(case, id=f"{source.stem}: {case['id']}"))

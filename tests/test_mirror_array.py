@@ -1,5 +1,4 @@
 import sys
-import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -10,6 +9,8 @@ from tidegen.cells.reference import REFERENCE
 from tidegen.geometry.canvas import Rect
 from tidegen.primitives.mirror_array import MirrorArray, centroid_offset, centroid_slots, interdigitated_slots
 from tidegen.units import um
+
+from case_files import case_tables
 
 NFET = dict(name="probe", device="nfet_01v8", width=um(1), length=um(0.5), ring="ptap")
 
@@ -81,11 +82,7 @@ CASE_KEYS = {"drawn": {"id", "arguments", "pattern"}, "refused": {"id", "argumen
 
 def load_cases(outcome):
     cases = []
-    for source in sorted(CASES.glob("*.toml")):
-        with source.open("rb") as handle:
-            table = tomllib.load(handle)
-        if not set(table) <= set(CASE_KEYS):
-            raise ValueError(f"{source.name}: tables {sorted(table)} (allowed: {sorted(CASE_KEYS)})")
+    for source, table in case_tables(CASES, CASE_KEYS):
         for case in table.get(outcome, []):
             if not set(case) <= CASE_KEYS[outcome] or not {"id", "arguments"} <= set(case) or len(case) < 3:
                 raise ValueError(f"{source.name}: case {case.get('id')!r} holds {sorted(case)} (allowed: {sorted(CASE_KEYS[outcome])})")
@@ -229,3 +226,10 @@ def test_reference_mirrors_are_common_centroid_as_drawn(name):
     assert len(means) == len(cell.ratios)
     for x, y in means:
         assert x == pytest.approx(means[0][0], abs=0.005) and y == pytest.approx(means[0][1], abs=0.005)
+
+
+def test_case_file_with_an_unknown_table_is_refused(tmp_path, monkeypatch):
+    (tmp_path / "bad.toml").write_text('[[accepted]]\nid = "x"\narguments = {}\n')
+    monkeypatch.setattr(sys.modules[__name__], "CASES", tmp_path)
+    with pytest.raises(ValueError, match="bad.toml: tables"):
+        load_cases("drawn")
