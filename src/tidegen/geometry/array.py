@@ -211,7 +211,7 @@ def draw_rows(canvas: Canvas, rows: list[list[Unit]], width: float, length: floa
     gate_nets = list(dict.fromkeys(u.gate for row in rows for u in row))
     side_nets = list(dict.fromkeys(n for row in rows for u in row for n in (u.source, u.drain)))
 
-    def draw_row(target: Canvas, base: float, index: int, row: list[Unit]) -> dict[tuple[str, str], Track]:
+    def draw_row(target: Canvas, base: float, index: int, row: list[Unit], bar_boxes: list[tuple[Rect, int]]) -> dict[tuple[str, str], Track]:
         return _draw_row(target, base, index, row, gate_nets, side_nets, width, length, taps, bars, ends, gap, end, row_width, bar_boxes)
 
     # ROW PITCH
@@ -219,8 +219,7 @@ def draw_rows(canvas: Canvas, rows: list[list[Unit]], width: float, length: floa
     alone = []
     for index, row in enumerate(rows):
         scratch = Canvas()
-        for track in _draw_row(scratch, 0.0, index, row, gate_nets, side_nets, width, length, taps, bars, ends, gap, end, row_width,
-                               []).values():
+        for track in draw_row(scratch, 0.0, index, row, []).values():
             scratch.rect("met2", track.x0, track.y - TRACK / 2, track.x1, track.y + TRACK / 2)
         alone.append(scratch)
     strip_alone = Canvas()
@@ -236,7 +235,7 @@ def draw_rows(canvas: Canvas, rows: list[list[Unit]], width: float, length: floa
             strip = Rect(0.0, snap(base - from_strip), snap(row_width), snap(base - from_strip + RING_WIDTH))
             draw_tap(canvas, strip, taps)
             strips.append(strip)
-        for track in draw_row(canvas, base, index, row).values():
+        for track in draw_row(canvas, base, index, row, bar_boxes).values():
             tracks.setdefault(track.net, []).append(track)
     return Rows(tracks, strips, bar_boxes)
 
