@@ -233,3 +233,10 @@ def test_case_file_with_an_unknown_table_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(sys.modules[__name__], "CASES", tmp_path)
     with pytest.raises(ValueError, match="bad.toml: tables"):
         load_cases("drawn")
+
+
+def test_odd_grid_of_tall_units_takes_bars_and_keeps_one_pitch():
+    cell = mirror(device="pfet_01v8", ring="ntap", width=um(27.5), length=um(4), fingers=4, ratios=(1, 4), rows=3)
+    bars = [box for box in cell.canvas.boxes["tap"] if box.height > box.width]
+    assert len(bars) > 2
+    assert len(set(row_pitches(cell))) == 1

@@ -48,7 +48,7 @@ pattern = "D33DD/D212D/DD33D"
 
 [[drawn]]
 id = "1 to 4 on three rows, pfet with bars"
-arguments = { device = "pfet_01v8", ring = "ntap", width = 5.0, length = 4.0, fingers = 4, ratios = [1, 4], rows = 3 }
+arguments = { device = "pfet_01v8", ring = "ntap", width = 27.5, length = 4.0, fingers = 4, ratios = [1, 4], rows = 3 }
 pattern = "DD2DD/D212D/DD2DD"
 
 [[drawn]]
