@@ -53,6 +53,74 @@ def _dbu(value: float) -> int:
     return int(round(value * 1000.0))
 
 
+ORIENTATIONS = ("R0", "MY", "MX", "R180")     # MY turns x into -x, MX turns y into -y
+
+
+@dataclass(frozen=True)
+class Transform:
+    """An orientation about the origin, then a shift."""
+
+    x: float = 0.0
+    y: float = 0.0
+    orientation: str = "R0"
+
+    def __post_init__(self) -> None:
+        if self.orientation not in ORIENTATIONS:
+            raise GeometryError(f"orientation {self.orientation!r} is not one of {', '.join(ORIENTATIONS)}")
+
+    def point(self, x: float, y: float) -> tuple[float, float]:
+        if self.orientation in ("MY", "R180"):
+            x = -x
+        if self.orientation in ("MX", "R180"):
+            y = -y
+        return snap(x + self.x), snap(y + self.y)
+
+    def rect(self, box: "Rect") -> "Rect":
+        (x0, y0), (x1, y1) = self.point(box.x0, box.y0), self.point(box.x1, box.y1)
+        return Rect(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+    def moved(self, dx: float, dy: float) -> "Transform":
+        return Transform(snap(self.x + dx), snap(self.y + dy), self.orientation)
+
+    def trans(self) -> kdb.Trans:
+        codes = {"R0": kdb.Trans.R0, "MY": kdb.Trans.M90, "MX": kdb.Trans.M0, "R180": kdb.Trans.R180}
+        return kdb.Trans(codes[self.orientation], _dbu(self.x), _dbu(self.y))
+
+
+@dataclass(frozen=True)
+class Port:
+    """A pin of a cell: its net, the metal it lies on, its box and its direction."""
+
+    name: str
+    layer: str
+    box: Rect
+    direction: str = "INOUT"
+
+
+@dataclass
+class Placed:
+    """A cell drawn once and placed in another with a transform."""
+
+    name: str
+    cell: str
+    canvas: "Canvas"                # the child's shapes, without its labels and pin shapes
+    transform: Transform
+    pins: list[tuple[str, str, "Rect"]] = field(default_factory=list)     # the child's pins, for the parent's wiring
+
+    def ports(self, name: str | None = None) -> list[Port]:
+        """The child's pins, moved into the parent; with a name, that port's pins only."""
+        return [Port(text, layer, self.transform.rect(box)) for layer, text, box in self.pins if name is None or text == name]
+
+    def port(self, name: str) -> Port:
+        found = self.ports(name)
+        if not found:
+            raise GeometryError(f"instance {self.name} of {self.cell} has no port {name}")
+        return found[0]
+
+    def bbox(self) -> Rect:
+        return self.transform.rect(self.canvas.bbox())
+
+
 @dataclass
 class Label:
     layer: str
@@ -69,6 +137,7 @@ class Canvas:
     labels: list[Label] = field(default_factory=list)
     pins: list[tuple[str, str, Rect]] = field(default_factory=list)
     places: list[tuple[str, Rect]] = field(default_factory=list)    # unit islands by letter, never written
+    placed: list[Placed] = field(default_factory=list)
 
     # SHAPES
     def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> Rect:
@@ -123,9 +192,31 @@ class Canvas:
         self.labels.append(Label(layer, text, snap(box.cx), snap(box.cy)))
         self.pins.append((layer, text, box))
 
+    def place(self, name: str, cell: str, canvas: "Canvas", transform: Transform) -> Placed:
+        """Place a cell drawn apart. Its labels and pin shapes stay out, so that only the parent's ports are named."""
+        child = Canvas(boxes=canvas.boxes, placed=canvas.placed)
+        if any(item.cell == cell and item.canvas.boxes is not canvas.boxes for item in self.all_placed()):
+            raise GeometryError(f"two different cells are named {cell}")
+        if any(item.name == name for item in self.placed):
+            raise GeometryError(f"two instances are named {name}")
+        placed = Placed(name, cell, child, transform, list(canvas.pins))
+        self.placed.append(placed)
+        return placed
+
+    def all_placed(self) -> list[Placed]:
+        found = []
+        for item in self.placed:
+            found += [item, *item.canvas.all_placed()]
+        return found
+
     # BOUNDS
     def bbox(self, layers: tuple[str, ...] | None = None) -> Rect:
         boxes = [b for layer, items in self.boxes.items() if layers is None or layer in layers for b in items]
+        for item in self.placed:
+            try:
+                boxes.append(item.transform.rect(item.canvas.bbox(layers)))
+            except GeometryError:
+                continue
         if not boxes:
             raise GeometryError("empty canvas")
         return Rect(min(b.x0 for b in boxes), min(b.y0 for b in boxes), max(b.x1 for b in boxes), max(b.y1 for b in boxes))
@@ -134,6 +225,8 @@ class Canvas:
         region = kdb.Region()
         for box in self.boxes.get(layer, []):
             region.insert(kdb.Box(_dbu(box.x0), _dbu(box.y0), _dbu(box.x1), _dbu(box.y1)))
+        for item in self.placed:
+            region += item.canvas.region(layer).transformed(item.transform.trans())
         return region.merged()
 
     def move_to_origin(self) -> None:
@@ -143,10 +236,15 @@ class Canvas:
         self.labels = [Label(item.layer, item.text, snap(item.x + dx), snap(item.y + dy)) for item in self.labels]
         self.pins = [(layer, text, box.moved(dx, dy)) for layer, text, box in self.pins]
         self.places = [(letter, box.moved(dx, dy)) for letter, box in self.places]
+        for item in self.placed:
+            item.transform = item.transform.moved(dx, dy)
 
     # OUTPUT
     def to_cell(self, layout: kdb.Layout, name: str) -> kdb.Cell:
         cell = layout.create_cell(name)
+        for item in self.placed:
+            child = layout.cell(item.cell) or item.canvas.to_cell(layout, item.cell)
+            cell.insert(kdb.CellInstArray(child.cell_index(), item.transform.trans()))
         for layer in self.boxes:
             number, datatype = sky130.LAYERS[layer]
             index = layout.layer(number, datatype)

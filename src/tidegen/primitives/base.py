@@ -109,32 +109,6 @@ def check_ring(device: str, ring: str) -> None:
 
 
 @dataclass(frozen=True)
-class Transistor:
-    """One finger of the logical view."""
-
-    name: str
-    model: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    width: float
-    length: float
-
-
-@dataclass(frozen=True)
-class Capacitor:
-    """One capacitor unit of the logical view, top plate first."""
-
-    name: str
-    model: str
-    top: str
-    bottom: str
-    width: float
-    length: float
-
-
-@dataclass(frozen=True)
 class Guard:
     """A guard ring that a cell declares: its kind and how many transistors (fingers, dummies too) its hole holds."""
 

@@ -4,7 +4,8 @@ from functools import cached_property
 from pathlib import Path
 
 from tidegen.geometry.canvas import Canvas, GeometryError
-from tidegen.primitives.base import Guard, Transistor
+from tidegen.netlist import Subcircuit, Transistor
+from tidegen.primitives.base import Guard
 from tidegen.units import ParameterError
 from tidegen.writers import files, gds, lef, spice
 
@@ -59,8 +60,12 @@ class Cell:
         return canvas
 
     # VIEWS
+    def subcircuits(self) -> list[Subcircuit]:
+        """The cell's subcircuit, after those of the cells it places."""
+        return [Subcircuit(self.name, self.ports, tuple(self.devices()))]
+
     def spice(self) -> str:
-        return spice.subcircuit(self.name, self.ports, self.devices())
+        return spice.netlist(self.subcircuits())
 
     def lef(self) -> str:
         return lef.abstract(self.name, self.ports, self.directions(), self.uses(), self.canvas)

@@ -7,7 +7,8 @@ from pydantic.dataclasses import dataclass
 
 from tidegen.geometry.canvas import Canvas
 from tidegen.geometry.mim import Plate, draw_mim
-from tidegen.primitives.base import FROZEN, Capacitor, Name, PinLayers, check_keywords, resolve_pins
+from tidegen.netlist import Capacitor
+from tidegen.primitives.base import FROZEN, Name, PinLayers, check_keywords, resolve_pins
 from tidegen.primitives.cell import Cell
 from tidegen.tech import sky130
 from tidegen.units import Count, Length, ParameterError, echo

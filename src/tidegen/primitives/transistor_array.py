@@ -5,7 +5,8 @@ from pydantic.dataclasses import dataclass
 
 from tidegen.geometry.array import Unit, draw_array
 from tidegen.geometry.canvas import Canvas
-from tidegen.primitives.base import (FINGERS, FROZEN, GATE_LENGTH, WIDTH, Device, Guard, Name, PinLayers, Ring, Transistor, check_keywords,
+from tidegen.netlist import Transistor
+from tidegen.primitives.base import (FINGERS, FROZEN, GATE_LENGTH, WIDTH, Device, Guard, Name, PinLayers, Ring, check_keywords,
                                      check_ring, resolve_pins)
 from tidegen.primitives.cell import Cell
 from tidegen.tech import sky130

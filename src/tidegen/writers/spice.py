@@ -1,21 +1,35 @@
 from __future__ import annotations
 
-from tidegen.primitives.base import Capacitor, Transistor
+from tidegen.netlist import Capacitor, Instance, Subcircuit, Transistor, check_hierarchy
 
 
 def _size(value: float) -> str:
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
-def _terminals(device: Transistor | Capacitor) -> str:
-    if isinstance(device, Capacitor):
-        return f"{device.top} {device.bottom}"
-    return f"{device.drain} {device.gate} {device.source} {device.body}"
+def _line(element: Transistor | Capacitor | Instance) -> str:
+    if isinstance(element, Instance):
+        return f"X{element.name} {' '.join(element.nets)} {element.cell}"
+    return f"X{element.name} {' '.join(element.nets)} {element.model} w={_size(element.width)} l={_size(element.length)}"
 
 
-def subcircuit(name: str, ports: tuple[str, ...], devices: list[Transistor | Capacitor]) -> str:
-    lines = [f"* {name}, written by tidegen from its logical view", f".subckt {name} {' '.join(ports)}"]
-    for device in devices:
-        lines.append(f"X{device.name} {_terminals(device)} {device.model} w={_size(device.width)} l={_size(device.length)}")
-    lines.append(f".ends {name}")
+def subcircuit(definition: Subcircuit) -> str:
+    lines = [f".subckt {definition.name} {' '.join(definition.ports)}"]
+    lines += [_line(element) for element in definition.elements]
+    lines.append(f".ends {definition.name}")
     return "\n".join(lines) + "\n"
+
+
+def netlist(subcircuits: list[Subcircuit]) -> str:
+    """The subcircuits of a cell, those it places first, each once, the cell's own last."""
+    check_hierarchy(subcircuits)
+    top = subcircuits[-1]
+    written: list[str] = []
+    text = []
+    for definition in subcircuits:
+        if definition.name in written:
+            continue
+        written.append(definition.name)
+        text.append(subcircuit(definition))
+    source = "logical view" if len(written) == 1 else "connection table and those of its parts"
+    return f"* {top.name}, written by tidegen from its {source}\n" + "\n".join(text)

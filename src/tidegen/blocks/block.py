@@ -1,0 +1,70 @@
+from __future__ import annotations
+
+from dataclasses import dataclass
+from functools import cached_property
+
+from tidegen.geometry.canvas import GeometryError
+from tidegen.netlist import Instance, Subcircuit, Transistor
+from tidegen.primitives.base import Guard
+from tidegen.primitives.cell import Cell
+from tidegen.units import ParameterError
+
+
+@dataclass(frozen=True)
+class Part:
+    """One instance of a block: its name, the cell it places, and the block's net on each of the cell's ports."""
+
+    name: str
+    cell: Cell
+    nets: dict[str, str]
+
+    def instance(self) -> Instance:
+        missing = [port for port in self.cell.ports if port not in self.nets]
+        extra = [port for port in self.nets if port not in self.cell.ports]
+        if missing or extra:
+            raise ParameterError(f"part {self.name} of {self.cell.name}: ports {' '.join(missing)} not connected"
+                                 f"{'; no such ports ' + ' '.join(extra) if extra else ''}")
+        return Instance(self.name, self.cell.name, tuple(self.nets[port] for port in self.cell.ports))
+
+
+class Block(Cell):
+    """A cell built from primitive instances. Its connection table is the logical view, written as X lines."""
+
+    # CONNECTION TABLE
+    def parts(self) -> list[Part]:
+        raise NotImplementedError
+
+    @cached_property
+    def table(self) -> list[Part]:
+        return self.parts()
+
+    def subcircuits(self) -> list[Subcircuit]:
+        placed: list[Subcircuit] = []
+        for part in self.table:
+            for definition in part.cell.subcircuits():
+                if definition not in placed:
+                    placed.append(definition)
+        own = Subcircuit(self.name, self.ports, tuple(part.instance() for part in self.table))
+        unknown = [net for net in own.nets() if net not in self.ports and not self.inner_net(net)]
+        if unknown:
+            raise ParameterError(f"{self.name}: nets {' '.join(unknown)} are neither ports nor inner nets of the block")
+        return [*placed, own]
+
+    def inner_net(self, net: str) -> bool:
+        return True
+
+    def devices(self) -> list[Transistor]:
+        """Every transistor of every part, flattened, for counts and the ring check."""
+        found = []
+        for part in self.table:
+            found += [device for device in part.cell.devices() if isinstance(device, Transistor)]
+        return found
+
+    def guards(self) -> list[Guard]:
+        return [guard for part in self.table for guard in part.cell.guards()]
+
+    def check_drawable(self) -> None:
+        try:
+            self.canvas
+        except GeometryError as error:
+            raise ParameterError(f"{self.name}: {error}") from None

@@ -1,0 +1,140 @@
+from __future__ import annotations
+
+from functools import cached_property
+
+from pydantic import model_validator
+from pydantic.dataclasses import dataclass
+
+from tidegen.blocks.block import Block, Part
+from tidegen.design import kept
+from tidegen.primitives.base import FROZEN, Name, check_keywords
+from tidegen.primitives.differential_pair import DifferentialPair
+from tidegen.primitives.mim_array import MimArray
+from tidegen.primitives.mirror_array import MirrorArray
+from tidegen.units import Count, um
+
+# UNITS PER BRANCH
+# A tail unit carries I_T/16 and a load unit I_T/8, so the tail takes 16 units and each load side four per pair.
+TAIL_UNITS = 16
+BIAS_UNITS = 1              # NMOS diode on NB, fed with I_T/16
+CMFB_TAIL_UNITS = {1: 2, 2: 1}      # per CMFB pair: I_T/8 in OTA 3 and OTA 4, I_T/16 (the steered part) in OTA 1 and OTA 2
+LOAD_UNITS = 4              # per side and pair
+DIODE_UNITS = {1: 1, 2: 2}  # the PMOS diode takes I_T/8, or I_T/4 with the fixed share of OTA 1 and OTA 2
+PAIR_PATTERN = "DABBAD/DBAABD"
+CMFB_PATTERN = "DABBAD/DBAABD"
+PINS = "met3"
+
+
+def _pins(ports: tuple[str, ...]) -> dict[str, str]:
+    return {port: PINS for port in ports}
+
+
+@dataclass(config=FROZEN)
+class Ota(Block):
+    """A transconductor: NMOS input pairs on one set of PMOS loads, NMOS tails, and its own common-mode feedback.
+
+    With pairs = 2 the two pairs share the loads and the CMFB, and the extra current of the PMOS diode is drawn
+    from FIX as a fixed share. Bias currents enter through ports: I_T/16 into NB, and 3 I_T/16 out of FIX.
+    """
+
+    name: Name
+    pairs: Count(1, 2) = 1
+
+    _check_keywords = model_validator(mode="before")(classmethod(check_keywords))
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        inputs = ("INP", "INN") if self.pairs == 1 else ("INP1", "INN1", "INP2", "INN2")
+        bias = ("NB",) if self.pairs == 1 else ("NB", "FIX")
+        return (*inputs, "OUTP", "OUTN", "VCM", *bias, "VDD", "VSS")
+
+    def directions(self) -> dict[str, str]:
+        directions = {port: "INPUT" for port in self.ports}
+        directions.update(OUTP="OUTPUT", OUTN="OUTPUT", VDD="INOUT", VSS="INOUT")
+        return directions
+
+    def uses(self) -> dict[str, str]:
+        uses = {port: "SIGNAL" for port in self.ports}
+        uses.update(VDD="POWER", VSS="GROUND")
+        return uses
+
+    @property
+    def diode(self) -> str:
+        return "PG" if self.pairs == 1 else "FIX"
+
+    def inputs(self, pair: int) -> tuple[str, str]:
+        return ("INP", "INN") if self.pairs == 1 else (f"INP{pair}", f"INN{pair}")
+
+    def tail(self, pair: int) -> str:
+        return "TAIL" if self.pairs == 1 else f"TAIL{pair}"
+
+    # PRIMITIVES
+    @cached_property
+    def sizing(self) -> kept.Kept:
+        return kept.read()
+
+    def _array(self, role: str, suffix: str, **values) -> MirrorArray:
+        part = self.sizing.parts[role]
+        ring = "ptap" if part.model.startswith("nfet") else "ntap"
+        array = dict(name=f"{self.name}_{suffix}", device=part.model, width=um(part.width), length=um(part.length),
+                     fingers=part.fingers, ring=ring)
+        array.update(values)
+        ports = MirrorArray(**array).ports
+        return MirrorArray(**array, pin_layers=_pins(ports))
+
+    def _pair(self, role: str, suffix: str, pattern: str) -> DifferentialPair:
+        part = self.sizing.parts[role]
+        ports = ("DA", "DB", "GA", "GB", "S", "B")
+        return DifferentialPair(name=f"{self.name}_{suffix}", device=part.model, width=um(part.width), length=um(part.length),
+                                fingers=part.fingers, pattern=pattern, ring="ptap", pin_layers=_pins(ports))
+
+    @cached_property
+    def cells(self) -> dict[str, object]:
+        cmfb_tail = CMFB_TAIL_UNITS[self.pairs]
+        if self.pairs == 1:
+            tails = self._array("tail", "tails", ratios=(BIAS_UNITS, TAIL_UNITS, cmfb_tail, cmfb_tail), rows=3)
+        else:
+            tails = self._array("tail", "tails", ratios=(BIAS_UNITS, TAIL_UNITS, TAIL_UNITS), rows=3)
+        cells = {
+            "tails": tails,
+            "pair": self._pair("pair", "pair", PAIR_PATTERN),
+            "cmfb": self._pair("cmfb", "cmfb", CMFB_PATTERN),
+            "loads": self._array("load", "loads", ratios=(DIODE_UNITS[self.pairs], LOAD_UNITS * self.pairs, LOAD_UNITS * self.pairs),
+                                 rows=3 if self.pairs == 1 else 2),
+            "compensation": MimArray(name=f"{self.name}_cc", ratios=(1, 1), units=self.sizing.compensation_units,
+                                     unit_size=um(self.sizing.compensation_size), pin_layers=_pins(("P1", "N1", "P2", "N2", "DUM"))),
+        }
+        if self.pairs == 2:
+            cells["cmfb_tails"] = self._array("tail", "cmfb_tails", ratios=(cmfb_tail, cmfb_tail), diode=False,
+                                              placement="interdigitated")
+        return cells
+
+    # CONNECTION TABLE
+    def parts(self) -> list[Part]:
+        cells = self.cells
+        pg = self.diode
+        table = []
+
+        # TAILS
+        if self.pairs == 1:
+            table.append(Part("tails", cells["tails"], dict(G="NB", D2="TAIL", D3="CT1", D4="CT2", S="VSS", B="VSS")))
+        else:
+            table.append(Part("tails", cells["tails"], dict(G="NB", D2="TAIL1", D3="TAIL2", S="VSS", B="VSS")))
+            table.append(Part("cmfb_tails", cells["cmfb_tails"], dict(G="NB", D1="CT1", D2="CT2", S="VSS", B="VSS")))
+
+        # INPUT PAIRS
+        # Device A drains OUTN, so a rise of INP over INN drives current into OUTP
+        for pair in range(1, self.pairs + 1):
+            positive, negative = self.inputs(pair)
+            table.append(Part(f"pair{pair}" if self.pairs > 1 else "pair", cells["pair"],
+                              dict(DA="OUTN", DB="OUTP", GA=positive, GB=negative, S=self.tail(pair), B="VSS")))
+
+        # COMMON-MODE FEEDBACK
+        # The VCM side feeds the PMOS diode, so a rise of the output common mode lowers the load current
+        table.append(Part("cmfb1", cells["cmfb"], dict(DA="VDD", DB=pg, GA="OUTP", GB="VCM", S="CT1", B="VSS")))
+        table.append(Part("cmfb2", cells["cmfb"], dict(DA="VDD", DB=pg, GA="OUTN", GB="VCM", S="CT2", B="VSS")))
+
+        # LOADS AND COMPENSATION
+        table.append(Part("loads", cells["loads"], dict(G=pg, D2="OUTN", D3="OUTP", S="VDD", B="VDD")))
+        table.append(Part("compensation", cells["compensation"], dict(P1="OUTP", N1=pg, P2="OUTN", N2=pg, DUM="VDD")))
+        return table
