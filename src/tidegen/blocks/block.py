@@ -3,6 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from functools import cached_property
 
+from tidegen.geometry.array import LATCHUP_REACH, far_from_taps
 from tidegen.geometry.canvas import GeometryError
 from tidegen.netlist import Instance, Subcircuit, Transistor
 from tidegen.primitives.base import Guard
@@ -62,6 +63,11 @@ class Block(Cell):
 
     def guards(self) -> list[Guard]:
         return [guard for part in self.table for guard in part.cell.guards()]
+
+    def check_latchup(self) -> None:
+        """Hold every diffusion of the block within reach of a tap contact, on the block's own flattened geometry."""
+        if far_from_taps(self.canvas):
+            raise ParameterError(f"{self.name}: some diffusion lies more than {LATCHUP_REACH} um from every tap contact (LU.2, LU.3)")
 
     def check_drawable(self) -> None:
         try:

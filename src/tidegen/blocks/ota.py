@@ -6,7 +6,9 @@ from pydantic import model_validator
 from pydantic.dataclasses import dataclass
 
 from tidegen.blocks.block import Block, Part
+from tidegen.blocks.floorplan import Floorplan
 from tidegen.design import kept
+from tidegen.geometry.canvas import Canvas
 from tidegen.primitives.base import FROZEN, Name, check_keywords
 from tidegen.primitives.differential_pair import DifferentialPair
 from tidegen.primitives.mim_array import MimArray
@@ -42,6 +44,10 @@ class Ota(Block):
 
     _check_keywords = model_validator(mode="before")(classmethod(check_keywords))
 
+    def __post_init__(self) -> None:
+        self.check_drawable()
+        self.check_latchup()
+
     @property
     def ports(self) -> tuple[str, ...]:
         inputs = ("INP", "INN") if self.pairs == 1 else ("INP1", "INN1", "INP2", "INN2")
@@ -57,6 +63,9 @@ class Ota(Block):
         uses = {port: "SIGNAL" for port in self.ports}
         uses.update(VDD="POWER", VSS="GROUND")
         return uses
+
+    def declared_pins(self) -> dict[str, str]:
+        return {port: PINS for port in self.ports}
 
     @property
     def diode(self) -> str:
@@ -138,3 +147,23 @@ class Ota(Block):
         table.append(Part("loads", cells["loads"], dict(G=pg, D2="OUTN", D3="OUTP", S="VDD", B="VDD")))
         table.append(Part("compensation", cells["compensation"], dict(P1="OUTP", N1=pg, P2="OUTN", N2=pg, DUM="VDD")))
         return table
+
+    # LAYOUT
+    def rows(self) -> list[list[str]]:
+        if self.pairs == 1:
+            middle = ["cmfb1", "pair", "cmfb2"]
+            bottom = ["tails"]
+        else:
+            middle = ["cmfb1", "pair1", "pair2", "cmfb2"]
+            bottom = ["tails", "cmfb_tails"]
+        return [bottom, middle, ["loads", "compensation"]]
+
+    def draw(self) -> Canvas:
+        table = {part.name: part for part in self.table}
+        lower = ["NB", "VSS", "CT1", "CT2", *(self.tail(pair) for pair in range(1, self.pairs + 1)),
+                 *(net for pair in range(1, self.pairs + 1) for net in self.inputs(pair))]
+        upper = ["OUTP", "OUTN", self.diode, "VDD", "VCM"]
+        plan = Floorplan(self.name, self.rows(), {name: (part.cell.name, part.cell.canvas) for name, part in table.items()},
+                         {name: part.nets for name, part in table.items()}, self.ports,
+                         {**{net: 0 for net in lower}, **{net: 1 for net in upper}}, anchors=("loads", "tails"))
+        return plan.draw()

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+from tidegen.blocks.ota import Ota
 from tidegen.primitives.differential_pair import DifferentialPair
 from tidegen.primitives.guard_ring import GuardRing
 from tidegen.primitives.mim_array import MimArray
@@ -54,4 +55,10 @@ CELLS = [
     MimArray(name="mim_c1c2", ratios=(1, 2), units=6, unit_size=um(9.6)),
 ]
 
-REFERENCE = {cell.name: cell for cell in CELLS}
+# BLOCKS
+BLOCKS = [
+    Ota(name="ota1", pairs=1),
+    Ota(name="ota2", pairs=2),
+]
+
+REFERENCE = {cell.name: cell for cell in CELLS + BLOCKS}

@@ -54,17 +54,37 @@ FACING = {
     ("nsdm", "nsdm"): RULES["nsd.2"],
     ("psdm", "psdm"): RULES["nsd.2"],
     ("nsdm", "psdm"): 0.0,
+    ("nwell", "nwell"): RULES["nwell.2a"],
+    ("diff", "nwell"): RULES["difftap.9"],
+    ("nwell", "tap"): RULES["difftap.11"],
+    ("capm", "capm"): RULES["capm.2a"],
+    ("capm", "met3"): RULES["capm.11"],
 }
 FACING_LAYERS = {layer for pair in FACING for layer in pair}
 
 
-def facing_gap(below: Canvas, above: Canvas) -> float:
-    """The least shift up of above at which every shape of it clears every shape of below by the rule of their layers.
+def facing_gap(below: Canvas, above: Canvas, axis: str = "y", skip: tuple[str, ...] = ()) -> float:
+    """The least shift up (or right, for axis x) of above at which every shape of it clears every shape of below by the
+    rule of their layers.
 
-    Only heights are compared, so shapes apart in x are held apart as if they faced each other.
+    Only heights (or widths) are compared, so shapes apart along the other axis are held apart as if they faced each other.
     """
-    tops = {layer: max(box.y1 for box in boxes) for layer, boxes in below.boxes.items() if boxes}
-    bottoms = {layer: min(box.y0 for box in boxes) for layer, boxes in above.boxes.items() if boxes}
+    def extent(canvas: Canvas, high: bool) -> dict[str, float]:
+        found = {}
+        for layer in canvas.layers():
+            if layer in skip or layer == "boundary":
+                continue
+            box = canvas.bbox((layer,))
+            if axis == "y":
+                found[layer] = box.y1 if high else box.y0
+            else:
+                found[layer] = box.x1 if high else box.x0
+        return found
+
+    if axis not in ("x", "y"):
+        raise GeometryError(f"axis {axis!r} is not x or y")
+    tops = extent(below, True)
+    bottoms = extent(above, False)
     unknown = (set(tops) | set(bottoms)) - FACING_LAYERS
     if unknown:
         raise GeometryError(f"no facing rule for layer {', '.join(sorted(unknown))}")

@@ -209,6 +209,12 @@ class Canvas:
             found += [item, *item.canvas.all_placed()]
         return found
 
+    def layers(self) -> set[str]:
+        found = {layer for layer, boxes in self.boxes.items() if boxes}
+        for item in self.placed:
+            found |= item.canvas.layers()
+        return found
+
     # BOUNDS
     def bbox(self, layers: tuple[str, ...] | None = None) -> Rect:
         boxes = [b for layer, items in self.boxes.items() if layers is None or layer in layers for b in items]

@@ -1,0 +1,271 @@
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from tidegen.geometry.array import facing_gap
+from tidegen.geometry.canvas import Canvas, GeometryError, Rect, Transform
+from tidegen.geometry.route import ROUTE_WIDTH, Router, via_stack
+from tidegen.tech.sky130 import METAL_SPACE
+from tidegen.units import snap, snap_up
+
+TRACK = "met3"                  # channel tracks run along x
+RISER = "met4"                  # risers and spines run along y
+PORT_LENGTH = 1.0               # um of track beyond the spines that carries a port's pin
+
+
+def _pad(layer: str) -> float:
+    """Side of the via3 landing that the router draws on a metal."""
+    scratch = Canvas()
+    return via_stack(scratch, 0.0, 0.0, TRACK, RISER)[layer].width
+
+
+TRACK_PITCH = snap_up(max(_pad(TRACK), ROUTE_WIDTH[TRACK]) + METAL_SPACE[TRACK])
+RISER_PITCH = snap_up(max(_pad(RISER), ROUTE_WIDTH[RISER]) + METAL_SPACE[RISER])
+
+
+@dataclass
+class Riser:
+    """A met4 wire from a pin of an instance to the track of its net in a channel."""
+
+    instance: str
+    net: str
+    x: float
+    pin_y: float                # centre of the pin, in the block
+    channel: int
+    upward: bool
+    span: tuple[float, float]   # the part of the riser inside its own cell, in the cell's y
+
+
+@dataclass
+class Floorplan:
+    """Cells in rows with routing channels between them.
+
+    Every pin is joined by a riser to a track of its net in the channel above or below its row. A net with tracks in
+    several channels is joined by a spine at the left, and a port's track runs past the spines to its pin.
+    """
+
+    name: str
+    rows: list[list[str]]                   # instance names, bottom row first, left to right
+    cells: dict[str, tuple[str, Canvas]]    # instance name to cell name and drawn cell
+    nets: dict[str, dict[str, str]]         # instance name to the block's net on each of the cell's ports
+    ports: tuple[str, ...]
+    channel_of: dict[str, int] = field(default_factory=dict)     # the channel a net keeps to where it can
+    anchors: tuple[str, ...] = ()           # instances centred on the block's axis, each in its row; other rows are centred whole
+
+    # PLACEMENT IN X
+    def columns(self) -> dict[str, float]:
+        places = {}
+        for row in self.rows:
+            previous = None
+            for name in row:
+                canvas = self.cells[name][1]
+                if previous is None:
+                    places[name] = snap(-canvas.bbox().x0)
+                else:
+                    before = self.cells[previous][1]
+                    shift = max(facing_gap(before, canvas, axis="x"), before.bbox().x1 - canvas.bbox().x0)
+                    places[name] = snap_up(places[previous] + shift - 1e-9)
+                previous = name
+
+        # Every row is centred on one axis, at x = 0
+        for row in self.rows:
+            anchor = next((name for name in row if name in self.anchors), None)
+            if anchor is None:
+                low = min(places[name] + self.cells[name][1].bbox().x0 for name in row)
+                high = max(places[name] + self.cells[name][1].bbox().x1 for name in row)
+                centre = (low + high) / 2
+            else:
+                centre = places[anchor] + self.cells[anchor][1].bbox().cx
+            for name in row:
+                places[name] = snap(places[name] - centre)
+        return places
+
+    # PINS TO CHANNELS
+    def risers(self, columns: dict[str, float]) -> list[Riser]:
+        last = len(self.rows) - 2
+        chosen: list[Riser] = []
+        for index, row in enumerate(self.rows):
+            channels = [channel for channel in (index - 1, index) if 0 <= channel <= last]
+            for name in row:
+                canvas = self.cells[name][1]
+                bounds = canvas.bbox()
+                pins: dict[str, list[Rect]] = {}
+                for _, text, box in canvas.pins:
+                    pins.setdefault(text, []).append(box)
+                for port, net in self.nets[name].items():
+                    if port not in pins:
+                        raise GeometryError(f"{self.name}: instance {name} has no pin for port {port}")
+                    chosen.append(self._choose(name, port, net, pins[port], channels, index, columns[name], bounds, chosen))
+        return chosen
+
+    def _choose(self, name: str, port: str, net: str, boxes: list[Rect], channels: list[int], row: int, offset: float,
+                bounds: Rect, chosen: list[Riser]) -> Riser:
+        preferred = self.channel_of.get(net)
+        order = sorted(channels, key=lambda channel: channel != preferred)
+        for channel in order:
+            upward = channel == row
+            for box in sorted(boxes, key=lambda box: -box.cy if upward else box.cy):
+                span = (box.cy, bounds.y1) if upward else (bounds.y0, box.cy)
+                riser = Riser(name, net, snap(offset + box.cx), box.cy, channel, upward, span)
+                if not any(other.instance == name and other.net != net and abs(other.x - riser.x) < RISER_PITCH - 1e-9
+                           and other.span[0] < span[1] and span[0] < other.span[1] for other in chosen):
+                    return riser
+        raise GeometryError(f"{self.name}: no pin of port {port} of instance {name} (net {net}) reaches a channel without "
+                            "crossing the riser of another net")
+
+    # TRACK ORDER
+    def track_order(self, channel: int, risers: list[Riser]) -> list[tuple[str, bool]]:
+        """Tracks of a channel from the bottom up: first those of the risers from below, then those from above.
+
+        A riser from below never reaches the upper tracks and one from above never the lower, so the two sides cannot
+        cross. A net with risers from both sides gets a track on each, joined at its spine.
+        """
+        inside = [riser for riser in risers if riser.channel == channel]
+        for first in inside:
+            for second in inside:
+                if first.upward == second.upward and first.net != second.net and abs(first.x - second.x) < RISER_PITCH - 1e-9:
+                    raise GeometryError(f"{self.name}: risers of {first.net} and {second.net} enter channel {channel} from the same "
+                                        f"side {abs(first.x - second.x):.3f} um apart")
+
+        def rank(net: str) -> tuple[int, str]:
+            return (self.ports.index(net) if net in self.ports else len(self.ports), net)
+
+        lower = sorted({riser.net for riser in inside if riser.upward}, key=rank)
+        upper = sorted({riser.net for riser in inside if not riser.upward}, key=rank)
+        return [(net, True) for net in lower] + [(net, False) for net in upper]
+
+    # DRAWING
+    def row_canvas(self, row: list[str], columns: dict[str, float]) -> Canvas:
+        canvas = Canvas()
+        for name in row:
+            cell, child = self.cells[name]
+            canvas.place(name, cell, child, Transform(columns[name], 0.0))
+        return canvas
+
+    def draw(self) -> Canvas:
+        if len(self.rows) < 2:
+            raise GeometryError(f"{self.name}: a floorplan needs at least two rows, with a channel between them")
+        columns = self.columns()
+        risers = self.risers(columns)
+        channels = range(len(self.rows) - 1)
+
+        # TRACKS PER CHANNEL
+        orders = {channel: self.track_order(channel, risers) for channel in channels}
+        keys = [(channel, net, upward) for channel in channels for net, upward in orders[channel]]
+        spread = {net for _, net, _ in keys if sum(key[1] == net for key in keys) > 1}
+        home = {}
+        for port in self.ports:
+            found = [key for key in keys if key[1] == port]
+            if not found:
+                raise GeometryError(f"{self.name}: port {port} joins no pin")
+            home[port] = min(found, key=lambda key: (key[0] != self.channel_of.get(port), key[0], not key[2]))
+
+        # ROWS AND TRACKS IN Y
+        band = Canvas()
+        band.rect(TRACK, 0.0, -_pad(TRACK) / 2, 1.0, _pad(TRACK) / 2)
+        band.rect(RISER, 0.0, -_pad(RISER) / 2, 1.0, _pad(RISER) / 2)
+        row_canvases = [self.row_canvas(row, columns) for row in self.rows]
+        heights = [0.0]
+        tracks: dict[int, dict[str, float]] = {}
+        for channel in channels:
+            base = heights[channel]
+            below = row_canvases[channel]
+            # Channels lie outside the cells, so that no track runs over a matched array
+            clear = max(_pad(TRACK), _pad(RISER)) / 2 + METAL_SPACE[TRACK]
+            first = snap_up(base + max(facing_gap(below, band), below.bbox().y1 + clear) - 1e-9)
+            tracks[channel] = {key: snap(first + index * TRACK_PITCH) for index, key in enumerate(orders[channel])}
+            top = first + (len(orders[channel]) - 1) * TRACK_PITCH
+            above = row_canvases[channel + 1]
+            over_tracks = top + max(facing_gap(band, above), clear - above.bbox().y0)
+            over_row = base + facing_gap(below, above)
+            heights.append(snap_up(max(over_tracks, over_row) - 1e-9))
+
+        # CELLS
+        canvas = Canvas()
+        for index, row in enumerate(self.rows):
+            for name in row:
+                cell, child = self.cells[name]
+                canvas.place(name, cell, child, Transform(columns[name], heights[index]))
+
+        # OBSTACLES
+        router = Router(canvas)
+        for item in canvas.placed:
+            pins = [(layer, text, item.transform.rect(box)) for layer, text, box in item.pins]
+            for layer in (TRACK, RISER, "via3"):
+                region = item.canvas.region(layer).transformed(item.transform.trans())
+                for layer_of_pin, text, box in pins:
+                    if layer_of_pin == layer:
+                        router.obstacle(self.nets[item.name][text], layer, box)
+                        region -= _region(box)
+                for polygon in region.each():
+                    for box in _boxes(polygon):
+                        router.obstacle(None, layer, box)
+
+        # SPINES AND PORTS
+        left = min(canvas.bbox().x0, 0.0)
+        spines = sorted(spread, key=lambda net: (self.ports.index(net) if net in self.ports else len(self.ports), net))
+        spine_x = {net: snap(left - METAL_SPACE[RISER] - RISER_PITCH * (index + 0.5)) for index, net in enumerate(spines)}
+        port_x = snap(min([left] + list(spine_x.values())) - RISER_PITCH - PORT_LENGTH)
+
+        # RISERS
+        for riser in risers:
+            y = tracks[riser.channel][(riser.net, riser.upward)]
+            pin_y = riser.pin_y + heights[self._row_of(riser.instance)]
+            router.via(riser.net, riser.x, pin_y, TRACK, RISER)
+            router.wire(riser.net, RISER, riser.x, pin_y, riser.x, y)
+            router.via(riser.net, riser.x, y, TRACK, RISER)
+
+        # Two risers of one net closer than the metal's spacing are filled between, so that no notch is left
+        for first in risers:
+            for second in risers:
+                if (first.net != second.net or first.channel != second.channel or first.upward != second.upward
+                        or not 0 < second.x - first.x < RISER_PITCH - 1e-9):
+                    continue
+                y = tracks[first.channel][(first.net, first.upward)]
+                ends = [first.pin_y + heights[self._row_of(first.instance)], second.pin_y + heights[self._row_of(second.instance)]]
+                near = min(ends, key=lambda end: abs(end - y))
+                router.wire(first.net, RISER, (first.x + second.x) / 2, near, (first.x + second.x) / 2, y,
+                            width=second.x - first.x + ROUTE_WIDTH[RISER])
+
+        # TRACKS
+        for channel in channels:
+            for (net, upward), y in tracks[channel].items():
+                xs = [riser.x for riser in risers if riser.channel == channel and riser.net == net and riser.upward == upward]
+                if net in spine_x:
+                    xs.append(spine_x[net])
+                if home.get(net) == (channel, net, upward):
+                    xs.append(port_x)
+                router.wire(net, TRACK, min(xs), y, max(xs), y)
+                if home.get(net) == (channel, net, upward):
+                    half = ROUTE_WIDTH[TRACK] / 2
+                    canvas.label(TRACK, net, Rect(snap(port_x - half), snap(y - half), snap(port_x + PORT_LENGTH), snap(y + half)))
+        for net, x in spine_x.items():
+            ys = [y for channel in channels for (name, _), y in tracks[channel].items() if name == net]
+            router.wire(net, RISER, x, min(ys), x, max(ys))
+            for y in ys:
+                router.via(net, x, y, TRACK, RISER)
+
+        router.check()
+        bounds = canvas.bbox()
+        canvas.rect("boundary", bounds.x0, bounds.y0, bounds.x1, bounds.y1)
+        return canvas
+
+    def _row_of(self, instance: str) -> int:
+        return next(index for index, row in enumerate(self.rows) if instance in row)
+
+
+def _region(box: Rect):
+    import klayout.db as kdb
+
+    return kdb.Region(kdb.Box(round(box.x0 * 1000), round(box.y0 * 1000), round(box.x1 * 1000), round(box.y1 * 1000)))
+
+
+def _boxes(polygon) -> list[Rect]:
+    import klayout.db as kdb
+
+    pieces = kdb.Region(polygon).decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids)
+    found = []
+    for piece in pieces.each():
+        box = piece.bbox()
+        found.append(Rect(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
+    return found
