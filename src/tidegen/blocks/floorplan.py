@@ -92,26 +92,53 @@ class Floorplan:
                 pins: dict[str, list[Rect]] = {}
                 for _, text, box in canvas.pins:
                     pins.setdefault(text, []).append(box)
-                for port, net in self.nets[name].items():
+                for port in self.nets[name]:
                     if port not in pins:
                         raise GeometryError(f"{self.name}: instance {name} has no pin for port {port}")
-                    chosen.append(self._choose(name, port, net, pins[port], channels, index, columns[name], bounds, chosen))
+                chosen += self._choose(name, pins, channels, index, columns[name], bounds)
         return chosen
 
-    def _choose(self, name: str, port: str, net: str, boxes: list[Rect], channels: list[int], row: int, offset: float,
-                bounds: Rect, chosen: list[Riser]) -> Riser:
+    def _options(self, name: str, net: str, boxes: list[Rect], channels: list[int], row: int, offset: float,
+                 bounds: Rect) -> list[Riser]:
+        """Every pin of a port towards every channel beside its row, the net's own channel first, nearest pin first."""
         preferred = self.channel_of.get(net)
-        order = sorted(channels, key=lambda channel: channel != preferred)
-        for channel in order:
+        options = []
+        for channel in sorted(channels, key=lambda channel: channel != preferred):
             upward = channel == row
             for box in sorted(boxes, key=lambda box: -box.cy if upward else box.cy):
                 span = (box.cy, bounds.y1) if upward else (bounds.y0, box.cy)
-                riser = Riser(name, net, snap(offset + box.cx), box.cy, channel, upward, span)
-                if not any(other.instance == name and other.net != net and abs(other.x - riser.x) < RISER_PITCH - 1e-9
-                           and other.span[0] < span[1] and span[0] < other.span[1] for other in chosen):
-                    return riser
-        raise GeometryError(f"{self.name}: no pin of port {port} of instance {name} (net {net}) reaches a channel without "
-                            "crossing the riser of another net")
+                options.append(Riser(name, net, snap(offset + box.cx), box.cy, channel, upward, span))
+        return options
+
+    def _choose(self, name: str, pins: dict[str, list[Rect]], channels: list[int], row: int, offset: float,
+                bounds: Rect) -> list[Riser]:
+        """One riser for each port of an instance, none crossing the riser of another net inside the cell.
+
+        The ports are taken in order with their options in order of preference, and a port that finds no free option
+        sends the search back to the port before it.
+        """
+        ports = list(self.nets[name].items())
+        options = [self._options(name, net, pins[port], channels, row, offset, bounds) for port, net in ports]
+
+        def crosses(riser: Riser, other: Riser) -> bool:
+            return (other.net != riser.net and abs(other.x - riser.x) < RISER_PITCH - 1e-9
+                    and other.span[0] < riser.span[1] and riser.span[0] < other.span[1])
+
+        def search(index: int, taken: list[Riser]) -> list[Riser] | None:
+            if index == len(ports):
+                return taken
+            for option in options[index]:
+                if not any(crosses(option, other) for other in taken):
+                    found = search(index + 1, taken + [option])
+                    if found is not None:
+                        return found
+            return None
+
+        found = search(0, [])
+        if found is None:
+            raise GeometryError(f"{self.name}: the pins of instance {name} ({', '.join(port for port, _ in ports)}) cannot all reach "
+                                "a channel without one riser crossing that of another net")
+        return found
 
     # TRACK ORDER
     def track_order(self, channel: int, risers: list[Riser]) -> list[tuple[str, bool]]:
