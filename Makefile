@@ -63,8 +63,10 @@ rings: $(ENVIRONMENT)
 pins: $(ENVIRONMENT)
 	$(PYTHON) -m tidegen.checks.pins $(BUILD)/gds/*.gds
 
+# Both configurations run whole, and the target fails when either does
+CONFIGS = signoff/primitives.toml signoff/ota.toml
 signoff: tools views tables
-	signoff run signoff/primitives.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
