@@ -1,0 +1,37 @@
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RUN_LOG = "run.log"
+
+
+class MeasureError(RuntimeError):
+    """A run log or a waveform that can't be measured, which fails the bench."""
+
+
+def read_log(folder: Path) -> str:
+    path = Path(folder) / RUN_LOG
+    try:
+        return path.read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror or error}") from None
+
+
+def read_figures(log: str, names) -> dict[str, float]:
+    """Each named figure, printed exactly once as "name = number" with a finite number."""
+    printed: dict[str, list[str]] = {}
+    for name, value in re.findall(r"(?m)^[ \t]*(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", log):
+        printed.setdefault(name.lower(), []).append(value)
+
+    figures = {}
+    for name in names:
+        values = printed.get(name.lower(), [])
+        if len(values) != 1:
+            raise MeasureError(f"{name} is printed {len(values)} times in the run log, where once is needed")
+        if not re.fullmatch(NUMBER, values[0]) or not math.isfinite(float(values[0])):
+            raise MeasureError(f"{name} is {values[0]!r} in the run log, not a number")
+        figures[name] = float(values[0])
+    return figures
