@@ -9,7 +9,7 @@ On a fresh machine with the tools below, from the repository's root:
     make
     make check
 
-`make` creates a virtual environment in `.venv`, installs the project into it (again only after `pyproject.toml` changes) and builds GDS, SPICE and LEF of every reference cell into `build/`. `make check` runs the tests, the own ring and pin checks and the sign-off, and then prints `signoff/pending`. `.ci/run` installs any missing Debian package and then runs the same two commands.
+`make` creates a virtual environment in `.venv`, installs the project into it (again only after `pyproject.toml` changes) and builds GDS, SPICE and LEF of every reference cell and block into `build/`. `make check` runs the tests, the own ring and pin checks and both sign-off configurations, and then prints `signoff/pending`. `.ci/run` installs any missing Debian package and then runs the same two commands.
 
 ## Tools
 
@@ -22,7 +22,7 @@ On a fresh machine with the tools below, from the repository's root:
 
 The kit is sky130A under `$PDK_ROOT`. `make` stops with a message that names a missing kit file or tool.
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/primitives.toml` is signed off. `SIGNOFF OPEN` means that every failure is still on the pending list in `signoff/pending`, and it is not signed off.
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/primitives.toml` or `signoff run signoff/ota.toml` is signed off. `SIGNOFF OPEN` means that every failure is still on the pending list in `signoff/pending`, and it is not signed off.
 
 ## Use
 
@@ -57,7 +57,24 @@ A `MimArray` draws capacitor k as `units * ratios[k]` square sky130_fd_pr__cap_m
 
 `make score SEED=1 COUNT=30` draws that many primitives of all five kinds with random parameters from a fixed seed (transistors with a ring or without one, mirrors with both placements, one to four rows and some given patterns, and MIM arrays) and runs DRC, LVS, extraction and the LEF check on them. Draws that a constructor refuses are printed with their reason and counted apart. It is a score for review and is not part of `make check`.
 
-The reference cells are listed in `src/tidegen/cells/reference.py`, and `tidegen cells` prints them. Their LEF and SPICE views are committed under `views/` and held equal to the built ones by the sign-off (`make update-views` refreshes them).
+## Blocks
+
+A block is built from named primitive instances. Its connection table (the block's net on every port of every instance) is its logical view, written as X lines to the primitives' subcircuits, which the block's SPICE file holds too, each once and named after the block (`ota1_pair`). Its GDS places each primitive once as a cell with transforms, and only the block's own ports carry labels. The netlist model (`tidegen.netlist`: transistors, capacitors, instances, subcircuits) lies below both the primitives and the writers.
+
+`Ota(name=..., pairs=1)` is the transconductor of the filter (doc/ota.rst): NMOS input pairs on PMOS loads, NMOS tails, and its own CM feedback with a MIM compensation capacitor from each output to the PMOS diode. Its sizes come from the kept sizing in `views/sizing.toml`, which `make sizing` writes.
+
+| form | ports |
+|---|---|
+| `pairs=1` (OTA 3 and OTA 4) | INP INN OUTP OUTN VCM NB VDD VSS |
+| `pairs=2` (OTA 1 and OTA 2) | INP1 INN1 INP2 INN2 OUTP OUTN VCM NB FIX VDD VSS |
+
+A rise of INP over INN drives current into OUTP. NB takes I_T/16 into the bias diode, where I_T is one tail current, and with two pairs FIX must have 3 I_T/16 drawn out of it. A block holds no ideal element, so its bias comes from the bench's or the DAC's sources.
+
+The layout is `tidegen.blocks.floorplan`: rows of primitives, each in its own guard ring, centred on one axis, with routing channels between the rows. Every pin is on met3, and a met4 riser takes it to a met3 track of its net in the channel above or below. Nets with several tracks are joined by met4 spines at the left edge, where every port is pinned on met3. Gaps between cells come from the kit's spacing rules of the layers that face each other, and `tidegen.geometry.route` checks every wire and via stack for spacing, shorts and area before the cell is written. A block also refuses, when it is made, any diffusion that lies out of reach of every tap contact in its flattened geometry.
+
+`signoff run signoff/ota.toml` signs off `ota1` and `ota2` with our own limits (signoff/ota.limits.toml, derived in doc/ota.rst) at the filter's three corners, on the extracted netlists.
+
+The reference cells and the blocks are listed in `src/tidegen/cells/reference.py`, and `tidegen cells` prints them. Their LEF and SPICE views are committed under `views/` and held equal to the built ones by the sign-off (`make update-views` refreshes them).
 
 ## Design calculations
 
@@ -80,7 +97,7 @@ Both look the cell up among the reference cells by the GDS's top cell name. For 
 
 | folder | contents |
 |---|---|
-| `src/tidegen` | units, rule table, geometry helpers, primitives, writers, reference cells, own ring and pin checks, design calculations |
+| `src/tidegen` | units, rule table, netlist model, geometry helpers and routing, primitives, blocks, writers, reference cells and blocks, own ring and pin checks, the measurements behind the benches, design calculations |
 | `benches` | ngspice decks that `signoff` runs |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `views` | committed LEF and SPICE views, and the generated gm/ID tables |
