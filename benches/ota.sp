@@ -1,6 +1,7 @@
 Gain, unity-gain frequency, output common mode and tail headroom of ota1 and ota2
 * The kit's models, the cells and vdd come from signoff.
-* One tail carries tail_step_na * (base + code) and NB takes a sixteenth of it, as in the kept sizing
+* One tail carries tail_step_na * (base + code), NB takes a sixteenth of it, and FIX of ota2 gives up an eighth to a sink
+* of two tail units on NB, as the DAC will draw it
 .param tail_step_na=909.091
 .param base=15
 .param c1_pf=0.8660
@@ -23,7 +24,7 @@ xdut1 inp inn outp1 outn1 vcm nb1 vdd 0 ota1
 
 * OTA2, PAIR 2 AT VCM
 Inb2 vdd nb2 1u
-Ifix2 fix2 0 3u
+Xfix2 fix2 nb2 0 0 sky130_fd_pr__nfet_01v8 w={2*tail_w} l={tail_l}
 C1b outp2 outn2 {1e-12*c1_pf}
 xdut2 inp inn vcm vcm outp2 outn2 vcm nb2 fix2 vdd 0 ota2
 
@@ -53,7 +54,6 @@ foreach code 0 16 31
   let tail = tail_step*(base+$code)
   alter @inb1[dc] = tail/16
   alter @inb2[dc] = tail/16
-  alter @ifix2[dc] = 3*tail/16
 
   * COMMON MODE AND HEADROOM
   op

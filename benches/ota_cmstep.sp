@@ -1,9 +1,12 @@
 Common-mode step of ota1 with C1 and of the HP node of two ota2, codes 0 and 31
 * The kit's models, the cells and vdd come from signoff.
-* One tail carries tail_step_na * (base + code), NB takes a sixteenth of it and FIX gives up three sixteenths
+* One tail carries tail_step_na * (base + code), NB takes a sixteenth of it, and FIX gives up an eighth to a sink of two
+* tail units on NB, as the DAC will draw it
 .param tail_step_na=909.091
 .param base=15
 .param c1_pf=0.8660
+.param tail_w=4.6
+.param tail_l=1.0
 * The CM loops settle in a few hundred ns, so the late window starts 750 ns after the step
 .param step_ns=50
 .param late_ns=800
@@ -28,10 +31,10 @@ xsingle vcm vcm outp outn vcm nb1 vdd 0 ota1
 * CASE HP: OTA 1 AND OTA 2 OF THE FILTER ON ONE NODE
 * Pair 2 of OTA 2 takes HP crossed, which loads the node; taken straight it latches.
 Inb2 vdd nb2 1u
-Ifix2 fix2 0 3u
+Xfix2 fix2 nb2 0 0 sky130_fd_pr__nfet_01v8 w={2*tail_w} l={tail_l}
 xhp1 vcm vcm vcm vcm hpp hpn vcm nb2 fix2 vdd 0 ota2
 Inb3 vdd nb3 1u
-Ifix3 fix3 0 3u
+Xfix3 fix3 nb3 0 0 sky130_fd_pr__nfet_01v8 w={2*tail_w} l={tail_l}
 xhp2 vcm vcm hpn hpp hpp hpn vcm nb3 fix3 vdd 0 ota2
 
 .control
@@ -48,8 +51,6 @@ foreach code 0 31
   alter @inb1[dc] = tail/16
   alter @inb2[dc] = tail/16
   alter @inb3[dc] = tail/16
-  alter @ifix2[dc] = 3*tail/16
-  alter @ifix3[dc] = 3*tail/16
   tran $&print_time $&stop_time 0 $&print_time
   wrdata cmstep_code{$code}.data v(outp) v(outn) v(hpp) v(hpn)
 end

@@ -22,11 +22,7 @@ Circuit
    * - tails and bias diode
      - ``MirrorArray``, nfet 4.6/1 units, three rows
      - 1 : 16 : 2 : 2 (diode, tail, CMFB tails)
-     - 1 : 16 : 16 (diode, two tails)
-   * - CMFB tails
-     - ``MirrorArray`` without a diode, interdigitated
-     - in the tail array
-     - 1 : 1
+     - 1 : 16 : 16 : 2 : 2 (diode, two tails, CMFB tails)
    * - CMFB pairs
      - two ``DifferentialPair``, DABBAD/DBAABD
      - OUTP and OUTN against VCM
@@ -44,7 +40,9 @@ Device A of a pair has its gate on INP and its drain on OUTN, so a rise of INP o
 
 Each OTA takes its bias as currents. NB takes I_T/16 into a diode unit that sits in the tail array, common centroid with the tails, so a tail carries I_T at a ratio of 1 to 16. In the filter the four NB ports are joined and the DAC feeds I_T/4 into them, which is the one NMOS diode of the plan drawn as four units. The CMFB tails mirror from the same diode, so the CM loop tracks the trim code.
 
-The CMFB compares each output with VCM in its own NMOS pair. The VCM sides of both pairs feed the PMOS diode, whose gate (PG) sets the loads at 1 to 4, and the output sides go to VDD. A rise of the output common mode takes current from the diode, raises PG and lowers the load current, which is the sense that closes the loop. In ``ota2`` each load must carry I_T, so the diode needs I_T/4. Only I_T/8 of it is steered by the CMFB pairs, and the fixed share of 3 I_T/16 is drawn out of the diode node through the port FIX by the DAC. Steering all of it through the CMFB pairs leaves the two CM loops on HP with too little phase margin (review of the changes, A1).
+The CMFB compares each output with VCM in its own NMOS pair, each on a tail of I_T/8. The VCM sides of both pairs feed the PMOS diode, whose gate (PG) sets the loads at 1 to 4, and the output sides go to VDD. A rise of the output common mode takes current from the diode, raises PG and lowers the load current, which is the sense that closes the loop. In ``ota2`` each load must carry I_T, so the diode needs I_T/4. Half of it (I_T/8 at balance) is steered by the CMFB pairs as in ``ota1``, and the other half is drawn out of the diode node through the port FIX by the DAC.
+
+The plan steered only I_T/8 of the CMFB tails' current in OTA 1 and OTA 2 and drew a fixed 3 I_T/16, because steering all of it left the two CM loops on HP with too little phase margin (review of the changes, A1). With the compensation below that margin is no longer short, and the fixed share was halved for another reason. A tail delivers only 91 % to 96 % of its mirrored current at its low VDS, while the fixed share is drawn at full current, so the CMFB must unbalance its pairs to make up the difference, and the output common mode moves with it (review of the sizing, S6). Steering half of the diode current halves that unbalance. The supply current at code 16 grows by I_T/8 (3.5 uA).
 
 CM compensation
 ---------------

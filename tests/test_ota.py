@@ -3,7 +3,7 @@ import re
 import pytest
 
 from tidegen.blocks.block import Block
-from tidegen.blocks.ota import Ota
+from tidegen.blocks.ota import FIXED_SHARE, Ota
 from tidegen.cells.reference import REFERENCE
 from tidegen.design import kept
 from tidegen.design.pelgrom import run_ngspice, section_cards
@@ -32,11 +32,13 @@ def test_the_two_pair_form_shares_loads_and_cmfb():
     assert nets["loads"]["G"] == nets["cmfb1"]["DB"] == nets["cmfb2"]["DB"] == "FIX"
     units = dict(zip(("diode", "left", "right"), TWO.cells["loads"].ratios))
     assert units == {"diode": 2, "left": 8, "right": 8}
+    assert TWO.cells["tails"].ratios == (1, 16, 16, 2, 2)
+    assert ONE.cells["tails"].ratios == (1, 16, 2, 2)
 
 
 def test_the_subcircuit_places_each_part_once_and_names_parts_by_block():
     text = TWO.spice()
-    for cell in ("ota2_tails", "ota2_cmfb_tails", "ota2_pair", "ota2_cmfb", "ota2_loads", "ota2_cc"):
+    for cell in ("ota2_tails", "ota2_pair", "ota2_cmfb", "ota2_loads", "ota2_cc"):
         assert len(re.findall(rf"(?m)^\.subckt {cell} ", text)) == 1
     assert text.rstrip().endswith(".ends ota2")
 
@@ -88,7 +90,7 @@ def currents(library, tmp_path, ota, outputs, difference):
         if net in nets:
             lines.append(f"V{net.lower()} {net.lower()} 0 {nets[net]}")
     if "FIX" in ota.ports:
-        lines.append(f"Ifix fix 0 {3 * tail / 16}")
+        lines.append(f"Ifix fix 0 {FIXED_SHARE * tail}")
     lines.append(f"Xdut {' '.join(net.lower() for net in ota.ports).replace('vss', '0')} {ota.name}")
     lines += [".control", "set num_threads=1", "op", "print i(vop) i(von)", ".endc", ".end"]
     log = run_ngspice("\n".join(lines) + "\n", tmp_path)

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tidegen.blocks.ota import FIXED_SHARE
 from tidegen.design import kept
 from tidegen.measure.figures import MeasureError, read_figures
 from tidegen.measure.ota import (CELLS, CM_CODES, GAIN_CODES, HEADROOM_CODES, STEP_CASES, STEP_CODES, STEP_FILE, TAIL_NODES,
@@ -42,9 +43,17 @@ def test_deck_bias_is_the_kept_sizing(name):
     assert float(values["tail_step_na"]) == pytest.approx(sizing.tail_step * 1e9, rel=1e-9)
     assert int(values["base"]) == sizing.base
     assert float(values["c1_pf"]) == pytest.approx(sizing.c1 * 1e12, rel=1e-9)
-    if name == "ota":
+    if name in ("ota", "ota_cmstep"):
         assert float(values["tail_w"]) == sizing.parts["tail"].width
         assert float(values["tail_l"]) == sizing.parts["tail"].length
+
+
+@pytest.mark.parametrize("name", ["ota", "ota_cmstep"])
+def test_the_fix_sink_draws_the_fixed_share(name):
+    # The sink is tail units on NB, so it carries FIXED_SHARE of I_T when its units number 16 times that
+    sinks = re.findall(r"(?m)^Xfix\d+ fix\d+ nb\d+ 0 0 sky130_fd_pr__nfet_01v8 w=\{(\d+)\*tail_w\} l=\{tail_l\}$", DECKS[name].read_text())
+    assert sinks and all(int(units) == round(16 * FIXED_SHARE) for units in sinks)
+    assert "Ifix" not in DECKS[name].read_text()
 
 
 def test_decks_cover_the_codes_and_nodes_that_the_post_reads():

@@ -19,7 +19,8 @@ from tidegen.units import Count, um
 # A tail unit carries I_T/16 and a load unit I_T/8, so the tail takes 16 units and each load side four per pair.
 TAIL_UNITS = 16
 BIAS_UNITS = 1              # NMOS diode on NB, fed with I_T/16
-CMFB_TAIL_UNITS = {1: 2, 2: 1}      # per CMFB pair: I_T/8 in OTA 3 and OTA 4, I_T/16 (the steered part) in OTA 1 and OTA 2
+CMFB_TAIL_UNITS = 2         # per CMFB pair, I_T/8
+FIXED_SHARE = 1 / 8         # of I_T, drawn out of FIX in the two-pair form
 LOAD_UNITS = 4              # per side and pair
 DIODE_UNITS = {1: 1, 2: 2}  # the PMOS diode takes I_T/8, or I_T/4 with the fixed share of OTA 1 and OTA 2
 PAIR_PATTERN = "DABBAD/DBAABD"
@@ -36,7 +37,7 @@ class Ota(Block):
     """A transconductor: NMOS input pairs on one set of PMOS loads, NMOS tails, and its own common-mode feedback.
 
     With pairs = 2 the two pairs share the loads and the CMFB, and the extra current of the PMOS diode is drawn
-    from FIX as a fixed share. Bias currents enter through ports: I_T/16 into NB, and 3 I_T/16 out of FIX.
+    from FIX as a fixed share. Bias currents enter through ports: I_T/16 into NB, and I_T/8 out of FIX.
     """
 
     name: Name
@@ -99,24 +100,17 @@ class Ota(Block):
 
     @cached_property
     def cells(self) -> dict[str, object]:
-        cmfb_tail = CMFB_TAIL_UNITS[self.pairs]
-        if self.pairs == 1:
-            tails = self._array("tail", "tails", ratios=(BIAS_UNITS, TAIL_UNITS, cmfb_tail, cmfb_tail), rows=3)
-        else:
-            tails = self._array("tail", "tails", ratios=(BIAS_UNITS, TAIL_UNITS, TAIL_UNITS), rows=3)
-        cells = {
-            "tails": tails,
+        tails = (TAIL_UNITS,) * self.pairs
+        units, size, _ = self.sizing.compensation_for(self.pairs)
+        return {
+            "tails": self._array("tail", "tails", ratios=(BIAS_UNITS, *tails, CMFB_TAIL_UNITS, CMFB_TAIL_UNITS), rows=3),
             "pair": self._pair("pair", "pair", PAIR_PATTERN),
             "cmfb": self._pair("cmfb", "cmfb", CMFB_PATTERN),
             "loads": self._array("load", "loads", ratios=(DIODE_UNITS[self.pairs], LOAD_UNITS * self.pairs, LOAD_UNITS * self.pairs),
                                  rows=3 if self.pairs == 1 else 2),
-            "compensation": MimArray(name=f"{self.name}_cc", ratios=(1, 1), units=self.sizing.compensation_units,
-                                     unit_size=um(self.sizing.compensation_size), pin_layers=_pins(("P1", "N1", "P2", "N2", "DUM"))),
+            "compensation": MimArray(name=f"{self.name}_cc", ratios=(1, 1), units=units, unit_size=um(size),
+                                     pin_layers=_pins(("P1", "N1", "P2", "N2", "DUM"))),
         }
-        if self.pairs == 2:
-            cells["cmfb_tails"] = self._array("tail", "cmfb_tails", ratios=(cmfb_tail, cmfb_tail), diode=False,
-                                              placement="interdigitated")
-        return cells
 
     # CONNECTION TABLE
     def parts(self) -> list[Part]:
@@ -125,11 +119,9 @@ class Ota(Block):
         table = []
 
         # TAILS
-        if self.pairs == 1:
-            table.append(Part("tails", cells["tails"], dict(G="NB", D2="TAIL", D3="CT1", D4="CT2", S="VSS", B="VSS")))
-        else:
-            table.append(Part("tails", cells["tails"], dict(G="NB", D2="TAIL1", D3="TAIL2", S="VSS", B="VSS")))
-            table.append(Part("cmfb_tails", cells["cmfb_tails"], dict(G="NB", D1="CT1", D2="CT2", S="VSS", B="VSS")))
+        drains = [f"D{entry}" for entry in range(2, self.pairs + 4)]
+        nets = [self.tail(pair) for pair in range(1, self.pairs + 1)] + ["CT1", "CT2"]
+        table.append(Part("tails", cells["tails"], dict(G="NB", **dict(zip(drains, nets)), S="VSS", B="VSS")))
 
         # INPUT PAIRS
         # Device A drains OUTN, so a rise of INP over INN drives current into OUTP
@@ -152,11 +144,9 @@ class Ota(Block):
     def rows(self) -> list[list[str]]:
         if self.pairs == 1:
             middle = ["cmfb1", "pair", "cmfb2"]
-            bottom = ["tails"]
         else:
             middle = ["cmfb1", "pair1", "pair2", "cmfb2"]
-            bottom = ["tails", "cmfb_tails"]
-        return [bottom, middle, ["loads", "compensation"]]
+        return [["tails"], middle, ["loads", "compensation"]]
 
     def draw(self) -> Canvas:
         table = {part.name: part for part in self.table}
