@@ -51,7 +51,7 @@ tables: kit $(ENVIRONMENT)
 	$(PYTHON) -m tidegen.design.gmid --out $(BUILD)/gmid_tables --runs $(BUILD)/gmid $(if $(JOBS),--jobs $(JOBS)) > /dev/null
 
 sizing: kit $(ENVIRONMENT)
-	$(PYTHON) -m tidegen.design.sizing --out doc/sizing_report.rst
+	$(PYTHON) -m tidegen.design.sizing --out doc/sizing_report.rst --kept views/sizing.toml
 
 # CHECKS
 test: $(ENVIRONMENT)

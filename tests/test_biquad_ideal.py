@@ -198,9 +198,10 @@ def test_f0_inside_the_sweep_is_measured(target, tmp_path):
     assert within(figures["q"], case.expected()[1])
 
 
+# The capacitors are scaled from a case at 10 MHz, since the sized case's own f0 moves with the parasitics
 @pytest.mark.parametrize("case", [
-    lambda: replace(NOMINAL, c1=4 * C1, c2=4 * C2),
-    lambda: replace(NOMINAL, c1=C1 / 4, c2=C2 / 4),
+    lambda: replace(with_f0(10e6), c1=4 * C1, c2=4 * C2),
+    lambda: replace(with_f0(10e6), c1=C1 / 4, c2=C2 / 4),
     lambda: with_f0(2.97e6),
     lambda: with_f0(30.3e6),
 ], ids=["c_doubled_twice", "c_halved_twice", "just_below_3mhz", "just_above_30mhz"])

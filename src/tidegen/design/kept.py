@@ -1,11 +1,16 @@
 from __future__ import annotations
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from tidegen.design.corners import CORNERS
+
 FILE = Path(__file__).resolve().parents[3] / "views" / "sizing.toml"
 ROLES = ("pair", "tail", "load", "cmfb")
+FORMS = ("ota1", "ota2")    # one pair on four load units per side, two pairs on eight
+MODELS = ("nfet_01v8", "pfet_01v8")
 
 
 class KeptError(ValueError):
@@ -23,26 +28,70 @@ class Part:
 
 @dataclass(frozen=True)
 class Kept:
-    """The sizing that the blocks are drawn from, as `python -m tidegen.design.sizing` wrote it."""
+    """The sizing that the blocks are drawn from, as `python -m tidegen.design.sizing --kept` wrote it."""
 
     parts: dict[str, Part]
     base: int
     tail_step: float        # A of one tail per code
     compensation_units: int
     compensation_size: float        # um, MIM unit of the CM compensation capacitor
+    compensation: float     # F per output wire, tt
     c1: float               # F, MIM units of C1 alone, tt
     g: dict[str, float]     # S of one OTA at code 16, by corner
+    noise: dict[str, float]         # Vrms at one pair's input, code 16, by form and corner (ota1_tt)
 
     def tail(self, code: int) -> float:
         return self.tail_step * (self.base + code)
 
 
+# VALUES
+def _number(table: dict, key: str, where: str) -> float:
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{where}{key} = {value!r} is not a positive number")
+    return float(value)
+
+
+def _count(table: dict, key: str, where: str) -> int:
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ValueError(f"{where}{key} = {value!r} is not a whole number of 1 or more")
+    return value
+
+
+def _table(data: dict, key: str, names: tuple[str, ...], where: str = "") -> dict:
+    table = data[key]
+    if not isinstance(table, dict):
+        raise ValueError(f"{where}{key} is not a table")
+    unknown = set(table) - set(names)
+    if unknown:
+        raise ValueError(f"{where}{key} holds {', '.join(sorted(unknown))}, not one of {', '.join(names)}")
+    return table
+
+
+def _part(data: dict, role: str) -> Part:
+    where = f"part.{role}."
+    table = _table(_table(data, "part", ROLES), role, ("model", "width", "length", "fingers", "units"), "part.")
+    if table["model"] not in MODELS:
+        raise ValueError(f"{where}model = {table['model']!r} is not one of {', '.join(MODELS)}")
+    return Part(table["model"], _number(table, "width", where), _number(table, "length", where),
+                _count(table, "fingers", where), _count(table, "units", where))
+
+
 def read(path: Path = FILE) -> Kept:
     try:
         data = tomllib.loads(Path(path).read_text())
-        parts = {role: Part(**data["part"][role]) for role in ROLES}
-        return Kept(parts, int(data["base"]), float(data["tail_step_na"]) * 1e-9, int(data["compensation_units"]),
-                    float(data["compensation_unit_um"]), float(data["c1_pf"]) * 1e-12,
-                    {corner: float(value) * 1e-6 for corner, value in data["g_us"].items()})
+        g = _table(data, "g_us", tuple(CORNERS))
+        noise_names = tuple(f"{form}_{corner}" for form in FORMS for corner in CORNERS)
+        noise = _table(data, "noise_uvrms", noise_names)
+        return Kept(parts={role: _part(data, role) for role in ROLES},
+                    base=_count(data, "base", ""),
+                    tail_step=_number(data, "tail_step_na", "") * 1e-9,
+                    compensation_units=_count(data, "compensation_units", ""),
+                    compensation_size=_number(data, "compensation_unit_um", ""),
+                    compensation=_number(data, "compensation_ff", "") * 1e-15,
+                    c1=_number(data, "c1_pf", "") * 1e-12,
+                    g={corner: _number(g, corner, "g_us.") * 1e-6 for corner in CORNERS},
+                    noise={name: _number(noise, name, "noise_uvrms.") * 1e-6 for name in noise_names})
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise KeptError(f"{path}: the kept sizing can't be read ({type(error).__name__}: {error})") from None

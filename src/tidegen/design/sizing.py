@@ -50,6 +50,9 @@ TAIL_LENGTH, TAIL_GM_ID = 1.0, 20.0
 LOAD_LENGTH, LOAD_GM_ID = 1.0, 14.0
 CMFB_LENGTH, CMFB_GM_ID = 1.0, 15.0
 WIRE_ALLOWANCE = 30e-15     # F per wire for drains and routing, until extraction replaces it
+COMPENSATION = 100e-15      # F from each output wire to its own OTA's PG, CM loop compensation
+COMPENSATION_UNITS = 2      # square MIM units per wire
+DRAWN_UNITS = 4             # units per device of the pair pattern DABBAD/DBAABD, used for the input and CMFB pairs
 MARGIN_MIN = 0.0            # V of VDS above saturation
 WIDTH_GRID = 0.05           # um
 # The kit bins its models by finger width, and the tables were taken on one finger of 4 um. Fingers from 3 to 5 um
@@ -288,16 +291,20 @@ def width_for(table, length: float, current: float, gm_id: float, vds: float, vs
 
 def size_devices(tbl: dict, tail: float, area: float, length: float) -> dict[str, Device]:
     """Every size at tt, code 16: each role's length and gm/ID give its width, and the pair takes its gate area and
-    length from the candidate."""
+    length from the candidate, in DRAWN_UNITS units of fingers that the tables hold."""
     nfet, pfet = tbl["nfet_01v8", "tt"], tbl["pfet_01v8", "tt"]
     vdd = CORNERS["tt"].vdd
+
+    # The CMFB device keeps the width found here but is drawn as DRAWN_UNITS units of a quarter of it (0.75 um of
+    # 3 um), far narrower than the tables' fingers. Its margins and capacitance are still taken on the total width.
+    sense = fingered("CMFB device", "nfet_01v8", width_for(nfet, CMFB_LENGTH, tail / 16, CMFB_GM_ID, 0.4, 0.2), CMFB_LENGTH)
+    unit = round(round(sense.total_width / DRAWN_UNITS / WIDTH_GRID) * WIDTH_GRID, 4)
     return {
-        "pair": fingered("pair device", "nfet_01v8", FINGER, length, max(1, round(area / length / FINGER))),
+        "pair": fingered("pair device", "nfet_01v8", area / length / DRAWN_UNITS, length, DRAWN_UNITS),
         "tail": fingered("tail unit", "nfet_01v8", width_for(nfet, TAIL_LENGTH, tail / 16, TAIL_GM_ID, 0.2), TAIL_LENGTH),
         "load": fingered("load unit", "pfet_01v8", width_for(pfet, LOAD_LENGTH, tail / 8, LOAD_GM_ID, vdd - VCM),
                          LOAD_LENGTH),
-        "cmfb": fingered("CMFB device", "nfet_01v8", width_for(nfet, CMFB_LENGTH, tail / 16, CMFB_GM_ID, 0.4, 0.2),
-                         CMFB_LENGTH),
+        "cmfb": Device("CMFB device", "nfet_01v8", unit, CMFB_LENGTH, 1, DRAWN_UNITS),
     }
 
 
@@ -381,9 +388,20 @@ class Nodes:
     hp_wire: float
 
 
-def wire_capacitance(tbl: dict, devices: dict[str, Device], corner: str, tail: float, choices: Choices) -> dict[str, float]:
+def compensation_unit(terms: MimTerms, target: float = COMPENSATION, units: int = COMPENSATION_UNITS) -> float:
+    """The side (um) of the square MIM unit of which `units` give `target`, to the 5 nm grid and at least 2 um."""
+    side = math.sqrt(target / units / terms.area) - terms.edge
+    return max(2.0, round(round(side / 0.005) * 0.005, 3))
+
+
+def wire_capacitance(tbl: dict, devices: dict[str, Device], corner: str, tail: float, choices: Choices,
+                     compensation: float) -> dict[str, float]:
     """Grounded capacitance of one wire of HP, BP and LP, before the MIM array: the gates that each node drives, the
-    drains on it and an allowance for routing."""
+    drains on it, the CM compensation of every OTA that drives it and an allowance for routing.
+
+    The compensation capacitor runs from each output wire to its own OTA's PG, which the differential signal sees
+    as ground, so it counts once per driving OTA.
+    """
     nfet, pfet = tbl["nfet_01v8", corner], tbl["pfet_01v8", corner]
     vdd = CORNERS[corner].vdd
     pair = tail_node(nfet, devices["pair"], tail / 2)
@@ -392,12 +410,12 @@ def wire_capacitance(tbl: dict, devices: dict[str, Device], corner: str, tail: f
     double = bias(pfet, replace(devices["load"], units=8), tail, vds=vdd - VCM)
     allowance = choices.wire_allowance
     return {
-        # pairs of OTA 3 and OTA 2, CMFB of OTA 1 and OTA 2, the four pairs and two loads of OTA 1 and OTA 2
-        "HP": 2 * pair.cgg + 2 * sense + 4 * pair.cdd + 2 * double.cdd + allowance,
-        # pairs of OTA 4 and OTA 2, CMFB of OTA 3, the pair and load of OTA 3
-        "BP": 2 * pair.cgg + sense + pair.cdd + single.cdd + allowance,
-        # pair of OTA 1, CMFB of OTA 4, the pair and load of OTA 4, the bench
-        "LP": pair.cgg + sense + pair.cdd + single.cdd + allowance + BENCH_LOAD,
+        # pairs of OTA 3 and OTA 2, CMFB of OTA 1 and OTA 2, the four pairs, two loads and compensation of OTA 1 and OTA 2
+        "HP": 2 * pair.cgg + 2 * sense + 4 * pair.cdd + 2 * double.cdd + 2 * compensation + allowance,
+        # pairs of OTA 4 and OTA 2, CMFB of OTA 3, the pair, load and compensation of OTA 3
+        "BP": 2 * pair.cgg + sense + pair.cdd + single.cdd + compensation + allowance,
+        # pair of OTA 1, CMFB of OTA 4, the pair, load and compensation of OTA 4, the bench
+        "LP": pair.cgg + sense + pair.cdd + single.cdd + compensation + allowance + BENCH_LOAD,
     }
 
 
@@ -461,9 +479,10 @@ def density(frequencies: np.ndarray, table_frequencies: tuple[float, ...], value
     return np.exp(np.interp(np.log(frequencies), np.log(table_frequencies), np.log(values)))
 
 
-def output_noise(tbl: dict, devices: dict[str, Device], g: float, node: Nodes, tail: float, corner: str = "tt",
-                 points: int = 400) -> float:
-    """Differential output noise (Vrms) from 10 kHz to 100 MHz, flicker included.
+def current_noise(tbl: dict, devices: dict[str, Device], tail: float, corner: str,
+                  frequencies: np.ndarray) -> tuple[Bias, np.ndarray, np.ndarray]:
+    """The pair's operating point and the differential output current density (A2/Hz) of an OTA with one pair on
+    four load units per side, and of one with two pairs on eight.
 
     Each device's drain noise reaches the floating node as half of it, so a device adds gm^2 Svg / 4 to the
     differential current of its OTA. Tails and CMFB act on the common mode and are left out.
@@ -475,16 +494,32 @@ def output_noise(tbl: dict, devices: dict[str, Device], g: float, node: Nodes, t
     double = bias(pfet, replace(devices["load"], units=8), tail, vds=chosen.vdd - VCM)
     table_frequencies = gmid.FREQUENCIES
 
-    frequencies = np.geomspace(*NOISE_BAND, points)
     pair_current = pair.gm ** 2 * density(frequencies, table_frequencies, pair.noise) / 4
     one = 2 * pair_current + 2 * single.gm ** 2 * density(frequencies, table_frequencies, single.noise) / 4
     two = 4 * pair_current + 2 * double.gm ** 2 * density(frequencies, table_frequencies, double.noise) / 4
+    return pair, one, two
+
+
+def output_noise(tbl: dict, devices: dict[str, Device], g: float, node: Nodes, tail: float, corner: str = "tt",
+                 points: int = 400) -> float:
+    """Differential output noise (Vrms) from 10 kHz to 100 MHz, flicker included."""
+    frequencies = np.geomspace(*NOISE_BAND, points)
+    _, one, two = current_noise(tbl, devices, tail, corner, frequencies)
 
     values = dict(g=g, bp=node.bp, lp=node.lp, hp_wire=node.hp_wire)
     total = (np.abs(formulas.injection(frequencies, "HP", **values)) ** 2 * 2 * two
              + np.abs(formulas.injection(frequencies, "BP", **values)) ** 2 * one
              + np.abs(formulas.injection(frequencies, "LP", **values)) ** 2 * one)
     return math.sqrt(float(np.trapezoid(total, frequencies)))
+
+
+def input_noise(tbl: dict, devices: dict[str, Device], tail: float, corner: str, points: int = 400) -> dict[str, float]:
+    """Noise (Vrms, 10 kHz to 100 MHz, flicker included) of one OTA referred to the differential input of one of its
+    pairs, for the one-pair form (ota1) and the two-pair form (ota2)."""
+    frequencies = np.geomspace(*NOISE_BAND, points)
+    pair, one, two = current_noise(tbl, devices, tail, corner, frequencies)
+    g = pair.gm / 2
+    return {name: math.sqrt(float(np.trapezoid(current / g ** 2, frequencies))) for name, current in (("ota1", one), ("ota2", two))}
 
 
 # DISTORTION
@@ -561,10 +596,14 @@ class Sizing:
     g_trimmed: float            # S at tt, trimmed code
     noise: dict[str, float]     # Vrms at each corner's trimmed code
     thd: dict[str, float]       # dB at each corner's trimmed code
+    compensation_size: float    # um, MIM unit of the CM compensation
+    compensation: dict[str, float]      # F per output wire and OTA, by corner
+    g_16: dict[str, float]      # S of one OTA at code 16, by corner
     failures: tuple[str, ...] = field(default=())
     missed: tuple[str, ...] = field(default=())    # short names of the failures
     candidates: tuple["Sizing", ...] = field(default=(), repr=False)
     rejected: tuple[tuple[Device, float, str], ...] = field(default=(), repr=False)   # pair, tail and why
+    ota_noise: dict[str, dict[str, float]] = field(default_factory=dict)    # Vrms at one pair's input, code 16, by corner
 
     def tail(self, code: float) -> float:
         return self.step * (self.base + code)
@@ -611,14 +650,19 @@ def trial(tbl: dict, devices: dict[str, Device], tail_at_16: float, c2_units: in
     step = 4 * IREF / iref_units
 
     terms = {name: mim_terms(library, name) for name in CORNERS}
-    wires = {name: wire_capacitance(tbl, devices, name, step * (base + TT_CODE), choices) for name in CORNERS}
+    compensation_size = compensation_unit(terms["tt"])
+    compensation = {name: COMPENSATION_UNITS * mim_capacitance(terms[name], compensation_size, compensation_size)
+                    for name in CORNERS}
+    wires = {name: wire_capacitance(tbl, devices, name, step * (base + TT_CODE), choices, compensation[name])
+             for name in CORNERS}
     centre = operating(tbl, devices, "tt", step * (base + TT_CODE))
     size = unit_for(centre.g, terms["tt"], wires["tt"], c2_units)
     node = {name: nodes(terms[name], size, wires[name], c2_units) for name in CORNERS}
 
-    trims, margins, gains, noise, thd = {}, [], {}, {}, {}
+    trims, margins, gains, noise, thd, g_16 = {}, [], {}, {}, {}, {}
     for name in CORNERS:
         points = [operating(tbl, devices, name, step * (base + code), code) for code in range(CODES)]
+        g_16[name] = points[16].g
         measured = [measure(point.g, node[name]) for point in points]
         trims[name] = Trim(name, tuple(f0 for f0, _ in measured), tuple(q for _, q in measured))
         margins += [points[0].margins, points[-1].margins]
@@ -630,7 +674,8 @@ def trial(tbl: dict, devices: dict[str, Device], tail_at_16: float, c2_units: in
 
     return Sizing("schematic", choices, devices, tail_at_16, c2_units, base, iref_units, step, size, node, trims, margins, gains,
                   operating(tbl, devices, "tt", step * (base + 16)).g,
-                  operating(tbl, devices, "tt", step * (base + trims["tt"].code)).g, noise, thd)
+                  operating(tbl, devices, "tt", step * (base + trims["tt"].code)).g, noise, thd, compensation_size,
+                  compensation, g_16)
 
 
 def failures(sizing: Sizing, stage: str) -> list[tuple[str, str]]:
@@ -726,7 +771,11 @@ def size(choices: Choices = Choices(), stage: str = "schematic", folder: Path | 
 
     chosen = preferred(candidates)
     best = best_base(tbl, chosen.devices, chosen.tail_at_16, chosen.c2_units, choices.bases, choices, library, stage)
-    return replace(best, candidates=tuple(candidates), rejected=tuple(rejected))
+
+    # one OTA's noise for its own benches, of the kept sizing alone
+    ota_noise = {name: input_noise(tbl, best.devices, operating(tbl, best.devices, name, best.tail(16)).tail, name)
+                 for name in CORNERS}
+    return replace(best, candidates=tuple(candidates), rejected=tuple(rejected), ota_noise=ota_noise)
 
 
 def best_base(tbl: dict, devices: dict[str, Device], tail: float, c2_units: int, bases: tuple[int, ...],
@@ -788,6 +837,8 @@ def report(sizing: Sizing, command: str) -> str:
         ["C1 and C2 (MIM units alone, tt)", f"{tt.c1 * 1e12:.4f} pF, {tt.c2 * 1e12:.4f} pF"],
         ["across BP and LP with wiring and gates, tt", f"{tt.bp * 1e12:.4f} pF, {tt.lp * 1e12:.4f} pF"],
         ["HP per wire, tt", f"{tt.hp_wire * 1e15:.1f} fF"],
+        ["CM compensation per output wire", f"{COMPENSATION_UNITS} MIM units of {sizing.compensation_size:.3f} um"],
+        ["CM compensation per output wire, tt", f"{sizing.compensation['tt'] * 1e15:.1f} fF"],
     ]
     lines += _rst_table(values, ["quantity", "value"])
 
@@ -812,6 +863,12 @@ def report(sizing: Sizing, command: str) -> str:
              f"{sizing.noise[name] * 1e6:.1f} uVrms"] for name in sizing.trims]
     lines += _rst_table(rows, ["corner", "Q", "DC gain (lowest code)", "THD, 1 MHz, 100 mVpp",
                                "output noise, 10 kHz to 100 MHz"])
+
+    lines += ["One OTA at code 16", "~~~~~~~~~~~~~~~~~~", "",
+              "The noise is referred to the differential input of one pair and integrated from 10 kHz to 100 MHz.", ""]
+    rows = [[name, f"{sizing.g_16[name] * 1e6:.1f} uS", f"{sizing.ota_noise[name]['ota1'] * 1e6:.1f} uVrms",
+             f"{sizing.ota_noise[name]['ota2'] * 1e6:.1f} uVrms"] for name in sizing.trims]
+    lines += _rst_table(rows, ["corner", "G", "noise, one pair on 4 load units", "noise, two pairs on 8 load units"])
 
     lines += ["Margins", "~~~~~~~", ""]
     rows = [[margin.corner, f"{margin.code}", f"{1e3 * margin.tail_node:.0f}", f"{1e3 * margin.tail:.0f}",
@@ -841,11 +898,32 @@ def report(sizing: Sizing, command: str) -> str:
     return "\n".join(lines + [f"The {sizing.stage} sizing {state}.", ""])
 
 
+# KEPT SIZING
+def kept_text(sizing: Sizing, command: str) -> str:
+    """The sizing that the blocks are drawn from, in the form that tidegen.design.kept reads."""
+    lines = [f"# Generated by `{command}`. Do not edit.",
+             f"base = {sizing.base}",
+             f"tail_step_na = {sizing.step * 1e9:.3f}",
+             f"c1_pf = {sizing.nodes['tt'].c1 * 1e12:.4f}",
+             f"compensation_units = {COMPENSATION_UNITS}",
+             f"compensation_unit_um = {sizing.compensation_size:g}",
+             f"compensation_ff = {sizing.compensation['tt'] * 1e15:.2f}", "", "[g_us]"]
+    lines += [f"{name} = {value * 1e6:.2f}" for name, value in sizing.g_16.items()]
+    lines += ["", "[noise_uvrms]"]
+    lines += [f"{form}_{name} = {noise[form] * 1e6:.2f}" for form in ("ota1", "ota2") for name, noise in sizing.ota_noise.items()]
+    for role in ("pair", "tail", "load", "cmfb"):
+        device = sizing.devices[role]
+        lines += ["", f"[part.{role}]", f'model = "{device.model}"', f"width = {device.width:g}", f"length = {device.length:g}",
+                  f"fingers = {device.fingers}", f"units = {device.units}"]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m tidegen.design.sizing", description="Size the gm-C biquad.")
     parser.add_argument("--stage", choices=sorted(END_MARGIN), default="schematic")
     parser.add_argument("--tables", type=Path, help="folder of the gm/ID tables")
     parser.add_argument("--out", type=Path, help="write the report here as well")
+    parser.add_argument("--kept", type=Path, help="write the sizing that the blocks are drawn from here")
     options = parser.parse_args(argv)
 
     try:
@@ -853,10 +931,18 @@ def main(argv: list[str] | None = None) -> int:
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    text = report(sizing, "python -m tidegen.design.sizing" + (f" --stage {options.stage}" if options.stage != "schematic" else ""))
+    command = "python -m tidegen.design.sizing" + (f" --stage {options.stage}" if options.stage != "schematic" else "")
+    text = report(sizing, command)
     print(text)
     if options.out:
         options.out.write_text(text)
+
+    # A sizing that misses a limit is reported but never kept, so no block is drawn from it
+    if options.kept:
+        if sizing.failures:
+            print(f"sizing: {options.kept} is left as it was, since the sizing fails", file=sys.stderr)
+        else:
+            options.kept.write_text(kept_text(sizing, f"{command} --kept {options.kept}"))
     return 1 if sizing.failures else 0
 
 
