@@ -1,7 +1,7 @@
 Sizing of the biquad
 ====================
 
-Every size of the filter comes from ``tidegen.design.sizing``, which reads the gm/ID tables under views/gmid/ and the kit's MIM terms and prints the tables at the end of this note. ``make sizing`` writes them to doc/sizing_report.rst, and a test fails when that file no longer matches what the code prints.
+Every size of the filter comes from ``tidegen.design.sizing``, which reads the gm/ID tables under views/gmid/ and the kit's MIM terms and prints the tables at the end of this note. ``make sizing`` writes them to doc/sizing_report.rst, and writes the kept sizing that the blocks are drawn from (see Kept sizing below). A test fails when either file no longer matches what the code gives.
 
 The four OTAs are identical. One simple pair delivers G = gm/2 into a floating load, so the lowpass has Q = sqrt(C1/C2) and w0 = G / sqrt(C1 C2). The lcapy derivation in ``tidegen.design.formulas`` builds the four-OTA biquad from pairs, tails, loads and an ideal CM feedback, and its test shows w0 and Q equal to sqrt(G1 G3 G4 / (G2 C1 C2)) and sqrt(G1 G4 C1 / (G2 G3 C2)) with G = gm/2 ("MOSFET-C and gm-C filters", section "Universal biquad section with 4 OTAs").
 
@@ -28,19 +28,28 @@ gm/ID tables
    * - VGS
      - 0.2 to 1.3 V in 25 mV steps
 
-The kit bins its models by finger width. Two fingers of 4 um agree with the table within 0.5 %, while one finger of 8 um is 6 % (nfet) and 15 % (pfet) off in current, so the sizing draws every device in fingers of 3 to 5 um. ``tests/test_gmid.py`` keeps the 8 um case as a listed miss. The tables reproduce the starting point of the plan. ``load_table("nfet_01v8", corner).at(0.5, 0.9, id_w=15e-6 / 4)`` (4/0.5 um at 15 uA, VDS 0.9 V) gives gm/ID 13.92, 11.59 and 16.32 /V and VGS 0.730, 0.709 and 0.745 V at tt, ss_hot and ff_cold.
+The kit bins its models by finger width. Two fingers of 4 um agree with the table within 0.5 %, while one finger of 8 um is 6 % (nfet) and 15 % (pfet) off in current, so the sizing draws every device but the CMFB pair in fingers of 3 to 5 um. ``tests/test_gmid.py`` keeps the 8 um case as a listed miss. The tables reproduce the starting point of the plan. ``load_table("nfet_01v8", corner).at(0.5, 0.9, id_w=15e-6 / 4)`` (4/0.5 um at 15 uA, VDS 0.9 V) gives gm/ID 13.92, 11.59 and 16.32 /V and VGS 0.730, 0.709 and 0.745 V at tt, ss_hot and ff_cold.
 
 How the sizes are chosen
 ------------------------
 
-Tail units run at gm/ID 20 (L = 1 um) for a low saturation voltage. Loads are PMOS units of L = 1 um at gm/ID 14, which keeps the CMFB diode's VSG near 1 V so that the CMFB pairs stay saturated at 1.62 V. CMFB devices are single 3 um fingers of L = 1 um. One tail is 16 units, a load of OTA 3 and OTA 4 is 4 PMOS units and one of OTA 1 and OTA 2 is 8, and the CMFB diode is 1 or 2 units, so every mirror is drawn from identical units.
+Tail units run at gm/ID 20 (L = 1 um) for a low saturation voltage. Loads are PMOS units of L = 1 um at gm/ID 14, which keeps the CMFB diode's VSG near 1 V so that the CMFB pairs stay saturated at 1.62 V. One tail is 16 units, a load of OTA 3 and OTA 4 is 4 PMOS units and one of OTA 1 and OTA 2 is 8, and the CMFB diode is 1 or 2 units, so every mirror is drawn from identical units.
+
+The input pair and the CMFB pair are both drawn as the common-centroid pair "DABBAD/DBAABD", which has four units per device. The input pair's gate area is split over the four units, each of one or more fingers of 3 to 5 um (12 um² at L = 1 um gives four units of 3 um). A CMFB device comes out at 3 um of L = 1 um from gm/ID 15, and is drawn as four units of 0.75 um. These units are far narrower than the tables' fingers, so their current density is known only roughly. The CMFB margins and the CMFB gate capacitance are taken on the total width.
 
 The pair, the tail current and the capacitor ratio are searched together. Each candidate (tail current of 28 or 32 uA at code 16, pair length 0.5 or 1 um, gate area 12, 16 or 24 um² per device, C2 of 12 or 14 units against 6 of C1) is sized at three bases, and the report lists every candidate with its worst THD, noise and Q. A candidate must meet every limit below and keep the supply under 270 uA, so that the simulated total may differ from the table by 10 %. Of those, the lowest current that meets the 200 uVrms noise limit is kept, and where none does, the lowest current within 5 % of the lowest noise.
 
-* The pair comes out at L = 1 um, 12 um² per device (three units of 4/1 um per side), in moderate inversion. The THD row rules out L = 0.5 um. With the input pair of OTA 1 seeing the whole 100 mVpp input, every 0.5 um candidate reads −38.8 to −40.4 dB in the estimate, against a limit of −40 dB.
-* C2 is 14 units rather than the 12 of the plan. The HP pole, the drains and gates on each node and the wiring of the MIM array raise Q by about 6 % over sqrt(C1/C2), so with 12 units Q would sit at 0.80 in the estimate, above 0.7918 at ff_cold. With 14 units Q is 0.725 to 0.743.
-* The MIM unit is set so that tt lands at code 13.5. The capacitance across BP and LP counts the MIM units with the kit's area and edge terms, the wiring of the MIM array, the gates that each node drives, the drains on it, an allowance of 30 fF per wire for routing, and the 50 fF bench load on each output wire. The array's wiring is scaled with the unit's side and C2's unit count from the extraction of mim_c1c2 in ``signoff run signoff/primitives.toml`` at 94f350e (115.4 fF across C1, 172.3 fF across C2, and 84 fF and 96 fF from each wire to the dummies and substrate). The drain capacitance of the two-finger load units is taken per finger without the shared drain, which overstates it by about 30 % and so reads Q a little high.
+* The THD row rules out L = 0.5 um. With the input pair of OTA 1 seeing the whole 100 mVpp input, every 0.5 um candidate reads −38.8 to −40.5 dB in the estimate, against a limit of −40 dB. Only five candidates meet the THD row, all of L = 1 um: 12 um² per device at 28 and 32 uA with C2 of 12 or 14 units, and 16 um² at 32 uA with C2 of 12 units.
+* Before the CM compensation was counted, C2 was 14 units rather than the 12 of the plan, and the sizing kept 12 um² at 28 uA with Q of 0.725 to 0.743 (``make sizing`` at 72450c2). The compensation now raises Q beyond the window (see Status below).
+* The MIM unit is set so that tt lands at code 13.5. The capacitance across BP and LP counts the MIM units with the kit's area and edge terms, the wiring of the MIM array, the gates that each node drives, the drains on it, the CM compensation, an allowance of 30 fF per wire for routing, and the 50 fF bench load on each output wire. The array's wiring is scaled with the unit's side and C2's unit count from the extraction of mim_c1c2 in ``signoff run signoff/primitives.toml`` at 94f350e (115.4 fF across C1, 172.3 fF across C2, and 84 fF and 96 fF from each wire to the dummies and substrate). The drain capacitance of the two-finger load units is taken per finger without the shared drain, which overstates it by about 30 % and so reads Q a little high.
 * f0 and Q are read from the derived transfer function as the trim bench reads them, the −90° crossing and the gain there over the gain at 10 kHz. The lowpass with the grounded capacitance of HP has a constant numerator, so the crossing lies where the real part of the denominator vanishes.
+
+CM compensation
+---------------
+
+Each OTA has a MIM capacitor Cc from each output wire to the gate of its own PMOS CMFB diode (PG). In short schematic runs a 20 mV VCM step overshoots by 55 % to 115 % without Cc and by less than 8 % with about 100 fF per wire. Cc is two square MIM units of 4.85 um, the side on the 5 nm grid that gives 100.0 fF at tt with the kit's area and edge terms. It follows the MIM corner like C1 and C2.
+
+PG is an AC ground for the differential signal, so Cc loads each wire to ground once for every OTA that drives it. Each HP wire carries 2 Cc (OTA 1 and OTA 2), and each BP and LP wire carries Cc. At HP it lowers the pole that raises Q. Across BP and LP it adds the same half of Cc, a larger share of C1 than of C2, which raises Q too. The kit's MIM model (``sky130_fd_pr__cap_mim_m3_1`` in the combined models) is one capacitor between its two terminals and has no bottom-plate parasitic, so none is added.
 
 Trim and bias
 -------------
@@ -54,14 +63,16 @@ A VDS margin is the drain voltage left above max(2/(gm/ID), 4 kT/q), taken with 
 Distortion
 ----------
 
-Each pair's large-signal transfer comes from the table's ID(VGS) curve at its bias, fitted with a fifth-order polynomial in log ID, with the tail held fixed. In the node equations each OTA's current G·v is replaced by that transfer, and what it adds beyond G·v is carried to the output through the transimpedance of its node at each harmonic from 2 to 9. The node voltages are those of the linear filter at 1 MHz with 100 mVpp differential at the input. The IN and LP pairs of OTA 1 each see nearly the whole input, and their distortion cancels only in part. The estimate of −40.2 dB for the first sizing read 1.8 dB better than a transistor-level run of the same sizes (Design review findings, section Review of the sizing, S3), so the sizing asks for −43 dB. For the kept sizing a second reviewer's transistor-level run read −41.6 to −42.1 dB at ff_cold against the estimate's −43.1 dB, and within 0.3 dB at tt and ss_hot (section Second review of the sizing, T1).
+Each pair's large-signal transfer comes from the table's ID(VGS) curve at its bias, fitted with a fifth-order polynomial in log ID, with the tail held fixed. In the node equations each OTA's current G·v is replaced by that transfer, and what it adds beyond G·v is carried to the output through the transimpedance of its node at each harmonic from 2 to 9. The node voltages are those of the linear filter at 1 MHz with 100 mVpp differential at the input. The IN and LP pairs of OTA 1 each see nearly the whole input, and their distortion cancels only in part. The estimate of −40.2 dB for the first sizing read 1.8 dB better than a transistor-level run of the same sizes (Design review findings, section Review of the sizing, S3), so the sizing asks for −43 dB. For the sizing kept before the CM compensation (12 um² per device at 28 uA, C2 of 14 units) a second reviewer's transistor-level run read −41.6 to −42.1 dB at ff_cold against the estimate's −43.1 dB, and within 0.3 dB at tt and ss_hot (section Second review of the sizing, T1).
 
 Noise
 -----
 
 Each device's drain noise gm² S_vg(f) reaches its floating node as half a current, so it adds a quarter of its density to the differential current of its OTA. Tails and CMFB act on the common mode and are left out. The transimpedances from HP, BP and LP to the output come from the lcapy derivation, and the sum is integrated from 10 kHz to 100 MHz at each corner's trimmed code. The table's densities are joined on log-log axes between their five frequencies. The ideal-element test holds the transimpedances against ngspice's .noise within 2 %.
 
-The kept sizing misses the 200 uVrms stretch limit, at 207 to 248 uVrms. No candidate that meets the THD row also meets it: the 0.5 um pairs that reach 174 uVrms are too nonlinear, and the 1 um pairs give less gm per current, so less capacitance and more kT/C for the same f0.
+No candidate that meets the THD row also meets the 200 uVrms stretch limit. Those five read 235 to 264 uVrms at their worst corner, while the 0.5 um pairs that reach 177 uVrms are too nonlinear. The 1 um pairs give less gm per current, so less capacitance and more kT/C for the same f0.
+
+For the OTA benches the sizing also gives the noise of one OTA at code 16, referred to the differential input of one pair and integrated over the same band. The pair adds 2 S_vg of one device and the loads 2 S_vg (gm_load/gm_pair)². It is given for one pair on four load units per side (OTA 3 and OTA 4) and for two pairs on eight (OTA 1 and OTA 2).
 
 Checks against a second simulation
 ----------------------------------
@@ -88,6 +99,36 @@ Checks against a second simulation
      - a direct ngspice run of two 4 um fingers, within 0.5 %, and of the drain capacitance of one finger, within 2 %
      - tests/test_gmid.py
 
+Kept sizing
+-----------
+
+The blocks are drawn from the kept sizing, a TOML file written by ``python -m tidegen.design.sizing --kept views/sizing.toml`` and by ``make sizing``. It is written only when the sizing meets every limit, so no block is drawn from a failing one. Its first line names the command that wrote it, and the reader fails on a missing file, a missing key or a value that is not a positive number.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - value
+   * - base
+     - B of the DAC
+   * - tail_step_na
+     - tail current per code (nA)
+   * - c1_pf
+     - MIM units of C1 alone at tt (pF)
+   * - compensation_units, compensation_unit_um, compensation_ff
+     - MIM units of Cc per wire, their side (um), and Cc at tt (fF)
+   * - [g_us] tt, ss_hot, ff_cold
+     - G of one OTA at code 16 (uS)
+   * - [noise_uvrms] ota1_<corner>, ota2_<corner>
+     - noise of one OTA at code 16, one pair on four load units or two pairs on eight, referred to one pair's input (uVrms)
+   * - [part.pair], [part.tail], [part.load], [part.cmfb]
+     - model, W per finger (um), L (um), fingers and units per device as drawn
+
+Status
+------
+
+The schematic sizing now fails. The figures here and in the tables at the end are from ``make sizing`` at commit 71f52be, the first with the CM compensation counted. Every candidate misses Q or THD, and the search has no C2 count, base or tail current that meets both. The highest Q of the candidates that meet the THD row is 0.779 to 0.791 at C2 of 14 units and 0.842 to 0.854 at 12 units, against 0.768, which keeps 3 % to the limit of 0.7918. Cc adds 200 fF to each HP wire, which carries 502 fF at tt in the candidate below against 292 fF in the sizing kept before. The search falls back to the candidate with the fewest misses and the least distortion, 12 um² per device at 32 uA with C2 of 12 units, whose Q is 0.826 to 0.843. Its trim ends (6.0 % beyond f0 at ss_hot, 24.8 % below at ff_cold), half-steps (2.04 % at most), VDS margins, DC gain and THD are all inside their limits. The kept sizing is not rewritten until a sizing meets every limit.
+
 Not done yet
 ------------
 
@@ -95,7 +136,8 @@ Not done yet
 * The 30 fF per wire is an allowance for routing. The first extraction of the OTA replaces it.
 * The tail's current loss at its low VDS is interpolated between the table's curves at 0.1 and 0.2 V. A probe at VDS = 0.15 V found the interpolated current 5 % above a direct simulation, so the loss (5 % to 11 % here) is known only to a few percent.
 * The THD and noise estimates have not been held against a transistor-level bench of our own. Both reviews of the sizing ran circuits of their own.
-* The CM loop and the DAC are not sized here (review findings S1, S6 and S7).
+* Cc is the value from short schematic runs. The CM loop itself is not analysed here, and the DAC is not sized (review findings S1, S6 and S7).
+* The CMFB units of 0.75 um lie outside the tables' finger range, and their current has not been held against a direct simulation.
 
 Figures
 -------
