@@ -64,7 +64,11 @@ def test_kept_sizing_reads_back(sized, tmp_path):
     assert read.base == sized.base
     assert read.tail(16) == pytest.approx(sized.tail(16), rel=1e-6)
     assert read.c1 == pytest.approx(sized.nodes["tt"].c1, rel=1e-3)
-    assert read.compensation == pytest.approx(sized.compensation["tt"], rel=1e-4)
+    for pairs, form in ((1, "ota1"), (2, "ota2")):
+        assert read.compensation_for(pairs) == (sizing.COMPENSATION_UNITS, sized.compensation_size[form],
+                                                pytest.approx(sized.compensation["tt"][form], rel=1e-4))
+        for name in CORNERS:
+            assert read.output[f"{form}_{name}"] == pytest.approx(sized.ota_output[name][form], rel=1e-4)
     assert read.g == pytest.approx(sized.g_16, rel=1e-4)
     assert read.g["tt"] == pytest.approx(sized.g, rel=1e-4)
     assert read.noise["ota2_ss_hot"] == pytest.approx(sized.ota_noise["ss_hot"]["ota2"], rel=1e-4)
@@ -98,15 +102,17 @@ def test_cmfb_keeps_its_width_in_four_units(tail):
 
 
 # CM COMPENSATION
-def test_compensation_unit_gives_100ff_at_tt(library):
+@pytest.mark.parametrize("form, target", [("ota1", 100e-15), ("ota2", 50e-15)])
+def test_compensation_unit_lands_nearest_its_target(library, form, target):
     terms = mim_terms(library, "tt")
-    size = sizing.compensation_unit(terms)
+    assert sizing.COMPENSATION[form] == target
+    size = sizing.compensation_unit(terms, target)
     assert size >= 2.0
     assert round(size / 0.005) * 0.005 == pytest.approx(size, abs=1e-9)
-    assert 2 * mim_capacitance(terms, size, size) == pytest.approx(100e-15, rel=0.005)
+    assert 2 * mim_capacitance(terms, size, size) == pytest.approx(target, rel=0.005)
     # a 5 nm step either way lands further from the target
     for other in (size - 0.005, size + 0.005):
-        assert abs(2 * mim_capacitance(terms, other, other) - 100e-15) > abs(2 * mim_capacitance(terms, size, size) - 100e-15)
+        assert abs(2 * mim_capacitance(terms, other, other) - target) > abs(2 * mim_capacitance(terms, size, size) - target)
 
 
 def test_compensation_unit_stays_at_2um(library):
@@ -114,21 +120,77 @@ def test_compensation_unit_stays_at_2um(library):
 
 
 def test_sizing_compensation_follows_the_mim_corner(sized, library):
-    size = sized.compensation_size
-    for name in CORNERS:
-        assert sized.compensation[name] == pytest.approx(2 * mim_capacitance(mim_terms(library, name), size, size))
-    assert sized.compensation["ss_hot"] > sized.compensation["tt"] > sized.compensation["ff_cold"]
+    for form in sizing.FORMS:
+        size = sized.compensation_size[form]
+        for name in CORNERS:
+            assert sized.compensation[name][form] == pytest.approx(2 * mim_capacitance(mim_terms(library, name), size, size))
+        assert sized.compensation["ss_hot"][form] > sized.compensation["tt"][form] > sized.compensation["ff_cold"][form]
+    assert sized.compensation_size["ota2"] < sized.compensation_size["ota1"]
 
 
-def test_compensation_loads_hp_twice(sized):
-    """OTA 1 and OTA 2 each put Cc on every wire of HP, and one OTA drives BP and LP."""
+@pytest.mark.parametrize("values", [{"ota1": 100e-15, "ota2": 30e-15}, {"ota1": 30e-15, "ota2": 100e-15}])
+def test_compensation_loads_hp_twice_with_the_two_pair_form(sized, values):
+    """OTA 1 and OTA 2 (two pairs) each put their Cc on every wire of HP, and one OTA of one pair drives BP and LP."""
     tables = sizing.tables()
     tail = sized.tail(sizing.TT_CODE)
-    bare = sizing.wire_capacitance(tables, sized.devices, "tt", tail, sized.choices, 0.0)
-    loaded = sizing.wire_capacitance(tables, sized.devices, "tt", tail, sized.choices, 100e-15)
-    assert {name: loaded[name] - bare[name] for name in bare} == pytest.approx({"HP": 200e-15, "BP": 100e-15, "LP": 100e-15})
+    bare = sizing.wire_capacitance(tables, sized.devices, "tt", tail, sized.choices, {"ota1": 0.0, "ota2": 0.0})
+    loaded = sizing.wire_capacitance(tables, sized.devices, "tt", tail, sized.choices, values)
+    assert {name: loaded[name] - bare[name] for name in bare} == pytest.approx(
+        {"HP": 2 * values["ota2"], "BP": values["ota1"], "LP": values["ota1"]})
     assert sized.nodes["tt"].hp_wire == pytest.approx(
         sizing.wire_capacitance(tables, sized.devices, "tt", tail, sized.choices, sized.compensation["tt"])["HP"])
+
+
+def test_missing_form_of_compensation_fails(sized):
+    with pytest.raises(KeyError, match="ota2"):
+        sizing.wire_capacitance(sizing.tables(), sized.devices, "tt", sized.tail(16), sized.choices, {"ota1": 100e-15})
+
+
+# OUTPUT CAPACITANCE OF ONE OTA
+def test_output_capacitance_sums_the_otas_own_terms(sized):
+    """Cc, one drain per pair, the loads of four units per pair, the CMFB gate and the routing allowance."""
+    tables = sizing.tables()
+    nfet, pfet = tables["nfet_01v8", "tt"], tables["pfet_01v8", "tt"]
+    tail = sized.tail(16)
+    pair = sizing.tail_node(nfet, sized.devices["pair"], tail / 2)
+    sense = sizing.tail_node(nfet, sized.devices["cmfb"], tail / 16)
+    vds = CORNERS["tt"].vdd - sizing.VCM
+    for form, pairs in sizing.FORMS.items():
+        load = sizing.bias(pfet, replace(sized.devices["load"], units=4 * pairs), pairs * tail / 2, vds=vds)
+        expected = 60e-15 + pairs * pair.cdd + load.cdd + sense.cgg + sizing.WIRE_ALLOWANCE
+        assert sizing.output_capacitance(tables, sized.devices, "tt", tail, form, 60e-15) == pytest.approx(expected, rel=1e-12)
+
+
+def test_output_capacitance_agrees_with_the_wires(sized):
+    """Less the gates that each node drives and its one routing allowance, HP holds the output of two OTA 2 forms and
+    BP the output of one OTA 1 form."""
+    tables = sizing.tables()
+    tail = sized.tail(sizing.TT_CODE)
+    values = {"ota1": 100e-15, "ota2": 50e-15}
+    gate = sizing.tail_node(tables["nfet_01v8", "tt"], sized.devices["pair"], tail / 2).cgg
+    wires = sizing.wire_capacitance(tables, sized.devices, "tt", tail, sized.choices, values)
+    own = {form: sizing.output_capacitance(tables, sized.devices, "tt", tail, form, values[form], allowance=0.0)
+           for form in sizing.FORMS}
+    assert wires["HP"] - 2 * gate - sizing.WIRE_ALLOWANCE == pytest.approx(2 * own["ota2"], rel=1e-12)
+    assert wires["BP"] - 2 * gate - sizing.WIRE_ALLOWANCE == pytest.approx(own["ota1"], rel=1e-12)
+    assert wires["LP"] - gate - sizing.WIRE_ALLOWANCE - sizing.BENCH_LOAD == pytest.approx(own["ota1"], rel=1e-12)
+
+
+def test_output_capacitance_of_the_sizing(sized):
+    """Each corner's figure at code 16 with that corner's Cc, the two-pair form above the one-pair form less its smaller
+    Cc."""
+    tables = sizing.tables()
+    for name in CORNERS:
+        for form in sizing.FORMS:
+            assert sized.ota_output[name][form] == pytest.approx(sizing.output_capacitance(
+                tables, sized.devices, name, sized.tail(16), form, sized.compensation[name][form]))
+        extra = sized.ota_output[name]["ota2"] - sized.compensation[name]["ota2"]
+        assert extra > sized.ota_output[name]["ota1"] - sized.compensation[name]["ota1"]
+
+
+def test_output_capacitance_of_an_unknown_form_fails(sized):
+    with pytest.raises(ValueError, match="form 'ota3'"):
+        sizing.output_capacitance(sizing.tables(), sized.devices, "tt", sized.tail(16), "ota3", 100e-15)
 
 
 # G = gm/2, AGAINST A SECOND SIMULATION

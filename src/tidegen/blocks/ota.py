@@ -91,6 +91,7 @@ class Ota(Block):
     @cached_property
     def cells(self) -> dict[str, object]:
         cmfb_tail = CMFB_TAIL_UNITS[self.pairs]
+        compensation = self.sizing.compensation_for(self.pairs)
         if self.pairs == 1:
             tails = self._array("tail", "tails", ratios=(BIAS_UNITS, TAIL_UNITS, cmfb_tail, cmfb_tail), rows=3)
         else:
@@ -101,8 +102,8 @@ class Ota(Block):
             "cmfb": self._pair("cmfb", "cmfb", CMFB_PATTERN),
             "loads": self._array("load", "loads", ratios=(DIODE_UNITS[self.pairs], LOAD_UNITS * self.pairs, LOAD_UNITS * self.pairs),
                                  rows=3 if self.pairs == 1 else 2),
-            "compensation": MimArray(name=f"{self.name}_cc", ratios=(1, 1), units=self.sizing.compensation_units,
-                                     unit_size=um(self.sizing.compensation_size), pin_layers=_pins(("P1", "N1", "P2", "N2", "DUM"))),
+            "compensation": MimArray(name=f"{self.name}_cc", ratios=(1, 1), units=compensation.units,
+                                     unit_size=um(compensation.size), pin_layers=_pins(("P1", "N1", "P2", "N2", "DUM"))),
         }
         if self.pairs == 2:
             cells["cmfb_tails"] = self._array("tail", "cmfb_tails", ratios=(cmfb_tail, cmfb_tail), diode=False,

@@ -4,12 +4,14 @@ import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 from tidegen.design.corners import CORNERS
 
 FILE = Path(__file__).resolve().parents[3] / "views" / "sizing.toml"
 ROLES = ("pair", "tail", "load", "cmfb")
 FORMS = ("ota1", "ota2")    # one pair on four load units per side, two pairs on eight
+PAIRS = {1: "ota1", 2: "ota2"}
 MODELS = ("nfet_01v8", "pfet_01v8")
 
 
@@ -26,6 +28,12 @@ class Part:
     units: int
 
 
+class Compensation(NamedTuple):
+    units: int              # square MIM units per output wire
+    size: float             # um, side of one unit
+    capacitance: float      # F per output wire, tt
+
+
 @dataclass(frozen=True)
 class Kept:
     """The sizing that the blocks are drawn from, as `python -m tidegen.design.sizing --kept` wrote it."""
@@ -33,15 +41,20 @@ class Kept:
     parts: dict[str, Part]
     base: int
     tail_step: float        # A of one tail per code
-    compensation_units: int
-    compensation_size: float        # um, MIM unit of the CM compensation capacitor
-    compensation: float     # F per output wire, tt
+    compensation: dict[str, Compensation]  # CM compensation capacitor by form
     c1: float               # F, MIM units of C1 alone, tt
     g: dict[str, float]     # S of one OTA at code 16, by corner
     noise: dict[str, float]         # Vrms at one pair's input, code 16, by form and corner (ota1_tt)
+    output: dict[str, float]        # F on one output wire from the OTA and its routing, code 16, by form and corner
 
     def tail(self, code: int) -> float:
         return self.tail_step * (self.base + code)
+
+    def compensation_for(self, pairs: int) -> Compensation:
+        """The CM compensation capacitor of an OTA with one or two input pairs."""
+        if pairs not in PAIRS:
+            raise KeptError(f"an OTA has 1 or 2 input pairs, not {pairs!r}")
+        return self.compensation[PAIRS[pairs]]
 
 
 # VALUES
@@ -78,20 +91,27 @@ def _part(data: dict, role: str) -> Part:
                 _count(table, "fingers", where), _count(table, "units", where))
 
 
+def _compensation(data: dict, form: str) -> Compensation:
+    where = "compensation."
+    table = _table(data, "compensation", tuple(f"{name}_{key}" for name in FORMS for key in ("units", "unit_um", "ff")))
+    return Compensation(_count(table, f"{form}_units", where), _number(table, f"{form}_unit_um", where),
+                        _number(table, f"{form}_ff", where) * 1e-15)
+
+
 def read(path: Path = FILE) -> Kept:
     try:
         data = tomllib.loads(Path(path).read_text())
         g = _table(data, "g_us", tuple(CORNERS))
-        noise_names = tuple(f"{form}_{corner}" for form in FORMS for corner in CORNERS)
-        noise = _table(data, "noise_uvrms", noise_names)
+        names = tuple(f"{form}_{corner}" for form in FORMS for corner in CORNERS)
+        noise = _table(data, "noise_uvrms", names)
+        output = _table(data, "output_ff", names)
         return Kept(parts={role: _part(data, role) for role in ROLES},
                     base=_count(data, "base", ""),
                     tail_step=_number(data, "tail_step_na", "") * 1e-9,
-                    compensation_units=_count(data, "compensation_units", ""),
-                    compensation_size=_number(data, "compensation_unit_um", ""),
-                    compensation=_number(data, "compensation_ff", "") * 1e-15,
+                    compensation={form: _compensation(data, form) for form in FORMS},
                     c1=_number(data, "c1_pf", "") * 1e-12,
                     g={corner: _number(g, corner, "g_us.") * 1e-6 for corner in CORNERS},
-                    noise={name: _number(noise, name, "noise_uvrms.") * 1e-6 for name in noise_names})
+                    noise={name: _number(noise, name, "noise_uvrms.") * 1e-6 for name in names},
+                    output={name: _number(output, name, "output_ff.") * 1e-15 for name in names})
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise KeptError(f"{path}: the kept sizing can't be read ({type(error).__name__}: {error})") from None

@@ -42,7 +42,7 @@ SCREEN_BASES = (12, 16, 20)
 BASES = range(12, 21)
 TT_CODE = 13.5              # tt is centred between codes 13 and 14
 C1_UNITS = 6
-C2_UNITS = (12, 14)         # Q = sqrt(C1/C2) with four equal OTAs, before the parasitics raise it
+C2_UNITS = (12, 14, 16, 18)  # Q = sqrt(C1/C2) with four equal OTAs, before the parasitics raise it
 PAIR_AREAS = (12.0, 16.0, 24.0)  # um2 of gate per device, for flicker noise (R9)
 PAIR_LENGTHS = (0.5, 1.0)   # at 2 um the pair's VGS leaves the tail node under 0.1 V
 MIN_GAIN = 34.0             # twice the 17 V/V that the passband row needs
@@ -50,8 +50,11 @@ TAIL_LENGTH, TAIL_GM_ID = 1.0, 20.0
 LOAD_LENGTH, LOAD_GM_ID = 1.0, 14.0
 CMFB_LENGTH, CMFB_GM_ID = 1.0, 15.0
 WIRE_ALLOWANCE = 30e-15     # F per wire for drains and routing, until extraction replaces it
-COMPENSATION = 100e-15      # F from each output wire to its own OTA's PG, CM loop compensation
+# F from each output wire to its own OTA's PG, by form: one pair (OTA 3 and OTA 4) or two pairs (OTA 1 and OTA 2).
+# Two two-pair OTAs share each HP wire, and 50 fF each held the CM overshoot of that node to 2.3 % to 5.4 %.
+COMPENSATION = {"ota1": 100e-15, "ota2": 50e-15}
 COMPENSATION_UNITS = 2      # square MIM units per wire
+FORMS = {"ota1": 1, "ota2": 2}      # input pairs per form
 DRAWN_UNITS = 4             # units per device of the pair pattern DABBAD/DBAABD, used for the input and CMFB pairs
 MARGIN_MIN = 0.0            # V of VDS above saturation
 WIDTH_GRID = 0.05           # um
@@ -388,34 +391,49 @@ class Nodes:
     hp_wire: float
 
 
-def compensation_unit(terms: MimTerms, target: float = COMPENSATION, units: int = COMPENSATION_UNITS) -> float:
+def compensation_unit(terms: MimTerms, target: float, units: int = COMPENSATION_UNITS) -> float:
     """The side (um) of the square MIM unit of which `units` give `target`, to the 5 nm grid and at least 2 um."""
     side = math.sqrt(target / units / terms.area) - terms.edge
     return max(2.0, round(round(side / 0.005) * 0.005, 3))
 
 
-def wire_capacitance(tbl: dict, devices: dict[str, Device], corner: str, tail: float, choices: Choices,
-                     compensation: float) -> dict[str, float]:
-    """Grounded capacitance of one wire of HP, BP and LP, before the MIM array: the gates that each node drives, the
-    drains on it, the CM compensation of every OTA that drives it and an allowance for routing.
+def own_capacitance(tbl: dict, devices: dict[str, Device], corner: str, tail: float, form: str,
+                    compensation: float) -> float:
+    """What one OTA of a form puts on one of its output wires: its compensation capacitor, the drains of its pairs and
+    loads, and the CMFB gate that senses the wire.
 
-    The compensation capacitor runs from each output wire to its own OTA's PG, which the differential signal sees
-    as ground, so it counts once per driving OTA.
+    The compensation capacitor runs to the OTA's own PG, which the differential signal sees as ground.
     """
+    if form not in FORMS:
+        raise ValueError(f"form {form!r} is not one of {', '.join(FORMS)}")
     nfet, pfet = tbl["nfet_01v8", corner], tbl["pfet_01v8", corner]
-    vdd = CORNERS[corner].vdd
+    pairs = FORMS[form]
     pair = tail_node(nfet, devices["pair"], tail / 2)
-    sense = tail_node(nfet, devices["cmfb"], tail / 16).cgg
-    single = bias(pfet, replace(devices["load"], units=4), tail / 2, vds=vdd - VCM)
-    double = bias(pfet, replace(devices["load"], units=8), tail, vds=vdd - VCM)
+    sense = tail_node(nfet, devices["cmfb"], tail / 16)
+    load = bias(pfet, replace(devices["load"], units=4 * pairs), pairs * tail / 2, vds=CORNERS[corner].vdd - VCM)
+    return compensation + pairs * pair.cdd + load.cdd + sense.cgg
+
+
+def output_capacitance(tbl: dict, devices: dict[str, Device], corner: str, tail: float, form: str, compensation: float,
+                       allowance: float = WIRE_ALLOWANCE) -> float:
+    """Grounded capacitance of one output wire from the OTA itself and its routing, for the OTA's own benches."""
+    return own_capacitance(tbl, devices, corner, tail, form, compensation) + allowance
+
+
+def wire_capacitance(tbl: dict, devices: dict[str, Device], corner: str, tail: float, choices: Choices,
+                     compensation: dict[str, float]) -> dict[str, float]:
+    """Grounded capacitance of one wire of HP, BP and LP, before the MIM array: what every OTA that drives the node
+    puts on it, the gates that the node drives and an allowance for routing. `compensation` holds Cc per wire by form."""
+    gate = tail_node(tbl["nfet_01v8", corner], devices["pair"], tail / 2).cgg
+    own = {form: own_capacitance(tbl, devices, corner, tail, form, compensation[form]) for form in FORMS}
     allowance = choices.wire_allowance
     return {
-        # pairs of OTA 3 and OTA 2, CMFB of OTA 1 and OTA 2, the four pairs, two loads and compensation of OTA 1 and OTA 2
-        "HP": 2 * pair.cgg + 2 * sense + 4 * pair.cdd + 2 * double.cdd + 2 * compensation + allowance,
-        # pairs of OTA 4 and OTA 2, CMFB of OTA 3, the pair, load and compensation of OTA 3
-        "BP": 2 * pair.cgg + sense + pair.cdd + single.cdd + compensation + allowance,
-        # pair of OTA 1, CMFB of OTA 4, the pair, load and compensation of OTA 4, the bench
-        "LP": pair.cgg + sense + pair.cdd + single.cdd + compensation + allowance + BENCH_LOAD,
+        # OTA 1 and OTA 2, and the pairs of OTA 3 and OTA 2
+        "HP": 2 * own["ota2"] + 2 * gate + allowance,
+        # OTA 3, and the pairs of OTA 4 and OTA 2
+        "BP": own["ota1"] + 2 * gate + allowance,
+        # OTA 4, the pair of OTA 1 and the bench
+        "LP": own["ota1"] + gate + allowance + BENCH_LOAD,
     }
 
 
@@ -596,14 +614,15 @@ class Sizing:
     g_trimmed: float            # S at tt, trimmed code
     noise: dict[str, float]     # Vrms at each corner's trimmed code
     thd: dict[str, float]       # dB at each corner's trimmed code
-    compensation_size: float    # um, MIM unit of the CM compensation
-    compensation: dict[str, float]      # F per output wire and OTA, by corner
+    compensation_size: dict[str, float]     # um, MIM unit of the CM compensation, by form
+    compensation: dict[str, dict[str, float]]   # F per output wire and OTA, by corner and form
     g_16: dict[str, float]      # S of one OTA at code 16, by corner
     failures: tuple[str, ...] = field(default=())
     missed: tuple[str, ...] = field(default=())    # short names of the failures
     candidates: tuple["Sizing", ...] = field(default=(), repr=False)
     rejected: tuple[tuple[Device, float, str], ...] = field(default=(), repr=False)   # pair, tail and why
     ota_noise: dict[str, dict[str, float]] = field(default_factory=dict)    # Vrms at one pair's input, code 16, by corner
+    ota_output: dict[str, dict[str, float]] = field(default_factory=dict)   # F on one output wire, code 16, by corner
 
     def tail(self, code: float) -> float:
         return self.step * (self.base + code)
@@ -650,9 +669,9 @@ def trial(tbl: dict, devices: dict[str, Device], tail_at_16: float, c2_units: in
     step = 4 * IREF / iref_units
 
     terms = {name: mim_terms(library, name) for name in CORNERS}
-    compensation_size = compensation_unit(terms["tt"])
-    compensation = {name: COMPENSATION_UNITS * mim_capacitance(terms[name], compensation_size, compensation_size)
-                    for name in CORNERS}
+    compensation_size = {form: compensation_unit(terms["tt"], target) for form, target in COMPENSATION.items()}
+    compensation = {name: {form: COMPENSATION_UNITS * mim_capacitance(terms[name], side, side)
+                           for form, side in compensation_size.items()} for name in CORNERS}
     wires = {name: wire_capacitance(tbl, devices, name, step * (base + TT_CODE), choices, compensation[name])
              for name in CORNERS}
     centre = operating(tbl, devices, "tt", step * (base + TT_CODE))
@@ -772,10 +791,12 @@ def size(choices: Choices = Choices(), stage: str = "schematic", folder: Path | 
     chosen = preferred(candidates)
     best = best_base(tbl, chosen.devices, chosen.tail_at_16, chosen.c2_units, choices.bases, choices, library, stage)
 
-    # one OTA's noise for its own benches, of the kept sizing alone
+    # one OTA's noise and output capacitance for its own benches, of the kept sizing alone
     ota_noise = {name: input_noise(tbl, best.devices, operating(tbl, best.devices, name, best.tail(16)).tail, name)
                  for name in CORNERS}
-    return replace(best, candidates=tuple(candidates), rejected=tuple(rejected), ota_noise=ota_noise)
+    ota_output = {name: {form: output_capacitance(tbl, best.devices, name, best.tail(16), form, best.compensation[name][form],
+                                                  choices.wire_allowance) for form in FORMS} for name in CORNERS}
+    return replace(best, candidates=tuple(candidates), rejected=tuple(rejected), ota_noise=ota_noise, ota_output=ota_output)
 
 
 def best_base(tbl: dict, devices: dict[str, Device], tail: float, c2_units: int, bases: tuple[int, ...],
@@ -837,9 +858,11 @@ def report(sizing: Sizing, command: str) -> str:
         ["C1 and C2 (MIM units alone, tt)", f"{tt.c1 * 1e12:.4f} pF, {tt.c2 * 1e12:.4f} pF"],
         ["across BP and LP with wiring and gates, tt", f"{tt.bp * 1e12:.4f} pF, {tt.lp * 1e12:.4f} pF"],
         ["HP per wire, tt", f"{tt.hp_wire * 1e15:.1f} fF"],
-        ["CM compensation per output wire", f"{COMPENSATION_UNITS} MIM units of {sizing.compensation_size:.3f} um"],
-        ["CM compensation per output wire, tt", f"{sizing.compensation['tt'] * 1e15:.1f} fF"],
     ]
+    for form, label in (("ota1", "one pair (OTA 3 and OTA 4)"), ("ota2", "two pairs (OTA 1 and OTA 2)")):
+        values.append([f"CM compensation per output wire, {label}",
+                       f"{COMPENSATION_UNITS} MIM units of {sizing.compensation_size[form]:.3f} um, "
+                       f"{sizing.compensation['tt'][form] * 1e15:.1f} fF at tt"])
     lines += _rst_table(values, ["quantity", "value"])
 
     lines += ["Devices", "~~~~~~~", ""]
@@ -865,10 +888,13 @@ def report(sizing: Sizing, command: str) -> str:
                                "output noise, 10 kHz to 100 MHz"])
 
     lines += ["One OTA at code 16", "~~~~~~~~~~~~~~~~~~", "",
-              "The noise is referred to the differential input of one pair and integrated from 10 kHz to 100 MHz.", ""]
-    rows = [[name, f"{sizing.g_16[name] * 1e6:.1f} uS", f"{sizing.ota_noise[name]['ota1'] * 1e6:.1f} uVrms",
-             f"{sizing.ota_noise[name]['ota2'] * 1e6:.1f} uVrms"] for name in sizing.trims]
-    lines += _rst_table(rows, ["corner", "G", "noise, one pair on 4 load units", "noise, two pairs on 8 load units"])
+              "The noise is referred to the differential input of one pair and integrated from 10 kHz to 100 MHz. The "
+              "output capacitance is that of one output wire from the OTA itself and the routing allowance.", ""]
+    rows = [[name, f"{sizing.g_16[name] * 1e6:.1f} uS",
+             *[f"{sizing.ota_noise[name][form] * 1e6:.1f} uVrms" for form in FORMS],
+             *[f"{sizing.ota_output[name][form] * 1e15:.1f} fF" for form in FORMS]] for name in sizing.trims]
+    lines += _rst_table(rows, ["corner", "G", "noise, one pair on 4 load units", "noise, two pairs on 8 load units",
+                               "output C, one pair", "output C, two pairs"])
 
     lines += ["Margins", "~~~~~~~", ""]
     rows = [[margin.corner, f"{margin.code}", f"{1e3 * margin.tail_node:.0f}", f"{1e3 * margin.tail:.0f}",
@@ -904,13 +930,16 @@ def kept_text(sizing: Sizing, command: str) -> str:
     lines = [f"# Generated by `{command}`. Do not edit.",
              f"base = {sizing.base}",
              f"tail_step_na = {sizing.step * 1e9:.3f}",
-             f"c1_pf = {sizing.nodes['tt'].c1 * 1e12:.4f}",
-             f"compensation_units = {COMPENSATION_UNITS}",
-             f"compensation_unit_um = {sizing.compensation_size:g}",
-             f"compensation_ff = {sizing.compensation['tt'] * 1e15:.2f}", "", "[g_us]"]
+             f"c1_pf = {sizing.nodes['tt'].c1 * 1e12:.4f}", "", "[compensation]"]
+    for form in FORMS:
+        lines += [f"{form}_units = {COMPENSATION_UNITS}", f"{form}_unit_um = {sizing.compensation_size[form]:g}",
+                  f"{form}_ff = {sizing.compensation['tt'][form] * 1e15:.2f}"]
+    lines += ["", "[g_us]"]
     lines += [f"{name} = {value * 1e6:.2f}" for name, value in sizing.g_16.items()]
     lines += ["", "[noise_uvrms]"]
-    lines += [f"{form}_{name} = {noise[form] * 1e6:.2f}" for form in ("ota1", "ota2") for name, noise in sizing.ota_noise.items()]
+    lines += [f"{form}_{name} = {noise[form] * 1e6:.2f}" for form in FORMS for name, noise in sizing.ota_noise.items()]
+    lines += ["", "[output_ff]"]
+    lines += [f"{form}_{name} = {output[form] * 1e15:.2f}" for form in FORMS for name, output in sizing.ota_output.items()]
     for role in ("pair", "tail", "load", "cmfb"):
         device = sizing.devices[role]
         lines += ["", f"[part.{role}]", f'model = "{device.model}"', f"width = {device.width:g}", f"length = {device.length:g}",

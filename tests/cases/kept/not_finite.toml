@@ -1,9 +1,14 @@
 base = 15
 tail_step_na = 909.091
 c1_pf = 0.8660
-compensation_units = 2
-compensation_unit_um = 4.85
-compensation_ff = nan
+
+[compensation]
+ota1_units = 2
+ota1_unit_um = 4.85
+ota1_ff = nan
+ota2_units = 2
+ota2_unit_um = 3.385
+ota2_ff = 49.98
 
 [g_us]
 tt = 107.30
@@ -17,6 +22,14 @@ ota1_ff_cold = 174.30
 ota2_tt = 298.20
 ota2_ss_hot = 375.10
 ota2_ff_cold = 246.40
+
+[output_ff]
+ota1_tt = 173.07
+ota1_ss_hot = 191.45
+ota1_ff_cold = 156.56
+ota2_tt = 150.17
+ota2_ss_hot = 164.77
+ota2_ff_cold = 137.29
 
 [part.pair]
 model = "nfet_01v8"
