@@ -37,19 +37,54 @@ Tail units run at gm/ID 20 (L = 1 um) for a low saturation voltage. Loads are PM
 
 The input pair and the CMFB pair are both drawn as the common-centroid pair "DABBAD/DBAABD", which has four units per device. The input pair's gate area is split over the four units, each of one or more fingers of 3 to 5 um (12 um² at L = 1 um gives four units of 3 um). A CMFB device comes out at 3 um of L = 1 um from gm/ID 15, and is drawn as four units of 0.75 um. These units are far narrower than the tables' fingers, so their current density is known only roughly. The CMFB margins and the CMFB gate capacitance are taken on the total width.
 
-The pair, the tail current and the capacitor ratio are searched together. Each candidate (tail current of 28 or 32 uA at code 16, pair length 0.5 or 1 um, gate area 12, 16 or 24 um² per device, C2 of 12 or 14 units against 6 of C1) is sized at three bases, and the report lists every candidate with its worst THD, noise and Q. A candidate must meet every limit below and keep the supply under 270 uA, so that the simulated total may differ from the table by 10 %. Of those, the lowest current that meets the 200 uVrms noise limit is kept, and where none does, the lowest current within 5 % of the lowest noise.
+The pair, the tail current and the capacitor ratio are searched together. Each candidate (tail current of 28 or 32 uA at code 16, pair length 0.5 or 1 um, gate area 12, 16 or 24 um² per device, C2 of 12, 14, 16 or 18 units against 6 of C1) is sized at three bases, and the report lists every candidate with its worst THD, noise and Q. A candidate must meet every limit below and keep the supply under 270 uA, so that the simulated total may differ from the table by 10 %. Of those, the lowest current that meets the 200 uVrms noise limit is kept, and where none does, the lowest current within 5 % of the lowest noise.
 
-* The THD row rules out L = 0.5 um. With the input pair of OTA 1 seeing the whole 100 mVpp input, every 0.5 um candidate reads −38.8 to −40.5 dB in the estimate, against a limit of −40 dB. Only five candidates meet the THD row, all of L = 1 um: 12 um² per device at 28 and 32 uA with C2 of 12 or 14 units, and 16 um² at 32 uA with C2 of 12 units.
-* Before the CM compensation was counted, C2 was 14 units rather than the 12 of the plan, and the sizing kept 12 um² at 28 uA with Q of 0.725 to 0.743 (``make sizing`` at 72450c2). The compensation now raises Q beyond the window (see Status below).
+* The THD row rules out L = 0.5 um. With the input pair of OTA 1 seeing the whole 100 mVpp input, every 0.5 um candidate reads −38.1 to −40.5 dB in the estimate, against a limit of −40 dB. Seven candidates meet the THD row, all of L = 1 um: 12 um² per device at 28 uA with C2 of 12 or 14 units, at 32 uA with C2 of 12 to 18 units, and 16 um² at 32 uA with C2 of 12 units.
+* The CM compensation raises Q, and a larger C2 brings it back. Of the seven, those with C2 of 12 units and the one at 28 uA with 14 units read Q above 0.768. The three at 32 uA with C2 of 14, 16 and 18 units meet every limit.
+* Before the CM compensation was counted, the sizing kept 12 um² at 28 uA with C2 of 14 units and Q of 0.725 to 0.743 (``make sizing`` at 72450c2). With 100 fF per wire from every OTA, no candidate met both Q and THD (``make sizing`` at 71f52be).
 * The MIM unit is set so that tt lands at code 13.5. The capacitance across BP and LP counts the MIM units with the kit's area and edge terms, the wiring of the MIM array, the gates that each node drives, the drains on it, the CM compensation, an allowance of 30 fF per wire for routing, and the 50 fF bench load on each output wire. The array's wiring is scaled with the unit's side and C2's unit count from the extraction of mim_c1c2 in ``signoff run signoff/primitives.toml`` at 94f350e (115.4 fF across C1, 172.3 fF across C2, and 84 fF and 96 fF from each wire to the dummies and substrate). The drain capacitance of the two-finger load units is taken per finger without the shared drain, which overstates it by about 30 % and so reads Q a little high.
 * f0 and Q are read from the derived transfer function as the trim bench reads them, the −90° crossing and the gain there over the gain at 10 kHz. The lowpass with the grounded capacitance of HP has a constant numerator, so the crossing lies where the real part of the denominator vanishes.
 
 CM compensation
 ---------------
 
-Each OTA has a MIM capacitor Cc from each output wire to the gate of its own PMOS CMFB diode (PG). In short schematic runs a 20 mV VCM step overshoots by 55 % to 115 % without Cc and by less than 8 % with about 100 fF per wire. Cc is two square MIM units of 4.85 um, the side on the 5 nm grid that gives 100.0 fF at tt with the kit's area and edge terms. It follows the MIM corner like C1 and C2.
+Each OTA has a MIM capacitor Cc from each output wire to the gate of its own PMOS CMFB diode (PG). PG is an AC ground for the differential signal, so Cc loads each wire to ground once for every OTA that drives it. Cc is set per form, each as two square MIM units per wire, with the side on the 5 nm grid (at least 2 um) that lands nearest the target at tt with the kit's area and edge terms. It follows the MIM corner like C1 and C2.
 
-PG is an AC ground for the differential signal, so Cc loads each wire to ground once for every OTA that drives it. Each HP wire carries 2 Cc (OTA 1 and OTA 2), and each BP and LP wire carries Cc. At HP it lowers the pole that raises Q. Across BP and LP it adds the same half of Cc, a larger share of C1 than of C2, which raises Q too. The kit's MIM model (``sky130_fd_pr__cap_mim_m3_1`` in the combined models) is one capacitor between its two terminals and has no bottom-plate parasitic, so none is added.
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - OTAs
+     - target per wire
+     - MIM units per wire
+     - Cc at tt
+   * - one pair
+     - OTA 3 (BP), OTA 4 (LP)
+     - 100 fF
+     - 2 of 4.850 um
+     - 100.0 fF
+   * - two pairs
+     - OTA 1, OTA 2 (HP)
+     - 50 fF
+     - 2 of 3.385 um
+     - 50.0 fF
+
+In short schematic runs a 20 mV VCM step overshoots by 55 % to 115 % without Cc and by less than 8 % with about 100 fF per wire. Each HP wire is driven by both two-pair OTAs, so it carries Cc twice. In schematic runs of the HP node with two two-pair OTAs, 50 fF per wire per OTA gave 2.3 % to 5.4 % overshoot and 25 fF gave 4 % to 11 %, so the two-pair form takes 50 fF and HP carries 100 fF per wire. BP and LP each carry 100 fF per wire from their one OTA.
+
+At HP, Cc lowers the pole that raises Q. Across BP and LP it adds half of Cc, a larger share of C1 than of C2, which raises Q too. The kit's MIM model (``sky130_fd_pr__cap_mim_m3_1`` in the combined models) is one capacitor between its two terminals and has no bottom-plate parasitic, so none is added.
+
+Output capacitance of one OTA
+-----------------------------
+
+The single-OTA bench compares the unity-gain frequency into a floating C1 with G / (2π (C1 + C_out/2)), where C_out is the grounded capacitance of one output wire. The sizing gives C_out per form and corner at code 16 as the sum of what it counts on that wire from the OTA itself:
+
+* Cc of the form,
+* the drain of each input pair (one or two),
+* the load drains (4 or 8 units),
+* the CMFB gate that senses the wire,
+* the 30 fF routing allowance.
+
+The same function gives each OTA's share of the HP, BP and LP wires, which add the gates that the node drives and one routing allowance per wire. Each HP wire therefore holds the allowance once though two OTAs drive it.
 
 Trim and bias
 -------------
@@ -70,7 +105,7 @@ Noise
 
 Each device's drain noise gm² S_vg(f) reaches its floating node as half a current, so it adds a quarter of its density to the differential current of its OTA. Tails and CMFB act on the common mode and are left out. The transimpedances from HP, BP and LP to the output come from the lcapy derivation, and the sum is integrated from 10 kHz to 100 MHz at each corner's trimmed code. The table's densities are joined on log-log axes between their five frequencies. The ideal-element test holds the transimpedances against ngspice's .noise within 2 %.
 
-No candidate that meets the THD row also meets the 200 uVrms stretch limit. Those five read 235 to 264 uVrms at their worst corner, while the 0.5 um pairs that reach 177 uVrms are too nonlinear. The 1 um pairs give less gm per current, so less capacitance and more kT/C for the same f0.
+No candidate that meets the THD row also meets the 200 uVrms stretch limit. Those seven read 232.7 to 261.9 uVrms at their worst corner, while the 0.5 um pairs that reach 166.8 uVrms are too nonlinear. The 1 um pairs give less gm per current, so less capacitance and more kT/C for the same f0.
 
 For the OTA benches the sizing also gives the noise of one OTA at code 16, referred to the differential input of one pair and integrated over the same band. The pair adds 2 S_vg of one device and the loads 2 S_vg (gm_load/gm_pair)². It is given for one pair on four load units per side (OTA 3 and OTA 4) and for two pairs on eight (OTA 1 and OTA 2).
 
@@ -102,7 +137,7 @@ Checks against a second simulation
 Kept sizing
 -----------
 
-The blocks are drawn from the kept sizing, a TOML file written by ``python -m tidegen.design.sizing --kept views/sizing.toml`` and by ``make sizing``. It is written only when the sizing meets every limit, so no block is drawn from a failing one. Its first line names the command that wrote it, and the reader fails on a missing file, a missing key or a value that is not a positive number.
+The blocks are drawn from the kept sizing, a TOML file written by ``python -m tidegen.design.sizing --kept views/sizing.toml`` and by ``make sizing``. It is written only when the sizing meets every limit, so no block is drawn from a failing one. Its first line names the command that wrote it, and the reader fails on a missing file, a missing or unknown key or a value that is not a positive number. The reader gives Cc by the OTA's pair count and C_out by form and corner.
 
 .. list-table::
    :header-rows: 1
@@ -115,19 +150,111 @@ The blocks are drawn from the kept sizing, a TOML file written by ``python -m ti
      - tail current per code (nA)
    * - c1_pf
      - MIM units of C1 alone at tt (pF)
-   * - compensation_units, compensation_unit_um, compensation_ff
-     - MIM units of Cc per wire, their side (um), and Cc at tt (fF)
+   * - [compensation] ota1_units, ota1_unit_um, ota1_ff, ota2_units, ota2_unit_um, ota2_ff
+     - Cc of the one-pair and two-pair forms: MIM units per wire, their side (um), and Cc per wire at tt (fF)
    * - [g_us] tt, ss_hot, ff_cold
      - G of one OTA at code 16 (uS)
    * - [noise_uvrms] ota1_<corner>, ota2_<corner>
      - noise of one OTA at code 16, one pair on four load units or two pairs on eight, referred to one pair's input (uVrms)
+   * - [output_ff] ota1_<corner>, ota2_<corner>
+     - capacitance of one output wire from the OTA itself and its routing at code 16, per form (fF)
    * - [part.pair], [part.tail], [part.load], [part.cmfb]
      - model, W per finger (um), L (um), fingers and units per device as drawn
 
 Status
 ------
 
-The schematic sizing now fails. The figures here and in the tables at the end are from ``make sizing`` at commit 71f52be, the first with the CM compensation counted. Every candidate misses Q or THD, and the search has no C2 count, base or tail current that meets both. The highest Q of the candidates that meet the THD row is 0.779 to 0.791 at C2 of 14 units and 0.842 to 0.854 at 12 units, against 0.768, which keeps 3 % to the limit of 0.7918. Cc adds 200 fF to each HP wire, which carries 502 fF at tt in the candidate below against 292 fF in the sizing kept before. The search falls back to the candidate with the fewest misses and the least distortion, 12 um² per device at 32 uA with C2 of 12 units, whose Q is 0.826 to 0.843. Its trim ends (6.0 % beyond f0 at ss_hot, 24.8 % below at ff_cold), half-steps (2.04 % at most), VDS margins, DC gain and THD are all inside their limits. The kept sizing is not rewritten until a sizing meets every limit.
+The schematic sizing meets every limit, and the kept sizing is written from it. The figures here and in the tables at the end are from ``make sizing ENVIRONMENT= PYTHON=python3`` at commit 173a349.
+
+The kept candidate has pairs of 12 um² per device (four units of 3/1 um), a tail of 32 uA at code 16, C2 of 18 units against 6 and B = 12. The MIM unit is 8.015 um, so C1 is 0.800 pF and C2 2.400 pF at tt, and each HP wire carries 402 fF at tt. The supply at code 16 is 254.0 uA. Three candidates meet every limit, all at 32 uA and the same supply, with C2 of 14, 16 and 18 units. None meets the 200 uVrms stretch limit, and C2 of 18 units has the lowest noise (232.7 against 238.4 and 245.4 uVrms). Its THD estimate at ff_cold is −43.1 dB, 0.1 dB inside the −43 dB that the sizing asks for, where C2 of 16 units reads −43.5 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - f0 at 0 (MHz)
+     - f0 trimmed (MHz)
+     - f0 at 31 (MHz)
+     - below at 0
+     - beyond at 31
+     - half-step
+   * - tt
+     - 13
+     - 5.596
+     - 9.862
+     - 14.262
+     - 44.0 %
+     - 42.6 %
+     - 1.48 %
+   * - ss_hot
+     - 26
+     - 4.217
+     - 9.986
+     - 10.791
+     - 57.8 %
+     - 7.9 %
+     - 0.86 %
+   * - ff_cold
+     - 7
+     - 7.055
+     - 10.205
+     - 18.504
+     - 29.5 %
+     - 85.0 %
+     - 2.15 %
+
+At each corner's trimmed code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Q
+     - THD estimate
+     - output noise
+     - DC gain (lowest code)
+     - lowest VDS margin (code 31)
+   * - tt
+     - 0.6676
+     - −46.5 dB
+     - 209.5 uVrms
+     - 57
+     - tail, 39 mV
+   * - ss_hot
+     - 0.6611
+     - −52.2 dB
+     - 232.7 uVrms
+     - 49
+     - tail, 28 mV
+   * - ff_cold
+     - 0.6757
+     - −43.1 dB
+     - 195.0 uVrms
+     - 61
+     - tail, 42 mV
+
+Q lies inside 0.6409 to 0.7680, the window narrowed by 3 %. The CMFB tail keeps at least 66 mV and the CMFB pair at least 264 mV at every corner. One OTA at code 16 reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - G
+     - C_out, one pair
+     - C_out, two pairs
+   * - tt
+     - 117.4 uS
+     - 173.1 fF
+     - 150.2 fF
+   * - ss_hot
+     - 99.8 uS
+     - 191.5 fF
+     - 164.8 fF
+   * - ff_cold
+     - 134.2 uS
+     - 156.6 fF
+     - 137.3 fF
 
 Not done yet
 ------------
@@ -136,7 +263,8 @@ Not done yet
 * The 30 fF per wire is an allowance for routing. The first extraction of the OTA replaces it.
 * The tail's current loss at its low VDS is interpolated between the table's curves at 0.1 and 0.2 V. A probe at VDS = 0.15 V found the interpolated current 5 % above a direct simulation, so the loss (5 % to 11 % here) is known only to a few percent.
 * The THD and noise estimates have not been held against a transistor-level bench of our own. Both reviews of the sizing ran circuits of their own.
-* Cc is the value from short schematic runs. The CM loop itself is not analysed here, and the DAC is not sized (review findings S1, S6 and S7).
+* Cc of both forms is the value from short schematic runs. The CM loop itself is not analysed here, and the DAC is not sized (review findings S1, S6 and S7).
+* The THD estimate of the kept sizing at ff_cold has 0.1 dB to the −43 dB that the sizing asks for. The second review found the estimate 1.0 to 1.5 dB optimistic at that corner for the sizing kept before, so the thd bench decides.
 * The CMFB units of 0.75 um lie outside the tables' finger range, and their current has not been held against a direct simulation.
 
 Figures
