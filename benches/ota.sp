@@ -2,10 +2,10 @@ Gain, unity-gain frequency, output common mode and tail headroom of ota1 and ota
 * The kit's models, the cells and vdd come from signoff.
 * One tail carries tail_step_na * (base + code), NB takes a sixteenth of it, and FIX of ota2 gives up an eighth to a sink
 * of two tail units on NB, as the DAC will draw it
-.param tail_step_na=909.091
-.param base=15
-.param c1_pf=0.8660
-.param tail_w=4.6
+.param tail_step_na=1142.857
+.param base=12
+.param c1_pf=0.8000
+.param tail_w=5.0
 .param tail_l=1.0
 .csparam tail_step={1e-9*tail_step_na}
 .csparam base={base}

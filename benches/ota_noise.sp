@@ -1,9 +1,9 @@
 Input-referred noise of ota1 at code 16, 10 kHz to 100 MHz
 * The kit's models, the cell and vdd come from signoff.
 * One tail carries tail_step_na * (base + code) and NB takes a sixteenth of it, as in the kept sizing
-.param tail_step_na=909.091
-.param base=15
-.param c1_pf=0.8660
+.param tail_step_na=1142.857
+.param base=12
+.param c1_pf=0.8000
 .param code=16
 
 * SUPPLY AND INPUTS

@@ -12,8 +12,8 @@ from tidegen.blocks.ota import FIXED_SHARE
 from tidegen.design import kept
 from tidegen.measure.figures import MeasureError, read_figures
 from tidegen.measure.ota import (CELLS, CM_CODES, GAIN_CODES, HEADROOM_CODES, STEP_CASES, STEP_CODES, STEP_FILE, TAIL_NODES,
-                                 UGF_CODE, further_from_one, operating_figures, noise_estimates, noise_figures, step_figures,
-                                 step_responses, ugf_figures, ugf_ratio)
+                                 UGF_CODE, floating_load, further_from_one, operating_figures, noise_estimates, noise_figures,
+                                 step_figures, step_responses, ugf_figures, ugf_ratio)
 from tidegen.measure.step import MIN_SAMPLES, measure_step, read_waveforms
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -241,13 +241,16 @@ def test_missing_code_file_fails(tmp_path):
 
 
 # OTA FIGURES
+OUTPUT = {"ota1": 173e-15, "ota2": 150e-15}     # F per wire from the OTA itself
+
+
 def sizing(g=107.3e-6, corner="tt"):
-    return dataclasses.replace(kept.read(), c1=0.866e-12, g={corner: g})
+    return dataclasses.replace(kept.read(), c1=0.866e-12, g={corner: g}, output={f"{cell}_{corner}": OUTPUT[cell] for cell in CELLS})
 
 
-def ota_log(ugf_ratios=(1.0, 1.0), gains=None, errors=None, margins=None, g=107.3e-6, c1=0.866e-12):
-    expected = g / (2 * math.pi * c1)
-    lines = [f"ugf_hz_{cell}_code{UGF_CODE} = {ratio * expected:.12e}" for cell, ratio in zip(CELLS, ugf_ratios)]
+def ota_log(ugf_ratios=(1.0, 1.0), gains=None, errors=None, margins=None, g=107.3e-6, c1=0.866e-12, output=OUTPUT):
+    expected = {cell: g / (2 * math.pi * (c1 + output[cell] / 2)) for cell in CELLS}
+    lines = [f"ugf_hz_{cell}_code{UGF_CODE} = {ratio * expected[cell]:.12e}" for cell, ratio in zip(CELLS, ugf_ratios)]
     lines += [f"dc_gain_db_{cell}_code{code} = {(gains or {}).get((cell, code), 40.0)}" for cell in CELLS for code in GAIN_CODES]
     lines += [f"cm_error_mv_{cell}_code{code} = {(errors or {}).get((cell, code), 5.0)}" for cell in CELLS for code in CM_CODES]
     lines += [f"headroom_mv_{cell}_{node}_code{code} = {(margins or {}).get((cell, node, code), 150.0)}"
@@ -273,6 +276,10 @@ def test_ugf_ratio_further_from_one_in_both_orders(ratios):
 
 def test_ugf_ratio_is_gm_over_two_pi_c1():
     assert ugf_ratio(107.3e-6 / (2 * math.pi * 0.866e-12), 107.3e-6, 0.866e-12) == pytest.approx(1.0, rel=1e-12)
+    assert floating_load(sizing(), "ota1", "tt") == pytest.approx(0.866e-12 + 86.5e-15, rel=1e-12)
+    assert floating_load(sizing(), "ota2", "tt") == pytest.approx(0.866e-12 + 75e-15, rel=1e-12)
+    with pytest.raises(MeasureError, match="ota1_ss_hot"):
+        floating_load(sizing(), "ota1", "ss_hot")
     for g, c1 in ((0.0, 0.866e-12), (-1e-4, 0.866e-12), (math.nan, 0.866e-12), (1e-4, 0.0)):
         with pytest.raises(MeasureError):
             ugf_ratio(1e7, g, c1)
@@ -339,12 +346,14 @@ def printed(stdout: str) -> dict[str, float]:
 
 def test_command_ota(tmp_path):
     base = kept.read()
-    (tmp_path / "run.log").write_text("Circuit: bench\n" + ota_log((0.95, 1.02), g=base.g["tt"], c1=base.c1))
+    output = {cell: base.output[f"{cell}_tt"] for cell in CELLS}
+    (tmp_path / "run.log").write_text("Circuit: bench\n" + ota_log((0.95, 1.02), g=base.g["tt"], c1=base.c1, output=output))
     done = command("ota", tmp_path)
     assert done.returncode == 0, done.stderr
     figures = printed(done.stdout)
     assert figures["ugf_ratio"] == pytest.approx(0.95, rel=1e-5)
-    assert set(figures) == {"dc_gain_db", "cm_error_mv", "headroom_mv", "ugf_ratio_ota1", "ugf_ratio_ota2", "ugf_ratio"}
+    assert set(figures) == {"dc_gain_db", "cm_error_mv", "headroom_mv", "ugf_ratio_ota1", "ugf_ratio_ota2", "ugf_ratio",
+                            "ugf_ratio_c1_ota1", "ugf_ratio_c1_ota2"}
 
 
 def test_command_cmstep(tmp_path):

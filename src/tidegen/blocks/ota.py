@@ -101,15 +101,15 @@ class Ota(Block):
     @cached_property
     def cells(self) -> dict[str, object]:
         tails = (TAIL_UNITS,) * self.pairs
-        units, size, _ = self.sizing.compensation_for(self.pairs)
+        compensation = self.sizing.compensation_for(self.pairs)
         return {
             "tails": self._array("tail", "tails", ratios=(BIAS_UNITS, *tails, CMFB_TAIL_UNITS, CMFB_TAIL_UNITS), rows=3),
             "pair": self._pair("pair", "pair", PAIR_PATTERN),
             "cmfb": self._pair("cmfb", "cmfb", CMFB_PATTERN),
             "loads": self._array("load", "loads", ratios=(DIODE_UNITS[self.pairs], LOAD_UNITS * self.pairs, LOAD_UNITS * self.pairs),
                                  rows=3 if self.pairs == 1 else 2),
-            "compensation": MimArray(name=f"{self.name}_cc", ratios=(1, 1), units=units, unit_size=um(size),
-                                     pin_layers=_pins(("P1", "N1", "P2", "N2", "DUM"))),
+            "compensation": MimArray(name=f"{self.name}_cc", ratios=(1, 1), units=compensation.units,
+                                     unit_size=um(compensation.size), pin_layers=_pins(("P1", "N1", "P2", "N2", "DUM"))),
         }
 
     # CONNECTION TABLE

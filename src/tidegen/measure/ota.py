@@ -24,11 +24,19 @@ NOISE_CELL = "ota1"
 
 
 # OTA BENCH
-def ugf_ratio(ugf_hz: float, g: float, c1: float) -> float:
-    """Unity-gain frequency into a floating C1 over G / (2 pi C1)."""
-    if not (math.isfinite(g) and g > 0 and math.isfinite(c1) and c1 > 0):
-        raise MeasureError(f"G of {g:.4g} S and C1 of {c1:.4g} F give no unity-gain frequency to compare with")
-    return ugf_hz * 2 * math.pi * c1 / g
+def ugf_ratio(ugf_hz: float, g: float, load: float) -> float:
+    """Unity-gain frequency into a floating load over G / (2 pi load)."""
+    if not (math.isfinite(g) and g > 0 and math.isfinite(load) and load > 0):
+        raise MeasureError(f"G of {g:.4g} S and a load of {load:.4g} F give no unity-gain frequency to compare with")
+    return ugf_hz * 2 * math.pi * load / g
+
+
+def floating_load(sizing: kept.Kept, cell: str, corner: str) -> float:
+    """C1 and half of what the OTA puts on each of its own output wires, as the sizing counts it (Cc included)."""
+    key = f"{cell}_{corner}"
+    if key not in sizing.output:
+        raise MeasureError(f"the kept sizing holds no output capacitance {key}")
+    return sizing.c1 + sizing.output[key] / 2
 
 
 def further_from_one(ratios: dict[str, float]) -> str:
@@ -51,8 +59,12 @@ def ugf_figures(log: str, corner: str, sizing: kept.Kept) -> dict[str, float]:
     if not sizing.g[corner] > 0:
         raise MeasureError(f"the kept sizing gives G = {sizing.g[corner]:.4g} S at corner {corner}, so the ratio can't be taken")
 
-    ratios = {cell: ugf_ratio(measured[f"ugf_hz_{cell}_code{UGF_CODE}"], sizing.g[corner], sizing.c1) for cell in CELLS}
+    ratios = {cell: ugf_ratio(measured[f"ugf_hz_{cell}_code{UGF_CODE}"], sizing.g[corner], floating_load(sizing, cell, corner))
+              for cell in CELLS}
     figures = {f"ugf_ratio_{cell}": ratio for cell, ratio in ratios.items()}
+    # The ratio against C1 alone, for the record: the OTA's own capacitance takes it below the row's
+    figures.update({f"ugf_ratio_c1_{cell}": ugf_ratio(measured[f"ugf_hz_{cell}_code{UGF_CODE}"], sizing.g[corner], sizing.c1)
+                    for cell in CELLS})
     figures["ugf_ratio"] = ratios[further_from_one(ratios)]
     return figures
 
