@@ -57,3 +57,39 @@ Layout
 The cell is three rows of primitives, each in its own guard ring: the tail arrays at the bottom, the CMFB pairs and input pairs in the middle, and the loads with the compensation capacitors at the top. The tail array and the loads lie on the cell's axis, and the middle row is centred on it. Every primitive has its pins on met3. A met4 riser takes each pin to a met3 track in the channel above or below its row, and no track runs over a cell. A channel holds first the tracks of the risers from below and then those from above, so the two sides never cross. A net with more than one track is joined by a met4 spine at the left edge, and every port is pinned on met3 at the left end of its track.
 
 The floorplan is ``tidegen.blocks.floorplan``. It takes the facing gaps between cells and between a row and its tracks from the kit's rules, and the routing module ``tidegen.geometry.route`` checks every wire and via for spacing, shorts and area before the cell is written. The block holds every diffusion within reach of a tap contact on its own flattened geometry when it is made.
+
+Limits
+------
+
+The OTA has no rows of the specification of its own. Its limits are ours, in signoff/ota.limits.toml, each taken from a row of the filter that the OTA must not use up alone. Every row holds for both cells on the extracted netlist at the filter's three corners. Bias currents come from the benches' own sources at the kept sizing's tail current I_T = I_unit (B + code), and the fixed share of ``ota2`` is drawn by a sink of two tail units on NB in the bench, as the DAC will draw it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - row
+     - limit
+     - reason
+   * - ``ugf``
+     - 0.9 to 1.1
+     - The unity-gain frequency into a floating C1 at code 16, over G/(2π C_L). G = gm/2 is the kept sizing's at the corner, and C_L is C1 plus half of what the sizing counts on each output wire of the OTA itself (Cc, the drains, the CMFB gate and 30 fF of routing). A sizing that took G = gm would read 0.5, so the row catches the error of review finding R10 before the filter exists. The plan compared with G/(2π C1) alone. Cc alone puts 50 or 25 fF across the output, 6 % or 3 % of C1, so the row counts it, and the ratio against C1 alone is printed beside it.
+   * - ``dc_gain``
+     - 30 dB or more
+     - The lowpass gain is 1/(1 + 1/A), so the passband row of ±0.5 dB needs A of at least 17 V/V. 30 dB costs 0.27 dB. Taken at codes 0 and 31, since gm/gds falls as the current rises.
+   * - ``cm_error``
+     - 25 mV or less
+     - The output common mode against VCM with the inputs at VCM, at codes 0, 16 and 31. It is the filter's stretch row ``cm_error`` and our own row ``inner_cm`` for HP and BP, held by one OTA.
+   * - ``headroom``
+     - 50 mV or more
+     - VDS less VDSAT of every input-pair tail and CMFB tail at codes 0 and 31 (review finding A5). A tail out of saturation loses current and output resistance, which moves G and the common mode. VDSAT is read from a replica unit of the bench at the tail's gate and drain voltage, because extraction renumbers the devices. On the schematic the replica agrees with the real units within 0.22 mV at every corner and code.
+   * - ``cm_step``
+     - 20 % or less
+     - The filter's binding row, on the OTA's own loops: a 20 mV VCM step at codes 0 and 31, once on ``ota1`` with C1 across its outputs and once on the HP node driven by two ``ota2`` wired as OTA 1 and OTA 2. The overshoot of each wire is taken against the final value, the mean of the last 200 ns of a 1 us run.
+   * - ``cm_settle``
+     - 2 % or less
+     - The largest deviation from that final value within the late window, in percent of the final change. A sustained CM oscillation whose last sample lands on the final value would read as no overshoot, and this row fails it (review finding A3).
+   * - ``noise`` (stretch)
+     - 0.7 to 1.3
+     - The input-referred noise of ``ota1`` at code 16 from 10 kHz to 100 MHz, over the sizing's flicker-aware estimate of the same (review finding R9). The filter's noise row is a stretch row, so this one is too.
+
+The CM step measurement is ``tidegen.measure.step``, and its tests hold a step just past and just under 20 %, a sustained ringing whose last sample sits on the final value, missing and garbled waveforms, and a second-order step whose overshoot equals exp(−πζ/√(1 − ζ²)) within 0.0002 % at ζ = 0.2, 0.456 and 0.7.

@@ -37,10 +37,10 @@ Tail units run at gm/ID 20 (L = 1 um) for a low saturation voltage. Loads are PM
 
 The input pair and the CMFB pair are both drawn as the common-centroid pair "DABBAD/DBAABD", which has four units per device. The input pair's gate area is split over the four units, each of one or more fingers of 3 to 5 um (12 um² at L = 1 um gives four units of 3 um). A CMFB device comes out at 3 um of L = 1 um from gm/ID 15, and is drawn as four units of 0.75 um. These units are far narrower than the tables' fingers, so their current density is known only roughly. The CMFB margins and the CMFB gate capacitance are taken on the total width.
 
-The pair, the tail current and the capacitor ratio are searched together. Each candidate (tail current of 28 or 32 uA at code 16, pair length 0.5 or 1 um, gate area 12, 16 or 24 um² per device, C2 of 12, 14, 16 or 18 units against 6 of C1) is sized at three bases, and the report lists every candidate with its worst THD, noise and Q. A candidate must meet every limit below and keep the supply under 270 uA, so that the simulated total may differ from the table by 10 %. Of those, the lowest current that meets the 200 uVrms noise limit is kept, and where none does, the lowest current within 5 % of the lowest noise.
+The pair, the tail current and the capacitor ratio are searched together. Each candidate (tail current of 28 or 32 uA at code 16, pair length 0.5 or 1 um, gate area 12, 16 or 24 um² per device, C2 of 14, 16 or 18 units against 6 of C1) is sized at three bases, and the report lists every candidate with its worst THD, noise and Q. A candidate must meet every limit below and keep the supply under 270 uA, so that the simulated total may differ from the table by 10 %. Of those, the lowest current that meets the 200 uVrms noise limit is kept, and where none does, the lowest current within 5 % of the lowest noise.
 
-* The THD row rules out L = 0.5 um. With the input pair of OTA 1 seeing the whole 100 mVpp input, every 0.5 um candidate reads −38.1 to −40.5 dB in the estimate, against a limit of −40 dB. Seven candidates meet the THD row, all of L = 1 um: 12 um² per device at 28 uA with C2 of 12 or 14 units, at 32 uA with C2 of 12 to 18 units, and 16 um² at 32 uA with C2 of 12 units.
-* The CM compensation raises Q, and a larger C2 brings it back. Of the seven, those with C2 of 12 units and the one at 28 uA with 14 units read Q above 0.768. The three at 32 uA with C2 of 14, 16 and 18 units meet every limit.
+* The THD row rules out L = 0.5 um. With the input pair of OTA 1 seeing the whole 100 mVpp input, every 0.5 um candidate reads −38.1 to −40.5 dB in the estimate, against a limit of −40 dB. Of the candidates with C2 of 14 to 18 units, four meet the THD row, all of L = 1 um and 12 um² per device: one at 28 uA with C2 of 14 units and three at 32 uA with C2 of 14, 16 and 18 units.
+* The CM compensation raises Q, and a larger C2 brings it back. The one at 28 uA reads Q above 0.768, and the three at 32 uA meet every limit. C2 of 12 units, the plan's value, put every candidate's Q above the window once Cc was counted (``make sizing`` at 173a349), so the search no longer tries it.
 * Before the CM compensation was counted, the sizing kept 12 um² at 28 uA with C2 of 14 units and Q of 0.725 to 0.743 (``make sizing`` at 72450c2). With 100 fF per wire from every OTA, no candidate met both Q and THD (``make sizing`` at 71f52be).
 * The MIM unit is set so that tt lands at code 13.5. The capacitance across BP and LP counts the MIM units with the kit's area and edge terms, the wiring of the MIM array, the gates that each node drives, the drains on it, the CM compensation, an allowance of 30 fF per wire for routing, and the 50 fF bench load on each output wire. The array's wiring is scaled with the unit's side and C2's unit count from the extraction of mim_c1c2 in ``signoff run signoff/primitives.toml`` at 94f350e (115.4 fF across C1, 172.3 fF across C2, and 84 fF and 96 fF from each wire to the dummies and substrate). The drain capacitance of the two-finger load units is taken per finger without the shared drain, which overstates it by about 30 % and so reads Q a little high.
 * f0 and Q are read from the derived transfer function as the trim bench reads them, the −90° crossing and the gain there over the gain at 10 kHz. The lowpass with the grounded capacitance of HP has a constant numerator, so the crossing lies where the real part of the denominator vanishes.

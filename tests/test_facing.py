@@ -56,8 +56,8 @@ def test_npc_faces_the_contacts_of_a_strip():
 
 
 def test_layer_without_a_facing_rule_is_refused():
-    below = canvas(("met1", Rect(0, 0, 1, 1.0)), ("nwell", Rect(0, 0, 1, 1.0)))
-    with pytest.raises(GeometryError, match="nwell"):
+    below = canvas(("met1", Rect(0, 0, 1, 1.0)), ("met5", Rect(0, 0, 1, 1.0)))
+    with pytest.raises(GeometryError, match="met5"):
         facing_gap(below, canvas(("met1", Rect(0, 0, 1, 0.5))))
 
 

@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 from pydantic import ValidationError
 
-from tidegen.cells.reference import CELLS, REFERENCE
+from tidegen.cells.reference import BLOCKS, CELLS, REFERENCE
 from tidegen.primitives.differential_pair import DifferentialPair
 from tidegen.primitives.guard_ring import GuardRing
 from tidegen.primitives.mosfet import Mosfet
@@ -202,8 +202,8 @@ def test_missing_field_is_refused():
 
 # REFERENCE INSTANCES
 def test_reference_names_are_unique():
-    assert len(CELLS) == 28
-    assert sorted(REFERENCE) == sorted(cell.name for cell in CELLS)
+    assert len(CELLS) == 28 and len(BLOCKS) == 2
+    assert sorted(REFERENCE) == sorted(cell.name for cell in CELLS + BLOCKS)
 
 
 @pytest.mark.parametrize("name", sorted(REFERENCE))

@@ -312,7 +312,7 @@ def test_unknown_stage_fails():
 # PREFERENCE AMONG CANDIDATES
 def variant(sized, noise_uv: float, total_ua: float, failures: tuple[str, ...] = ()) -> sizing.Sizing:
     """The committed sizing with its noise, supply total and failures replaced."""
-    tail = (total_ua * 1e-6 - sizing.IREF) / 7.625
+    tail = (total_ua * 1e-6 - sizing.IREF) / sum(branch.count * branch.share for branch in sizing.BRANCHES)
     return replace(sized, noise={"tt": noise_uv * 1e-6}, step=tail / (sized.base + 16), failures=failures)
 
 

@@ -42,7 +42,7 @@ SCREEN_BASES = (12, 16, 20)
 BASES = range(12, 21)
 TT_CODE = 13.5              # tt is centred between codes 13 and 14
 C1_UNITS = 6
-C2_UNITS = (12, 14, 16, 18)  # Q = sqrt(C1/C2) with four equal OTAs, before the parasitics raise it
+C2_UNITS = (14, 16, 18)      # C2 over the 6 units of C1; 12 puts Q over its window once Cc loads HP
 PAIR_AREAS = (12.0, 16.0, 24.0)  # um2 of gate per device, for flicker noise (R9)
 PAIR_LENGTHS = (0.5, 1.0)   # at 2 um the pair's VGS leaves the tail node under 0.1 V
 MIN_GAIN = 34.0             # twice the 17 V/V that the passband row needs
