@@ -61,6 +61,9 @@ foreach code 0 16 31
   let cm2 = 1e3*abs((v(outp2)+v(outn2))/2-v(vcm))
   echo "cm_error_mv_ota1_code{$code} = $&cm1"
   echo "cm_error_mv_ota2_code{$code} = $&cm2"
+  * The tail node itself, to hold against the sizing's
+  let node_mv = 1e3*v(xdut1.tail)
+  echo "tail_node_mv_ota1_code{$code} = $&node_mv"
   foreach node tail ct1 ct2
     let margin = 1e3*(v(xdut1.$node)-@m.xr1{$node}.msky130_fd_pr__nfet_01v8[vdsat])
     echo "headroom_mv_ota1_{$node}_code{$code} = $&margin"

@@ -5,7 +5,7 @@ tidegen draws SKY130 analog primitives (MOS devices, guard rings, a common-centr
 
 Every finding changed the plan, and no requirement was eased. The fixes of the first review are in the architecture. Each case of the second review adds a rule to the part it concerns.
 
-So far the four primitives are built (MOS devices in guard rings, the differential pair, the current-mirror array and the MIM capacitor array), with our own ring and pin checks, and CI signs them off with ``signoff run signoff/primitives.toml``. The pair was redrawn after the review of the first landing. The gm/ID tables, the sizing code and the lcapy derivation of w0 and Q are written (doc/sizing.rst), and two fresh reviews of the sizing follow the earlier ones. Every finding whose part is not built yet names the row of ``signoff/pending`` that holds it until then.
+So far the four primitives are built (MOS devices in guard rings, the differential pair, the current-mirror array and the MIM capacitor array), with our own ring and pin checks, and CI signs them off with ``signoff run signoff/primitives.toml``. The OTA is built from them in both its forms and signed off with ``signoff run signoff/ota.toml`` (doc/ota.rst). The pair was redrawn after the review of the first landing. The gm/ID tables, the sizing code and the lcapy derivation of w0 and Q are written (doc/sizing.rst), and two fresh reviews of the sizing follow the earlier ones. Every finding whose part is not built yet names the row of ``signoff/pending`` that holds it until then.
 
 First review
 ------------
@@ -45,7 +45,7 @@ The worked figures behind each case are given in the table of findings of the fi
      - high
      - Binding row ``cm_step``: a 20 mV VCM step on the extracted netlist at codes 0 and 31, with at most 20 % overshoot at OUTP, OUTN, BP and HP. CM compensation capacitors count in the Q budget.
      - ``cm_step`` row at three corners
-     - Not built yet. ``biquad:spec:cm_step*``
+     - Covered for the OTA. Its rows ``cm_step`` and ``cm_settle`` step VCM by 20 mV at codes 0 and 31 on the extracted ``ota1`` with C1 and on the HP node driven by two ``ota2`` (11.5 % worst, on HP at ff_cold, and 0.0036 % late ringing, ``signoff run signoff/ota.toml`` at commit 4677a9d). Each OTA has a MIM capacitor from each output to its PMOS diode gate (doc/ota.rst), and the sizing counts it in Q. The filter's row waits for the biquad (``biquad:spec:cm_step*``).
    * - R5
      - The MIM corner moves a small unit more than its area term alone. With tt trimmed low in the code range, ss_hot runs out of code short of 10 MHz, and the capacitance added by extraction takes it further down.
      - high
@@ -75,13 +75,13 @@ The worked figures behind each case are given in the table of findings of the fi
      - medium
      - The pair gets a gate area near 8 um² per device and the PMOS loads an L of 1 um or more. The noise bench is run on the schematic before layout.
      - ``output_noise`` row
-     - Estimated in the sizing, not met, not yet measured. The flicker-aware estimate of ``python -m tidegen.design.sizing`` (table noise with flicker, transimpedances from the lcapy derivation) gives 207 to 248 uVrms over the three corners with a pair of 12 um² per device (L = 1 um) and PMOS loads of L = 1 um. Pairs of L = 0.5 um reach 174 uVrms but miss the THD row (review of the sizing, S3), so the stretch row stays unmet. The noise bench waits for the OTA (``release1:stretch:output_noise``).
+     - Estimated in the sizing, not met. The kept sizing (``make sizing`` at commit 4677a9d) estimates 195.0 to 232.7 uVrms over the three corners with a pair of 12 um² per device (L = 1 um) and PMOS loads of L = 1 um. Pairs of L = 0.5 um reach 167 uVrms but miss the THD row (review of the sizing, S3). The OTA's own stretch row ``noise`` reads the input-referred noise of ``ota1`` at 1.036 to 1.054 times the sizing's estimate on the extracted cell (``signoff run signoff/ota.toml`` at commit 4677a9d). The filter's row waits for the noise bench (``release1:stretch:output_noise``).
    * - R10
      - Sizing code that takes G = gm instead of gm/2 makes C1 twice too large. The ideal G-element test still passes because it takes G as input, and the error first shows as f0 falling short at code 31.
      - low
      - A single-OTA bench drives a floating C1. Its unity-gain frequency must be within 10 % of G/(2π C1), and its tail VDS must equal the sizing report.
      - Single-OTA bench
-     - Partly covered. The lcapy derivation builds each pair from two devices of gm and finds G = gm/2, and ``tests/test_sizing.py`` holds the sizing's G within 2 % of half the gm that ngspice gives for the sized pair (and far from gm). The single-OTA bench waits for the OTA (``release1:cell:ota``).
+     - Covered now. The OTA's row ``ugf`` holds the unity-gain frequency into a floating C1 within 10 % of G/(2π (C1 + Cout/2)), with G = gm/2 and Cout (what the OTA puts on each of its outputs, Cc included) from the kept sizing. The extracted cells read 0.944 to 0.970 (``signoff run signoff/ota.toml`` at commit 4677a9d), and a sizing that took G = gm would read 0.5. The plan's form against C1 alone reads 0.855 to 0.884, because the compensation capacitor alone puts 3 % to 6 % of C1 across the outputs (doc/ota.rst). The tail node of ``ota1`` reads 228.3 mV at tt, code 0, against 233 mV from the sizing.
    * - R11
      - ``signoff`` builds nothing, so a ``[[fault]]`` patch on the generator never reaches build/gds and no fault is caught.
      - medium
@@ -132,7 +132,7 @@ The rules taken from the second review change the plan, and the primitives added
      - Two CM loops on HP, each with I_T/2 steered, leave 7.3° of phase margin at tt, code 16, and 5.0° at ff_cold, code 31, with 79 % to 83 % overshoot in a 20 mV VCM step. A grounded capacitor that tames it (1 pF per wire still overshoots 28 %) moves Q by far more than its 12 % window. Simulated.
      - high
      - The extra diode current of OTA 1 and OTA 2 comes as a fixed share from the DAC, with only a small steered part (the reviewer's example, I_T/8 steered and 3I_T/16 fixed, gave 24° to 26° and about 50 % overshoot, as BP has, at 223.5 uA in all). The CM step bench gets an HP case with both OTAs.
-     - Not built yet. ``release1:cell:ota``
+     - Covered for the OTA. With the CM compensation, the HP node driven by two ``ota2`` wired as OTA 1 and OTA 2 overshoots 8.7 % to 11.5 % at codes 0 and 31 on the extracted cells (``signoff run signoff/ota.toml`` at commit 4677a9d). Half of the diode current of OTA 1 and OTA 2 is steered (I_T/8 at balance), and I_T/8 is drawn out of FIX (review of the OTA plan, O2).
    * - A2
      - A 1:8 diode-to-load ratio in place of doubled current is worse, 4° to 5° of margin, and oscillates with CMFB devices of L = 2 um. Simulated.
      - medium
@@ -142,17 +142,17 @@ The rules taken from the second review change the plan, and the primitives added
      - A CM step measured against the last sample of the window can read a sustained oscillation as 0 % overshoot and pass. Simulated on a ringing case.
      - high
      - The final value is the mean of a late window, and late ringing of more than a few percent of the step fails.
-     - Not built yet. ``biquad:spec:cm_step*``
+     - Covered for the OTA. The final value is the mean of the last 200 ns of the run, and the row ``cm_settle`` fails late ringing of more than 2 % of the change. ``tests/test_ota_measure.py`` holds a sustained ringing whose last sample sits on the final value, which fails it. The filter's row waits (``biquad:spec:cm_step*``).
    * - A4
      - Failing the trim bench on 25 mV of HP or BP common-mode error voids the binding rows f0, Q, gain and monotonicity for it. Simulated (mirrors drawn with unlike widths gave −25 to −52 mV, unit mirrors −8 to −11 mV).
      - medium
      - The trim bench prints the HP and BP common mode, and a row of our own configuration holds each within 25 mV of VCM. Mirrors are drawn as identical units. The sizing code takes tail margins with the input common mode 25 mV low.
-     - Partly covered. The sizing takes every tail, CMFB and load margin with the input common mode 25 mV below VCM, and draws every mirror from identical units. The HP and BP common-mode row waits for the OTA (``release1:cell:ota``).
+     - Partly covered. The sizing takes every tail, CMFB and load margin with the input common mode 25 mV below VCM, and every mirror is drawn from identical units. The OTA's own row ``cm_error`` holds each cell's output common mode within 25 mV of VCM at codes 0, 16 and 31 (13.0 mV worst, ``ota2`` at ff_cold, ``signoff run signoff/ota.toml`` at commit 4677a9d). The HP and BP row waits for the filter (``biquad:spec:inner_cm*``).
    * - A5
      - At twice the current, CMFB devices of unchanged size put their source node at ss_hot, code 31, down to 0.168 V, the level of the main tails. Simulated.
      - medium
      - The sizing code reports the CMFB tail VDS as well.
-     - Covered in the sizing. It reports the CMFB tail and CMFB pair margins for the full CMFB current of OTA 3 and OTA 4 and the steered part of OTA 1 and OTA 2, at codes 0 and 31 and every corner (CMFB tail worst 74 mV, at ff_cold, code 31, in doc/sizing.rst). The OTA's own row follows with it (``release1:cell:ota``).
+     - Covered. The sizing reports the CMFB tail and CMFB pair margins at codes 0 and 31 and every corner (CMFB tail worst 66 mV, in doc/sizing.rst). The OTA's row ``headroom`` holds every input-pair tail and CMFB tail at least 50 mV above VDSAT at codes 0 and 31 on the extracted cells: 81.1 mV worst, an input-pair tail at ss_hot, code 31 (``signoff run signoff/ota.toml`` at commit 4677a9d).
    * - B1
      - ngspice 45 refuses a seed of 0 with only a warning, and a circuit loaded with an ``*_mm`` section draws from an unseeded generator unless a seed of 1 or more is set first. Simulated.
      - high
@@ -197,7 +197,7 @@ The rules taken from the second review change the plan, and the primitives added
      - A primitive drawn with ``ring="none"`` cannot check latch-up reach itself. R.
      - medium
      - The block gets a latch-up check on its own GDS.
-     - Not built yet. ``release1:cell:top``
+     - Covered for the OTA. Every primitive of the OTA keeps its own ring, the block refuses when it is made any diffusion out of reach of every tap contact in its flattened geometry (``tests/test_ota.py`` holds a refusal), and both cells pass the sign-off's DRC (``signoff run signoff/ota.toml`` at commit 4677a9d). The top cell waits (``release1:cell:top``).
    * - C6
      - Much of the parameter range is refused (long fingers in wide units). R.
      - medium
@@ -264,7 +264,7 @@ A layout review of the signed-off primitives at commit dc97603 read their extrac
      - Blocks need hierarchy, instances, ports and one routing module.
      - medium
      - The netlist model and the OTA cell.
-     - Open. ``release1:cell:ota``
+     - Covered now. ``tidegen.netlist`` holds transistors, capacitors, instances and subcircuits below the primitives and the writers, and the SPICE writer imports from it alone. Blocks place cells with transforms, written as GDS instances, ports are objects with layer, box and direction, and ``tidegen.geometry.route`` draws and checks wires and via stacks from the rule table. ``ota1`` and ``ota2`` are signed off (``signoff run signoff/ota.toml`` at commit 4677a9d, SIGNOFF PASS).
 
 Review of the sizing
 --------------------
@@ -284,7 +284,7 @@ The plan changed with the first sizing, so one fresh reviewer read only the requ
      - cm_step fails at every corner and both code ends. After the 20 mV VCM step HP overshoots 23 to 33 %, BP 42 to 44 % and LP 38 to 40 %, against 20 %. The CMFB diode node (1 diode and 8 load units of PMOS gate, or 2 and 16) puts a pole near 17 MHz, well below the CM unity-gain frequency. Simulated.
      - high
      - The CM loop is designed with the OTA, with its own phase-margin figure and the single-OTA and HP CM step cases (less CMFB gain, less gate on the diode node, or another CMFB). Grounded CM capacitors would raise Q.
-     - Not built yet. ``release1:cell:ota``, ``biquad:spec:cm_step*``
+     - Covered for the OTA by its CM compensation and its rows ``cm_step`` and ``cm_settle`` (see R4). The filter's row waits (``biquad:spec:cm_step*``).
    * - S2
      - Q higher than predicted: 0.777, 0.771 and 0.786 at tt, ss_hot and ff_cold against 0.758, 0.751 and 0.766, and 0.7957 at ff_cold with drain diffusion, over the 0.7918 limit. Simulated.
      - high
@@ -309,7 +309,7 @@ The plan changed with the first sizing, so one fresh reviewer read only the requ
      - The HP common mode sits 22 to 25 mV above VCM at ff_cold, because the fixed 3/16 diode share is drawn at full current while the tails deliver 91 to 96 %. Simulated.
      - medium
      - The fixed share must follow the tail's delivered current (a share at a matched low VDS, or fewer units), or a larger part is steered.
-     - Not built yet. ``release1:cell:ota``
+     - Covered for the OTA. OTA 1 and OTA 2 now steer half of their diode current and draw I_T/8 out of FIX, so the CMFB makes up half the shortfall it did. The benches draw FIX by a sink of two tail units on NB, as the DAC will. ``ota2`` reads 13.0 mV worst in the row ``cm_error`` (``signoff run signoff/ota.toml`` at commit 4677a9d). The HP common mode of the filter waits (``biquad:spec:inner_cm*``).
    * - S7
      - The DAC is not sized: no W or L for the cells, the IREF diode of 51 cells, the switches or the PMOS mirrors. For the 15 to 16 step the cell sigma must stay under about 5.7 % (3 sigma), which in weak inversion needs WL of about 3.7 um² per cell. Reasoned.
      - medium
@@ -346,7 +346,7 @@ The fixes of S2, S3, S5 and S8 changed the plan again (C2 of 14 units, pairs of 
      - Q reads about 2 % above the sizing at every corner (0.746, 0.738 and 0.757 against 0.733, 0.725 and 0.743), still inside the sizing's narrowed window. Q rises about 0.019 per 100 fF on each HP wire, so a CM compensation capacitor at HP uses up the 3 % guard at about 55 fF per wire. Simulated.
      - medium to low
      - The OTA's CM compensation gets a capacitance budget in the Q estimate before cm_step is solved, and the predicted Q is held against a transistor-level AC run with the OTA.
-     - Open. ``release1:cell:ota``, ``biquad:spec:q*``
+     - Budgeted. The compensation is 50 fF per wire from each of OTA 1 and OTA 2 on HP and 100 fF on BP and LP, counted in the sizing's Q, and C2 is 18 units, which gives Q of 0.661 to 0.676 in the estimate (``make sizing`` at commit 4677a9d). The transistor-level Q waits (``biquad:spec:q*``).
    * - T3
      - Code 31 at ss_hot reaches 10.651 MHz (6.5 %), and 10.556 MHz with 30 fF more on each wire of BP, LP and HP. The 3 % left after extraction is reached at about 115 fF per wire above the routing allowance. Simulated and reasoned.
      - low
@@ -401,3 +401,55 @@ A second layout review of the signed-off primitives drew 40 cells of all five ki
      - Open. ``release1:stretch:output_offset``
 
 ``make score`` now draws all five kinds. With seed 5117 and 80 draws at commit f2ef769 it drew 74 cells (10 mirrors, 9 MIM arrays, 24 without a ring), and every one passed DRC, LVS, extraction and the LEF check. With seed 5231 and 60 draws at commit 6686a47, after the strips were placed by their facing layers, it drew 56 cells (7 mirrors, 12 MIM arrays, 9 without a ring), and every one passed. The refused draws were pairs and Mosfets out of latch-up reach, mirrors with two odd counts and MIM arrays over the area limit or with more than one odd count.
+
+Review of the OTA plan
+----------------------
+
+The OTA changed the plan (a MIM capacitor from each OTA output to its PMOS diode gate for the CM loop, one bias diode unit in each OTA's tail array fed through NB, the fixed share of OTA 1 and OTA 2 drawn out of a port FIX, the device sizes as drawn and the block layout), so one fresh reviewer read only the requirements (the two locked limits files), the plan and a note of those changes. The reviewer built its own OTA and biquad schematics from the note and ran them in ngspice 45 at the three corners without extraction or mismatch, outside the repository. Those figures are the reviewer's and compare cases with each other. Findings marked R were worked out by reasoning alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 35 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - What we do
+     - Status
+   * - O1
+     - THD at ff_cold reads −41.1 dB against −40 dB with the pair of four 3/1 units, which runs near gm/ID 21 at the fast corner's trimmed code. tt reads −46.1 dB and ss_hot −52.3 dB, and Cc moves THD by 0.2 dB at most. Simulated.
+     - high
+     - The sizing keeps its 3 dB guard on its own estimate, which reads −43.1 dB at ff_cold for the kept sizing (C2 of 18 units). C2 of 16 units reads −43.5 dB with Q of 0.715. The thd bench on the schematic decides, with the trim DAC and the biquad.
+     - Open. ``biquad:spec:thd*``
+   * - O2
+     - The HP common mode sits 24 to 27 mV above VCM at ff_cold when OTA 1 and OTA 2 steer only a quarter of their diode current and a sink of three units on NB draws the fixed share, because the tails deliver 6 % to 9 % less than their mirror ratio. An ideal current on FIX hides 6 to 13 mV of it. Simulated.
+     - medium
+     - Half of the diode current is steered and I_T/8 is drawn out of FIX, which halves the shortfall that the CMFB makes up (the reviewer found the same trend with a fixed share of 2.75/16). The OTA benches draw FIX by a sink of two tail units on NB.
+     - Covered for the OTA. ``ota2`` reads 13.0 mV worst in the row ``cm_error`` (``signoff run signoff/ota.toml`` at commit 4677a9d). The HP node of the filter waits (``biquad:spec:inner_cm*``).
+   * - O3
+     - Cc on HP adds a pole that raises Q by 5.7 % at fixed C1 and C2, and the two-integrator formula does not show it. Simulated.
+     - medium
+     - The sizing reads Q from the lcapy derivation with the grounded HP capacitance, which holds the HP pole, and counts Cc on every node. It now keeps C2 of 18 units.
+     - Covered in the sizing. Q is 0.661 to 0.676 in the estimate. The transistor-level Q waits (``biquad:spec:q*``).
+   * - O4
+     - The output noise reads 215, 239 and 199 uVrms at tt, ss_hot and ff_cold with C1 of 0.87 pF, over the 200 uVrms stretch row. Cc adds 0.7 %. Simulated.
+     - low
+     - Unchanged: the stretch row stays unmet.
+     - Open. ``release1:stretch:output_noise``
+   * - O5
+     - The f0 step from code 0 to code 1 is 5.05 % to 5.19 %, so a fast corner that trims at code 0 or 1 would break the plan's 2.5 % half-step. Simulated.
+     - low
+     - The sizing fails any corner whose half-step exceeds 2.5 %, before and after extraction. ff_cold trims at code 7.
+     - Covered in the sizing
+   * - O6
+     - Each Cc pair drawn as a MIM array with a dummy ring costs about 800 um² per OTA, the largest item of the change. R.
+     - low
+     - A plain capacitor without dummies would do, since Cc need not match.
+     - Open. The arrays take about 1,500 um² in ``ota1`` (``release1:stretch:core_area``)
+   * - O7
+     - With ports and spines at the left edge the P and N wires differ in length and neighbours, which turns common-mode signals into differential ones. The reviewer estimates 1 to 2 fF of imbalance on about 300 fF. R.
+     - low
+     - The P and N capacitances of the extracted OTA are to be compared, and the tracks of each pair of wires laid side by side at equal length.
+     - Open. ``release1:stretch:output_offset``
+
+The reviewer found these to hold in its own circuits: CM steps of 0 % to 4.4 % at OUTP, BP and HP in the biquad with 30 and 150 fF per wire and no late ringing, while without Cc the step overshot 37 % to 129 % and oscillated at ss_hot, code 31; PG behaving as an AC ground for the differential signal (predicted Q 0.807, simulated 0.8074); start-up from zero supply and bias, and from outputs at 1.8 V, within 0.1 us; a code jump from 0 to 31 and back; tail nodes of 0.164 to 0.254 V with at least 95 mV above VDSAT; about 211 uA at code 16, tt; a trim reach f0(ss_hot, 31)/f0(ff_cold, 0) of 1.30; pair offset sigma of 1.58 mV over 40 copies; the two CM loops on HP not fighting; and the shared NB node reaching the differential path only through mismatch.

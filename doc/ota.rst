@@ -93,3 +93,80 @@ The OTA has no rows of the specification of its own. Its limits are ours, in sig
      - The input-referred noise of ``ota1`` at code 16 from 10 kHz to 100 MHz, over the sizing's flicker-aware estimate of the same (review finding R9). The filter's noise row is a stretch row, so this one is too.
 
 The CM step measurement is ``tidegen.measure.step``, and its tests hold a step just past and just under 20 %, a sustained ringing whose last sample sits on the final value, missing and garbled waveforms, and a second-order step whose overshoot equals exp(−πζ/√(1 − ζ²)) within 0.0002 % at ζ = 0.2, 0.456 and 0.7.
+
+Figures
+-------
+
+The figures below are from ``signoff run signoff/ota.toml`` at commit 4677a9d (SIGNOFF PASS), on the extracted netlists of both cells. The margin is the distance to the limit. Each row's figure is the worse of the two cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - worst margin
+   * - ``ugf``
+     - 0.9 to 1.1
+     - 0.947
+     - 0.944
+     - 0.956
+     - 0.044 (ss_hot, ``ota2``)
+   * - ``dc_gain``
+     - 30 dB or more
+     - 34.7 dB
+     - 33.0 dB
+     - 35.7 dB
+     - 3.0 dB (ss_hot, ``ota2``, code 31)
+   * - ``cm_error``
+     - 25 mV or less
+     - 11.2 mV
+     - 9.7 mV
+     - 13.0 mV
+     - 12.0 mV (ff_cold, ``ota2``, code 31)
+   * - ``headroom``
+     - 50 mV or more
+     - 88.5 mV
+     - 81.1 mV
+     - 94.0 mV
+     - 31.1 mV (ss_hot, input-pair tail, code 31)
+   * - ``cm_step``
+     - 20 % or less
+     - 10.1 %
+     - 8.7 %
+     - 11.5 %
+     - 8.5 % (ff_cold, HP node)
+   * - ``cm_settle``
+     - 2 % or less
+     - 0.0036 %
+     - 0.0035 %
+     - 0.0036 %
+     - 2.0 %
+   * - ``noise`` (stretch)
+     - 0.7 to 1.3
+     - 1.045
+     - 1.054
+     - 1.036
+     - 0.246 (ss_hot)
+
+More from the same run:
+
+* The CM step of ``ota1`` with C1 overshoots 5.1 %, 4.1 % and 6.4 % at tt, ss_hot and ff_cold, and the HP node 10.1 %, 8.7 % and 11.5 %. The HP node overshoots more than in the short runs of our own circuit that chose Cc (2 % to 5 %). Those had no wiring and an ideal current on FIX.
+* Against C1 alone the unity-gain frequency reads 0.855 to 0.884 of G/(2π C1), which would fail the plan's form of the row. The sizing's count of the OTA's own capacitance (Cc, drains, CMFB gate and 30 fF of routing per wire) brings it to 0.944 to 0.970. The 3 % to 6 % left is more capacitance than the sizing counts or less G than it predicts, and this bench cannot tell the two apart.
+* The input-referred noise of ``ota1`` is 219.7, 278.6 and 179.9 uVrms at tt, ss_hot and ff_cold, 4 % to 5 % above the sizing's flicker-aware estimate.
+
+Hand checks
+-----------
+
+* DC gain. The sizing gives the lower gain of the two forms as gm/(gds_pair + gds_load) from the tables: 57 V/V at tt. ``ota2`` at code 16, tt, reads 35.17 dB, 57.3 V/V.
+* Tail node. The sizing puts the tail node of a pair at 208 mV at tt, code 0, with the inputs 25 mV below VCM. The bench holds the inputs at VCM, which raises the node by the same 25 mV through the pair's VGS, so 233 mV is expected. The extracted ``ota1`` reads 228.3 mV (``signoff sim signoff/ota.toml ota --corner tt``).
+* Polarity. ``tests/test_ota.py`` drives each schematic at tt with the outputs held at VCM. A rise of INP over INN drives current into OUTP with G within 25 % of the kept sizing's, and outputs held 50 mV high or low draw current back towards VCM.
+
+Not done yet
+------------
+
+* Mismatch. No row runs mismatch samples, so the OTA's output offset with its pairs, loads and tail mirror mismatched is not measured (``release1:stretch:output_offset``).
+* The P and N wires of each net differ in length, because ports and spines sit at the left edge. Their extracted capacitances have not been compared.
+* The compensation capacitors are drawn as MIM arrays with a ring of dummy units, about 1,500 um² for ``ota1``, the largest part of the cell. Their matching does not matter, so a plain capacitor would do.
