@@ -8,6 +8,15 @@ from tidegen.tech.sky130 import CUTS, METAL_AREA, METAL_SPACE, METAL_WIDTH, VIA_
 from tidegen.units import on_grid
 
 
+
+def judged(router, fails, match):
+    """The check fails with the message when fails is set, and passes otherwise."""
+    if fails:
+        with pytest.raises(GeometryError, match=match):
+            router.check()
+    else:
+        router.check()
+
 def margins(outer, inner):
     return (inner.x0 - outer.x0, inner.y0 - outer.y0, outer.x1 - inner.x1, outer.y1 - inner.y1)
 
@@ -53,11 +62,7 @@ def test_facing_wires_at_the_spacing(closer, fails):
     pitch = low.height + METAL_SPACE["met2"] - closer
     high = router.wire("b", "met2", 0, pitch, 2, pitch)
     assert high.y0 - low.y1 == pytest.approx(METAL_SPACE["met2"] - closer)
-    if fails:
-        with pytest.raises(GeometryError, match="nets a and b stand .* on met2"):
-            router.check()
-    else:
-        router.check()
+    judged(router, fails, "nets a and b stand .* on met2")
 
 
 @pytest.mark.parametrize("closer, fails", [(0, False), (GRID, True)])
@@ -73,11 +78,7 @@ def test_diagonal_gap_is_euclidean(closer, fails, side):
     x = first.x1 + step + half if side > 0 else first.x0 - step - half - 1
     y = first.y1 + step - closer + half
     router.wire("b", "met2", x, y, x + 1, y)
-    if fails:
-        with pytest.raises(GeometryError, match="nets a and b stand"):
-            router.check()
-    else:
-        router.check()
+    judged(router, fails, "nets a and b stand")
 
 
 @pytest.mark.parametrize("closer, fails", [(0, False), (GRID, True)])
@@ -156,11 +157,7 @@ def test_short_wire_under_the_area_fails(shorter, fails):
     router = Router(Canvas())
     box = router.wire("a", "met3", 0, 0, length, 0)
     assert (round(box.width * box.height, 6) < area) == fails
-    if fails:
-        with pytest.raises(GeometryError, match="net a has .* of met3 .* minimum area"):
-            router.check()
-    else:
-        router.check()
+    judged(router, fails, "net a has .* of met3 .* minimum area")
 
 
 def test_short_wire_joined_to_a_large_obstacle_of_its_net_passes():

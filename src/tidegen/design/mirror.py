@@ -5,7 +5,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from tidegen.design.pelgrom import NUMBER, SimulationError, kit_terms, run_ngspice, section_cards, unit_sigma_vt
+from tidegen.design.pelgrom import SimulationError, kit_terms, run_ngspice, section_cards, unit_sigma_vt
+from tidegen.measure import figures
 from tidegen.primitives.mirror_array import MirrorArray
 
 VDD = 1.8
@@ -66,19 +67,7 @@ def subcircuit_name(cell: str) -> str:
 # FIGURES
 def read_figures(log: str, names: list[str]) -> dict[str, float]:
     """Each named figure, printed exactly once as a finite number."""
-    printed: dict[str, list[str]] = {}
-    for name, value in re.findall(r"(?m)^(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", log):
-        printed.setdefault(name.lower(), []).append(value)
-
-    figures = {}
-    for name in names:
-        values = printed.get(name.lower(), [])
-        if len(values) != 1:
-            raise SimulationError(f"{name} is printed {len(values)} times, where once is needed")
-        if not re.fullmatch(NUMBER, values[0]) or not math.isfinite(float(values[0])):
-            raise SimulationError(f"{name} is {values[0]!r}, not a number")
-        figures[name] = float(values[0])
-    return figures
+    return figures.read_figures(log, names, error=SimulationError)
 
 
 # OPERATING POINT

@@ -4,7 +4,8 @@ import math
 import re
 from pathlib import Path
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from tidegen.design.pelgrom import NUMBER
+
 RUN_LOG = "run.log"
 
 
@@ -20,8 +21,8 @@ def read_log(folder: Path) -> str:
         raise MeasureError(f"{path}: {error.strerror or error}") from None
 
 
-def read_figures(log: str, names) -> dict[str, float]:
-    """Each named figure, printed exactly once as "name = number" with a finite number."""
+def read_figures(log: str, names, error: type[Exception] = MeasureError) -> dict[str, float]:
+    """Each named figure, printed exactly once as "name = number" with a finite number; raises error otherwise."""
     printed: dict[str, list[str]] = {}
     for name, value in re.findall(r"(?m)^[ \t]*(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", log):
         printed.setdefault(name.lower(), []).append(value)
@@ -30,8 +31,8 @@ def read_figures(log: str, names) -> dict[str, float]:
     for name in names:
         values = printed.get(name.lower(), [])
         if len(values) != 1:
-            raise MeasureError(f"{name} is printed {len(values)} times in the run log, where once is needed")
+            raise error(f"{name} is printed {len(values)} times in the run log, where once is needed")
         if not re.fullmatch(NUMBER, values[0]) or not math.isfinite(float(values[0])):
-            raise MeasureError(f"{name} is {values[0]!r} in the run log, not a number")
+            raise error(f"{name} is {values[0]!r} in the run log, not a number")
         figures[name] = float(values[0])
     return figures
