@@ -8,7 +8,6 @@ from tidegen.tech.sky130 import CUTS, METAL_AREA, METAL_SPACE, METAL_WIDTH, VIA_
 from tidegen.units import on_grid
 
 
-
 def judged(router, fails, match):
     """The check fails with the message when fails is set, and passes otherwise."""
     if fails:
@@ -16,6 +15,7 @@ def judged(router, fails, match):
             router.check()
     else:
         router.check()
+
 
 def margins(outer, inner):
     return (inner.x0 - outer.x0, inner.y0 - outer.y0, outer.x1 - inner.x1, outer.y1 - inner.y1)
