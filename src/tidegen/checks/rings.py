@@ -69,8 +69,13 @@ def juts_into_hole(polygon: kdb.Polygon) -> bool:
 
 
 def joined_taps(ring: kdb.Polygon, taps: kdb.Region, shapes: Shapes) -> kdb.Region:
-    """The tap polygons that a ring reaches through contacts and metal."""
-    chain = [taps] + [shapes[name] for name in CONDUCTORS]
+    """The tap polygons that a ring reaches through contacts and metal inside its outline.
+
+    Shapes are clipped to the ring's outline, which keeps the search small in a block of many rings. A path that
+    leaves the outline is not followed, so a tap joined only that way reads as loose, never the other way round.
+    """
+    outline = hull(ring)
+    chain = [taps & outline] + [shapes[name] & outline for name in CONDUCTORS]
     reached = [kdb.Region(ring)] + [kdb.Region() for _ in CONDUCTORS]
     areas = None
     while True:
