@@ -19,25 +19,33 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 1.07 s wall, 1.06 s CPU
      - 5 s
      - ``taskset -c 6 make``, one run, commit 7118688
-   * - ``make views``, all 28 reference cells
-     - 1.43 s wall, 1.41 s CPU
+   * - ``make views``, 28 reference cells and the two OTA cells
+     - 3.62 s wall, 3.59 s CPU
      - 5 s
-     - ``farm-bench -n 5 --pin 7 -- make -s views``, commit 36c20b6
+     - ``farm-bench -n 5 --pin 4 -- make -s views``, commit a13a29b
    * - Ring and pin checks on every built GDS, pin via access included
-     - 2.12 s wall, 2.12 s CPU
+     - 11.86 s wall, 11.84 s CPU
      - 10 s
-     - ``farm-bench -n 5 --pin 7 -- make -s rings pins``, commit 36c20b6
+     - ``farm-bench -n 5 --pin 4 -- make -s rings pins``, commit a13a29b
    * - ``signoff run signoff/primitives.toml``, whole, with the guard_ring_open fault and the pair_balance command (28 cells, ten pairs)
-     - 49.7 s wall, 47.3 s CPU
+     - 74.4 s wall, 71.7 s CPU
      - 8 min
-     - ``farm-bench -n 3 --pin 7 -- signoff run signoff/primitives.toml``, commit 36c20b6
+     - ``farm-bench -n 3 --pin 6 -- signoff run signoff/primitives.toml``, commit be857b5
+   * - ``signoff run signoff/ota.toml``, whole: DRC, LVS, extraction and LEF of ``ota1`` and ``ota2``, and the ota, cmstep and noise benches at three corners
+     - 72.0 s wall, 71.4 s CPU
+     - 8 min of block checks, and the benches' share of 15 min
+     - ``farm-bench -n 3 --pin 7 -- signoff run signoff/ota.toml``, commit be857b5
    * - gm/ID tables rebuilt for the sign-off's comparison, 30 ngspice runs
      - 24.1 s wall, 24.1 s CPU
      - 1 min
      - ``taskset -c 7 make tables``, commit 9293ee0
-   * - pytest, 1271 tests and 2 kept misses
-     - 125.9 s wall, 125.2 s CPU
+   * - pytest, 1469 tests and 2 kept misses
+     - 192.4 s wall, 191.7 s CPU
      - 2 min
-     - ``farm-bench -n 2 --pin 6 -- .venv/bin/python -m pytest -q``, commit 9200f53
+     - ``farm-bench -n 2 --pin 5 -- .venv/bin/python -m pytest -q``, commit be857b5
 
-The tables were not measured again, because nothing that they run has changed since commit 9293ee0. pytest is over its budget by about 5 s on this machine (a first pair of runs at 9200f53 read 127 and 145 s, so the machine was noisy too). The same command at commit 7bf6781 (1200 tests) took 124.1 s CPU (median of two runs) in the same session, where a run at fb33be7 had taken 96.5 s in an earlier one, so the machine is slower today and the tests added since then cost about 1 s. The figures of the earlier rows were not measured again on this machine. Of the pytest time, the sizing takes 45.4 s (``python -m tidegen.design.sizing`` alone on one core, commit 854639f) and runs once per session. The sizing's candidate search, which spends most of its time in table lookups, is the part to make cheaper first. The whole ``.ci/run`` on a fresh clone with an empty HOME took 2 min 29 s wall and 3 min 9 s CPU on all eight cores at commit 7118688, before the reference cells without a ring and the input cases were added.
+Each OTA bench alone at ss_hot, on the extracted cells and with the post script, took 5.2 s CPU (ota: operating point and AC at codes 0, 16 and 31 for both cells), 21.1 s (cmstep: two 1 us transients for each of the two cases) and 2.7 s (noise), the medians of ``farm-bench -n 2 --pin 7 -- signoff sim signoff/ota.toml BENCH --corner ss_hot`` at commit a13a29b, the sign-off's own start included. The architecture's budget for the filter's cmstep bench on the extracted block is 40 s a run.
+
+pytest is over its budget by 72 s. Most of it is the sizing, which runs once per session and took 79 s alone at commit 4677a9d (``time make sizing``), against 45 s before the OTA, because its search now tries three C2 counts where it tried two and sizes a compensation capacitor for each form. The ring and pin checks are over theirs by 1.9 s, because each of the two commands draws every reference cell and both OTA cells when it starts (about 2 s for each OTA), to learn what each layout declares. The sizing's candidate search, which spends most of its time in table lookups, is still the part to make cheaper first.
+
+The tables were not measured again, because nothing that they run has changed since commit 9293ee0. The figures of the ``make`` rows were not measured again on this machine. The whole ``.ci/run`` on a fresh clone with an empty HOME took 2 min 29 s wall and 3 min 9 s CPU on all eight cores at commit 7118688, before the reference cells without a ring, the input cases and the OTA were added. In CPU minutes the OTA adds about 1.2 to the 4 of pytest and views and about 1.2 of sign-off, against the 8 of the block's checks and the 15 of the benches in the plan's budget.
