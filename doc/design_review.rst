@@ -449,7 +449,7 @@ The OTA changed the plan (a MIM capacitor from each OTA output to its PMOS diode
    * - O7
      - With ports and spines at the left edge the P and N wires differ in length and neighbours, which turns common-mode signals into differential ones. The reviewer estimates 1 to 2 fF of imbalance on about 300 fF. R.
      - low
-     - The P and N capacitances of the extracted OTA are to be compared, and the tracks of each pair of wires laid side by side at equal length.
-     - Open. ``release1:stretch:output_offset``
+     - The P and N capacitances of the extracted OTA are compared, and a floorplan that mirrors every P wire onto its N wire is the fix.
+     - Open. Measured on the extracted cells at commit 3b92a39: OUTP 109.7 fF against OUTN 116.4 fF in ``ota1`` and 130.6 against 138.6 fF in ``ota2`` (5.8 %), inputs within 1.5 fF (doc/ota.rst). ``release1:stretch:psrr``, ``release1:stretch:output_offset``
 
 The reviewer found these to hold in its own circuits: CM steps of 0 % to 4.4 % at OUTP, BP and HP in the biquad with 30 and 150 fF per wire and no late ringing, while without Cc the step overshot 37 % to 129 % and oscillated at ss_hot, code 31; PG behaving as an AC ground for the differential signal (predicted Q 0.807, simulated 0.8074); start-up from zero supply and bias, and from outputs at 1.8 V, within 0.1 us; a code jump from 0 to 31 and back; tail nodes of 0.164 to 0.254 V with at least 95 mV above VDSAT; about 211 uA at code 16, tt; a trim reach f0(ss_hot, 31)/f0(ff_cold, 0) of 1.30; pair offset sigma of 1.58 mV over 40 copies; the two CM loops on HP not fighting; and the shared NB node reaching the differential path only through mismatch.

@@ -168,5 +168,5 @@ Not done yet
 ------------
 
 * Mismatch. No row runs mismatch samples, so the OTA's output offset with its pairs, loads and tail mirror mismatched is not measured (``release1:stretch:output_offset``).
-* The P and N wires of each net differ in length, because ports and spines sit at the left edge. Their extracted capacitances have not been compared.
+* The P and N wires of each net differ in length and neighbours, because ports and spines sit at the left edge and the pins of the parts lie at unlike places. Summed over the capacitors of the extracted netlists (``signoff extract signoff/ota.toml ota1 ota2`` at commit 3b92a39, read with ``tidegen.checks.balance.read_netlist``), OUTP carries 109.7 fF against 116.4 fF on OUTN in ``ota1`` (5.8 %) and 130.6 fF against 138.6 fF in ``ota2`` (5.8 %). The inputs differ by 0.9 fF (INP and INN), 1.5 fF (INP1 and INN1) and 0.6 fF (INP2 and INN2). This turns common-mode disturbance into a differential signal, which matters most for the filter's PSRR, and no row holds it yet. A floorplan that mirrors every P wire onto its N wire would remove it.
 * The compensation capacitors are drawn as MIM arrays with a ring of dummy units, about 1,500 um² for ``ota1``, the largest part of the cell. Their matching does not matter, so a plain capacitor would do.

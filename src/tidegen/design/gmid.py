@@ -277,14 +277,22 @@ class Table:
     vds: tuple[float, ...] = VDS
     vsb: tuple[float, ...] = ()
     vgs: tuple[float, ...] = VGS
+    found: dict = field(default_factory=dict, repr=False)      # points already looked up, by their arguments
 
     def at(self, length: float, vds: float, vsb: float = 0.0, *, gm_id: float | None = None, id_w: float | None = None,
            vgs: float | None = None) -> Point:
         """The device at one L, VDS and VSB, found on its curve by exactly one of gm_id, id_w or vgs.
 
         Between grid values of VDS and VSB the neighbouring curves are each looked up at the same key and their
-        figures weighed linearly.
+        figures weighed linearly. The sizing asks for most points several times, so each point is kept.
         """
+        # Types are part of the key, so that True is never taken for a cached 1.0
+        arguments = tuple((type(value), value) for value in (length, vds, vsb, gm_id, id_w, vgs))
+        if arguments not in self.found:
+            self.found[arguments] = self._look_up(length, vds, vsb, gm_id, id_w, vgs)
+        return self.found[arguments]
+
+    def _look_up(self, length, vds, vsb, gm_id, id_w, vgs) -> Point:
         keys = [(name, value) for name, value in (("gm_id", gm_id), ("id_w", id_w), ("vgs", vgs)) if value is not None]
         if len(keys) != 1:
             raise ValueError(f"give exactly one of gm_id, id_w and vgs, not {', '.join(name for name, _ in keys) or 'none'}")
