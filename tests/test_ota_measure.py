@@ -11,7 +11,7 @@ import pytest
 from tidegen.blocks.ota import FIXED_SHARE
 from tidegen.design import kept
 from tidegen.measure.figures import MeasureError, read_figures
-from tidegen.measure.ota import (CELLS, CM_CODES, GAIN_CODES, HEADROOM_CODES, STEP_CASES, STEP_CODES, STEP_FILE, TAIL_NODES,
+from tidegen.measure.ota import (CELLS, CM_CODES, GAIN_CODES, HEADROOM_CODES, STEP_CODES, STEP_FILE, TAIL_NODES,
                                  UGF_CODE, floating_load, further_from_one, operating_figures, noise_estimates, noise_figures,
                                  step_figures, step_responses, ugf_figures, ugf_ratio)
 from tidegen.measure.step import MIN_SAMPLES, measure_step, read_waveforms

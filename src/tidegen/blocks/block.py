@@ -4,7 +4,6 @@ from dataclasses import dataclass
 from functools import cached_property
 
 from tidegen.geometry.array import LATCHUP_REACH, far_from_taps
-from tidegen.geometry.canvas import GeometryError
 from tidegen.netlist import Instance, Subcircuit, Transistor
 from tidegen.primitives.base import Guard
 from tidegen.primitives.cell import Cell
@@ -45,14 +44,7 @@ class Block(Cell):
             for definition in part.cell.subcircuits():
                 if definition not in placed:
                     placed.append(definition)
-        own = Subcircuit(self.name, self.ports, tuple(part.instance() for part in self.table))
-        unknown = [net for net in own.nets() if net not in self.ports and not self.inner_net(net)]
-        if unknown:
-            raise ParameterError(f"{self.name}: nets {' '.join(unknown)} are neither ports nor inner nets of the block")
-        return [*placed, own]
-
-    def inner_net(self, net: str) -> bool:
-        return True
+        return [*placed, Subcircuit(self.name, self.ports, tuple(part.instance() for part in self.table))]
 
     def devices(self) -> list[Transistor]:
         """Every transistor of every part, flattened, for counts and the ring check."""
@@ -68,9 +60,3 @@ class Block(Cell):
         """Hold every diffusion of the block within reach of a tap contact, on the block's own flattened geometry."""
         if far_from_taps(self.canvas):
             raise ParameterError(f"{self.name}: some diffusion lies more than {LATCHUP_REACH} um from every tap contact (LU.2, LU.3)")
-
-    def check_drawable(self) -> None:
-        try:
-            self.canvas
-        except GeometryError as error:
-            raise ParameterError(f"{self.name}: {error}") from None

@@ -2,6 +2,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+import klayout.db as kdb
+
 from tidegen.geometry.array import facing_gap
 from tidegen.geometry.canvas import Canvas, GeometryError, Rect, Transform
 from tidegen.geometry.route import ROUTE_WIDTH, Router, via_stack
@@ -193,12 +195,12 @@ class Floorplan:
         band.rect(RISER, 0.0, -_pad(RISER) / 2, 1.0, _pad(RISER) / 2)
         row_canvases = [self.row_canvas(row, columns) for row in self.rows]
         heights = [0.0]
-        tracks: dict[int, dict[str, float]] = {}
+        tracks: dict[int, dict[tuple[str, bool], float]] = {}
+        # Channels lie outside the cells, so that no track runs over a matched array
+        clear = max(_pad(TRACK), _pad(RISER)) / 2 + METAL_SPACE[TRACK]
         for channel in channels:
             base = heights[channel]
             below = row_canvases[channel]
-            # Channels lie outside the cells, so that no track runs over a matched array
-            clear = max(_pad(TRACK), _pad(RISER)) / 2 + METAL_SPACE[TRACK]
             first = snap_up(base + max(facing_gap(below, band), below.bbox().y1 + clear) - 1e-9)
             tracks[channel] = {key: snap(first + index * TRACK_PITCH) for index, key in enumerate(orders[channel])}
             top = first + (len(orders[channel]) - 1) * TRACK_PITCH
@@ -281,15 +283,11 @@ class Floorplan:
         return next(index for index, row in enumerate(self.rows) if instance in row)
 
 
-def _region(box: Rect):
-    import klayout.db as kdb
-
+def _region(box: Rect) -> kdb.Region:
     return kdb.Region(kdb.Box(round(box.x0 * 1000), round(box.y0 * 1000), round(box.x1 * 1000), round(box.y1 * 1000)))
 
 
-def _boxes(polygon) -> list[Rect]:
-    import klayout.db as kdb
-
+def _boxes(polygon: kdb.Polygon) -> list[Rect]:
     pieces = kdb.Region(polygon).decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids)
     found = []
     for piece in pieces.each():

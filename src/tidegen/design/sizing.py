@@ -359,13 +359,12 @@ def operating(tbl: dict, devices: dict[str, Device], corner: str, tail: float, c
         diode_p = bias(pfet, load, tail / 8, vds=1.0)
         diode_p = bias(pfet, load, tail / 8, vds=diode_p.vgs)
         drain = chosen.vdd - diode_p.vgs
-        worst_cmfb, worst_drain = math.inf, math.inf
-        for share in (1 / 16,):              # every CMFB device, in both forms
-            cm_node = tail_node(nfet, cmfb, share * tail)
-            cm_tail = bias(nfet, replace(unit, units=max(1, round(32 * share))), 2 * share * tail, vds=cm_node.vsb)
-            worst_cmfb = min(worst_cmfb, cm_node.vsb - saturation_voltage(cm_tail.gm_id, chosen.temp))
-            cm_device = bias(nfet, cmfb, share * tail, vds=max(drain - cm_node.vsb, gmid.VDS[0]), vsb=cm_node.vsb)
-            worst_drain = min(worst_drain, drain - cm_node.vsb - saturation_voltage(cm_device.gm_id, chosen.temp))
+        # Every CMFB device carries I_T/16 on a tail of two units, in both forms
+        cm_node = tail_node(nfet, cmfb, tail / 16)
+        cm_tail = bias(nfet, replace(unit, units=2), tail / 8, vds=cm_node.vsb)
+        worst_cmfb = cm_node.vsb - saturation_voltage(cm_tail.gm_id, chosen.temp)
+        cm_device = bias(nfet, cmfb, tail / 16, vds=max(drain - cm_node.vsb, gmid.VDS[0]), vsb=cm_node.vsb)
+        worst_drain = drain - cm_node.vsb - saturation_voltage(cm_device.gm_id, chosen.temp)
 
         load_bias = bias(pfet, replace(load, units=4), delivered / 2, vds=chosen.vdd - VCM - CM_LOW)
     except (gmid.TableError, ValueError) as error:
