@@ -78,7 +78,7 @@ The reference cells and the blocks are listed in `src/tidegen/cells/reference.py
 
 ## Design calculations
 
-The sizes of the filter come from code. `make gmid` simulates the gm/ID tables of nfet_01v8 and pfet_01v8 at the three corners into `views/gmid/` (generated files, about 7 s on 6 cores). `make sizing` (`python -m tidegen.design.sizing`, about two minutes) derives G, C1, C2, the MIM unit, the pair, tail, load and CMFB sizes, the DAC base B and unit current from f0 = 10 MHz and Q = 0.707. It prints the current table at code 16, the trim table and the VDS margins at every corner, estimates of Q, THD and noise at each corner's trimmed code, and the candidates it weighed, and writes them to `doc/sizing_report.rst`. When every limit is met it also writes `views/sizing.toml`, the kept sizing that the blocks are drawn from (`--kept`). It exits 1 when the total exceeds 300 uA, a trim end keeps less than 5 % of f0 (3 % with `--stage extracted`), a half-step exceeds 2.5 %, a VDS margin is negative, the DC gain is under 34, the THD estimate is above −43 dB or Q leaves its window narrowed by 3 %. `tidegen.design.formulas` derives the transfer functions of the four-OTA biquad with lcapy. doc/sizing.rst gives the reasoning.
+The sizes of the filter come from code. `make gmid` simulates the gm/ID tables of nfet_01v8 and pfet_01v8 at the three corners into `views/gmid/` (generated files, about 7 s on 6 cores). `make sizing` (`python -m tidegen.design.sizing`, about 35 s) derives G, C1, C2, the MIM unit, the pair, tail, load and CMFB sizes, the DAC base B and unit current from f0 = 10 MHz and Q = 0.707. It prints the current table at code 16, the trim table and the VDS margins at every corner, estimates of Q, THD and noise at each corner's trimmed code, and the candidates it weighed, and writes them to `doc/sizing_report.rst`. When every limit is met it also writes `views/sizing.toml`, the kept sizing that the blocks are drawn from (`--kept`). It exits 1 when the total exceeds 300 uA, a trim end keeps less than 5 % of f0 (3 % with `--stage extracted`), a half-step exceeds 2.5 %, a VDS margin is negative, the DC gain is under 34, the THD estimate is above −43 dB or Q leaves its window narrowed by 3 %. `tidegen.design.formulas` derives the transfer functions of the four-OTA biquad with lcapy. doc/sizing.rst gives the reasoning.
 
 ## Own checks
 
