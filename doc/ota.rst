@@ -8,6 +8,8 @@ The cell comes in two forms. ``ota1`` has one pair and serves as OTA 3 and OTA 4
 Circuit
 -------
 
+The sizes below are those of the kept sizing in views/sizing.toml, which ``make sizing`` writes and the cell reads.
+
 .. list-table::
    :header-rows: 1
 
@@ -16,23 +18,23 @@ Circuit
      - ota1
      - ota2
    * - input pair
-     - ``DifferentialPair``, DABBAD/DBAABD, nfet 3/1 per unit
+     - ``DifferentialPair``, DABBAD/DBAABD, four units of nfet 3/1 per device
      - one, on TAIL
      - two, on TAIL1 and TAIL2
    * - tails and bias diode
-     - ``MirrorArray``, nfet 4.6/1 units, three rows
+     - ``MirrorArray``, units of nfet 5/1, three rows
      - 1 : 16 : 2 : 2 (diode, tail, CMFB tails)
      - 1 : 16 : 16 : 2 : 2 (diode, two tails, CMFB tails)
    * - CMFB pairs
-     - two ``DifferentialPair``, DABBAD/DBAABD
+     - two ``DifferentialPair``, DABBAD/DBAABD, four units of nfet 0.75/1 per device
      - OUTP and OUTN against VCM
      - the same
    * - loads and CMFB diode
-     - ``MirrorArray``, pfet 2 fingers of 4.5/1
+     - ``MirrorArray``, units of three pfet fingers of 3.4/1
      - 1 : 4 : 4
      - 2 : 8 : 8
    * - CM compensation
-     - ``MimArray``, two capacitors of two units
+     - ``MimArray``, two capacitors of two square units (4.85 um in ``ota1``, 3.385 um in ``ota2``)
      - OUTP and OUTN to PG
      - OUTP and OUTN to FIX
 
@@ -42,7 +44,7 @@ Each OTA takes its bias as currents. NB takes I_T/16 into a diode unit that sits
 
 The CMFB compares each output with VCM in its own NMOS pair, each on a tail of I_T/8. The VCM sides of both pairs feed the PMOS diode, whose gate (PG) sets the loads at 1 to 4, and the output sides go to VDD. A rise of the output common mode takes current from the diode, raises PG and lowers the load current, which is the sense that closes the loop. In ``ota2`` each load must carry I_T, so the diode needs I_T/4. Half of it (I_T/8 at balance) is steered by the CMFB pairs as in ``ota1``, and the other half is drawn out of the diode node through the port FIX by the DAC.
 
-The plan steered only I_T/8 of the CMFB tails' current in OTA 1 and OTA 2 and drew a fixed 3 I_T/16, because steering all of it left the two CM loops on HP with too little phase margin (review of the changes, A1). With the compensation below that margin is no longer short, and the fixed share was halved for another reason. A tail delivers only 91 % to 96 % of its mirrored current at its low VDS, while the fixed share is drawn at full current, so the CMFB must unbalance its pairs to make up the difference, and the output common mode moves with it (review of the sizing, S6). Steering half of the diode current halves that unbalance. The supply current at code 16 grows by I_T/8 (3.5 uA).
+The plan gave the CMFB pairs of OTA 1 and OTA 2 tails of I_T/8 in all, so that only I_T/16 was steered into the diode at balance, and drew a fixed 3 I_T/16, because steering all of it left the two CM loops on HP with too little phase margin (review of the changes, A1). With the compensation below that margin is no longer short, and the fixed share was halved for another reason. A tail delivers only 91 % to 96 % of its mirrored current at its low VDS, while the fixed share is drawn at full current, so the CMFB must unbalance its pairs to make up the difference, and the output common mode moves with it (review of the sizing, S6). Steering half of the diode current halves that unbalance. The supply current at code 16 grows by I_T/8 (4 uA at the kept tail current of 32 uA).
 
 CM compensation
 ---------------
