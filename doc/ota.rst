@@ -49,9 +49,9 @@ The plan gave the CMFB pairs of OTA 1 and OTA 2 tails of I_T/8 in all, so that o
 CM compensation
 ---------------
 
-The second pole of the CM loop sits at PG, which carries the gates of the diode and of every load unit. With L = 1 um loads it is near 16 MHz, below the loop's crossover, and a 20 mV VCM step overshot 55 % to 115 % in short schematic runs at tt with 40 to 300 fF per wire. A MIM capacitor of about 100 fF from each output wire to PG gives the loop a path that bypasses the mirror pole. With it the same runs stayed under 8 %, and the HP node driven by two ``ota2`` cells under 4 %.
+The second pole of the CM loop sits at PG, which carries the gates of the diode and of every load unit. With L = 1 um loads it lies near 16 MHz, below the loop's crossover, and a 20 mV VCM step overshot 55 % to 115 % in short schematic runs of our own circuit at tt with 40 to 300 fF per wire. A MIM capacitor Cc from each output wire to PG gives the loop a path that bypasses the mirror pole. With 100 fF per wire the same runs stayed under 8 %. The HP node, driven by two two-pair OTAs, needs less: 50 fF per wire in each OTA gave 1.4 % to 3.2 % with half of the diode current steered, and 25 fF gave up to 9 %. So ``ota1`` has 100 fF and ``ota2`` 50 fF.
 
-For the differential signal PG is an AC ground, so each wire carries Cc to ground for every OTA that drives it. The sizing adds Cc to the node capacitances (HP takes two per wire), so f0, Q, noise and THD include it.
+For the differential signal PG is an AC ground, so each wire carries Cc to ground for every OTA that drives it. The sizing adds Cc to the node capacitances (each HP wire takes 2 x 50 fF, BP and LP 100 fF), so f0, Q, noise and THD include it. At HP it lowers the pole that raises Q, which is why the sizing now keeps C2 of 18 units.
 
 Layout
 ------
