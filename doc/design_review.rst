@@ -309,7 +309,7 @@ The plan changed with the first sizing, so one fresh reviewer read only the requ
      - The HP common mode sits 22 to 25 mV above VCM at ff_cold, because the fixed 3/16 diode share is drawn at full current while the tails deliver 91 to 96 %. Simulated.
      - medium
      - The fixed share must follow the tail's delivered current (a share at a matched low VDS, or fewer units), or a larger part is steered.
-     - Covered for the OTA. OTA 1 and OTA 2 now steer half of their diode current and draw I_T/8 out of FIX, so the CMFB makes up half the shortfall it did. The benches draw FIX by a sink of two tail units on NB, as the DAC will. ``ota2`` reads 13.0 mV worst in the row ``cm_error`` (``signoff run signoff/ota.toml`` at commit 4677a9d). The HP common mode of the filter waits (``biquad:spec:inner_cm*``).
+     - Covered for the OTA. OTA 1 and OTA 2 now steer half of their diode current and draw I_T/8 out of FIX. The shortfall is the same, but the CMFB pairs carry twice the current and so about twice the transconductance, which about halves the CM shift it costs. The benches draw FIX by a sink of two tail units on NB, as the DAC will. ``ota2`` reads 13.0 mV worst in the row ``cm_error`` (``signoff run signoff/ota.toml`` at commit 4677a9d). The HP common mode of the filter waits (``biquad:spec:inner_cm*``).
    * - S7
      - The DAC is not sized: no W or L for the cells, the IREF diode of 51 cells, the switches or the PMOS mirrors. For the 15 to 16 step the cell sigma must stay under about 5.7 % (3 sigma), which in weak inversion needs WL of about 3.7 um² per cell. Reasoned.
      - medium
@@ -424,7 +424,7 @@ The OTA changed the plan (a MIM capacitor from each OTA output to its PMOS diode
    * - O2
      - The HP common mode sits 24 to 27 mV above VCM at ff_cold when OTA 1 and OTA 2 steer only a quarter of their diode current and a sink of three units on NB draws the fixed share, because the tails deliver 6 % to 9 % less than their mirror ratio. An ideal current on FIX hides 6 to 13 mV of it. Simulated.
      - medium
-     - Half of the diode current is steered and I_T/8 is drawn out of FIX, which halves the shortfall that the CMFB makes up (the reviewer found the same trend with a fixed share of 2.75/16). The OTA benches draw FIX by a sink of two tail units on NB.
+     - Half of the diode current is steered and I_T/8 is drawn out of FIX. The CMFB pairs then carry twice the current, so the same shortfall moves the common mode about half as far (the reviewer found the same trend with a fixed share of 2.75/16). The OTA benches draw FIX by a sink of two tail units on NB.
      - Covered for the OTA. ``ota2`` reads 13.0 mV worst in the row ``cm_error`` (``signoff run signoff/ota.toml`` at commit 4677a9d). The HP node of the filter waits (``biquad:spec:inner_cm*``).
    * - O3
      - Cc on HP adds a pole that raises Q by 5.7 % at fixed C1 and C2, and the two-integrator formula does not show it. Simulated.

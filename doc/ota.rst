@@ -44,7 +44,7 @@ Each OTA takes its bias as currents. NB takes I_T/16 into a diode unit that sits
 
 The CMFB compares each output with VCM in its own NMOS pair, each on a tail of I_T/8. The VCM sides of both pairs feed the PMOS diode, whose gate (PG) sets the loads at 1 to 4, and the output sides go to VDD. A rise of the output common mode takes current from the diode, raises PG and lowers the load current, which is the sense that closes the loop. In ``ota2`` each load must carry I_T, so the diode needs I_T/4. Half of it (I_T/8 at balance) is steered by the CMFB pairs as in ``ota1``, and the other half is drawn out of the diode node through the port FIX by the DAC.
 
-The plan gave the CMFB pairs of OTA 1 and OTA 2 tails of I_T/8 in all, so that only I_T/16 was steered into the diode at balance, and drew a fixed 3 I_T/16, because steering all of it left the two CM loops on HP with too little phase margin (review of the changes, A1). With the compensation below that margin is no longer short, and the fixed share was halved for another reason. A tail delivers only 91 % to 96 % of its mirrored current at its low VDS, while the fixed share is drawn at full current, so the CMFB must unbalance its pairs to make up the difference, and the output common mode moves with it (review of the sizing, S6). Steering half of the diode current halves that unbalance. The supply current at code 16 grows by I_T/8 (4 uA at the kept tail current of 32 uA).
+The plan gave the CMFB pairs of OTA 1 and OTA 2 tails of I_T/8 in all, so that only I_T/16 was steered into the diode at balance, and drew a fixed 3 I_T/16, because steering all of it left the two CM loops on HP with too little phase margin (review of the changes, A1). With the compensation below that margin is no longer short, and the fixed share was cut to I_T/8 for another reason. A tail delivers only 91 % to 96 % of its mirrored current at its low VDS, while the fixed share is drawn at full current, so the CMFB must unbalance its pairs to make up the difference, and the output common mode moves with it (review of the sizing, S6). The shortfall is the same either way, but the CMFB pairs now carry twice the current, and in weak inversion twice the transconductance, so the same shortfall moves the common mode about half as far. The supply current at code 16 grows by I_T/8 (4 uA at the kept tail current of 32 uA).
 
 CM compensation
 ---------------

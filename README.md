@@ -68,7 +68,7 @@ A block is built from named primitive instances. Its connection table (the block
 | `pairs=1` (OTA 3 and OTA 4) | INP INN OUTP OUTN VCM NB VDD VSS |
 | `pairs=2` (OTA 1 and OTA 2) | INP1 INN1 INP2 INN2 OUTP OUTN VCM NB FIX VDD VSS |
 
-A rise of INP over INN drives current into OUTP. NB takes I_T/16 into the bias diode, where I_T is one tail current, and with two pairs FIX must have 3 I_T/16 drawn out of it. A block holds no ideal element, so its bias comes from the bench's or the DAC's sources.
+A rise of INP over INN drives current into OUTP. NB takes I_T/16 into the bias diode, where I_T is one tail current, and with two pairs FIX must have I_T/8 drawn out of it. A block holds no ideal element, so its bias comes from the bench's or the DAC's sources.
 
 The layout is `tidegen.blocks.floorplan`: rows of primitives, each in its own guard ring, centred on one axis, with routing channels between the rows. Every pin is on met3, and a met4 riser takes it to a met3 track of its net in the channel above or below. Nets with several tracks are joined by met4 spines at the left edge, where every port is pinned on met3. Gaps between cells come from the kit's spacing rules of the layers that face each other, and `tidegen.geometry.route` checks every wire and via stack for spacing, shorts and area before the cell is written. A block also refuses, when it is made, any diffusion that lies out of reach of every tap contact in its flattened geometry.
 
