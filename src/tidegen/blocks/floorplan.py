@@ -219,13 +219,13 @@ class Floorplan:
         # OBSTACLES
         router = Router(canvas)
         for item in canvas.placed:
-            pins = [(layer, text, item.transform.rect(box)) for layer, text, box in item.pins]
+            ports = item.ports()
             for layer in (TRACK, RISER, "via3"):
                 region = item.canvas.region(layer).transformed(item.transform.trans())
-                for layer_of_pin, text, box in pins:
-                    if layer_of_pin == layer:
-                        router.obstacle(self.nets[item.name][text], layer, box)
-                        region -= _region(box)
+                for port in ports:
+                    if port.layer == layer:
+                        router.obstacle(self.nets[item.name][port.name], layer, port.box)
+                        region -= _region(port.box)
                 for polygon in region.each():
                     for box in _boxes(polygon):
                         router.obstacle(None, layer, box)

@@ -12,7 +12,7 @@ from tidegen.geometry.canvas import Canvas
 from tidegen.primitives.base import FROZEN, Name, check_keywords
 from tidegen.primitives.differential_pair import DifferentialPair
 from tidegen.primitives.mim_array import MimArray
-from tidegen.primitives.mirror_array import MirrorArray
+from tidegen.primitives.mirror_array import MirrorArray, port_names
 from tidegen.units import Count, um
 
 # UNITS PER BRANCH
@@ -66,7 +66,7 @@ class Ota(Block):
         return uses
 
     def declared_pins(self) -> dict[str, str]:
-        return {port: PINS for port in self.ports}
+        return _pins(self.ports)
 
     @property
     def diode(self) -> str:
@@ -89,8 +89,7 @@ class Ota(Block):
         array = dict(name=f"{self.name}_{suffix}", device=part.model, width=um(part.width), length=um(part.length),
                      fingers=part.fingers, ring=ring)
         array.update(values)
-        ports = MirrorArray(**array).ports
-        return MirrorArray(**array, pin_layers=_pins(ports))
+        return MirrorArray(**array, pin_layers=_pins(port_names(array["ratios"], array.get("diode", True))))
 
     def _pair(self, role: str, suffix: str, pattern: str) -> DifferentialPair:
         part = self.sizing.parts[role]

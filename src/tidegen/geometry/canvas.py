@@ -111,15 +111,6 @@ class Placed:
         """The child's pins, moved into the parent; with a name, that port's pins only."""
         return [Port(text, layer, self.transform.rect(box)) for layer, text, box in self.pins if name is None or text == name]
 
-    def port(self, name: str) -> Port:
-        found = self.ports(name)
-        if not found:
-            raise GeometryError(f"instance {self.name} of {self.cell} has no port {name}")
-        return found[0]
-
-    def bbox(self) -> Rect:
-        return self.transform.rect(self.canvas.bbox())
-
 
 @dataclass
 class Label:

@@ -143,6 +143,12 @@ def centroid_offset(places: list[tuple[str, Rect]]):
     return None
 
 
+def port_names(ratios: tuple[int, ...], diode: bool) -> tuple[str, ...]:
+    """G, a drain port for each entry but a diode input, then S and B."""
+    first = 2 if diode else 1
+    return ("G", *(f"D{entry}" for entry in range(first, len(ratios) + 1)), "S", "B")
+
+
 def rows_of_pattern(cls: type, values: Any) -> Any:
     """Take rows from a given pattern, and refuse rows given beside it with another count."""
     if not isinstance(values, ArgsKwargs):
@@ -202,8 +208,7 @@ class MirrorArray(TransistorArray):
 
     @property
     def ports(self) -> tuple[str, ...]:
-        first = 2 if self.diode else 1
-        return ("G", *(f"D{entry}" for entry in range(first, len(self.ratios) + 1)), "S", "B")
+        return port_names(self.ratios, self.diode)
 
     def drain(self, entry: int) -> str:
         return "G" if self.diode and entry == 1 else f"D{entry}"
