@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 from tidegen.blocks.ota import Ota
+from tidegen.blocks.trim_dac import TrimDac
 from tidegen.primitives.differential_pair import DifferentialPair
 from tidegen.primitives.guard_ring import GuardRing
 from tidegen.primitives.mim_array import MimArray
@@ -59,6 +60,7 @@ CELLS = [
 BLOCKS = [
     Ota(name="ota1", pairs=1),
     Ota(name="ota2", pairs=2),
+    TrimDac(name="trim_dac"),
 ]
 
 REFERENCE = {cell.name: cell for cell in CELLS + BLOCKS}
