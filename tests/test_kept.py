@@ -21,6 +21,10 @@ def test_good_file_reads():
     assert len(read.output) == 6
     assert read.parts["load"] == kept.Part("pfet_01v8", 4.5, 1.0, 2, 1)
     assert read.parts["cmfb"] == kept.Part("nfet_01v8", 0.75, 1.0, 1, 4)
+    assert (read.mim_unit, read.c1_units, read.c2_units) == (8.015, 6, 18)
+    assert read.tail_node["ss_hot_code31"] == pytest.approx(0.1653)
+    assert read.delivered["ff_cold_code0"] == pytest.approx(0.9073)
+    assert len(read.tail_node) == len(read.delivered) == 6
 
 
 def test_compensation_by_pair_count():
@@ -58,6 +62,9 @@ def test_missing_file_fails(tmp_path):
     ("missing_output_corner", "ota2_ff_cold"),
     ("garbled_output", "output_ff.ota1_tt = '173.07 fF' is not a positive number"),
     ("negative_output", "output_ff.ota2_ss_hot = -164.77 is not a positive number"),
+    ("missing_tail_node", "ss_hot_code31"),
+    ("garbled_delivered", "tail_delivered.tt_code31 = '0.8961' is not a positive number"),
+    ("fractional_c2_units", "c2_units = 18.5 is not a whole number"),
 ])
 def test_bad_file_fails(case, message):
     with pytest.raises(kept.KeptError, match=message):

@@ -10,6 +10,7 @@ from tidegen.design.corners import CORNERS
 
 FILE = Path(__file__).resolve().parents[3] / "views" / "sizing.toml"
 ROLES = ("pair", "tail", "load", "cmfb")
+END_CODES = (0, 31)
 FORMS = ("ota1", "ota2")    # one pair on four load units per side, two pairs on eight
 PAIRS = {1: "ota1", 2: "ota2"}
 MODELS = ("nfet_01v8", "pfet_01v8")
@@ -46,6 +47,11 @@ class Kept:
     g: dict[str, float]     # S of one OTA at code 16, by corner
     noise: dict[str, float]         # Vrms at one pair's input, code 16, by form and corner (ota1_tt)
     output: dict[str, float]        # F on one output wire from the OTA and its routing, code 16, by form and corner
+    mim_unit: float                 # um, side of the MIM unit of C1 and C2
+    c1_units: int
+    c2_units: int
+    tail_node: dict[str, float]     # V of the input-pair tail node at codes 0 and 31, by corner (tt_code0)
+    delivered: dict[str, float]     # share of its mirrored current that the tail delivers there
 
     def tail(self, code: int) -> float:
         return self.tail_step * (self.base + code)
@@ -105,6 +111,7 @@ def read(path: Path = FILE) -> Kept:
         names = tuple(f"{form}_{corner}" for form in FORMS for corner in CORNERS)
         noise = _table(data, "noise_uvrms", names)
         output = _table(data, "output_ff", names)
+        ends = tuple(f"{corner}_code{code}" for corner in CORNERS for code in END_CODES)
         return Kept(parts={role: _part(data, role) for role in ROLES},
                     base=_count(data, "base", ""),
                     tail_step=_number(data, "tail_step_na", "") * 1e-9,
@@ -112,6 +119,11 @@ def read(path: Path = FILE) -> Kept:
                     c1=_number(data, "c1_pf", "") * 1e-12,
                     g={corner: _number(g, corner, "g_us.") * 1e-6 for corner in CORNERS},
                     noise={name: _number(noise, name, "noise_uvrms.") * 1e-6 for name in names},
-                    output={name: _number(output, name, "output_ff.") * 1e-15 for name in names})
+                    output={name: _number(output, name, "output_ff.") * 1e-15 for name in names},
+                    mim_unit=_number(data, "mim_unit_um", ""),
+                    c1_units=_count(data, "c1_units", ""),
+                    c2_units=_count(data, "c2_units", ""),
+                    tail_node={name: _number(_table(data, "tail_node_mv", ends), name, "tail_node_mv.") * 1e-3 for name in ends},
+                    delivered={name: _number(_table(data, "tail_delivered", ends), name, "tail_delivered.") for name in ends})
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise KeptError(f"{path}: the kept sizing can't be read ({type(error).__name__}: {error})") from None

@@ -1,6 +1,9 @@
 base = 15
 tail_step_na = 909.091
 c1_pf = 0.8660
+mim_unit_um = 8.015
+c1_units = 6
+c2_units = 18
 
 [compensation]
 ota1_units = 2
@@ -58,3 +61,19 @@ width = 0.75
 length = 1
 fingers = 1
 units = 4
+
+[tail_node_mv]
+tt_code0 = 207.8
+tt_code31 = 147.4
+ss_hot_code0 = 237.7
+ss_hot_code31 = 165.3
+ff_cold_code0 = 187.4
+ff_cold_code31 = 135.1
+
+[tail_delivered]
+tt_code0 = 0.9314
+tt_code31 = 0.8961
+ss_hot_code0 = 0.9516
+ss_hot_code31 = 0.9055
+ff_cold_code0 = 0.9073
+ff_cold_code31 = 0.8853
