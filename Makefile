@@ -64,7 +64,7 @@ pins: $(ENVIRONMENT)
 	$(PYTHON) -m tidegen.checks.pins $(BUILD)/gds/*.gds
 
 # Both configurations run whole, and the target fails when either does
-CONFIGS = signoff/primitives.toml signoff/ota.toml
+CONFIGS = signoff/primitives.toml signoff/ota.toml signoff/biquad.toml
 signoff: tools views tables
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

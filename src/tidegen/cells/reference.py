@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+from tidegen.blocks.biquad import Biquad
 from tidegen.blocks.ota import Ota
 from tidegen.blocks.trim_dac import TrimDac
 from tidegen.primitives.differential_pair import DifferentialPair
@@ -61,6 +62,7 @@ BLOCKS = [
     Ota(name="ota1", pairs=1),
     Ota(name="ota2", pairs=2),
     TrimDac(name="trim_dac"),
+    Biquad(name="biquad"),
 ]
 
 REFERENCE = {cell.name: cell for cell in CELLS + BLOCKS}

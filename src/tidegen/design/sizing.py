@@ -195,6 +195,9 @@ class Choices:
     screen_bases: tuple[int, ...] = SCREEN_BASES
     wire_allowance: float = WIRE_ALLOWANCE
     branches: tuple[Branch, ...] = BRANCHES
+    # The filter's nodes as the schematic holds them (devices, Cc and MIM units), or with the routing allowance and the
+    # MIM array's wiring that the drawn block adds. The candidates are always weighed on the drawn nodes.
+    nodes: str = "drawn"
 
 
 # TRIM TABLE
@@ -425,7 +428,7 @@ def wire_capacitance(tbl: dict, devices: dict[str, Device], corner: str, tail: f
     puts on it, the gates that the node drives and an allowance for routing. `compensation` holds Cc per wire by form."""
     gate = tail_node(tbl["nfet_01v8", corner], devices["pair"], tail / 2).cgg
     own = {form: own_capacitance(tbl, devices, corner, tail, form, compensation[form]) for form in FORMS}
-    allowance = choices.wire_allowance
+    allowance = choices.wire_allowance if choices.nodes == "drawn" else 0.0
     return {
         # OTA 1 and OTA 2, and the pairs of OTA 3 and OTA 2
         "HP": 2 * own["ota2"] + 2 * gate + allowance,
@@ -443,10 +446,10 @@ def mim_wiring(size: float, c2_units: int) -> dict[str, float]:
            {f"{name} ground": MIM_GROUND[name] * scale[name] for name in MIM_GROUND}
 
 
-def nodes(terms: MimTerms, size: float, wires: dict[str, float], c2_units: int) -> Nodes:
+def nodes(terms: MimTerms, size: float, wires: dict[str, float], c2_units: int, drawn: bool = True) -> Nodes:
     c1 = C1_UNITS * mim_capacitance(terms, size, size)
     c2 = c2_units * mim_capacitance(terms, size, size)
-    wiring = mim_wiring(size, c2_units)
+    wiring = mim_wiring(size, c2_units) if drawn else dict.fromkeys(("C1", "C2", "C1 ground", "C2 ground"), 0.0)
     bp = c1 + wiring["C1"] + (wires["BP"] + wiring["C1 ground"]) / 2
     lp = c2 + wiring["C2"] + (wires["LP"] + wiring["C2 ground"]) / 2
     return Nodes(c1, c2, bp, lp, wires["HP"])
@@ -643,12 +646,12 @@ class Sizing:
         return {name: trim.q[trim.code] for name, trim in self.trims.items()}
 
 
-def unit_for(target_g: float, terms: MimTerms, wires: dict[str, float], c2_units: int) -> float:
+def unit_for(target_g: float, terms: MimTerms, wires: dict[str, float], c2_units: int, drawn: bool = True) -> float:
     """The MIM unit that puts f0 at F0 for a given G, to the 5 nm grid."""
     low, high = 2.0, 30.0
     for _ in range(40):
         middle = (low + high) / 2
-        f0, _ = measure(target_g, nodes(terms, middle, wires, c2_units))
+        f0, _ = measure(target_g, nodes(terms, middle, wires, c2_units, drawn))
         if f0 > F0:
             low = middle
         else:
@@ -674,8 +677,9 @@ def trial(tbl: dict, devices: dict[str, Device], tail_at_16: float, c2_units: in
     wires = {name: wire_capacitance(tbl, devices, name, step * (base + TT_CODE), choices, compensation[name])
              for name in CORNERS}
     centre = operating(tbl, devices, "tt", step * (base + TT_CODE))
-    size = unit_for(centre.g, terms["tt"], wires["tt"], c2_units)
-    node = {name: nodes(terms[name], size, wires[name], c2_units) for name in CORNERS}
+    drawn = choices.nodes == "drawn"
+    size = unit_for(centre.g, terms["tt"], wires["tt"], c2_units, drawn)
+    node = {name: nodes(terms[name], size, wires[name], c2_units, drawn) for name in CORNERS}
 
     trims, margins, gains, noise, thd, g_16 = {}, [], {}, {}, {}, {}
     for name in CORNERS:
@@ -773,13 +777,14 @@ def size(choices: Choices = Choices(), stage: str = "schematic", folder: Path | 
     tbl = tables(folder)
 
     candidates, rejected = [], []
+    weighed = replace(choices, nodes="drawn")
     for tail in choices.tails:
         for length in choices.pair_lengths:
             for area in choices.pair_areas:
                 devices = size_devices(tbl, tail, area, length)
                 for c2_units in choices.c2_units:
                     try:
-                        best = best_base(tbl, devices, tail, c2_units, choices.screen_bases, choices, library, stage)
+                        best = best_base(tbl, devices, tail, c2_units, choices.screen_bases, weighed, library, stage)
                     except SizingError as error:
                         rejected.append((devices["pair"], tail, str(error)))
                         continue
@@ -956,17 +961,20 @@ def kept_text(sizing: Sizing, command: str) -> str:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m tidegen.design.sizing", description="Size the gm-C biquad.")
     parser.add_argument("--stage", choices=sorted(END_MARGIN), default="schematic")
+    parser.add_argument("--nodes", choices=("drawn", "schematic"), default="drawn",
+                        help="centre the kept candidate on the nodes of the drawn block or of the schematic (default: %(default)s)")
     parser.add_argument("--tables", type=Path, help="folder of the gm/ID tables")
     parser.add_argument("--out", type=Path, help="write the report here as well")
     parser.add_argument("--kept", type=Path, help="write the sizing that the blocks are drawn from here")
     options = parser.parse_args(argv)
 
     try:
-        sizing = size(stage=options.stage, folder=options.tables)
+        sizing = size(Choices(nodes=options.nodes), stage=options.stage, folder=options.tables)
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    command = "python -m tidegen.design.sizing" + (f" --stage {options.stage}" if options.stage != "schematic" else "")
+    command = "python -m tidegen.design.sizing" + (f" --stage {options.stage}" if options.stage != "schematic" else "") + \
+        (f" --nodes {options.nodes}" if options.nodes != "drawn" else "")
     text = report(sizing, command)
     print(text)
     if options.out:
