@@ -22,7 +22,7 @@ On a fresh machine with the tools below, from the repository's root:
 
 The kit is sky130A under `$PDK_ROOT`. `make` stops with a message that names a missing kit file or tool.
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/primitives.toml` or `signoff run signoff/ota.toml` is signed off. `SIGNOFF OPEN` means that every failure is still on the pending list in `signoff/pending`, and it is not signed off.
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/primitives.toml`, `signoff/ota.toml`, `signoff/trim_dac.toml` or `signoff/biquad.toml` is signed off. `SIGNOFF OPEN` means that every failure is still on the pending list in `signoff/pending`, and it is not signed off.
 
 ## Use
 
@@ -73,6 +73,15 @@ A rise of INP over INN drives current into OUTP. NB takes I_T/16 into the bias d
 The layout is `tidegen.blocks.floorplan`: rows of primitives, each in its own guard ring, centred on one axis, with routing channels between the rows. Every pin is on met3, and a met4 riser takes it to a met3 track of its net in the channel above or below. Nets with several tracks are joined by met4 spines at the left edge, where every port is pinned on met3. Gaps between cells come from the kit's spacing rules of the layers that face each other, and `tidegen.geometry.route` checks every wire and via stack for spacing, shorts and area before the cell is written. A block also refuses, when it is made, any diffusion that lies out of reach of every tap contact in its flattened geometry.
 
 `signoff run signoff/ota.toml` signs off `ota1` and `ota2` with our own limits (signoff/ota.limits.toml, derived in doc/ota.rst) at the filter's three corners, on the extracted netlists.
+
+`TrimDac(name=...)` is the 5-bit trim DAC (doc/trim_dac.rst). IREF (10 uA into the block) enters an NMOS diode of unit cells, the B fixed cells and the groups of 1, 2, 4, 8 and 16 cells feed a PMOS sum diode, each group through a series NMOS switch that its TRIM bit (active high) turns on, and the PMOS mirror sends I_T/16 into the NB diode of each OTA. Two sinks of tail units on NB1 draw I_T/8 out of FIX of OTA 1 and OTA 2. The counts come from the kept sizing (B, and IREF as a whole number of cells).
+
+| block | ports |
+|---|---|
+| `TrimDac` | IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB1 NB2 NB3 NB4 FIX1 FIX2 VDD VSS |
+| `Biquad` | INP INN OUTP OUTN VCM IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS |
+
+`Biquad(name=...)` is the four-OTA lowpass (doc/biquad.rst): OTA 1 and OTA 2 in the two-pair form on HP, OTA 3 and OTA 4 in the one-pair form on BP and LP, C1 and C2 in one `MimArray` and the DAC. The code is TRIM0 + 2 TRIM1 + 4 TRIM2 + 8 TRIM3 + 16 TRIM4. It is not laid out yet, so it writes its SPICE view alone, and `signoff run signoff/biquad.toml` judges the specification's rows on the schematic at the three corners while the extracted items stay in `signoff/pending`.
 
 The reference cells and the blocks are listed in `src/tidegen/cells/reference.py`, and `tidegen cells` prints them. Their LEF and SPICE views are committed under `views/` and held equal to the built ones by the sign-off (`make update-views` refreshes them).
 
