@@ -80,6 +80,30 @@ The reference cells and the blocks are listed in `src/tidegen/cells/reference.py
 
 The sizes of the filter come from code. `make gmid` simulates the gm/ID tables of nfet_01v8 and pfet_01v8 at the three corners into `views/gmid/` (generated files, about 7 s on 6 cores). `make sizing` (`python -m tidegen.design.sizing`, about 35 s) derives G, C1, C2, the MIM unit, the pair, tail, load and CMFB sizes, the DAC base B and unit current from f0 = 10 MHz and Q = 0.707. It prints the current table at code 16, the trim table and the VDS margins at every corner, estimates of Q, THD and noise at each corner's trimmed code, and the candidates it weighed, and writes them to `doc/sizing_report.rst`. When every limit is met it also writes `views/sizing.toml`, the kept sizing that the blocks are drawn from (`--kept`). It exits 1 when the total exceeds 300 uA, a trim end keeps less than 5 % of f0 (3 % with `--stage extracted`), a half-step exceeds 2.5 %, a VDS margin is negative, the DC gain is under 34, the THD estimate is above −43 dB or Q leaves its window narrowed by 3 %. `tidegen.design.formulas` derives the transfer functions of the four-OTA biquad with lcapy. doc/sizing.rst gives the reasoning.
 
+## Calibration
+
+The trim bench `benches/trim.sp` stands in for the production trim. In one ngspice run it sets the five TRIM sources of `biquad` to every code with `alter`, takes the gain at 10 kHz and an AC sweep from 3 MHz to 30 MHz at 100 points a decade, and reads f0 at the −90° crossing of V(OUTP, OUTN) against V(INP, INN) and Q as the gain there over the gain at 10 kHz. f0 is kept in whole steps of 10 Hz, so that `tidegen.calibrate` compares the same numbers as the bench. The trimmed code is the one whose f0 is nearest 10 MHz, and of two codes equally near, the lower. At that code an operating point gives the common mode of OUTP, OUTN and the inner HP and BP nets. A code whose f0 lies outside the sweep prints an ngspice error that names it and leaves every figure out, so the run is void under `signoff` too.
+
+```python
+from tidegen.calibrate import calibrate
+
+result = calibrate("build/spice/biquad.spice", "ss_hot", cell="biquad", folder="build/trim")
+result.code, result.f0_mhz[result.code], result.q[result.code], result.figures["f0_min_step_pct"]
+```
+
+`calibrate(netlist, corner, cell="biquad", folder=None)` builds the deck as `signoff` does (the corner's model cards, temperature and supply, the netlist, then the bench) for any SPICE file whose subcircuit `cell` has the block's 13 ports, and runs it in `folder` or in a temporary folder. It returns the code table (`f0_mhz` and `q` for codes 0 to 31), the trimmed code and the figures below. The code is derived again from the printed table by the same rule, and the printed figures are held against the table. An ngspice error, an f0 outside the sweep, a figure that is missing, printed twice or not a number, a log cut short and a code that disagrees with the table raise `CalibrationError` with the reason. A table in which f0 falls from one code to the next is returned as measured, with `f0_min_step_pct` negative, and `result.falls` names each falling step.
+
+| figure | meaning |
+|---|---|
+| f0_mhz, q, gain_db | f0, Q and the gain at 10 kHz (dB) at the trimmed code |
+| code | the trimmed code |
+| f0_min_step_pct | the smallest (f0(k+1)/f0(k) − 1) × 100 over k = 0 … 30 |
+| f0_code0_mhz, f0_code31_mhz | f0 at both ends of the code range |
+| cm_error_mv | output common mode against VCM at the trimmed code |
+| hp_cm_mv, bp_cm_mv, inner_cm_mv | the same for HP and BP, and the larger of the two |
+
+`tidegen trim NETLIST --corner tt [--cell biquad] [--out FOLDER]` prints the code table with its steps and the figures. It exits 1 with a message when the calibration fails, and when f0 falls at some step, which it names.
+
 ## Own checks
 
 Two invariants that `signoff` does not judge are held by our own checks, which `make check` runs on every built GDS. Each reads the GDS (and the LEF) and takes from the cell's object only what must hold: the rings it declares and the metal of each port.
