@@ -50,6 +50,8 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
 
 Each OTA bench alone at ss_hot, on the extracted cells and with the post script, took 5.2 s CPU (ota: operating point and AC at codes 0, 16 and 31 for both cells), 21.1 s (cmstep: two 1 us transients for each of the two cases) and 2.7 s (noise), the medians of ``farm-bench -n 2 --pin 7 -- signoff sim signoff/ota.toml BENCH --corner ss_hot`` at commit a13a29b, the sign-off's own start included. The architecture's budget for the filter's cmstep bench on the extracted block is 40 s a run.
 
+The trim bench on the ideal block of tests/test_calibrate.py, with the tt model cards, took 0.21 s CPU a run (``farm-bench -n 7 --pin 5 -- ngspice -b deck.sp`` in the folder that ``tidegen.calibrate`` wrote, commit 3cb5866), of which loading the model cards is about 0.15 s. Its 32 codes ask for 3,264 AC points and 65 operating points (one in each AC analysis and one at the trimmed code), which is what the 45 s budget of the extracted block has to carry. tests/test_calibrate.py, 50 tests, took 8.7 s CPU (``farm-bench -n 3 --pin 6``, the same commit), which the pytest row, measured before it existed, does not hold yet.
+
 pytest is over its budget by 16 s. At commit be857b5 it took 191.7 s CPU (``farm-bench -n 2 --pin 5``), because the sizing, which runs once per session, had grown from 45 s to 79 s (``time make sizing`` at commit 4677a9d): its search tries three C2 counts where it tried two, and sizes a compensation capacitor for each OTA form. The search asked the gm/ID tables for 724,102 points, of which 172,764 are distinct, so each table now keeps the points it has looked up, and the sizing takes 34.8 s. The ring and pin checks are over theirs by 1.9 s, because each of the two commands draws every reference cell and both OTA cells when it starts (about 2 s for each OTA), to learn what each layout declares. Nothing was done about those 1.9 s in this work.
 
 The tables were not measured again, because nothing that they run has changed since commit 9293ee0. The figures of the ``make`` rows were not measured again on this machine. The whole ``.ci/run`` on a fresh clone with an empty HOME took 2 min 29 s wall and 3 min 9 s CPU on all eight cores at commit 7118688, before the reference cells without a ring, the input cases and the OTA were added. In CPU minutes the OTA adds about 1.2 to the 4 of pytest and views and about 1.2 of sign-off, against the 8 of the block's checks and the 15 of the benches in the plan's budget.
