@@ -1,0 +1,163 @@
+The biquad
+==========
+
+The filter is ``Biquad`` in ``tidegen.blocks.biquad``: the four-OTA gm-C lowpass of the lecture notes (MOSFET-C and gm-C filters, section "Universal biquad section with 4 OTAs"), fully differential, with C1 and C2 in one MIM array and every tail biased from the trim DAC. It is drawn from the kept sizing. Until the block is laid out it has a SPICE view only (build/spice/biquad.spice after ``make views``).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - INP, INN
+     - input
+     - differential input, common mode at VCM
+   * - OUTP, OUTN
+     - output
+     - lowpass output (the LP node), 50 fF to VSS on each pin in every bench
+   * - VCM
+     - input
+     - 0.9 V common-mode reference of every CMFB
+   * - IREF
+     - input
+     - 10 uA into the block from the bench's own source
+   * - TRIM0 to TRIM4
+     - input
+     - trim code TRIM0 + 2 TRIM1 + 4 TRIM2 + 8 TRIM3 + 16 TRIM4, each bit at 0 V or VDD
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+Circuit
+-------
+
+OTA 1 and OTA 2 are the two-pair cell ``ota2``, and OTA 3 and OTA 4 the one-pair cell ``ota1`` (see The OTA). A rise of INP over INN drives current into OUTP, so a node is subtracted by taking its wires crossed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA
+     - cell
+     - pair 1 (INP, INN)
+     - pair 2 (INP, INN)
+     - output (OUTP, OUTN)
+     - bias
+   * - 1
+     - ``ota2``
+     - INP, INN (adds IN)
+     - OUTN, OUTP (subtracts LP)
+     - HPP, HPN
+     - NB1, FIX1
+   * - 2
+     - ``ota2``
+     - BPP, BPN (adds BP)
+     - HPN, HPP (subtracts HP)
+     - HPP, HPN
+     - NB2, FIX2
+   * - 3
+     - ``ota1``
+     - HPN, HPP (subtracts HP)
+     - none
+     - BPP, BPN
+     - NB3
+   * - 4
+     - ``ota1``
+     - BPN, BPP (subtracts BP)
+     - none
+     - OUTP, OUTN
+     - NB4
+
+C1 and C2 are the two capacitors of one ``MimArray`` (``biquad_caps``) of square units of 8.015 um. C1 is 6 units across BPP and BPN and C2 is 18 units across OUTP and OUTN, each split into halves of opposite orientation. The ring of dummy units has both plates on VSS. At tt the units alone give 0.800 pF and 2.400 pF.
+
+The DAC (``trim_dac``) sets one tail current I_T = I_unit (B + code), with B = 12 and I_unit = 1142.857 nA in the kept sizing. Its outputs are the following:
+
+* NB1 to NB4, each feeding I_T/16 into the bias diode of its own OTA,
+* FIX1 and FIX2, each drawing I_T/8 out of the FIX port of OTA 1 and OTA 2, from two tail units mirrored from NB1.
+
+The block holds kit devices only (nfet_01v8, pfet_01v8 and cap_mim_m3_1), no ideal element and no multiplier. ``tests/test_biquad.py`` holds the ports, the signs of every input pair (taken from the view's transistors) against the ideal G-element deck of the sizing's tests, the units of C1 and C2, the bias nets and the make-up of the view.
+
+Hand check of f0 and Q
+----------------------
+
+With G of each OTA into a floating load and C1, C2 the whole capacitance across BP and LP::
+
+    f0 = sqrt(G1 G3 G4 / (G2 C1 C2)) / (2π),   Q = sqrt(G1 G4 C1 / (G2 G3 C2))
+
+``python -m tidegen.design.hand_check --code K --corner tt`` gives both at one code, and ``hand_f0(corner, code)`` in the same module returns the figures. The terms come from two places:
+
+* G comes from a single-OTA AC bench at the code. Each form is biased from ideal sources as in the OTA benches, with I_T/16 into NB and, for ``ota2``, FIX drawn by two tail units on the OTA's own NB. The two units are two devices, as the DAC draws them, where the OTA bench takes one device of twice the width. Both outputs are held at VCM by 0 V sources, and G is half the difference of the two output currents over the differential input, which is gm/2 of one pair device. The magnitude of G is taken at 10 MHz. Pair 1 of ``ota2`` gives G1 and pair 2 gives G2, and the two must agree within 1 %, since OTA 1 and OTA 2 are the same cell on the same bias. G3 and G4 are the ``ota1`` figure.
+* C1 and C2 come from the sizing's node model of the schematic (``nodes="schematic"``): the MIM units at the corner plus half of what each wire carries to ground. Each BP and LP wire carries Cc, the drains and the CMFB gate of the OTA that drives it, and the pair gates that the node drives (OTA 4's and OTA 2's pairs on BP, OTA 1's LP pair on LP). LP also carries the 50 fF bench load. The schematic has no routing and no MIM array wiring, so the model leaves out the 30 fF allowance per wire and the array's wiring that the drawn block adds.
+
+With ``--simulate`` the same command runs the block's schematic at each code in one ngspice run and compares. f0 is taken at the −90° crossing of V(OUTP, OUTN)/V(INP, INN) in a sweep from 3 to 30 MHz, and Q is the gain there over the gain at 10 kHz, as the trim bench takes them. The hand f0 must lie within 10 % of the schematic's, and the command exits 1 otherwise.
+
+Figures
+-------
+
+The figures are from ``python -m tidegen.design.hand_check --code 9 13 --simulate`` at commit 6e8eb7d, at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - code 9
+     - code 13
+   * - I_T
+     - 24.000 uA
+     - 28.571 uA
+   * - G1, G2 (``ota2``, pairs 1 and 2)
+     - 95.94 uS
+     - 109.30 uS
+   * - G3, G4 (``ota1``)
+     - 95.94 uS
+     - 109.30 uS
+   * - C1, MIM units
+     - 800.0 fF
+     - 800.0 fF
+   * - BP wire: Cc, pair drain, load drains, CMFB gate
+     - 100.0, 8.2, 18.9, 15.7 fF
+     - 100.0, 8.2, 18.9, 15.8 fF
+   * - BP wire: two pair gates
+     - 130.7 fF
+     - 132.0 fF
+   * - C1 in all
+     - 936.8 fF
+     - 937.5 fF
+   * - C2, MIM units
+     - 2400.0 fF
+     - 2400.0 fF
+   * - LP wire: Cc, pair drain, load drains, CMFB gate
+     - 100.0, 8.2, 18.9, 15.7 fF
+     - 100.0, 8.2, 18.9, 15.8 fF
+   * - LP wire: one pair gate, bench load
+     - 65.4, 50.0 fF
+     - 66.0, 50.0 fF
+   * - C2 in all
+     - 2529.1 fF
+     - 2529.5 fF
+   * - hand f0, Q
+     - 9.920 MHz, 0.6086
+     - 11.296 MHz, 0.6088
+   * - schematic f0, Q
+     - 9.833 MHz, 0.6577
+     - 11.182 MHz, 0.6582
+   * - hand over schematic, f0 and Q
+     - 1.0089, 0.9254
+     - 1.0102, 0.9249
+
+The hand f0 reads 0.9 % and 1.0 % above the schematic, inside the 10 % window. The three G figures agree to the last digit printed, because the pairs, tails and held outputs are alike in both forms. At code 16 the bench's G lies within 0.5 % of gm/2 of one pair device at DC (``tests/test_hand_check.py``).
+
+The hand Q reads 7.5 % low because the formula has no capacitance on HP. The node model puts 370.5 fF (code 9) and 372.1 fF (code 13) on each HP wire, and with it the sizing's lowpass gives Q of 0.6567 and 0.6571 at the same f0, within 0.2 % of the schematic. The test of the schematic at code 9 holds this within 2 %.
+
+The short form G/(√2 C1) with the MIM value of C1 gives 13.496 and 15.375 MHz, 37 % above the schematic. On the sizing's nodes of the drawn block (1.084 pF across BP, 2.820 pF across LP at both codes) the same form reads 54.5 % above G/(2π sqrt(C1 C2)).
+
+The run took 12.5 s of CPU (11.4 s wall, one ngspice thread). ngspice itself takes 1.1 s for the G bench at one code and 3.4 s for the schematic at both codes, most of which is loading the block.
+
+Not done yet
+------------
+
+* The hand check has been run at tt only. The bench, the node model and the schematic deck take every corner, but no figures at ss_hot or ff_cold are given here.
+* The schematic trims near code 9 at tt (9.833 MHz), where the sizing centres tt at code 13.5 on the drawn block's nodes, which carry the routing allowance and the MIM array's wiring that the schematic lacks. The hand check has not been run on an extracted block.
+* The G bench biases each OTA from ideal sources at I_unit (B + code), so the DAC's own error is not in the hand figures. At tt, code 9, an operating point of the schematic puts 100.5 % of I_T/16 through the NB diode of every OTA, which moves G by about 0.4 %.
