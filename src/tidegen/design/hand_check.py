@@ -92,7 +92,7 @@ def fixture_lines(name: str, nb: str, fix: str, sizing_kept: kept.Kept) -> list[
 def g_deck(corner: str, code: int, netlist: Path, models: list[str], sizing_kept: kept.Kept) -> str:
     """One OTA of each form and one of the two-pair form for each of its pairs, each on its own ideal bias at the
     code, with both outputs held at VCM by 0 V sources."""
-    bits_of(code)
+    bits_of(code)           # refuses a code outside the DAC
     tail = sizing_kept.tail(code)
     lines = [f"Transconductance of ota1 and of each pair of ota2 at {corner}, code {code}", *models,
              f".include {netlist}",
@@ -224,7 +224,7 @@ def hand_f0(corner: str, code: int, netlist: Path = NETLIST, library: Path | Non
 
     deck = g_deck(corner, code, Path(netlist).resolve(), header(library, corner), sizing_kept)
     with tempfile.TemporaryDirectory(prefix="hand_check_") as scratch:
-        log = run_ngspice(deck, Path(folder) if folder else Path(scratch))
+        log = run_ngspice(deck, Path(folder or scratch))
     c1, c2, hp_wire = node_terms(corner, code, sizing_kept, library)
     return HandCheck(corner, code, sizing_kept.tail(code), read_conductances(log), c1, c2, hp_wire)
 
@@ -282,7 +282,7 @@ def simulate(corner: str, codes: list[int], netlist: Path = NETLIST, library: Pa
     library = library or default_library()
     deck = biquad_deck(corner, codes, Path(netlist).resolve(), header(library, corner))
     with tempfile.TemporaryDirectory(prefix="hand_check_") as scratch:
-        return read_biquad(run_ngspice(deck, Path(folder) if folder else Path(scratch), minutes=10), codes)
+        return read_biquad(run_ngspice(deck, Path(folder or scratch), minutes=10), codes)
 
 
 def agrees(hand: float, simulated: float, tolerance: float = F0_TOLERANCE) -> bool:
