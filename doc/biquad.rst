@@ -96,7 +96,7 @@ With ``--simulate`` the same command runs the block's schematic at each code in 
 Figures
 -------
 
-The figures are from ``python -m tidegen.design.hand_check --code 9 13 --simulate`` at commit 6e8eb7d, at tt.
+The figures are from ``python -m tidegen.design.hand_check --code 9 13 --simulate`` at commit 34f04c7, at tt.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ The hand Q reads 7.5 % low because the formula has no capacitance on HP. The nod
 
 The short form G/(√2 C1) with the MIM value of C1 gives 13.496 and 15.375 MHz, 37 % above the schematic. On the sizing's nodes of the drawn block (1.084 pF across BP, 2.820 pF across LP at both codes) the same form reads 54.5 % above G/(2π sqrt(C1 C2)).
 
-The run took 12.5 s of CPU (11.4 s wall, one ngspice thread). ngspice itself takes 1.1 s for the G bench at one code and 3.4 s for the schematic at both codes, most of which is loading the block.
+The run takes 8.8 s of CPU, and the hand check alone at one code 4.5 s (user and system time, medians of three runs pinned to one core with ``taskset``). ngspice itself takes 1.1 s for the G bench at one code and 3.4 s for the schematic at both codes, most of which is loading the block.
 
 Not done yet
 ------------
