@@ -50,6 +50,19 @@ def test_rows_are_centred_on_one_axis():
     assert columns["high"] + 2.0 == pytest.approx(0.0)
 
 
+@pytest.mark.parametrize("width", [4.035, 4.045, 4.04])
+def test_centring_a_row_keeps_the_gaps_between_its_cells(width):
+    # Rows 8.035 um and 8.045 um wide have their centre on the half grid, where each cell rounded on its own can lose 5 nm
+    left, right = stand_in([("P", 1.0, 1.0)], width=width), stand_in([("Q", 1.0, 1.0)])
+    upper = stand_in([("R", 1.0, 3.0)], width=8.0)
+    cells = {"left": ("a", left), "right": ("b", right), "high": ("h", upper)}
+    plan = Floorplan("plan", [["left", "right"], ["high"]], cells, {"left": {"P": "A"}, "right": {"Q": "B"}, "high": {"R": "A"}},
+                     ("A", "B"))
+    columns = plan.columns()
+    assert round(columns["right"] - columns["left"], 6) == width
+    assert abs(columns["left"] + (width + 4.0) / 2) <= 0.0025 + 1e-9
+
+
 def test_a_pin_that_must_cross_another_nets_riser_is_refused():
     # Both pins sit in one column and can only leave upwards, so the lower one's riser crosses the upper pin
     lower = stand_in([("P", 1.0, 1.0), ("Q", 1.0, 3.0)])

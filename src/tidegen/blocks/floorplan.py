@@ -70,6 +70,8 @@ class Floorplan:
                 previous = name
 
         # Every row is centred on one axis, at x = 0
+        # The row moves by one shift on the grid, because a centre on the half grid would round its cells apart and
+        # take 5 nm from a gap that the spacing rules set.
         for row in self.rows:
             anchor = next((name for name in row if name in self.anchors), None)
             if anchor is None:
@@ -78,8 +80,10 @@ class Floorplan:
                 centre = (low + high) / 2
             else:
                 centre = places[anchor] + self.cells[anchor][1].bbox().cx
+            first = anchor or row[0]
+            shift = snap(places[first] - centre) - places[first]
             for name in row:
-                places[name] = snap(places[name] - centre)
+                places[name] = snap(places[name] + shift)
         return places
 
     # PINS TO CHANNELS
