@@ -63,8 +63,8 @@ rings: $(ENVIRONMENT)
 pins: $(ENVIRONMENT)
 	$(PYTHON) -m tidegen.checks.pins $(BUILD)/gds/*.gds
 
-# Both configurations run whole, and the target fails when either does
-CONFIGS = signoff/primitives.toml signoff/ota.toml
+# Every configuration runs whole, and the target fails when any does
+CONFIGS = signoff/primitives.toml signoff/ota.toml signoff/trim_dac.toml
 signoff: tools views tables
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

@@ -9,7 +9,7 @@ On a fresh machine with the tools below, from the repository's root:
     make
     make check
 
-`make` creates a virtual environment in `.venv`, installs the project into it (again only after `pyproject.toml` changes) and builds GDS, SPICE and LEF of every reference cell and block into `build/`. `make check` runs the tests, the own ring and pin checks and both sign-off configurations, and then prints `signoff/pending`. `.ci/run` installs any missing Debian package and then runs the same two commands.
+`make` creates a virtual environment in `.venv`, installs the project into it (again only after `pyproject.toml` changes) and builds GDS, SPICE and LEF of every reference cell and block into `build/`. `make check` runs the tests, the own ring and pin checks and every sign-off configuration (primitives, OTA and trim DAC), and then prints `signoff/pending`. `.ci/run` installs any missing Debian package and then runs the same two commands.
 
 ## Tools
 
@@ -22,7 +22,7 @@ On a fresh machine with the tools below, from the repository's root:
 
 The kit is sky130A under `$PDK_ROOT`. `make` stops with a message that names a missing kit file or tool.
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/primitives.toml` or `signoff run signoff/ota.toml` is signed off. `SIGNOFF OPEN` means that every failure is still on the pending list in `signoff/pending`, and it is not signed off.
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/primitives.toml`, `signoff run signoff/ota.toml` or `signoff run signoff/trim_dac.toml` is signed off. `SIGNOFF OPEN` means that every failure is still on the pending list in `signoff/pending`, and it is not signed off.
 
 ## Use
 
@@ -73,6 +73,8 @@ A rise of INP over INN drives current into OUTP. NB takes I_T/16 into the bias d
 The layout is `tidegen.blocks.floorplan`: rows of primitives, each in its own guard ring, centred on one axis, with routing channels between the rows. Every pin is on met3, and a met4 riser takes it to a met3 track of its net in the channel above or below. Nets with several tracks are joined by met4 spines at the left edge, where every port is pinned on met3. Gaps between cells come from the kit's spacing rules of the layers that face each other, and `tidegen.geometry.route` checks every wire and via stack for spacing, shorts and area before the cell is written. A block also refuses, when it is made, any diffusion that lies out of reach of every tap contact in its flattened geometry.
 
 `signoff run signoff/ota.toml` signs off `ota1` and `ota2` with our own limits (signoff/ota.limits.toml, derived in doc/ota.rst) at the filter's three corners, on the extracted netlists.
+
+`TrimDac(name="trim_dac")` is the 5-bit current DAC that biases every tail (doc/trim_dac.rst). IREF takes 10 uA from the bench's own source, and the code on TRIM0 to TRIM4 (TRIM0 the LSB, asserted at VDD) sets I_T = tail_step × (base + code) from the kept sizing. Each of NB1 to NB4 sends I_T/16 into the NB diode of one OTA, and FIX1 and FIX2 each take I_T/8 out of the FIX port of OTA 1 and OTA 2. `signoff run signoff/trim_dac.toml` signs it off with our own rows on its least step and its full scale at the filter's three corners, on the extracted netlist.
 
 The reference cells and the blocks are listed in `src/tidegen/cells/reference.py`, and `tidegen cells` prints them. Their LEF and SPICE views are committed under `views/` and held equal to the built ones by the sign-off (`make update-views` refreshes them).
 
