@@ -1,4 +1,4 @@
-Trim DAC: the tail current of OTA 1 at every code, and the NB and FIX currents
+Trim DAC: the tail current of OTA 1 at every code, and the NB, FIX and supply currents
 * The kit's models, the cell and vdd come from signoff, and the tail node of the kept sizing at codes 0 and 31
 * (tail_node_code0_mv, tail_node_code31_mv) from the corner's params.
 .param tail_w=5.0
@@ -18,7 +18,9 @@ Vtrim2 trim2 0 0
 Vtrim3 trim3 0 0
 Vtrim4 trim4 0 0
 
-xdac iref trim0 trim1 trim2 trim3 trim4 dnb1 dnb2 dnb3 dnb4 fix1 fix2 vdd 0 trim_dac
+* The DAC's own supply current, IREF apart
+Vsupply vdd dvdd 0
+xdac iref trim0 trim1 trim2 trim3 trim4 dnb1 dnb2 dnb3 dnb4 fix1 fix2 dvdd 0 trim_dac
 
 * NB LOADS
 * Each NB output feeds the one tail-unit diode of its OTA through an ammeter
@@ -85,6 +87,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
       let branch_ua = -1e6*i(vfix$ota)
       echo "fix_ua_ota{$ota}_code$code = $&branch_ua"
     end
+    let supply_ua = 1e6*i(vsupply)
+    echo "idd_ua_code$code = $&supply_ua"
   end
 end
 .endc
