@@ -35,6 +35,10 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 72.0 s wall, 71.4 s CPU
      - 8 min of block checks, and the benches' share of 15 min
      - ``farm-bench -n 3 --pin 7 -- signoff run signoff/ota.toml``, commit be857b5
+   * - ``signoff run signoff/trim_dac.toml``, whole: DRC, LVS, extraction and LEF of ``trim_dac``, the dac bench at three corners and the dac_msb_half_width fault
+     - 23.1 s wall, 22.3 s CPU
+     - part of the 8 min of block checks, the 15 min of benches and the 20 min of faults
+     - ``farm-bench -n 3 --pin 5 -- signoff run signoff/trim_dac.toml``, commit e89ca5a
    * - gm/ID tables rebuilt for the sign-off's comparison, 30 ngspice runs
      - 24.1 s wall, 24.1 s CPU
      - 1 min
@@ -48,7 +52,7 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - (in pytest)
      - ``farm-bench -n 2 --pin 6 -- .venv/bin/python -m tidegen.design.sizing``, commit 6ee6986
 
-Each OTA bench alone at ss_hot, on the extracted cells and with the post script, took 5.2 s CPU (ota: operating point and AC at codes 0, 16 and 31 for both cells), 21.1 s (cmstep: two 1 us transients for each of the two cases) and 2.7 s (noise), the medians of ``farm-bench -n 2 --pin 7 -- signoff sim signoff/ota.toml BENCH --corner ss_hot`` at commit a13a29b, the sign-off's own start included. The architecture's budget for the filter's cmstep bench on the extracted block is 40 s a run.
+Each OTA bench alone at ss_hot, on the extracted cells and with the post script, took 5.2 s CPU (ota: operating point and AC at codes 0, 16 and 31 for both cells), 21.1 s (cmstep: two 1 us transients for each of the two cases) and 2.7 s (noise), the medians of ``farm-bench -n 2 --pin 7 -- signoff sim signoff/ota.toml BENCH --corner ss_hot`` at commit a13a29b, the sign-off's own start included. The architecture's budget for the filter's cmstep bench on the extracted block is 40 s a run. The trim DAC's bench took 1.39 s (tt), 1.46 s (ss_hot) and 1.39 s (ff_cold) of CPU for its ngspice run on the extracted cell (``farm-bench -n 5 --pin 5``), and 3.1 s at ss_hot through ``signoff sim signoff/trim_dac.toml dac --corner ss_hot`` with the post script, at commit e89ca5a.
 
 pytest is over its budget by 16 s. At commit be857b5 it took 191.7 s CPU (``farm-bench -n 2 --pin 5``), because the sizing, which runs once per session, had grown from 45 s to 79 s (``time make sizing`` at commit 4677a9d): its search tries three C2 counts where it tried two, and sizes a compensation capacitor for each OTA form. The search asked the gm/ID tables for 724,102 points, of which 172,764 are distinct, so each table now keeps the points it has looked up, and the sizing takes 34.8 s. The ring and pin checks are over theirs by 1.9 s, because each of the two commands draws every reference cell and both OTA cells when it starts (about 2 s for each OTA), to learn what each layout declares. Nothing was done about those 1.9 s in this work.
 
