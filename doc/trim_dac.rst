@@ -116,7 +116,7 @@ The DAC has no rows of the specification of its own. Its limits are ours, in sig
      - reason
    * - ``step``
      - 0.5 or more
-     - The least rise of the tail current from one code to the next over the 31 steps, in units of the nominal tail step tail_step. The filter's ``f0_monotonic`` row asks for a rise of f0 of at least 0.1 % at every step. With gm growing as I^0.64 to I^0.8, half a unit on the 42 units of code 30 is still a rise of f0 of 0.8 % to 0.9 %, and a half-width MSB reads about −7 units at code 15, so the row holds the DAC's monotonicity with room for the mismatch that the bench does not simulate.
+     - The least rise of the tail current from one code to the next over the 31 steps, in units of the nominal tail step tail_step. The filter's ``f0_monotonic`` row asks for a rise of f0 of at least 0.1 % at every step. With gm growing as I^0.64 to I^0.8, half a unit on the 42 units of code 30 is still a rise of f0 of 0.8 % to 0.9 %, and a half-width MSB reads −7 to −8 units at code 15, so the row holds the DAC's monotonicity with room for the mismatch that the bench does not simulate.
    * - ``full_scale``
      - 0.9 to 1.1
      - The tail current at code 31 over the sizing's figure for it, tail_step × (base + 31) times the sizing's delivered share at that corner and code (review of the layout plan, K5). At ss_hot, code 31, the sizing leaves the tail 28 mV of margin and delivers 90.5 % of its mirrored current, and this is where the filter needs its largest current. A 10 % shortfall would move f0 there by about 7 %, more than ss_hot keeps beyond code 31, so the row catches a gross error of the DAC, and the filter's ``f0_trimmed`` row holds the end margin itself. The ratio against the bare table current is printed beside it.
@@ -189,7 +189,7 @@ The routing is that of the OTA's floorplan, every port pinned on met3 at the lef
 Planted fault
 -------------
 
-tests/faults/dac_msb_half_width.patch draws the sixteen units of the MSB group with diffusion 1 um wide in the block's layout, while the connection table and the SPICE view keep 2 um. The [[fault]] entry of signoff/trim_dac.toml rebuilds the views with ``make views`` and requires the ``step`` row to fail. On the extracted netlist of the faulty layout the step from code 15 to 16 reads −7.54 (tt), −8.07 (ss_hot) and −6.92 (ff_cold) units, and the full scale 0.80 to 0.82. LVS fails in the faulty copy too, on the merged width of the MSB group (16 um against 32 um). The filter's ``f0_monotonic`` row must still catch the same fault once the block exists, so ``release1:fault:dac_msb_half_width`` stays on the pending list.
+tests/faults/dac_msb_half_width.patch draws the sixteen units of the MSB group with diffusion 1 um wide in the block's layout, while the connection table and the SPICE view keep 2 um. The [[fault]] entry of signoff/trim_dac.toml rebuilds the views with ``make views`` and requires the ``step`` row to fail. On the extracted netlist of the faulty layout the MSB group is worth 6.4 to 7.4 units, since a unit of half the width carries less than half the current, and the step from code 15 to 16 reads −7.54 (tt), −8.07 (ss_hot) and −6.92 (ff_cold) units, and the full scale 0.80 to 0.82. LVS fails in the faulty copy too, on the merged width of the MSB group (16 um against 32 um). The filter's ``f0_monotonic`` row must still catch the same fault once the block exists, so ``release1:fault:dac_msb_half_width`` stays on the pending list.
 
 Not done yet
 ------------
