@@ -35,6 +35,10 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 72.0 s wall, 71.4 s CPU
      - 8 min of block checks, and the benches' share of 15 min
      - ``farm-bench -n 3 --pin 7 -- signoff run signoff/ota.toml``, commit be857b5
+   * - ``signoff run signoff/trim_dac.toml``, whole: DRC, LVS, extraction and LEF of ``trim_dac``, the dac bench at three corners and the dac_msb_half_width fault
+     - 23.1 s wall, 22.3 s CPU
+     - part of the 8 min of block checks, the 15 min of benches and the 20 min of faults
+     - ``farm-bench -n 3 --pin 5 -- signoff run signoff/trim_dac.toml``, commit e89ca5a
    * - gm/ID tables rebuilt for the sign-off's comparison, 30 ngspice runs
      - 24.1 s wall, 24.1 s CPU
      - 1 min
@@ -48,7 +52,7 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - (in pytest)
      - ``farm-bench -n 2 --pin 6 -- .venv/bin/python -m tidegen.design.sizing``, commit 6ee6986
 
-Each OTA bench alone at ss_hot, on the extracted cells and with the post script, took 5.2 s CPU (ota: operating point and AC at codes 0, 16 and 31 for both cells), 21.1 s (cmstep: two 1 us transients for each of the two cases) and 2.7 s (noise), the medians of ``farm-bench -n 2 --pin 7 -- signoff sim signoff/ota.toml BENCH --corner ss_hot`` at commit a13a29b, the sign-off's own start included. The architecture's budget for the filter's cmstep bench on the extracted block is 40 s a run.
+Each OTA bench alone at ss_hot, on the extracted cells and with the post script, took 5.2 s CPU (ota: operating point and AC at codes 0, 16 and 31 for both cells), 21.1 s (cmstep: two 1 us transients for each of the two cases) and 2.7 s (noise), the medians of ``farm-bench -n 2 --pin 7 -- signoff sim signoff/ota.toml BENCH --corner ss_hot`` at commit a13a29b, the sign-off's own start included. The architecture's budget for the filter's cmstep bench on the extracted block is 40 s a run. The trim DAC's bench took 1.39 s (tt), 1.46 s (ss_hot) and 1.39 s (ff_cold) of CPU for its ngspice run on the extracted cell (``farm-bench -n 5 --pin 5``), and 3.1 s at ss_hot through ``signoff sim signoff/trim_dac.toml dac --corner ss_hot`` with the post script, at commit e89ca5a.
 
 The trim bench on the ideal block of tests/test_calibrate.py, with the tt model cards, took 0.21 s CPU a run (``farm-bench -n 7 --pin 5 -- ngspice -b deck.sp`` in the folder that ``tidegen.calibrate`` wrote, commit 3cb5866), of which loading the model cards is about 0.15 s. Its 32 codes ask for 3,264 AC points and 65 operating points (one in each AC analysis and one at the trimmed code), which is what the 45 s budget of the extracted block has to carry. tests/test_calibrate.py, 50 tests, took 8.7 s CPU (``farm-bench -n 3 --pin 6``, the same commit), which the pytest row, measured before it existed, does not hold yet.
 
