@@ -1,4 +1,4 @@
-Trim DAC: the tail current of OTA 1 at every code, and the NB, FIX and supply currents
+Trim DAC: the tail current of an OTA at every code, and the NB, FIX and supply currents
 * The kit's models, the cell and vdd come from signoff, and the tail node of the kept sizing at codes 0 and 31
 * (tail_node_code0_mv, tail_node_code31_mv) from the corner's params.
 .param tail_w=5.0
@@ -20,40 +20,37 @@ Vtrim4 trim4 0 0
 
 * The DAC's own supply current, IREF apart
 Vsupply vdd dvdd 0
-xdac iref trim0 trim1 trim2 trim3 trim4 dnb1 dnb2 dnb3 dnb4 fix1 fix2 dvdd 0 trim_dac
+xdac iref trim0 trim1 trim2 trim3 trim4 dnb fix1 fix2 dvdd 0 trim_dac
 
-* NB LOADS
-* Each NB output feeds the one tail-unit diode of its OTA through an ammeter
-Vnb1 dnb1 nb1 0
-Vnb2 dnb2 nb2 0
-Vnb3 dnb3 nb3 0
-Vnb4 dnb4 nb4 0
-Xbias1 nb1 nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xbias2 nb2 nb2 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xbias3 nb3 nb3 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xbias4 nb4 nb4 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+* NB LOAD
+* NB feeds the one tail-unit diode of each of the four OTAs through an ammeter
+Vnb dnb nb 0
+Xbias1 nb nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xbias2 nb nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xbias3 nb nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xbias4 nb nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
 Vfix1 fix1 0 {fix_v}
 Vfix2 fix2 0 {fix_v}
 
-* TAIL OF OTA 1
-* Sixteen tail units on NB1 with their drain held at the sizing's tail node
+* TAIL OF ONE OTA
+* Sixteen tail units on NB with their drain held at the sizing's tail node
 Vtail tail 0 0
-Xtail1 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail2 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail3 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail4 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail5 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail6 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail7 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail8 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail9 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail10 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail11 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail12 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail13 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail14 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail15 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
-Xtail16 tail nb1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail1 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail2 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail3 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail4 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail5 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail6 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail7 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail8 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail9 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail10 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail11 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail12 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail13 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail14 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail15 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
+Xtail16 tail nb 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l}
 
 .control
 set num_threads=1
@@ -79,10 +76,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   * BRANCHES AT THE ENDS AND THE MIDDLE
   let chosen = $code
   if chosen = 0 | chosen = 16 | chosen = 31
-    foreach ota 1 2 3 4
-      let branch_ua = 1e6*i(vnb$ota)
-      echo "nb_ua_ota{$ota}_code$code = $&branch_ua"
-    end
+    let branch_ua = 1e6*i(vnb)
+    echo "nb_ua_code$code = $&branch_ua"
     foreach ota 1 2
       let branch_ua = -1e6*i(vfix$ota)
       echo "fix_ua_ota{$ota}_code$code = $&branch_ua"

@@ -171,21 +171,21 @@ def test_capacitor_array_is_placed_on_bp_and_lp():
 
 
 # BIAS
-def test_each_ota_takes_its_own_nb_and_fix_from_the_dac():
+def test_every_ota_shares_nb_and_takes_its_own_fix_from_the_dac():
     nets = {}
     for ota in range(1, 5):
         line = instance(f"Xota{ota}")
         nets[ota] = dict(zip(PORTS[line.cell], line.nets))
-        assert nets[ota]["NB"] == f"NB{ota}"
+        assert nets[ota]["NB"] == "NB"
     assert nets[1]["FIX"] == "FIX1" and nets[2]["FIX"] == "FIX2"
     assert [instance(f"Xota{ota}").cell for ota in range(1, 5)] == ["ota2", "ota2", "ota1", "ota1"]
 
     dac = instance("Xdac")
     placed = dict(zip(PORTS[dac.cell], dac.nets))
-    for port in ("NB1", "NB2", "NB3", "NB4", "FIX1", "FIX2"):
+    for port, count in (("NB", 5), ("FIX1", 2), ("FIX2", 2)):
         assert placed[port] == port
         users = [line.name for line in ELEMENTS["biquad"] if port in line.nets]
-        assert len(users) == 2, (port, users)
+        assert len(users) == count, (port, users)
 
 
 # SPICE VIEW

@@ -132,8 +132,8 @@ def test_missing_log_fails(tmp_path):
         run(tmp_path, "tt")
 
 
-@pytest.mark.parametrize("case, message", [("garbled.log", "tail_ua_code7 is '1.2.3e'"),
-                                           ("truncated.log", "tail_ua_code21 is printed 0 times")])
+@pytest.mark.parametrize("case, message", [("garbled.txt", "tail_ua_code7 is '1.2.3e'"),
+                                           ("truncated.txt", "tail_ua_code21 is printed 0 times")])
 def test_garbled_or_truncated_log_fails(tmp_path, case, message):
     (tmp_path / "run.log").write_text((CASES / case).read_text())
     with pytest.raises(MeasureError, match=re.escape(message)):
@@ -178,7 +178,7 @@ def test_deck_tail_is_the_kept_tail_unit():
     values = dict(re.findall(r"(?m)^\.param (\w+)=(\S+)$", text))
     assert float(values["tail_w"]) == SIZING.parts["tail"].width
     assert float(values["tail_l"]) == SIZING.parts["tail"].length
-    assert len(re.findall(r"(?m)^Xtail\d+ tail nb1 0 0 sky130_fd_pr__nfet_01v8 w=\{tail_w\} l=\{tail_l\}$", text)) == 16
+    assert len(re.findall(r"(?m)^Xtail\d+ tail nb 0 0 sky130_fd_pr__nfet_01v8 w=\{tail_w\} l=\{tail_l\}$", text)) == 16
     assert " m=" not in text
 
 

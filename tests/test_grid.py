@@ -31,7 +31,7 @@ def region_of(layout, number_datatype):
 
 
 # GRID OF EVERY VERTEX AND TEXT
-@pytest.mark.parametrize("name", sorted(REFERENCE))
+@pytest.mark.parametrize("name", sorted(name for name, cell in REFERENCE.items() if cell.laid_out))
 def test_every_vertex_and_text_is_on_the_grid(name):
     layout = layout_of(name)
     top = layout.top_cell()

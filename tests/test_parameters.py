@@ -202,7 +202,7 @@ def test_missing_field_is_refused():
 
 # REFERENCE INSTANCES
 def test_reference_names_are_unique():
-    assert len(CELLS) == 28 and len(BLOCKS) == 3
+    assert len(CELLS) == 28 and len(BLOCKS) == 4
     assert sorted(REFERENCE) == sorted(cell.name for cell in CELLS + BLOCKS)
 
 

@@ -23,7 +23,7 @@ def nets(name: str) -> dict[str, str]:
 
 # PORTS AND CONNECTION TABLE
 def test_ports():
-    assert DAC.ports == ("IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "NB1", "NB2", "NB3", "NB4", "FIX1", "FIX2", "VDD", "VSS")
+    assert DAC.ports == ("IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "NB", "FIX1", "FIX2", "VDD", "VSS")
 
 
 def test_every_port_of_every_part_is_connected_and_no_inner_net_floats():
@@ -52,17 +52,24 @@ def test_the_fixed_cells_sit_behind_a_switch_that_is_always_on():
     assert nets("switch_base") == dict(D="SUM", G="VDD", S="CB", B="VSS")
 
 
-def test_each_nb_output_is_one_share_of_the_sum_diode():
-    assert DAC.cells["sum"].ratios == (8, 2, 2, 2, 2)
-    assert nets("sum") == dict(G="SUM", D2="NB1", D3="NB2", D4="NB3", D5="NB4", S="VDD", B="VDD")
+def test_nb_takes_the_whole_sum_of_the_sum_diode():
+    assert DAC.cells["sum"].ratios == (8, 8)
+    assert nets("sum") == dict(G="SUM", D2="NB", S="VDD", B="VDD")
 
 
-def test_the_fix_sinks_are_tail_units_on_nb1():
+def test_every_switch_has_a_finger_for_each_cell_behind_it():
+    assert DAC.cells[f"switch{SIZING.base}"].fingers == SIZING.base
+    for bit in range(5):
+        switch = next(part.cell for part in DAC.table if part.name == f"switch{bit}")
+        assert switch.fingers == 2 ** bit
+
+
+def test_the_fix_sinks_are_tail_units_on_nb():
     sinks = DAC.cells["sinks"]
     tail = SIZING.parts["tail"]
     assert sinks.ratios == (2, 2) and not sinks.diode
     assert (sinks.device, float(sinks.width), float(sinks.length), sinks.fingers) == (tail.model, tail.width, tail.length, tail.fingers)
-    assert nets("sinks") == dict(G="NB1", D1="FIX1", D2="FIX2", S="VSS", B="VSS")
+    assert nets("sinks") == dict(G="NB", D1="FIX1", D2="FIX2", S="VSS", B="VSS")
 
 
 def test_bits_of_a_code():
@@ -113,30 +120,29 @@ CODES = (0, 1, 2, 4, 8, 16, 31)
 
 @pytest.fixture(scope="module")
 def operating_points(library, tmp_path_factory):
-    """NB and FIX currents (A) of the schematic at tt at each code, NB into one tail-unit diode and FIX held at 0.75 V."""
+    """NB and FIX currents (A) of the schematic at tt at each code, NB into four tail-unit diodes, one for each OTA, and
+    FIX held at 0.75 V."""
     tail = SIZING.parts["tail"]
     unit = f"sky130_fd_pr__nfet_01v8 w={tail.width} l={tail.length}"
     lines = ["Trim DAC at tt", *section_cards(library, "tt"), DAC.spice(), "Vdd vdd 0 1.8", "Iref vdd iref 10u"]
     lines += [f"Vtrim{bit} trim{bit} 0 0" for bit in range(5)]
-    lines += [f"Xdac iref {' '.join(f'trim{bit}' for bit in range(5))} dnb1 dnb2 dnb3 dnb4 fix1 fix2 vdd 0 trim_dac"]
-    for ota in range(1, 5):
-        lines += [f"Vnb{ota} dnb{ota} nb{ota} 0", f"Xbias{ota} nb{ota} nb{ota} 0 0 {unit}"]
+    lines += [f"Xdac iref {' '.join(f'trim{bit}' for bit in range(5))} dnb fix1 fix2 vdd 0 trim_dac", "Vnb dnb nb 0"]
+    lines += [f"Xbias{ota} nb nb 0 0 {unit}" for ota in range(1, 5)]
     lines += [f"Vfix1 fix1 0 {FIX_VOLTAGE}", f"Vfix2 fix2 0 {FIX_VOLTAGE}", ".control", "set num_threads=1"]
     for code in CODES:
         lines += [f"alter @vtrim{bit}[dc] = {1.8 * level}" for bit, level in enumerate(bits_of(code))]
-        lines += ["op", *(f"echo \"code{code}_nb{ota} = $&i(vnb{ota})\"" for ota in range(1, 5)),
+        lines += ["op", f"echo \"code{code}_nb = $&i(vnb)\"",
                   *(f"echo \"code{code}_fix{ota} = $&i(vfix{ota})\"" for ota in (1, 2))]
     lines += [".endc", ".end"]
     log = run_ngspice("\n".join(lines) + "\n", tmp_path_factory.mktemp("trim_dac_op"))
     found = {name: float(value) for name, value in re.findall(r"(?m)^(code\d+_\w+) = (\S+)$", log)}
-    assert len(found) == 6 * len(CODES)
+    assert len(found) == 3 * len(CODES)
     return found
 
 
 @pytest.mark.parametrize("code", [0, 16, 31])
-def test_each_nb_output_carries_a_sixteenth_of_the_tail(operating_points, code):
-    for ota in range(1, 5):
-        assert operating_points[f"code{code}_nb{ota}"] == pytest.approx(SIZING.tail(code) / 16, rel=0.02), ota
+def test_nb_carries_a_sixteenth_of_the_tail_for_each_ota(operating_points, code):
+    assert operating_points[f"code{code}_nb"] == pytest.approx(4 * SIZING.tail(code) / 16, rel=0.02)
 
 
 @pytest.mark.parametrize("code", [0, 16, 31])
@@ -148,5 +154,5 @@ def test_each_fix_sink_draws_an_eighth_of_the_tail(operating_points, code):
 
 @pytest.mark.parametrize("bit", range(5))
 def test_each_trim_bit_adds_its_weight(operating_points, bit):
-    added = operating_points[f"code{2 ** bit}_nb1"] - operating_points["code0_nb1"]
-    assert added == pytest.approx(2 ** bit * SIZING.tail_step / 16, rel=0.05)
+    added = operating_points[f"code{2 ** bit}_nb"] - operating_points["code0_nb"]
+    assert added == pytest.approx(2 ** bit * SIZING.tail_step / 4, rel=0.05)

@@ -30,6 +30,7 @@ class Biquad(Block):
     """
 
     name: Name
+    laid_out = False
 
     _check_keywords = model_validator(mode="before")(classmethod(check_keywords))
 
@@ -77,13 +78,13 @@ class Biquad(Block):
         # A rise of INP over INN drives current into OUTP, so a node is subtracted by taking it crossed
         return [
             Part("ota1", cells["two_pairs"], dict(INP1="INP", INN1="INN", INP2="OUTN", INN2="OUTP", OUTP="HPP", OUTN="HPN",
-                                                  NB="NB1", FIX="FIX1", **common)),
+                                                  NB="NB", FIX="FIX1", **common)),
             Part("ota2", cells["two_pairs"], dict(INP1="BPP", INN1="BPN", INP2="HPN", INN2="HPP", OUTP="HPP", OUTN="HPN",
-                                                  NB="NB2", FIX="FIX2", **common)),
-            Part("ota3", cells["one_pair"], dict(INP="HPN", INN="HPP", OUTP="BPP", OUTN="BPN", NB="NB3", **common)),
-            Part("ota4", cells["one_pair"], dict(INP="BPN", INN="BPP", OUTP="OUTP", OUTN="OUTN", NB="NB4", **common)),
+                                                  NB="NB", FIX="FIX2", **common)),
+            Part("ota3", cells["one_pair"], dict(INP="HPN", INN="HPP", OUTP="BPP", OUTN="BPN", NB="NB", **common)),
+            Part("ota4", cells["one_pair"], dict(INP="BPN", INN="BPP", OUTP="OUTP", OUTN="OUTN", NB="NB", **common)),
             Part("dac", cells["dac"], dict(IREF="IREF", **{f"TRIM{bit}": f"TRIM{bit}" for bit in range(5)},
-                                           **{f"NB{ota}": f"NB{ota}" for ota in range(1, 5)}, FIX1="FIX1", FIX2="FIX2",
+                                           NB="NB", FIX1="FIX1", FIX2="FIX2",
                                            VDD="VDD", VSS="VSS")),
             # Each capacitor is split in halves of opposite orientation, so both wires see the same bottom plate
             Part("capacitors", cells["capacitors"], dict(P1="BPP", N1="BPN", P2="OUTP", N2="OUTN", DUM="VSS")),

@@ -17,7 +17,6 @@ from tidegen.units import ParameterError, um
 
 IREF = 10e-6                # A into the block
 BITS = 5
-OTAS = 4                    # NB outputs, one per OTA
 FIXED = 2                   # FIX sinks, OTA 1 and OTA 2
 PINS = "met3"
 
@@ -27,9 +26,10 @@ CELL = dict(device="nfet_01v8", width=um(2), length=um(4))
 MIRROR = dict(device="pfet_01v8", width=um(2), length=um(2))
 SWITCH = dict(device="nfet_01v8", width=um(1), length=um(0.5))
 
-# The PMOS sum diode takes I_T/4 in eight units, and each NB output two units, I_T/16
+# The PMOS sum diode takes I_T/4 in eight units, and the NB output as many. The four OTAs' one-unit diodes share NB,
+# so each OTA's error against the others is that of its own tails alone, and Q, which follows the G ratios, spreads less.
 SUM_UNITS = 8
-OUTPUT_UNITS = 2
+OUTPUT_UNITS = 8
 SINK_UNITS = 2              # tail units on NB, I_T/8 out of FIX
 
 
@@ -42,8 +42,8 @@ class TrimDac(Block):
     """The 5-bit binary current DAC that sets every tail current.
 
     IREF enters an NMOS diode of unit cells. B fixed cells and groups of 1, 2, 4, 8 and 16 cells, each behind a series
-    NMOS switched by its TRIM bit, feed a PMOS sum diode, and the PMOS mirror sends I_T/16 into the NB diode of each OTA.
-    Two sinks of tail units on NB1 draw the fixed share I_T/8 out of FIX1 and FIX2.
+    NMOS switched by its TRIM bit, feed a PMOS sum diode, and the PMOS mirror sends I_T/4 into NB, where the one-unit
+    diodes of the four OTAs take I_T/16 each. Two sinks of tail units on NB draw the fixed share I_T/8 out of FIX1 and FIX2.
     """
 
     name: Name
@@ -57,15 +57,11 @@ class TrimDac(Block):
 
     @property
     def ports(self) -> tuple[str, ...]:
-        return ("IREF", *self.trims, *self.biases, *self.fixes, "VDD", "VSS")
+        return ("IREF", *self.trims, "NB", *self.fixes, "VDD", "VSS")
 
     @property
     def trims(self) -> tuple[str, ...]:
         return tuple(f"TRIM{bit}" for bit in range(BITS))
-
-    @property
-    def biases(self) -> tuple[str, ...]:
-        return tuple(f"NB{ota}" for ota in range(1, OTAS + 1))
 
     @property
     def fixes(self) -> tuple[str, ...]:
@@ -73,7 +69,7 @@ class TrimDac(Block):
 
     def directions(self) -> dict[str, str]:
         directions = {port: "INPUT" for port in ("IREF", *self.trims)}
-        directions.update({port: "OUTPUT" for port in (*self.biases, *self.fixes)})
+        directions.update({port: "OUTPUT" for port in ("NB", *self.fixes)})
         directions.update(VDD="INOUT", VSS="INOUT")
         return directions
 
@@ -109,9 +105,11 @@ class TrimDac(Block):
                                      pin_layers=_pins(port_names((1, 1), True))),
             "bits": MirrorArray(name=f"{self.name}_bits", **CELL, ratios=bits, diode=False, rows=5, ring="ptap",
                                 pin_layers=_pins(port_names(bits, False))),
-            "sum": MirrorArray(name=f"{self.name}_sum", **MIRROR, ratios=(SUM_UNITS, *(OUTPUT_UNITS,) * OTAS), rows=2, ring="ntap",
-                               pin_layers=_pins(port_names((1,) * (OTAS + 1), True))),
-            "switch": Mosfet(name=f"{self.name}_switch", **SWITCH, ring="ptap", pin_layers=_pins(("D", "G", "S", "B"))),
+            "sum": MirrorArray(name=f"{self.name}_sum", **MIRROR, ratios=(SUM_UNITS, OUTPUT_UNITS), rows=2, ring="ntap",
+                               pin_layers=_pins(port_names((1, 1), True))),
+            # A switch takes a finger for every cell behind it, so that every group drops the same few mV
+            **{f"switch{count}": Mosfet(name=f"{self.name}_switch{count}", **SWITCH, fingers=count, ring="ptap",
+                                        pin_layers=_pins(("D", "G", "S", "B"))) for count in sorted({self.sizing.base, *bits})},
             "sinks": MirrorArray(name=f"{self.name}_sinks", **sink, ratios=(SINK_UNITS,) * FIXED, diode=False, ring="ptap",
                                  pin_layers=_pins(port_names((1,) * FIXED, False))),
         }
@@ -125,15 +123,13 @@ class TrimDac(Block):
 
         # SWITCHES
         # The fixed cells sit behind a switch that is always on, so that every group sees the same drain
-        table.append(Part("switch_base", cells["switch"], dict(D="SUM", G="VDD", S="CB", B="VSS")))
+        table.append(Part("switch_base", cells[f"switch{self.sizing.base}"], dict(D="SUM", G="VDD", S="CB", B="VSS")))
         for bit in range(BITS):
-            table.append(Part(f"switch{bit}", cells["switch"], dict(D="SUM", G=f"TRIM{bit}", S=f"C{bit}", B="VSS")))
+            table.append(Part(f"switch{bit}", cells[f"switch{2 ** bit}"], dict(D="SUM", G=f"TRIM{bit}", S=f"C{bit}", B="VSS")))
 
         # SUM AND TURNAROUND
-        table.append(Part("sum", cells["sum"], dict(G="SUM", **{f"D{ota + 1}": f"NB{ota}" for ota in range(1, OTAS + 1)},
-                                                    S="VDD", B="VDD")))
-        # Both sinks mirror the NB diode of OTA 1, the tail unit that they copy
-        table.append(Part("sinks", cells["sinks"], dict(G="NB1", **{f"D{ota}": f"FIX{ota}" for ota in range(1, FIXED + 1)},
+        table.append(Part("sum", cells["sum"], dict(G="SUM", D2="NB", S="VDD", B="VDD")))
+        table.append(Part("sinks", cells["sinks"], dict(G="NB", **{f"D{ota}": f"FIX{ota}" for ota in range(1, FIXED + 1)},
                                                         S="VSS", B="VSS")))
         return table
 
@@ -145,7 +141,7 @@ class TrimDac(Block):
     def draw(self) -> Canvas:
         table = {part.name: part for part in self.table}
         lower = ["IREF", "VSS", "CB", *(f"C{bit}" for bit in range(BITS))]
-        upper = ["SUM", "VDD", *self.trims, *self.biases, *self.fixes]
+        upper = ["SUM", "VDD", *self.trims, "NB", *self.fixes]
         plan = Floorplan(self.name, self.rows(), {name: (part.cell.name, part.cell.canvas) for name, part in table.items()},
                          {name: part.nets for name, part in table.items()}, self.ports,
                          {**{net: 0 for net in lower}, **{net: 1 for net in upper}})

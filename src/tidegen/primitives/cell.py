@@ -14,6 +14,7 @@ class Cell:
     """Common views of a primitive: its logical view (ports and devices) and its geometry."""
 
     name: str
+    laid_out = True         # a block drawn in schematic alone writes its SPICE view only
 
     # LOGICAL VIEW
     @property
