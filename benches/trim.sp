@@ -34,6 +34,7 @@ setplot const
 let f0_steps = vector(32)*0 - 1
 let q_table = vector(32)*0 - 1
 let passband_table = vector(32)*0 - 1
+let phase_table = vector(32)*0
 
 * SWEEP OF THE CODES
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -47,6 +48,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   ac lin 1 10k 10k
   let passband = mag(v(outp,outn)/v(inp,inn))
   let passband_table[$code] = passband
+  let phase_table[$code] = 180/pi*ph(v(outp,outn)/v(inp,inn))
 
   * At 100 points a decade the phase and the gain are interpolated to about 0.007 % at f0, and a step of f0 from
   * one code to the next to about 0.005 points of a percent.
@@ -72,6 +74,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
   if q_table[$code] < 0
     echo "Error: Q of code $code was not measured"
+    let missing = missing + 1
+  end
+  * A lowpass wired with its output crossed reads 180 degrees at 10 kHz and can still cross -90 degrees higher up
+  if abs(phase_table[$code]) > 45
+    echo "Error: the output of code $code is inverted, its phase at 10 kHz is not near 0 degrees"
     let missing = missing + 1
   end
 end

@@ -50,32 +50,34 @@ OTA 1 and OTA 2 are the two-pair cell ``ota2``, and OTA 3 and OTA 4 the one-pair
      - INP, INN (adds IN)
      - OUTN, OUTP (subtracts LP)
      - HPP, HPN
-     - NB1, FIX1
+     - NB, FIX1
    * - 2
      - ``ota2``
      - BPP, BPN (adds BP)
      - HPN, HPP (subtracts HP)
      - HPP, HPN
-     - NB2, FIX2
+     - NB, FIX2
    * - 3
      - ``ota1``
      - HPN, HPP (subtracts HP)
      - none
      - BPP, BPN
-     - NB3
+     - NB
    * - 4
      - ``ota1``
      - BPN, BPP (subtracts BP)
      - none
      - OUTP, OUTN
-     - NB4
+     - NB
 
 C1 and C2 are the two capacitors of one ``MimArray`` (``biquad_caps``) of square units of 8.015 um. C1 is 6 units across BPP and BPN and C2 is 18 units across OUTP and OUTN, each split into halves of opposite orientation. The ring of dummy units has both plates on VSS. At tt the units alone give 0.800 pF and 2.400 pF.
 
 The DAC (``trim_dac``) sets one tail current I_T = I_unit (B + code), with B = 12 and I_unit = 1142.857 nA in the kept sizing. Its outputs are the following:
 
-* NB1 to NB4, each feeding I_T/16 into the bias diode of its own OTA,
-* FIX1 and FIX2, each drawing I_T/8 out of the FIX port of OTA 1 and OTA 2, from two tail units mirrored from NB1.
+* NB, which feeds I_T/4 into the bias diodes of the four OTAs, one tail unit each, so that each takes I_T/16,
+* FIX1 and FIX2, each drawing I_T/8 out of the FIX port of OTA 1 and OTA 2, from two tail units mirrored from NB.
+
+The four bias diodes share NB, so an OTA's tail current differs from another's only by the mismatch of its own 16 tail units against the common gate, and not by that of a one-unit diode of its own. Q follows the G ratios, so it spreads less this way (review of the DAC and biquad plan, D2).
 
 The block holds kit devices only (nfet_01v8, pfet_01v8 and cap_mim_m3_1), no ideal element and no multiplier. ``tests/test_biquad.py`` holds the ports, the signs of every input pair (taken from the view's transistors) against the ideal G-element deck of the sizing's tests, the units of C1 and C2, the bias nets and the make-up of the view.
 

@@ -27,19 +27,19 @@ The worked figures behind each case are given in the table of findings of the fi
      - high
      - OTA 1 and OTA 2 are each two simple pairs on one set of loads and one CMFB. The block has six pairs and six tails in four OTAs.
      - LVS of the block, trim bench at three corners
-     - Not built yet. ``release1:cell:top``, ``biquad:spec:f0_trimmed*``
+     - Covered on the schematic. The biquad's schematic has OTA 1 and OTA 2 as the two-pair cell ``ota2`` on HP, and ``tests/test_biquad.py`` holds the signs of every pair against the ideal G-element deck. The trim bench on the schematic trims every corner within 1.7 % of 10 MHz with Q of 0.653 to 0.665 (``signoff run signoff/biquad.toml`` at commit 19d11e8). LVS and the extracted rows wait for the layout (``release1:cell:top``, ``biquad:spec:f0_trimmed``).
    * - R2
      - At tt and code 16 the old current table (tails, 1:1 CMFB, DAC branch and IREF) is over the 300 uA supply limit, and further over with six pairs.
      - high
      - CMFB and DAC branches are mirrored 1:4 and the pair is wider. The current table is kept in the plan and in the sizing report, and the sizing code fails above 300 uA or when simulation differs from the table by more than 10 %.
      - ``supply_current`` row, sizing test just past 300 uA
-     - Covered in the sizing. ``tidegen.design.sizing`` keeps the current table of the plan at code 16 (224.9 uA with the quantized tail of 28.18 uA, printed by ``python -m tidegen.design.sizing``) and fails over 300 uA. ``tests/test_sizing_checks.py`` holds 300.00 uA passing and 300.01 uA failing, and ``tests/test_sizing.py`` a whole sizing with a 38.5 uA tail failing. The comparison with the simulated total and the ``supply_current`` row wait for the supply bench (``biquad:spec:supply_current*``).
+     - Covered in the sizing. ``tidegen.design.sizing`` keeps the current table of the plan at code 16 (224.9 uA with the quantized tail of 28.18 uA, printed by ``python -m tidegen.design.sizing``) and fails over 300 uA. ``tests/test_sizing_checks.py`` holds 300.00 uA passing and 300.01 uA failing, and ``tests/test_sizing.py`` a whole sizing with a 38.5 uA tail failing. The supply bench on the schematic reads 243.6 uA at tt, code 16, IREF included, 5.6 % under the table's 258 uA and inside its 10 % (``signoff run signoff/biquad.toml`` at commit 19d11e8). The extracted item waits for the layout (``biquad:spec:supply_current``).
    * - R3
      - A 32-code trim search with ``alterparam`` and ``reset`` on the extracted block, repeated for corners, THD, noise, Monte Carlo and faults, does not fit the 60-minute CI run on two cores.
      - high
      - TRIM sources are changed with ``alter`` and no ``reset``, AC is swept only at 10 kHz and from 3 MHz to 30 MHz, and benches that need only the trimmed code find it by bisection. THD uses a 2 ns step and ``q_spread`` has its own mc bench. Measured CPU time per bench is kept in doc/ci_budget.rst.
      - CI wall clock on a 2-core machine, doc/ci_budget.rst
-     - Not built yet. ``release1:step:calibration``
+     - Covered for the trim bench. benches/trim.sp sets the TRIM sources with ``alter`` and no ``reset`` and sweeps AC at 10 kHz and from 3 MHz to 30 MHz for each of the 32 codes in one run. On the schematic a run takes about 30 s of CPU at each corner (doc/ci_budget.rst), against 45 s budgeted for the extracted block. ``tidegen.calibrate`` runs the same deck on any netlist. THD, noise, PSRR and mc with their bisection are not built yet.
    * - R4
      - The CM loop sees only parasitic capacitance and has little phase margin. No AC, operating-point or THD figure can show a CM oscillation, because C1 and C2 float and THD reads V(OUTP, OUTN).
      - high
@@ -51,7 +51,7 @@ The worked figures behind each case are given in the table of findings of the fi
      - high
      - The sizing code picks B and I_unit so that tt lands near code 13 or 14 with 5 % of f0 to spare at both ends before layout. It fails under 3 % after extraction and is run again on the extracted netlist.
      - Sizing tests just inside and just past 3 %, ``f0_trimmed`` row
-     - Covered in the sizing. The sizing takes the MIM corner from the kit's area and edge terms (the 8.345 um unit moves +14.0 % and −13.0 %, and the kit's unit is held against ngspice in ``tests/test_corners.py``), centres tt between codes 13 and 14 and fails when an end keeps less than 5 % (3 % with ``--stage extracted``). ``tests/test_sizing_checks.py`` holds each end just inside and just past 5 % and 3 %, in both corner orders. At the sizing printed by ``python -m tidegen.design.sizing`` tt trims at code 13, ss_hot at 27 with 6.2 % beyond 10 MHz at code 31, and ff_cold at 6 with 23.7 % below at code 0. The run against the extracted netlist waits for the trim bench (``biquad:spec:f0_trimmed*``).
+     - Covered in the sizing. The sizing takes the MIM corner from the kit's area and edge terms (the 8.345 um unit moves +14.0 % and −13.0 %, and the kit's unit is held against ngspice in ``tests/test_corners.py``), centres tt between codes 13 and 14 and fails when an end keeps less than 5 % (3 % with ``--stage extracted``). ``tests/test_sizing_checks.py`` holds each end just inside and just past 5 % and 3 %, in both corner orders. At the sizing printed by ``python -m tidegen.design.sizing`` tt trims at code 13, ss_hot at 27 with 6.2 % beyond 10 MHz at code 31, and ff_cold at 6 with 23.7 % below at code 0. On the schematic, which lacks the routing and MIM array wiring that the sizing counts for the drawn block, tt trims at code 9, ss_hot at 20 with 20.3 % beyond 10 MHz at code 31, and ff_cold at 3 with 17.7 % below at code 0 (``signoff run signoff/biquad.toml`` at commit 19d11e8). doc/sizing.rst, section Trim on the schematic, gives why the drawn-block centring is kept. The run against the extracted netlist waits for the layout (``biquad:spec:f0_trimmed``).
    * - R6
      - The ring check merged tap, li1 and met1, so a tap gap bridged by metal read closed and a met1 rail across a ring could read open.
      - medium
@@ -132,7 +132,7 @@ The rules taken from the second review change the plan, and the primitives added
      - Two CM loops on HP, each with I_T/2 steered, leave 7.3° of phase margin at tt, code 16, and 5.0° at ff_cold, code 31, with 79 % to 83 % overshoot in a 20 mV VCM step. A grounded capacitor that tames it (1 pF per wire still overshoots 28 %) moves Q by far more than its 12 % window. Simulated.
      - high
      - The extra diode current of OTA 1 and OTA 2 comes as a fixed share from the DAC, with only a small steered part (the reviewer's example, I_T/8 steered and 3I_T/16 fixed, gave 24° to 26° and about 50 % overshoot, as BP has, at 223.5 uA in all). The CM step bench gets an HP case with both OTAs.
-     - Covered for the OTA. With the CM compensation, the HP node driven by two ``ota2`` wired as OTA 1 and OTA 2 overshoots 8.7 % to 11.5 % at codes 0 and 31 on the extracted cells (``signoff run signoff/ota.toml`` at commit 4677a9d). Half of the diode current of OTA 1 and OTA 2 is steered (I_T/8 at balance), and I_T/8 is drawn out of FIX (review of the OTA plan, O2).
+     - Covered for the OTA. With the CM compensation, the HP node driven by two ``ota2`` wired as OTA 1 and OTA 2 overshoots 8.7 % to 11.5 % at codes 0 and 31 on the extracted cells (``signoff run signoff/ota.toml`` at commit 4677a9d). Half of the diode current of OTA 1 and OTA 2 is steered (I_T/8 at balance), and I_T/8 is drawn out of FIX (review of the OTA plan, O2). In the biquad the DAC draws it by two sinks of two tail units on NB, 4.09 uA at tt, code 16 (doc/trim_dac.rst). The filter's CM step waits for its bench (``biquad:spec:cm_step*``).
    * - A2
      - A 1:8 diode-to-load ratio in place of doubled current is worse, 4° to 5° of margin, and oscillates with CMFB devices of L = 2 um. Simulated.
      - medium
@@ -147,7 +147,7 @@ The rules taken from the second review change the plan, and the primitives added
      - Failing the trim bench on 25 mV of HP or BP common-mode error voids the binding rows f0, Q, gain and monotonicity for it. Simulated (mirrors drawn with unlike widths gave −25 to −52 mV, unit mirrors −8 to −11 mV).
      - medium
      - The trim bench prints the HP and BP common mode, and a row of our own configuration holds each within 25 mV of VCM. Mirrors are drawn as identical units. The sizing code takes tail margins with the input common mode 25 mV low.
-     - Partly covered. The sizing takes every tail, CMFB and load margin with the input common mode 25 mV below VCM, and every mirror is drawn from identical units. The OTA's own row ``cm_error`` holds each cell's output common mode within 25 mV of VCM at codes 0, 16 and 31 (13.0 mV worst, ``ota2`` at ff_cold, ``signoff run signoff/ota.toml`` at commit 4677a9d). The HP and BP row waits for the filter (``biquad:spec:inner_cm*``).
+     - Covered on the schematic. The sizing takes every tail, CMFB and load margin with the input common mode 25 mV below VCM, and every mirror is drawn from identical units. The OTA's own row ``cm_error`` holds each cell's output common mode within 25 mV of VCM at codes 0, 16 and 31 (13.0 mV worst, ``ota2`` at ff_cold, ``signoff run signoff/ota.toml`` at commit 4677a9d). The trim bench prints the HP and BP common mode at the trimmed code, and our own row ``inner_cm`` in signoff/biquad.toml holds the larger within 25 mV of VCM. On the schematic it reads 7.15 to 8.24 mV (ff_cold worst, ``signoff run signoff/biquad.toml`` at commit 19d11e8), and the output's ``cm_error`` 6.84 to 7.95 mV. The extracted item waits for the layout (``biquad:spec:inner_cm``).
    * - A5
      - At twice the current, CMFB devices of unchanged size put their source node at ss_hot, code 31, down to 0.168 V, the level of the main tails. Simulated.
      - medium
@@ -299,7 +299,7 @@ The plan changed with the first sizing, so one fresh reviewer read only the requ
      - Little trim range at the top for ss_hot: 6.0 % beyond 10 MHz at code 31 (5.6 % with diffusion) against 7.3 % in the report, with 3 % needed after extraction. Simulated.
      - medium
      - The sizing now counts drains and gates, and the base is chosen for the kept candidate over every B from 12 to 20.
-     - Open. The kept sizing reads 6.2 % at ss_hot. The run against the extracted netlist waits for the trim bench (``biquad:spec:f0_trimmed*``).
+     - Open. The kept sizing reads 6.2 % at ss_hot. On the schematic, which lacks the routing and MIM array wiring that the sizing counts for the drawn block, tt trims at code 9, ss_hot at 20 with 20.3 % beyond 10 MHz at code 31, and ff_cold at 3 with 17.7 % below at code 0 (``signoff run signoff/biquad.toml`` at commit 19d11e8). doc/sizing.rst, section Trim on the schematic, gives why the drawn-block centring is kept. The run against the extracted netlist waits for the layout (``biquad:spec:f0_trimmed``).
    * - S5
      - Noise only sized at tt, while the row holds at every corner: ss_hot reads 209.8 uVrms. Simulated.
      - medium
@@ -425,12 +425,12 @@ The OTA changed the plan (a MIM capacitor from each OTA output to its PMOS diode
      - The HP common mode sits 24 to 27 mV above VCM at ff_cold when OTA 1 and OTA 2 steer only a quarter of their diode current and a sink of three units on NB draws the fixed share, because the tails deliver 6 % to 9 % less than their mirror ratio. An ideal current on FIX hides 6 to 13 mV of it. Simulated.
      - medium
      - Half of the diode current is steered and I_T/8 is drawn out of FIX. The CMFB pairs then carry twice the current, so the same shortfall moves the common mode about half as far (the reviewer found the same trend with a fixed share of 2.75/16). The OTA benches draw FIX by a sink of two tail units on NB.
-     - Covered for the OTA. ``ota2`` reads 13.0 mV worst in the row ``cm_error`` (``signoff run signoff/ota.toml`` at commit 4677a9d). The HP node of the filter waits (``biquad:spec:inner_cm*``).
+     - Covered for the OTA and on the schematic. ``ota2`` reads 13.0 mV worst in the row ``cm_error`` (``signoff run signoff/ota.toml`` at commit 4677a9d). In the biquad's schematic HP sits 1.9 to 4.7 mV from VCM at the trimmed codes (``signoff run signoff/biquad.toml`` at commit 19d11e8). The extracted item waits (``biquad:spec:inner_cm``).
    * - O3
      - Cc on HP adds a pole that raises Q by 5.7 % at fixed C1 and C2, and the two-integrator formula does not show it. Simulated.
      - medium
      - The sizing reads Q from the lcapy derivation with the grounded HP capacitance, which holds the HP pole, and counts Cc on every node. It now keeps C2 of 18 units.
-     - Covered in the sizing. Q is 0.661 to 0.676 in the estimate. The transistor-level Q waits (``biquad:spec:q*``).
+     - Covered in the sizing and on the schematic. Q is 0.661 to 0.676 in the estimate. On the schematic, which lacks the drawn block's wiring, Q reads 0.653 to 0.665 at the trimmed codes (``signoff run signoff/biquad.toml`` at commit 19d11e8). The extracted item waits (``biquad:spec:q``).
    * - O4
      - The output noise reads 215, 239 and 199 uVrms at tt, ss_hot and ff_cold with C1 of 0.87 pF, over the 200 uVrms stretch row. Cc adds 0.7 %. Simulated.
      - low
@@ -453,3 +453,55 @@ The OTA changed the plan (a MIM capacitor from each OTA output to its PMOS diode
      - Open. Measured on the extracted cells at commit 3b92a39: OUTP 109.7 fF against OUTN 116.4 fF in ``ota1`` and 130.6 against 138.6 fF in ``ota2`` (5.8 %), inputs within 1.5 fF (doc/ota.rst). ``release1:stretch:psrr``, ``release1:stretch:output_offset``
 
 The reviewer found these to hold in its own circuits: CM steps of 0 % to 4.4 % at OUTP, BP and HP in the biquad with 30 and 150 fF per wire and no late ringing, while without Cc the step overshot 37 % to 129 % and oscillated at ss_hot, code 31; PG behaving as an AC ground for the differential signal (predicted Q 0.807, simulated 0.8074); start-up from zero supply and bias, and from outputs at 1.8 V, within 0.1 us; a code jump from 0 to 31 and back; tail nodes of 0.164 to 0.254 V with at least 95 mV above VDSAT; about 211 uA at code 16, tt; a trim reach f0(ss_hot, 31)/f0(ff_cold, 0) of 1.30; pair offset sigma of 1.58 mV over 40 copies; the two CM loops on HP not fighting; and the shared NB node reaching the differential path only through mismatch.
+
+Review of the DAC and biquad plan
+---------------------------------
+
+The trim DAC and the biquad's schematic add to the plan (the DAC's circuit and sizes, two cell arrays on one gate, the NB and FIX outputs, and keeping the drawn-block centring when the schematic trims at code 9), so one fresh reviewer read only the requirements and a note of the plan, not the code. The reviewer built the DAC as a bare sub-circuit of its own with ideal tail drains and FIX nodes and ran it in ngspice 45 at the three corners, with one 40-sample mismatch run at tt (tt_mm models, seeds 11 and 12), outside the repository. It did not build the OTAs or the biquad. Those figures are the reviewer's. Findings marked R were worked out by hand from simulated device figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - What we do
+     - Status
+   * - D1
+     - At ss_hot, code 31, a tail with its drain 28 mV above VDSAT carries 44.17 uA against the table's 49.14 uA, 10.1 % low, and even at 0.3 V every corner reads 3.9 % to 4.8 % low at code 31, because the NB diode sits at 0.59 V and the tail far lower. Simulated.
+     - high
+     - The DAC's ``full_scale`` row compares the tail current at code 31 with the sizing's figure, the table current times the share that the sizing itself gives the tail at that VDS (90.55 % at ss_hot, code 31), since the sizing takes that loss into G. The ratio against the bare table current is printed beside it. A replica-biased NB diode (the reviewer's fix) would change the OTA cells and is left to the centring of design step 7.
+     - Covered by the row. ``full_scale`` reads 1.022 to 1.027 and the bare-table ratio 0.909 to 0.928 (``signoff run signoff/trim_dac.toml`` at commit 19d11e8).
+   * - D2
+     - With a one-unit NB diode and a two-unit PMOS output per OTA, each OTA's tail current carries its own error of 3.84 % (sigma, 40 samples at tt), and Q, which follows the G ratios, spreads by about 2.8 % at tt and 3.4 % at ff_cold. R from simulated sigma. One diode for every tail gives about 0.7 %.
+     - medium
+     - Changed. One NB output of I_T/4 feeds the one-unit diodes of all four OTAs, as the architecture's single diode that biases every tail, so an OTA differs from another only by its own tails. The FIX sinks sit on the same NB.
+     - Covered in the design. ``q_spread`` is not measured yet (``release1:stretch:q_spread``).
+   * - D3
+     - The drawn block, once extracted, may reach only about 10.4 MHz at ss_hot, code 31, 4 % beyond 10 MHz against the 5 % asked before layout. R, approximate.
+     - medium
+     - The ss_hot end is held on the extracted block, where the sizing is run again and I_unit or B redrawn (design step 7). On the schematic ss_hot keeps 20.3 % beyond 10 MHz.
+     - Open. ``biquad:spec:f0_trimmed``
+   * - D4
+     - The MSB step from code 15 to 16 spreads by 0.140 unit (tt) and 0.166 unit (ff_cold) with W 2 L 4 um cells, so the half-unit ``step`` row is 3.1 and 2.65 sigma away, about 0.4 % of dies. R, with 0.145 unit from the mismatch run.
+     - low
+     - Unchanged for now. W 1 L 8 um cells at the same area would give about 3.75 sigma but grow the two arrays from about 3,900 to 5,900 um², against the core area row. The DAC's mismatch is not part of its rows.
+     - Open. A mismatch run of the DAC is not written (``release1:stretch:q_spread``)
+   * - D5
+     - The FIX sinks draw 4 % to 7 % above I_T/8 with FIX at 1.0 V, but the PMOS diode of OTA 2 sits at 0.60 to 0.73 V at tt, where the excess is −0.3 % to +2.8 %. FIX2 mirrored from NB1 does not follow OTA 2's own tails. Simulated.
+     - low
+     - The DAC's bench holds FIX at 0.75 V, inside the 0.65 to 0.87 V where the schematic's PMOS diode sits. Both sinks now sit on the shared NB (D2).
+     - Covered. The sinks read 1.4 % to 5.3 % above I_T/8 (``signoff run signoff/trim_dac.toml`` at commit 19d11e8).
+   * - D6
+     - One 1/0.5 um switch behind the 16-cell group drops 22 mV at tt, 41 mV at ss_hot and 14 mV at ff_cold at code 31, not the note's 1 mV, and makes 15 to 16 the smallest nominal step at ss_hot. Simulated.
+     - low
+     - Changed. Every switch has one 1/0.5 um finger for each cell behind it.
+     - Covered. The MSB step reads 0.904 to 0.918 units and the least step 0.864 units at code 30 (``signoff run signoff/trim_dac.toml`` at commit 19d11e8).
+   * - D7
+     - With ``alter`` and no reset every code starts from the previous operating point, so a wrong CM state at the first code would carry through the sweep, and an output that inverts could still show a −90° crossing. R.
+     - low
+     - Not changed in this step. The passband row reads the 10 kHz gain in magnitude only.
+     - Open. A start-up run per corner and a phase check at 10 kHz are not written.
+
+The reviewer found these to hold in its own circuit: SUM at 0.54 to 0.68 V and every cell drain at 0.497 V or more at ss_hot against a VDSAT of 0.103 V, with the PMOS outputs 1.03 V or more from VDD; nominal steps of 0.928 to 0.939 unit; NB within −0.3 % to +1.7 % of its ideal at every corner; an off switch leaking 8.8 pA and all leakage under 0.4 nA at ss_hot against a 142.9 nA half cell; a cell output resistance of 56 MΩ at ss_hot; 26.04 uA drawn by the DAC at tt, code 16, IREF included, against the table's 26 uA; no zero-current state of the DAC while IREF flows; f0 inside 3 to 30 MHz at every corner and code; and keeping the drawn-block centring for this step, since a schematic centred at code 13.5 would leave the extracted block near 9.1 MHz at ss_hot, code 31.

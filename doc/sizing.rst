@@ -95,6 +95,61 @@ The sizing fails when the total at code 16 exceeds 300 uA, when code 31 at any c
 
 A VDS margin is the drain voltage left above max(2/(gm/ID), 4 kT/q), taken with the input common mode 25 mV below VCM (third review, A4). The tail's VDS is its pair's source node with body effect. The table also gives the current the tail loses at that low VDS against its diode, which sits at VDS = VGS, and the sizing takes that loss into G. The CMFB tail and pair margins are taken at the CMFB current, I_T/8 for each pair in both forms of the OTA (third review, A5).
 
+Trim on the schematic
+~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench (benches/trim.sp) was run on the biquad schematic at the three corners by ``signoff run signoff/biquad.toml`` at commit 19d11e8. The schematic holds the OTAs' devices and Cc, the DAC and the MIM units of C1 and C2, but not the 30 fF routing allowance per wire and the MIM array's wiring that the sizing counts for the drawn block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - f0 trimmed (MHz)
+     - f0 at 0 (MHz)
+     - f0 at 31 (MHz)
+     - end kept
+     - Q
+     - gain (dB)
+     - least step
+   * - tt
+     - 9
+     - 9.841
+     - 6.357
+     - 16.235
+     -
+     - 0.6577
+     - −0.062
+     - 1.53 %
+   * - ss_hot
+     - 20
+     - 9.913
+     - 4.736
+     - 12.028
+     - 20.3 % beyond 10 MHz at 31
+     - 0.6532
+     - −0.081
+     - 1.49 %
+   * - ff_cold
+     - 3
+     - 9.882
+     - 8.225
+     - 21.741
+     - 17.7 % below 10 MHz at 0
+     - 0.6650
+     - −0.052
+     - 1.60 %
+
+Both ends keep far more than 5 % of f0, but tt trims at code 9 and not at 13 or 14. The kept sizing centres tt at code 13.5 on the drawn block's nodes, where it puts 9.862 MHz at code 13, and the schematic reads 11.18 MHz at code 13 because it lacks the wiring. The sizing's own functions, evaluated with the kept devices, MIM unit and B on the schematic's nodes alone (a short script outside the repository, not kept), trim tt at code 9, ss_hot at 20 and ff_cold at 3, as the schematic does.
+
+We ran the sizing again against the schematic (``python -m tidegen.design.sizing --nodes schematic``, which weighs the candidates on the drawn nodes as before and then centres the kept candidate on the schematic's). It moves the MIM unit to 8.645 um and B to 13 (IREF of 36 cells), trims tt at code 14, ss_hot at 28 and ff_cold at 6, with Q of 0.641 to 0.653, and fails the sizing's own THD target, −42.7 dB at ff_cold against −43 dB, since ff_cold then trims at code 6 on less current. With C2 of 16 units and B = 13 the schematic centring would meet every limit (Q 0.68 to 0.69 on the schematic). We keep the drawn-block centring instead, for three reasons:
+
+* The block is signed off on its extracted netlist, which carries the wiring that the schematic lacks. A schematic centred at code 13.5 would put the extracted block near code 18 at tt, and ss_hot, which needs 1.58 times the tail current of tt, would run out of codes (review of the layout plan, K5; review of the DAC and biquad plan, D3 estimates about 9.1 MHz at ss_hot, code 31, for the extracted block).
+* The drawn OTAs already carry 110 to 139 fF on each output wire where the sizing allows 30 fF (review of the third landing, P2), so extraction will lower f0 further, not raise it.
+* The sizing is to be closed on simulation of the drawn block, and I_unit or B redrawn there (the issues of design step 7), which the schematic centring would only move away from.
+
+So the schematic item of every binding row passes at three corners with tt trimmed at code 9, and the check that tt trims at code 13 or 14 belongs to the extracted block.
+
 Distortion
 ----------
 
@@ -158,6 +213,12 @@ The blocks are drawn from the kept sizing, a TOML file written by ``python -m ti
      - noise of one OTA at code 16, one pair on four load units or two pairs on eight, referred to one pair's input (uVrms)
    * - [output_ff] ota1_<corner>, ota2_<corner>
      - capacitance of one output wire from the OTA itself and its routing at code 16, per form (fF)
+   * - mim_unit_um, c1_units, c2_units
+     - side of the MIM unit of C1 and C2 (um) and the unit count of each
+   * - [tail_node_mv] <corner>_code0, <corner>_code31
+     - the input-pair tail node at the ends of the code (mV), for the DAC's bench
+   * - [tail_delivered] <corner>_code0, <corner>_code31
+     - the share of its mirrored current that the tail delivers there, for the DAC's full-scale row
    * - [part.pair], [part.tail], [part.load], [part.cmfb]
      - model, W per finger (um), L (um), fingers and units per device as drawn
 

@@ -182,6 +182,19 @@ def test_f0_outside_the_sweep_fails(tmp_path, design, rising, code, target):
     assert not re.search(r"(?m)^(f0_mhz|q|code|table_rows) = ", log)
 
 
+# INVERTED OUTPUT
+def test_inverted_output_fails(tmp_path, rising):
+    """The block's output wires crossed give 180 degrees at 10 kHz, which voids the run whatever f0 reads."""
+    netlist = write_netlist(tmp_path, rising, cell="core")
+    netlist.write_text(netlist.read_text() + "\n".join([
+        ".subckt biquad inp inn outp outn vcm iref trim0 trim1 trim2 trim3 trim4 vdd vss",
+        "xcore inp inn outn outp vcm iref trim0 trim1 trim2 trim3 trim4 vdd vss core", ".ends biquad", ""]))
+    with pytest.raises(CalibrationError, match="output of code 0, .* at tt is inverted at 10 kHz"):
+        calibrate(netlist, "tt", folder=tmp_path / "run")
+    log = (tmp_path / "run/deck.log").read_text()
+    assert not re.search(r"(?m)^(f0_mhz|q|code|table_rows) = ", log)
+
+
 # FALLING STEP
 def test_falling_step_is_returned_and_refused(tmp_path, rising, capsys):
     table = list(rising)

@@ -156,7 +156,7 @@ def calibrate(netlist, corner: str, cell: str = "biquad", folder=None) -> Calibr
     """Run the trim bench on the subcircuit `cell` of a SPICE file at one corner (tt, ss_hot or ff_cold).
 
     The run goes into `folder` (deck.sp and deck.log), or into a temporary folder that is removed afterwards. An
-    ngspice error, an f0 outside the sweep at any code, or a log that is cut short, garbled or inconsistent raises
+    ngspice error, an f0 outside the sweep or an inverted output at any code, or a log that is cut short, garbled or inconsistent raises
     CalibrationError. A table in which f0 falls at some step is returned (see Calibration).
     """
     try:
@@ -184,6 +184,10 @@ def _run(deck: str, folder: Path, corner: str) -> Calibration:
     except SimulationError as error:
         path = folder / "deck.log"
         log = path.read_text(errors="replace") if path.is_file() else ""
+        # An inverted output leaves f0 outside the sweep too, so it is named first
+        inverted = re.findall(r"(?m)^Error: the output of code (\d+) is inverted", log)
+        if inverted:
+            raise CalibrationError(f"the output of code {', '.join(inverted)} at {corner} is inverted at 10 kHz") from None
         outside = re.findall(r"(?m)^Error: f0 of code (\d+) is outside the sweep", log)
         if outside:
             raise CalibrationError(f"f0 of code {', '.join(outside)} at {corner} is outside the sweep from "
