@@ -98,7 +98,7 @@ With ``--simulate`` the same command runs the block's schematic at each code in 
 Figures
 -------
 
-The figures are from ``python -m tidegen.design.hand_check --code 9 13 --simulate`` at commit 34f04c7, at tt.
+The figures are from ``python -m tidegen.design.hand_check --code 9 13 --simulate`` at commit aff3447, at tt. Code 9 is the code that the trim bench picks at tt on the schematic, where it reads 9.841 MHz and Q 0.6577 (``signoff run signoff/biquad.toml`` at commit 19d11e8), the same figures as the schematic column below.
 
 .. list-table::
    :header-rows: 1
@@ -143,17 +143,17 @@ The figures are from ``python -m tidegen.design.hand_check --code 9 13 --simulat
      - 9.920 MHz, 0.6086
      - 11.296 MHz, 0.6088
    * - schematic f0, Q
-     - 9.833 MHz, 0.6577
-     - 11.182 MHz, 0.6582
+     - 9.841 MHz, 0.6577
+     - 11.190 MHz, 0.6582
    * - hand over schematic, f0 and Q
-     - 1.0089, 0.9254
-     - 1.0102, 0.9249
+     - 1.0080, 0.9254
+     - 1.0095, 0.9249
 
-The hand f0 reads 0.9 % and 1.0 % above the schematic, inside the 10 % window. The three G figures agree to the last digit printed, because the pairs, tails and held outputs are alike in both forms. At code 16 the bench's G lies within 0.5 % of gm/2 of one pair device at DC (``tests/test_hand_check.py``).
+The hand f0 reads 0.8 % and 0.9 % above the schematic, and 0.8 % above the trim bench at its trimmed code, inside the 10 % window. The three G figures agree to the last digit printed, because the pairs, tails and held outputs are alike in both forms. At code 16 the bench's G lies within 0.5 % of gm/2 of one pair device at DC (``tests/test_hand_check.py``).
 
 The hand Q reads 7.5 % low because the formula has no capacitance on HP. The node model puts 370.5 fF (code 9) and 372.1 fF (code 13) on each HP wire, and with it the sizing's lowpass gives Q of 0.6567 and 0.6571 at the same f0, within 0.2 % of the schematic. The test of the schematic at code 9 holds this within 2 %.
 
-The short form G/(√2 C1) with the MIM value of C1 gives 13.496 and 15.375 MHz, 37 % above the schematic. On the sizing's nodes of the drawn block (1.084 pF across BP, 2.820 pF across LP at both codes) the same form reads 54.5 % above G/(2π sqrt(C1 C2)).
+The short form G/(√2 C1) with the MIM value of C1 gives 13.496 and 15.375 MHz, 37 % above the schematic (36 % above the hand f0). On the sizing's nodes of the drawn block (1.084 pF across BP, 2.820 pF across LP at both codes) the same form reads 54.5 % above G/(2π sqrt(C1 C2)).
 
 The run takes 8.8 s of CPU, and the hand check alone at one code 4.5 s (user and system time, medians of three runs pinned to one core with ``taskset``). ngspice itself takes 1.1 s for the G bench at one code and 3.4 s for the schematic at both codes, most of which is loading the block.
 
@@ -161,5 +161,5 @@ Not done yet
 ------------
 
 * The hand check has been run at tt only. The bench, the node model and the schematic deck take every corner, but no figures at ss_hot or ff_cold are given here.
-* The schematic trims near code 9 at tt (9.833 MHz), where the sizing centres tt at code 13.5 on the drawn block's nodes, which carry the routing allowance and the MIM array's wiring that the schematic lacks. The hand check has not been run on an extracted block.
-* The G bench biases each OTA from ideal sources at I_unit (B + code), so the DAC's own error is not in the hand figures. At tt, code 9, an operating point of the schematic puts 100.5 % of I_T/16 through the NB diode of every OTA, which moves G by about 0.4 %.
+* The schematic trims at code 9 at tt (9.841 MHz), where the sizing centres tt at code 13.5 on the drawn block's nodes, which carry the routing allowance and the MIM array's wiring that the schematic lacks. The hand check has not been run on an extracted block.
+* The G bench biases each OTA from ideal sources at I_unit (B + code), so the DAC's own error is not in the hand figures. At tt, code 9, an operating point of the schematic with one NB output per OTA put 100.5 % of I_T/16 through every NB diode, which moves G by about 0.4 %. With the shared NB the DAC's bench reads NB 0.4 % over I_T/4 at code 16 (doc/trim_dac.rst).

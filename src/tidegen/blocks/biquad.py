@@ -7,7 +7,7 @@ from pathlib import Path
 from pydantic import model_validator
 from pydantic.dataclasses import dataclass
 
-from tidegen.blocks.block import Block, Part
+from tidegen.blocks.block import Block, Part, pins
 from tidegen.blocks.ota import Ota
 from tidegen.blocks.trim_dac import TrimDac
 from tidegen.design import kept
@@ -16,9 +16,6 @@ from tidegen.primitives.base import FROZEN, Name, check_keywords
 from tidegen.primitives.mim_array import MimArray
 from tidegen.units import ParameterError, um
 from tidegen.writers import files
-
-PINS = "met3"
-
 
 @dataclass(config=FROZEN)
 class Biquad(Block):
@@ -38,19 +35,6 @@ class Biquad(Block):
     def ports(self) -> tuple[str, ...]:
         return ("INP", "INN", "OUTP", "OUTN", "VCM", "IREF", *(f"TRIM{bit}" for bit in range(5)), "VDD", "VSS")
 
-    def directions(self) -> dict[str, str]:
-        directions = {port: "INPUT" for port in self.ports}
-        directions.update(OUTP="OUTPUT", OUTN="OUTPUT", VDD="INOUT", VSS="INOUT")
-        return directions
-
-    def uses(self) -> dict[str, str]:
-        uses = {port: "SIGNAL" for port in self.ports}
-        uses.update(VDD="POWER", VSS="GROUND")
-        return uses
-
-    def declared_pins(self) -> dict[str, str]:
-        return {port: PINS for port in self.ports}
-
     # PARTS
     @cached_property
     def sizing(self) -> kept.Kept:
@@ -67,7 +51,7 @@ class Biquad(Block):
             "dac": TrimDac(name="trim_dac"),
             "capacitors": MimArray(name=f"{self.name}_caps", ratios=(c1 // common, c2 // common), units=common,
                                    unit_size=um(self.sizing.mim_unit),
-                                   pin_layers={port: PINS for port in ("P1", "N1", "P2", "N2", "DUM")}),
+                                   pin_layers=pins(("P1", "N1", "P2", "N2", "DUM"))),
         }
 
     # CONNECTION TABLE

@@ -27,8 +27,30 @@ class Part:
         return Instance(self.name, self.cell.name, tuple(self.nets[port] for port in self.cell.ports))
 
 
+PINS = "met3"                # every port of a block and of its parts, where the floorplan pins it
+
+
+def pins(ports) -> dict[str, str]:
+    return {port: PINS for port in ports}
+
+
 class Block(Cell):
     """A cell built from primitive instances. Its connection table is the logical view, written as X lines."""
+
+    # PORTS
+    def directions(self) -> dict[str, str]:
+        directions = {port: "INPUT" for port in self.ports}
+        directions.update({port: "OUTPUT" for port in ("OUTP", "OUTN") if port in directions})
+        directions.update(VDD="INOUT", VSS="INOUT")
+        return directions
+
+    def uses(self) -> dict[str, str]:
+        uses = {port: "SIGNAL" for port in self.ports}
+        uses.update(VDD="POWER", VSS="GROUND")
+        return uses
+
+    def declared_pins(self) -> dict[str, str]:
+        return pins(self.ports)
 
     # CONNECTION TABLE
     def parts(self) -> list[Part]:

@@ -5,7 +5,7 @@ from functools import cached_property
 from pydantic import model_validator
 from pydantic.dataclasses import dataclass
 
-from tidegen.blocks.block import Block, Part
+from tidegen.blocks.block import Block, Part, pins
 from tidegen.blocks.floorplan import Floorplan
 from tidegen.design import kept
 from tidegen.geometry.canvas import Canvas
@@ -25,11 +25,6 @@ LOAD_UNITS = 4              # per side and pair
 DIODE_UNITS = {1: 1, 2: 2}  # the PMOS diode takes I_T/8, or I_T/4 with the fixed share of OTA 1 and OTA 2
 PAIR_PATTERN = "DABBAD/DBAABD"
 CMFB_PATTERN = "DABBAD/DBAABD"
-PINS = "met3"
-
-
-def _pins(ports: tuple[str, ...]) -> dict[str, str]:
-    return {port: PINS for port in ports}
 
 
 @dataclass(config=FROZEN)
@@ -55,19 +50,6 @@ class Ota(Block):
         bias = ("NB",) if self.pairs == 1 else ("NB", "FIX")
         return (*inputs, "OUTP", "OUTN", "VCM", *bias, "VDD", "VSS")
 
-    def directions(self) -> dict[str, str]:
-        directions = {port: "INPUT" for port in self.ports}
-        directions.update(OUTP="OUTPUT", OUTN="OUTPUT", VDD="INOUT", VSS="INOUT")
-        return directions
-
-    def uses(self) -> dict[str, str]:
-        uses = {port: "SIGNAL" for port in self.ports}
-        uses.update(VDD="POWER", VSS="GROUND")
-        return uses
-
-    def declared_pins(self) -> dict[str, str]:
-        return _pins(self.ports)
-
     @property
     def diode(self) -> str:
         return "PG" if self.pairs == 1 else "FIX"
@@ -89,13 +71,13 @@ class Ota(Block):
         array = dict(name=f"{self.name}_{suffix}", device=part.model, width=um(part.width), length=um(part.length),
                      fingers=part.fingers, ring=ring)
         array.update(values)
-        return MirrorArray(**array, pin_layers=_pins(port_names(array["ratios"], array.get("diode", True))))
+        return MirrorArray(**array, pin_layers=pins(port_names(array["ratios"], array.get("diode", True))))
 
     def _pair(self, role: str, suffix: str, pattern: str) -> DifferentialPair:
         part = self.sizing.parts[role]
         ports = ("DA", "DB", "GA", "GB", "S", "B")
         return DifferentialPair(name=f"{self.name}_{suffix}", device=part.model, width=um(part.width), length=um(part.length),
-                                fingers=part.fingers, pattern=pattern, ring="ptap", pin_layers=_pins(ports))
+                                fingers=part.fingers, pattern=pattern, ring="ptap", pin_layers=pins(ports))
 
     @cached_property
     def cells(self) -> dict[str, object]:
@@ -108,7 +90,7 @@ class Ota(Block):
             "loads": self._array("load", "loads", ratios=(DIODE_UNITS[self.pairs], LOAD_UNITS * self.pairs, LOAD_UNITS * self.pairs),
                                  rows=3 if self.pairs == 1 else 2),
             "compensation": MimArray(name=f"{self.name}_cc", ratios=(1, 1), units=compensation.units,
-                                     unit_size=um(compensation.size), pin_layers=_pins(("P1", "N1", "P2", "N2", "DUM"))),
+                                     unit_size=um(compensation.size), pin_layers=pins(("P1", "N1", "P2", "N2", "DUM"))),
         }
 
     # CONNECTION TABLE

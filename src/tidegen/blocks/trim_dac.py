@@ -6,7 +6,7 @@ from functools import cached_property
 from pydantic import model_validator
 from pydantic.dataclasses import dataclass
 
-from tidegen.blocks.block import Block, Part
+from tidegen.blocks.block import Block, Part, pins
 from tidegen.blocks.floorplan import Floorplan
 from tidegen.design import kept
 from tidegen.geometry.canvas import Canvas
@@ -18,7 +18,6 @@ from tidegen.units import ParameterError, um
 IREF = 10e-6                # A into the block
 BITS = 5
 FIXED = 2                   # FIX sinks, OTA 1 and OTA 2
-PINS = "met3"
 
 # UNIT CELLS
 # The cells run at a few hundred nA in weak inversion, so they are long for matching and output resistance.
@@ -33,8 +32,6 @@ OUTPUT_UNITS = 8
 SINK_UNITS = 2              # tail units on NB, I_T/8 out of FIX
 
 
-def _pins(ports: tuple[str, ...]) -> dict[str, str]:
-    return {port: PINS for port in ports}
 
 
 @dataclass(config=FROZEN)
@@ -73,14 +70,6 @@ class TrimDac(Block):
         directions.update(VDD="INOUT", VSS="INOUT")
         return directions
 
-    def uses(self) -> dict[str, str]:
-        uses = {port: "SIGNAL" for port in self.ports}
-        uses.update(VDD="POWER", VSS="GROUND")
-        return uses
-
-    def declared_pins(self) -> dict[str, str]:
-        return _pins(self.ports)
-
     # SIZING
     @cached_property
     def sizing(self) -> kept.Kept:
@@ -102,16 +91,16 @@ class TrimDac(Block):
         bits = tuple(2 ** bit for bit in range(BITS))
         found = {
             "reference": MirrorArray(name=f"{self.name}_ref", **CELL, ratios=(self.iref_units, self.sizing.base), rows=7, ring="ptap",
-                                     pin_layers=_pins(port_names((1, 1), True))),
+                                     pin_layers=pins(port_names((1, 1), True))),
             "bits": MirrorArray(name=f"{self.name}_bits", **CELL, ratios=bits, diode=False, rows=5, ring="ptap",
-                                pin_layers=_pins(port_names(bits, False))),
+                                pin_layers=pins(port_names(bits, False))),
             "sum": MirrorArray(name=f"{self.name}_sum", **MIRROR, ratios=(SUM_UNITS, OUTPUT_UNITS), rows=2, ring="ntap",
-                               pin_layers=_pins(port_names((1, 1), True))),
+                               pin_layers=pins(port_names((1, 1), True))),
             # A switch takes a finger for every cell behind it, so that every group drops the same few mV
             **{f"switch{count}": Mosfet(name=f"{self.name}_switch{count}", **SWITCH, fingers=count, ring="ptap",
-                                        pin_layers=_pins(("D", "G", "S", "B"))) for count in sorted({self.sizing.base, *bits})},
+                                        pin_layers=pins(("D", "G", "S", "B"))) for count in sorted({self.sizing.base, *bits})},
             "sinks": MirrorArray(name=f"{self.name}_sinks", **sink, ratios=(SINK_UNITS,) * FIXED, diode=False, ring="ptap",
-                                 pin_layers=_pins(port_names((1,) * FIXED, False))),
+                                 pin_layers=pins(port_names((1,) * FIXED, False))),
         }
         return found
 

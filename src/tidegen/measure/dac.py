@@ -1,12 +1,11 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from tidegen.design import kept
-from tidegen.measure.figures import MeasureError, read_figures, read_log
+from tidegen.measure.figures import MeasureError, read_figures, read_kept, read_log, signoff_environment
 
 CODES = range(32)
 FULL_CODE = 31
@@ -62,19 +61,9 @@ def figures(log: str, sizing: kept.Kept, corner: str) -> dict[str, float]:
 
 
 # COMMAND
-def _environment(name: str) -> str:
-    value = os.environ.get(name, "")
-    if not value:
-        raise MeasureError(f"{name} is not set; signoff sets it for a post script")
-    return value
-
-
 def run(folder: Path, corner: str, sizing: Path = kept.FILE) -> dict[str, float]:
     log = read_log(folder)
-    try:
-        kept_sizing = kept.read(sizing)
-    except kept.KeptError as error:
-        raise MeasureError(str(error)) from None
+    kept_sizing = read_kept(sizing)
     return figures(log, kept_sizing, corner)
 
 
@@ -85,7 +74,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        found = run(Path(_environment("SIGNOFF_DIR")), _environment("SIGNOFF_CORNER"), args.sizing)
+        found = run(Path(signoff_environment("SIGNOFF_DIR")), signoff_environment("SIGNOFF_CORNER"), args.sizing)
     except MeasureError as error:
         print(f"dac: {error}", file=sys.stderr)
         return 2

@@ -1,8 +1,11 @@
 from __future__ import annotations
 
 import math
+import os
 import re
 from pathlib import Path
+
+from tidegen.design import kept
 
 from tidegen.design.pelgrom import NUMBER
 
@@ -36,3 +39,18 @@ def read_figures(log: str, names, error: type[Exception] = MeasureError) -> dict
             raise error(f"{name} is {values[0]!r} in the run log, not a number")
         figures[name] = float(values[0])
     return figures
+
+
+def signoff_environment(name: str) -> str:
+    """A variable that signoff sets for a post script, such as SIGNOFF_DIR."""
+    value = os.environ.get(name, "")
+    if not value:
+        raise MeasureError(f"{name} is not set; signoff sets it for a post script")
+    return value
+
+
+def read_kept(path: Path = kept.FILE) -> kept.Kept:
+    try:
+        return kept.read(path)
+    except kept.KeptError as error:
+        raise MeasureError(str(error)) from None

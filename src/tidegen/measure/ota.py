@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 from tidegen.design import kept
-from tidegen.measure.figures import MeasureError, read_figures, read_log
+from tidegen.measure.figures import MeasureError, read_figures, read_kept, read_log, signoff_environment
 from tidegen.measure.step import Step, measure_step, read_waveforms
 
 CELLS = ("ota1", "ota2")
@@ -129,13 +129,6 @@ def noise_figures(log: str, corner: str, estimates: dict[str, float]) -> dict[st
 
 
 # COMMAND
-def _environment(name: str) -> str:
-    value = os.environ.get(name, "")
-    if not value:
-        raise MeasureError(f"{name} is not set; signoff sets it for a post script")
-    return value
-
-
 def run(bench: str, folder: Path, corner: str, sizing: Path = kept.FILE) -> dict[str, float]:
     log = read_log(folder)
     if bench == "cmstep":
@@ -152,10 +145,7 @@ def run(bench: str, folder: Path, corner: str, sizing: Path = kept.FILE) -> dict
     # Figures that need no sizing are printed ahead of the ratio, so that they are seen when the sizing lacks the corner
     for name, value in operating_figures(log).items():
         print(f"{name} = {value:.6g}", flush=True)
-    try:
-        kept_sizing = kept.read(sizing)
-    except kept.KeptError as error:
-        raise MeasureError(str(error)) from None
+    kept_sizing = read_kept(sizing)
     return ugf_figures(log, corner, kept_sizing)
 
 
@@ -167,7 +157,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        figures = run(args.bench, Path(_environment("SIGNOFF_DIR")), _environment("SIGNOFF_CORNER"), args.sizing)
+        figures = run(args.bench, Path(signoff_environment("SIGNOFF_DIR")), signoff_environment("SIGNOFF_CORNER"), args.sizing)
     except MeasureError as error:
         print(f"ota {args.bench}: {error}", file=sys.stderr)
         return 2
