@@ -9,7 +9,7 @@ On a fresh machine with the tools below, from the repository's root:
     make
     make check
 
-`make` creates a virtual environment in `.venv`, installs the project into it (again only after `pyproject.toml` changes) and builds GDS, SPICE and LEF of every reference cell and block into `build/`. `make check` runs the tests, the own ring and pin checks and every sign-off configuration (primitives, OTA and trim DAC), and then prints `signoff/pending`. `.ci/run` installs any missing Debian package and then runs the same two commands.
+`make` creates a virtual environment in `.venv`, installs the project into it (again only after `pyproject.toml` changes) and builds GDS, SPICE and LEF of every reference cell and block (the biquad, not laid out yet, has its SPICE view alone) into `build/`. `make check` runs the tests, the own ring and pin checks and every sign-off configuration (primitives, OTA, trim DAC and biquad), and then prints `signoff/pending`. `.ci/run` installs any missing Debian package and then runs the same two commands.
 
 ## Tools
 
@@ -74,7 +74,14 @@ The layout is `tidegen.blocks.floorplan`: rows of primitives, each in its own gu
 
 `signoff run signoff/ota.toml` signs off `ota1` and `ota2` with our own limits (signoff/ota.limits.toml, derived in doc/ota.rst) at the filter's three corners, on the extracted netlists.
 
-`TrimDac(name="trim_dac")` is the 5-bit current DAC that biases every tail (doc/trim_dac.rst). IREF takes 10 uA from the bench's own source, and the code on TRIM0 to TRIM4 (TRIM0 the LSB, asserted at VDD) sets I_T = tail_step × (base + code) from the kept sizing. Each of NB1 to NB4 sends I_T/16 into the NB diode of one OTA, and FIX1 and FIX2 each take I_T/8 out of the FIX port of OTA 1 and OTA 2. `signoff run signoff/trim_dac.toml` signs it off with our own rows on its least step and its full scale at the filter's three corners, on the extracted netlist.
+`TrimDac(name="trim_dac")` is the 5-bit current DAC that biases every tail (doc/trim_dac.rst). IREF takes 10 uA from the bench's own source, and the code on TRIM0 to TRIM4 (TRIM0 the LSB, asserted at VDD) sets I_T = tail_step × (base + code) from the kept sizing. NB carries I_T/4 into the one-unit NB diodes of the four OTAs, I_T/16 each, and FIX1 and FIX2 each take I_T/8 out of the FIX port of OTA 1 and OTA 2. `signoff run signoff/trim_dac.toml` signs it off with our own rows on its least step and its full scale at the filter's three corners, on the extracted netlist.
+
+| block | ports |
+|---|---|
+| `TrimDac` | IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB FIX1 FIX2 VDD VSS |
+| `Biquad` | INP INN OUTP OUTN VCM IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS |
+
+`Biquad(name="biquad")` is the four-OTA lowpass (doc/biquad.rst): OTA 1 and OTA 2 in the two-pair form on HP, OTA 3 and OTA 4 in the one-pair form on BP and LP, C1 and C2 in one `MimArray`, and the DAC. The code is TRIM0 + 2 TRIM1 + 4 TRIM2 + 8 TRIM3 + 16 TRIM4. It is not laid out yet, so it writes its SPICE view alone, and `signoff run signoff/biquad.toml` judges the specification's rows on the schematic at the three corners (the trim bench and the supply bench), while their extracted items stay in `signoff/pending`.
 
 The reference cells and the blocks are listed in `src/tidegen/cells/reference.py`, and `tidegen cells` prints them. Their LEF and SPICE views are committed under `views/` and held equal to the built ones by the sign-off (`make update-views` refreshes them).
 
