@@ -5,7 +5,7 @@ tidegen draws SKY130 analog primitives (MOS devices, guard rings, a common-centr
 
 Every finding changed the plan, and no requirement was eased. The fixes of the first review are in the architecture. Each case of the second review adds a rule to the part it concerns.
 
-So far the four primitives are built (MOS devices in guard rings, the differential pair, the current-mirror array and the MIM capacitor array), with our own ring and pin checks, and CI signs them off with ``signoff run signoff/primitives.toml``. The OTA is built from them in both its forms and signed off with ``signoff run signoff/ota.toml`` (doc/ota.rst). The pair was redrawn after the review of the first landing. The gm/ID tables, the sizing code and the lcapy derivation of w0 and Q are written (doc/sizing.rst), and two fresh reviews of the sizing follow the earlier ones. Every finding whose part is not built yet names the row of ``signoff/pending`` that holds it until then.
+So far the four primitives are built (MOS devices in guard rings, the differential pair, the current-mirror array and the MIM capacitor array), with our own ring and pin checks, and CI signs them off with ``signoff run signoff/primitives.toml``. The OTA is built from them in both its forms and signed off with ``signoff run signoff/ota.toml`` (doc/ota.rst). The trim DAC is drawn and signed off with ``signoff run signoff/trim_dac.toml`` (doc/trim_dac.rst), and the biquad exists as a schematic, whose binding rows ``signoff run signoff/biquad.toml`` judges at three corners with the trim and supply benches (doc/biquad.rst). The pair was redrawn after the review of the first landing. The gm/ID tables, the sizing code and the lcapy derivation of w0 and Q are written (doc/sizing.rst), and two fresh reviews of the sizing follow the earlier ones. Every finding whose part is not built yet names the row of ``signoff/pending`` that holds it until then.
 
 First review
 ------------
