@@ -12,7 +12,7 @@ from tidegen.blocks.trim_dac import bits_of
 from tidegen.design import kept, sizing
 from tidegen.design.corners import CORNERS, default_library, header, mim_capacitance, mim_terms
 from tidegen.design.pelgrom import SimulationError, run_ngspice
-from tidegen.measure.figures import read_figures
+from tidegen.design.logs import read_figures
 from tidegen.tech.sky130 import KitError
 
 NETLIST = Path(__file__).resolve().parents[3] / "build" / "spice" / "biquad.spice"

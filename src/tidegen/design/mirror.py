@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tidegen.design.pelgrom import SimulationError, kit_terms, run_ngspice, section_cards, unit_sigma_vt
-from tidegen.measure import figures
+from tidegen.design import logs
 from tidegen.primitives.mirror_array import MirrorArray
 
 VDD = 1.8
@@ -67,7 +67,7 @@ def subcircuit_name(cell: str) -> str:
 # FIGURES
 def read_figures(log: str, names: list[str]) -> dict[str, float]:
     """Each named figure, printed exactly once as a finite number."""
-    return figures.read_figures(log, names, error=SimulationError)
+    return logs.read_figures(log, names, error=SimulationError)
 
 
 # OPERATING POINT

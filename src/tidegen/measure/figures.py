@@ -1,12 +1,9 @@
 from __future__ import annotations
 
-import math
 import os
-import re
 from pathlib import Path
 
-from tidegen.design import kept
-
+from tidegen.design import kept, logs
 from tidegen.design.pelgrom import NUMBER
 
 RUN_LOG = "run.log"
@@ -26,19 +23,7 @@ def read_log(folder: Path) -> str:
 
 def read_figures(log: str, names, error: type[Exception] = MeasureError) -> dict[str, float]:
     """Each named figure, printed exactly once as "name = number" with a finite number; raises error otherwise."""
-    printed: dict[str, list[str]] = {}
-    for name, value in re.findall(r"(?m)^[ \t]*(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", log):
-        printed.setdefault(name.lower(), []).append(value)
-
-    figures = {}
-    for name in names:
-        values = printed.get(name.lower(), [])
-        if len(values) != 1:
-            raise error(f"{name} is printed {len(values)} times in the run log, where once is needed")
-        if not re.fullmatch(NUMBER, values[0]) or not math.isfinite(float(values[0])):
-            raise error(f"{name} is {values[0]!r} in the run log, not a number")
-        figures[name] = float(values[0])
-    return figures
+    return logs.read_figures(log, names, error)
 
 
 def signoff_environment(name: str) -> str:
