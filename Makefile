@@ -33,7 +33,7 @@ tools:
 
 # VIEWS
 views: kit $(ENVIRONMENT)
-	rm -rf $(BUILD)/gds $(BUILD)/spice $(BUILD)/lef
+	rm -rf $(BUILD)/gds $(BUILD)/spice $(BUILD)/lef $(BUILD)/decl
 	$(PYTHON) -m tidegen.cli build --out $(BUILD) > /dev/null
 
 update-views: views

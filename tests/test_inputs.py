@@ -153,7 +153,7 @@ def test_accepted_and_stored(case):
 
 # WRITING
 CELL = Mosfet(name="probe", device="nfet_01v8", width=um(1), length=um(0.15), ring="ptap")
-VIEWS = ["gds/probe.gds", "spice/probe.spice", "lef/probe.lef"]
+VIEWS = ["gds/probe.gds", "spice/probe.spice", "lef/probe.lef", "decl/probe.toml"]
 
 
 def listing(folder):
@@ -180,10 +180,10 @@ def locked(folder):
 def test_write_into_a_new_folder(tmp_path):
     paths = CELL.write(tmp_path / "out")
     assert paths == [tmp_path / "out" / view for view in VIEWS]
-    assert listing(tmp_path) == sorted(["out", "out/gds", "out/lef", "out/spice", *("out/" + view for view in VIEWS)])
+    assert listing(tmp_path) == sorted(["out", "out/decl", "out/gds", "out/lef", "out/spice", *("out/" + view for view in VIEWS)])
     again = CELL.write(tmp_path / "out")
     assert [path.read_bytes() for path in again] == [path.read_bytes() for path in paths]
-    assert len(listing(tmp_path)) == 7
+    assert len(listing(tmp_path)) == 9
 
 
 def test_build_that_is_a_file(tmp_path):
@@ -257,7 +257,7 @@ def test_failed_last_move_keeps_the_old_views(tmp_path, monkeypatch):
     with pytest.raises(WriteError, match=str(tmp_path / "out" / "lef" / "probe.lef")):
         CELL.write(tmp_path / "out")
     assert [(tmp_path / "out" / view).read_text() for view in VIEWS] == [f"old {view}" for view in VIEWS]
-    assert len(listing(tmp_path)) == 7
+    assert len(listing(tmp_path)) == 9
 
 
 def test_failed_gds_leaves_nothing(tmp_path, monkeypatch):

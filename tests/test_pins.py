@@ -25,7 +25,7 @@ MET3_LABEL = (70, 5)
 @pytest.fixture
 def pair(tmp_path):
     """GDS and LEF paths of the reference pair with GA and GB on met3 and DA and DB on met4."""
-    gds, _, lef = REFERENCE[NAME].write(tmp_path)
+    gds, _, lef, _ = REFERENCE[NAME].write(tmp_path)
     return gds, lef
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from tidegen.checks import CheckError, declared_cell, read_gds
+from tidegen.checks import CheckError, declared_pins, read_gds
 from tidegen.tech import sky130
 from tidegen.units import GRID_NM
 
@@ -64,13 +64,9 @@ def checked_declaration(cell: str, pins: dict[str, str]) -> dict[str, str]:
     return dict(pins)
 
 
-def reference_pins(cell: str) -> dict[str, str]:
-    """The pin layers that the reference cell of this name declares."""
-    try:
-        pins = declared_cell(cell).declared_pins()
-    except NotImplementedError:
-        raise CheckError(f"{cell}: the reference cell declares no pin layers") from None
-    return checked_declaration(cell, pins)
+def declared_layers(layout_path: Path, cell: str) -> dict[str, str]:
+    """The pin layers that the reference cell of this name declares, or else the layout's declaration view."""
+    return checked_declaration(cell, declared_pins(layout_path, cell))
 
 
 def parse_pin_options(options: list[str]) -> dict[str, str]:
@@ -533,14 +529,15 @@ def lef_faults(path: Path, cell: str, declared: dict[str, str]) -> list[str]:
 def check_pins(gds: Path, lef: Path | None = None, declared: dict[str, str] | None = None) -> PinReport:
     """Check that every declared port of a layout is pinned on its metal in the GDS and the LEF.
 
-    Without declared, the reference cell of the top cell's name declares the pins. Without lef,
-    the LEF is taken from lef/CELL.lef beside the GDS folder.
+    Without declared, the reference cell of the top cell's name declares the pins, or else the
+    declaration view decl/CELL.toml beside the GDS folder. Without lef, the LEF is taken from
+    lef/CELL.lef beside the GDS folder.
     """
     gds = Path(gds)
     layout, top = read_gds(gds)
     cell = top.name
     try:
-        pins = reference_pins(cell) if declared is None else checked_declaration(cell, declared)
+        pins = declared_layers(gds, cell) if declared is None else checked_declaration(cell, declared)
     except CheckError as error:
         raise CheckError(f"{gds}: {error}") from None
     lef = Path(os.path.normpath(gds.parent / ".." / "lef" / f"{cell}.lef")) if lef is None else Path(lef)
@@ -554,7 +551,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("gds", nargs="+", type=Path)
     parser.add_argument("--lef", type=Path, help="LEF of a single GDS, in place of ../lef/CELL.lef beside the GDS folder")
     parser.add_argument("--pin", action="append", default=[], metavar="PORT:LAYER",
-                        help="declare the metal of a port, for a layout that is no reference cell (repeatable)")
+                        help="declare the metal of a port, in place of the reference cell's or the declaration view's (repeatable)")
     args = parser.parse_args(argv)
     if len(args.gds) > 1 and (args.lef or args.pin):
         parser.error("--lef and --pin apply to a single GDS")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from tidegen.checks import CheckError, declared_cell, read_gds
+from tidegen.checks import CheckError, declared_guards, read_gds
 from tidegen.primitives.base import Guard
 from tidegen.tech.sky130 import LAYERS
 
@@ -142,7 +142,8 @@ def judge(cell: str, guard: Guard, shapes: Shapes, taps: kdb.Region, gates: kdb.
 
 
 def check(layout_path: Path, guards: list[Guard] | None = None) -> list[Finding]:
-    """Judge every guard ring of a GDS. Without guards, the reference cell of the top cell's name declares them.
+    """Judge every guard ring of a GDS. Without guards, the reference cell of the top cell's name declares them, or else
+    the declaration view decl/CELL.toml beside the GDS folder.
 
     A ring is closed only when its diffusion is closed, so the ring layer is tap with its implant:
     tap AND psdm outside nwell for a p-tap ring, tap AND nsdm AND nwell for an n-tap ring. Metal
@@ -159,7 +160,7 @@ def check(layout_path: Path, guards: list[Guard] | None = None) -> list[Finding]
     layout, top = read_gds(layout_path)
     if guards is None:
         try:
-            guards = declared_cell(top.name).guards()
+            guards = declared_guards(layout_path, top.name)
         except CheckError as error:
             raise CheckError(f"{layout_path}: {error}") from None
     if not guards:
@@ -200,7 +201,7 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m tidegen.checks.rings", description="guard-ring closure on built GDS files")
     parser.add_argument("layouts", nargs="+", type=Path, metavar="GDS")
     parser.add_argument("--guard", action="append", type=parse_guard, metavar="KIND:COUNT",
-                        help="a guard ring the layouts must hold, in place of the reference cell's own (repeatable)")
+                        help="a guard ring the layouts must hold, in place of the reference cell's or the declaration view's (repeatable)")
     args = parser.parse_args(argv)
 
     status = 0

@@ -7,7 +7,7 @@ from tidegen.geometry.canvas import Canvas, GeometryError
 from tidegen.netlist import Subcircuit, Transistor
 from tidegen.primitives.base import Guard
 from tidegen.units import ParameterError
-from tidegen.writers import files, gds, lef, spice
+from tidegen.writers import declaration, files, gds, lef, spice
 
 
 class Cell:
@@ -74,11 +74,20 @@ class Cell:
     def layout(self):
         return gds.layout(self.name, self.canvas)
 
+    def declaration(self) -> str:
+        return declaration.declaration(self.name, self.guards(), self.declared_pins())
+
     def write(self, build: Path) -> list[Path]:
-        """Write GDS, SPICE and LEF under build, all three or none (WriteError names the path that failed)."""
+        """Write GDS, SPICE, LEF and the declaration under build, all four or none (WriteError names the path that failed).
+
+        A cell that is not laid out writes its SPICE view alone.
+        """
         views = {
             Path("gds", f"{self.name}.gds"): lambda path: gds.write(self.name, self.canvas, path),
             Path("spice", f"{self.name}.spice"): lambda path: path.write_text(self.spice()),
             Path("lef", f"{self.name}.lef"): lambda path: path.write_text(self.lef()),
+            Path("decl", f"{self.name}.toml"): lambda path: path.write_text(self.declaration()),
         }
+        if not self.laid_out:
+            views = {relative: writer for relative, writer in views.items() if relative.parts[0] == "spice"}
         return files.write_together(Path(build), views)
