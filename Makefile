@@ -75,12 +75,15 @@ pending:
 check: kit tools test views rings pins signoff pending
 
 # A fixed-seed random draw of primitives, scored at review and kept out of CI
+# The table is printed after a failed sign-off too, and the target fails when either fails
 SEED ?= 1
 COUNT ?= 30
+SCORE = $(PYTHON) -m tidegen.score --seed $(SEED) --count $(COUNT) --out $(BUILD)/score
 score: kit tools $(ENVIRONMENT)
 	rm -rf $(BUILD)/score
-	$(PYTHON) -m tidegen.score --seed $(SEED) --count $(COUNT) --out $(BUILD)/score
-	signoff run $(BUILD)/score/score.toml --only drc,lvs,pex,lef
+	$(SCORE)
+	status=0; signoff run $(BUILD)/score/score.toml --only drc,lvs,pex,lef || status=1; \
+	$(SCORE) --judge --report build/signoff/score/report.json || status=1; exit $$status
 
 clean:
 	rm -rf $(BUILD)

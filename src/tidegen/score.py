@@ -9,6 +9,8 @@ from typing import Any, NamedTuple
 
 from pydantic import ValidationError
 
+from tidegen.checks import CheckError
+from tidegen.checks.cell import check_cell
 from tidegen.primitives.base import RINGS
 from tidegen.primitives.differential_pair import DifferentialPair
 from tidegen.primitives.guard_ring import GuardRing
@@ -153,14 +155,125 @@ def tally(cells: list, refused: list[Refusal]) -> list[str]:
     return lines
 
 
+# TABLE
+SIGNOFF_COLUMNS = {"drc": "DRC", "lvs": "LVS", "pex": "extraction", "lef": "LEF"}
+OWN_COLUMNS = ("rings", "pins")
+
+
+class ScoreError(RuntimeError):
+    """A sign-off report that the score cannot read, which fails the score."""
+
+
+class Mark(NamedTuple):
+    """One cell's result in one column, with the reasons of a failure."""
+
+    text: str
+    passed: bool
+    reasons: tuple[str, ...] = ()
+
+
+def own_marks(cell, build: Path) -> dict[str, Mark]:
+    """The ring and pin checks of a written cell against its own object."""
+    try:
+        report = check_cell(cell, build)
+    except CheckError as error:
+        failed = Mark("error", False, (str(error),))
+        return dict.fromkeys(OWN_COLUMNS, failed)
+    if not cell.guards():
+        rings = Mark("none", True)
+    elif report.rings_passed:
+        rings = Mark(f"{len(report.rings)} closed", True)
+    else:
+        rings = Mark("FAIL", False, tuple(str(finding) for finding in report.rings if not finding.passed))
+    pins = Mark("pass", True) if report.pins.passed else Mark("FAIL", False, tuple(report.pins.lines()[1:]))
+    return dict(rings=rings, pins=pins)
+
+
+def read_report(path: Path) -> dict[str, list[dict]]:
+    """The items of each check of signoff's report.json that the table shows."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise ScoreError(f"{path}: no sign-off report (signoff run did not write one)") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ScoreError(f"{path}: not a readable sign-off report ({error})") from None
+    checks = data.get("checks") if isinstance(data, dict) else None
+    if not isinstance(checks, dict):
+        raise ScoreError(f"{path}: not a sign-off report (no table of checks)")
+    items = {}
+    for check in SIGNOFF_COLUMNS:
+        found = checks.get(check, {}).get("items") if isinstance(checks.get(check), dict) else None
+        if not isinstance(found, list) or not all(isinstance(item, dict) for item in found):
+            raise ScoreError(f"{path}: check {check} was not run or has no items")
+        items[check] = found
+    return items
+
+
+def signoff_marks(items: dict[str, list[dict]], name: str) -> dict[str, Mark]:
+    """A cell's DRC, LVS, extraction and LEF. The LEF check has several items per cell, named CELL/WHAT."""
+    marks = {}
+    for check in SIGNOFF_COLUMNS:
+        own = [item for item in items[check] if item.get("name") == name or str(item.get("name", "")).startswith(name + "/")]
+        failed = [item for item in own if item.get("status") != "pass"]
+        if not own:
+            marks[check] = Mark("missing", False, (f"{SIGNOFF_COLUMNS[check]}: no item of {name} in the report",))
+        elif failed:
+            marks[check] = Mark("FAIL", False, tuple(f"{SIGNOFF_COLUMNS[check]}: {item.get('name')}: {item.get('text', '')}" for item in failed))
+        else:
+            marks[check] = Mark("pass", True)
+    return marks
+
+
+def table(cells: list, marks: dict[str, dict[str, Mark]], columns: list[str]) -> list[str]:
+    titles = [SIGNOFF_COLUMNS.get(column, column) for column in columns]
+    widths = [max(len(title), 9) + 2 for title in titles]
+    width = max([len(cell.name) for cell in cells] + [4]) + 2
+    lines = [f"{'cell':{width}}{'kind':18}" + "".join(f"{title:>{size}}" for title, size in zip(titles, widths))]
+    for cell in cells:
+        row = marks[cell.name]
+        lines.append(f"{cell.name:{width}}{type(cell).__name__:18}" + "".join(f"{row[column].text:>{size}}" for column, size in zip(columns, widths)))
+    failed = [sum(not marks[cell.name][column].passed for cell in cells) for column in columns]
+    lines.append(f"{'failed':{width}}{'':18}" + "".join(f"{count:>{size}}" for count, size in zip(failed, widths)))
+    rings = sum(len(cell.guards()) for cell in cells if marks[cell.name]["rings"].passed)
+    lines.append(f"{len(cells)} cells, {rings} rings closed")
+    for cell in cells:
+        for column in columns:
+            lines += [f"{cell.name}: {reason}" for reason in marks[cell.name][column].reasons]
+    return lines
+
+
+def judge(cells: list, build: Path, report: Path | None) -> tuple[list[str], bool]:
+    """The score's table of written cells: sign-off's columns from its report, when given, then the ring and pin checks."""
+    items = read_report(report) if report is not None else None
+    marks = {}
+    for cell in cells:
+        marks[cell.name] = {**(signoff_marks(items, cell.name) if items is not None else {}), **own_marks(cell, build)}
+    columns = ([*SIGNOFF_COLUMNS] if items is not None else []) + list(OWN_COLUMNS)
+    passed = all(mark.passed for row in marks.values() for mark in row.values())
+    return table(cells, marks, columns), passed
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m tidegen.score")
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--count", type=int, required=True)
     parser.add_argument("--out", type=Path, default=Path("build/score"))
+    parser.add_argument("--judge", action="store_true", help="judge the cells written under --out against their own objects")
+    parser.add_argument("--report", type=Path, help="signoff's report.json of the score run, for the DRC, LVS, extraction and LEF columns")
     args = parser.parse_args(argv)
+    if args.report and not args.judge:
+        parser.error("--report needs --judge")
 
     cells, refused = draw(args.seed, args.count)
+    if args.judge:
+        try:
+            lines, passed = judge(cells, args.out, args.report)
+        except ScoreError as error:
+            print(f"score: {error}", file=sys.stderr)
+            return 2
+        print("\n".join(lines))
+        return 0 if passed else 1
+
     for cell in cells:
         cell.write(args.out)
     names = [cell.name for cell in cells]
@@ -178,7 +291,7 @@ def main(argv: list[str] | None = None) -> int:
     for item in refused:
         print(f"refused {item.name}: {item.reason}")
     print("\n".join(tally(cells, refused)))
-    print(f"{len(cells)} cells drawn, {len(refused)} refused; run: signoff run {config} --only drc,lvs,pex,lef")
+    print(f"{len(cells)} cells drawn, {len(refused)} refused; run: signoff run {config} --only drc,lvs,pex,lef, then this command with --judge")
     return 0
 
 
