@@ -9,7 +9,7 @@ On a fresh machine with the tools below, from the repository's root:
     make
     make check
 
-`make` creates a virtual environment in `.venv`, installs the project into it (again only after `pyproject.toml` changes) and builds GDS, SPICE and LEF of every reference cell and block (the biquad, not laid out yet, has its SPICE view alone) into `build/`. `make check` runs the tests, the own ring and pin checks and every sign-off configuration (primitives, OTA, trim DAC and biquad), and then prints `signoff/pending`. `.ci/run` installs any missing Debian package and then runs the same two commands.
+`make` creates a virtual environment in `.venv`, installs the project into it (again only after `pyproject.toml` changes) and builds GDS, SPICE, LEF and the declaration view of every reference cell and block (the biquad, not laid out yet, has its SPICE view alone) into `build/`. `make check` runs the tests, the own ring and pin checks and every sign-off configuration (primitives, OTA, trim DAC and biquad), and then prints `signoff/pending`. `.ci/run` installs any missing Debian package and then runs the same two commands.
 
 ## Tools
 
@@ -32,10 +32,10 @@ from tidegen.units import um
 
 pair = DifferentialPair(name="pair_in", device="nfet_01v8", width=um(2), length=um(1),
                         pattern="DABBAD/DBAABD", ring="ptap", pin_layers={"GA": "met3", "GB": "met3"})
-pair.write("build")     # build/gds/pair_in.gds, build/spice/pair_in.spice, build/lef/pair_in.lef
+pair.write("build")     # build/gds/pair_in.gds, build/spice/pair_in.spice, build/lef/pair_in.lef, build/decl/pair_in.toml
 ```
 
-Every length carries its unit (`um(...)`, `nm(...)` or text such as `"425nm"`) and must lie on the 5 nm grid, where it is stored exactly. Text is ASCII digits with an optional decimal fraction and `um` or `nm`, with no sign, exponent or space. A cell name is 1 to 32 ASCII letters, digits and `_`, starting with a letter, because GDSII readers take structure names of up to 32 characters. A value out of range, a keyword that is no field of the primitive, a port named twice in `pin_layers` or one the cell does not have, and a set where an ordered value is needed fail when the object is made, with an error that names the field, the value (cut after 40 characters) and the allowed form or range, and nothing is written. `write` puts the three views in a staging folder inside the build folder and moves them into place only when all three are written, so a failure leaves no view behind and names the path.
+Every length carries its unit (`um(...)`, `nm(...)` or text such as `"425nm"`) and must lie on the 5 nm grid, where it is stored exactly. Text is ASCII digits with an optional decimal fraction and `um` or `nm`, with no sign, exponent or space. A cell name is 1 to 32 ASCII letters, digits and `_`, starting with a letter, because GDSII readers take structure names of up to 32 characters. A value out of range, a keyword that is no field of the primitive, a port named twice in `pin_layers` or one the cell does not have, and a set where an ordered value is needed fail when the object is made, with an error that names the field, the value (cut after 40 characters) and the allowed form or range, and nothing is written. `write` puts the four views (GDS, SPICE, LEF and the declaration of Own checks) in a staging folder inside the build folder and moves them into place only when all four are written, so a failure leaves no view behind and names the path.
 
 | primitive | ports | parameters |
 |---|---|---|
@@ -55,7 +55,7 @@ Every ring option gives a cell that passes DRC, LVS, extraction and the LEF chec
 
 A `MimArray` draws capacitor k as `units * ratios[k]` square sky130_fd_pr__cap_mim_m3_1 units of side `unit_size`, bottom plates on met3 and top plates on met4, between ports Pk and Nk. With `split=True` (the default) half of each capacitor's units have the top plate on Pk and the other half on Nk, so both wires of a differential node see the same bottom-plate parasitic, and each capacitor needs an even unit count. Every unit and its point mirror about the array's centre belong to one capacitor (with split, one unit of each half), so every capacitor has its centroid at the centre. One ring of dummy units, both plates on DUM, surrounds the array. Channels between the rows carry a met2 bus for every net, with DUM buses between the capacitors' pairs of buses so that neighbouring nets see the same coupling, and met1 straps at the left join them.
 
-`make score SEED=1 COUNT=30` draws that many primitives of all five kinds with random parameters from a fixed seed (transistors with a ring or without one, mirrors with both placements, one to four rows and some given patterns, and MIM arrays) and runs DRC, LVS, extraction and the LEF check on them. Draws that a constructor refuses are printed with their reason and counted apart. It is a score for review and is not part of `make check`.
+`make score SEED=1 COUNT=30` draws that many primitives of all five kinds with random parameters from a fixed seed (transistors with a ring or without one, mirrors with both placements, one to four rows and some given patterns, and MIM arrays) and runs DRC, LVS, extraction and the LEF check on them, and then the own ring and pin checks on every drawn cell against its own object. Draws that a constructor refuses are printed with their reason and counted apart. The score ends in one table with a column for each of the six checks, and a failure in any column fails it. It is a score for review and is not part of `make check`.
 
 ## Blocks
 
@@ -115,7 +115,7 @@ result.code, result.f0_mhz[result.code], result.q[result.code], result.figures["
 
 ## Own checks
 
-Two invariants that `signoff` does not judge are held by our own checks, which `make check` runs on every built GDS. Each reads the GDS (and the LEF) and takes from the cell's object only what must hold: the rings it declares and the metal of each port.
+Two invariants that `signoff` does not judge are held by our own checks, which `make check` runs on every built GDS and `make score` on every drawn cell. Each reads the GDS (and the LEF) and takes from the cell's object only what must hold: the rings it declares and the metal of each port.
 
 | command | fails when |
 |---|---|
@@ -124,7 +124,31 @@ Two invariants that `signoff` does not judge are held by our own checks, which `
 
 `python -m tidegen.checks.balance NETLIST --cells CELL ...` is the command behind the own row `pair_balance`: it reads the capacitors of extracted pairs and prints the largest difference between their A and B nets.
 
-Both look the cell up among the reference cells by the GDS's top cell name. For any other layout, `--guard ptap:12` and `--pin DA:met3` give the declaration. A file that is missing or cannot be read fails. The planted fault `tests/faults/guard_ring_open.patch` opens the tap of every ring under its metal, and the sign-off's fault run holds that the ring check then fails.
+The declaration travels with the cell. `write` puts it beside the LEF as `decl/CELL.toml`, from the same object as the other views. It holds the cell's name, its guard rings as kind and device count (a block lists the rings of its parts) and the metal of every pinned port. A cell that is not laid out (the biquad) writes none.
+
+```toml
+cell = "pair_in"
+guards = [
+    { kind = "ptap", devices = 12 },
+]
+
+[pins]
+DA = "met2"
+GA = "met3"
+```
+
+Both commands take the declaration of the reference cell of the GDS's top cell name, or else the declaration view in `decl/` beside the GDS's folder (`build/decl/` for `build/gds/`). `--guard ptap:12` and `--pin DA:met3` give it in place of either. A layout with no declaration fails with a message that names the cell and the view it looked for. So does a declaration view that is empty, is not TOML, lacks a key, is of another cell, or names a ring or a pin layer that does not exist. A GDS or LEF that is missing or cannot be read fails too.
+
+From Python, `check_cell` holds the views that `write` put under a build folder against the object itself, in one call:
+
+```python
+from tidegen.checks.cell import check_cell
+
+report = check_cell(pair, "build")
+report.passed, report.lines()
+```
+
+`make score` runs both checks on every drawn cell in this way after the sign-off, and prints one row a cell with its DRC, LVS, extraction, LEF, ring and pin results. A ring column reads `none` for a cell without a ring and the count of closed rings otherwise. The planted fault `tests/faults/guard_ring_open.patch` opens the tap of every ring under its metal. The sign-off's fault run holds that the ring check then fails on the reference cells, and `tests/test_declaration.py` that the score's ring column fails on drawn cells in a patched copy of the tree.
 
 ## Repository
 
