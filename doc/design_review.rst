@@ -505,3 +505,23 @@ The trim DAC and the biquad's schematic add to the plan (the DAC's circuit and s
      - Open. A start-up run per corner and a phase check at 10 kHz are not written.
 
 The reviewer found these to hold in its own circuit: SUM at 0.54 to 0.68 V and every cell drain at 0.497 V or more at ss_hot against a VDSAT of 0.103 V, with the PMOS outputs 1.03 V or more from VDD; nominal steps of 0.928 to 0.939 unit; NB within −0.3 % to +1.7 % of its ideal at every corner; an off switch leaking 8.8 pA and all leakage under 0.4 nA at ss_hot against a 142.9 nA half cell; a cell output resistance of 56 MΩ at ss_hot; 26.04 uA drawn by the DAC at tt, code 16, IREF included, against the table's 26 uA; no zero-current state of the DAC while IREF flows; f0 inside 3 to 30 MHz at every corner and code; and keeping the drawn-block centring for this step, since a schematic centred at code 13.5 would leave the extracted block near 9.1 MHz at ss_hot, code 31.
+
+Review of the third landing
+---------------------------
+
+A review of the signed-off primitives and both OTA forms ran the set-up on a fresh clone, drew 48 cells from the whole parameter space and 37 more through ``make score``, and built a biquad of its own from the extracted OTA cells. Its findings are listed in the design review of the plan (section Review of the third landing). This table holds P1, which concerns our own ring and pin checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - What we do
+     - Status
+   * - P1
+     - The ring and pin checks took what a layout must hold only from a reference cell of the same name, so on every cell of ``make score`` and on any cell a user draws they stopped with "no reference cell named score55813_0 declares what its layout must hold" and judged nothing. Two of the four per-cell invariants were never held off the reference list.
+     - high
+     - ``write`` puts a declaration view ``decl/CELL.toml`` beside the LEF from the same object (its rings, a block's from its parts, and the metal of every pinned port), and both checks read it for a cell that is no reference cell. ``check_cell`` holds a written cell against its own object in one call. ``make score`` runs both checks on every drawn cell against its object and prints a ring and a pin column beside DRC, LVS, extraction and LEF, and a failure in any column fails the score.
+     - Covered now. ``make score SEED=7321 COUNT=40`` at commit 1a4101e drew 36 cells (4 refused), and all pass in all six columns, with 19 rings closed. ``tests/test_declaration.py`` holds the score's ring column failing on drawn cells of a tree copy with ``guard_ring_open`` applied, the pin column failing on a declared layer other than the drawn one, and missing, empty and garbled declaration views failing with the view's path.
