@@ -51,6 +51,10 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 137.2 s wall, 136.7 s CPU
      - 2 min
      - ``.venv/bin/python -m pytest -q``, one run, commit aff3447
+   * - pytest, 1,702 tests with the declaration and layering tests, 2 of them kept misses
+     - 159.4 s wall
+     - 2 min
+     - pytest's own figure in one ``.ci/run`` on a fresh clone, not pinned, commit ea06ef4
    * - ``python -m tidegen.design.sizing``, the whole candidate search
      - 34.8 s wall, 34.8 s CPU
      - (in pytest)
@@ -107,7 +111,7 @@ The trim bench on the ideal block of tests/test_calibrate.py, with the tt model 
 Over budget
 -----------
 
-* pytest is over its 2 minutes by 17 s. At commit be857b5 it took 191.7 s CPU, because the sizing, which runs once per session, had grown from 45 s to 79 s (``time make sizing`` at commit 4677a9d). Each gm/ID table now keeps the points it has looked up, so the sizing takes 34.8 s. The tests of the DAC, the biquad, the hand check and the calibration added about 45 s, and nothing was cut for them.
+* pytest is over its 2 minutes by 17 s at commit aff3447, and by about 39 s with the 46 tests of the declaration view and the layering at commit ea06ef4. At commit be857b5 it took 191.7 s CPU, because the sizing, which runs once per session, had grown from 45 s to 79 s (``time make sizing`` at commit 4677a9d). Each gm/ID table now keeps the points it has looked up, so the sizing takes 34.8 s. The tests of the DAC, the biquad, the hand check and the calibration added about 45 s, and nothing was cut for them.
 * ``make views`` is over its 5 s by 1.3 s, since the trim DAC is drawn with its arrays and the biquad writes a SPICE view of every part.
 
 The tables were not measured again, because nothing that they run has changed since commit 9293ee0. The ``make`` rows were not measured again on this machine.
