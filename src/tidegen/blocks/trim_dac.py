@@ -137,13 +137,6 @@ class TrimDac(Block):
         return plan.draw()
 
 
-def tail_current(sizing: kept.Kept, code: int) -> float:
-    """The tail current that the DAC sets at a code, before the tail's loss at its low VDS."""
-    if not 0 <= code < 2 ** BITS:
-        raise ValueError(f"code {code} is outside 0 to {2 ** BITS - 1}")
-    return sizing.tail(code)
-
-
 def bits_of(code: int) -> tuple[int, ...]:
     if not 0 <= code < 2 ** BITS or isinstance(code, bool) or code != math.floor(code):
         raise ValueError(f"code {code!r} is not a whole number from 0 to {2 ** BITS - 1}")
