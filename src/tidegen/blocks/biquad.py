@@ -2,20 +2,21 @@ from __future__ import annotations
 
 import math
 from functools import cached_property
-from pathlib import Path
 
 from pydantic import model_validator
 from pydantic.dataclasses import dataclass
 
 from tidegen.blocks.block import Block, Part, pins
+from tidegen.blocks.block_plan import BlockPlan
 from tidegen.blocks.ota import Ota
 from tidegen.blocks.trim_dac import TrimDac
 from tidegen.design import kept
 from tidegen.geometry.canvas import Canvas
-from tidegen.primitives.base import FROZEN, Name, check_keywords
+from tidegen.primitives.base import FROZEN, Guard, Name, check_keywords
 from tidegen.primitives.mim_array import MimArray
-from tidegen.units import ParameterError, um
-from tidegen.writers import files
+from tidegen.units import um
+
+INNER = ("HPP", "HPN", "BPP", "BPN")     # labelled in the top cell, so that a bench can probe them under a layout fault
 
 @dataclass(config=FROZEN)
 class Biquad(Block):
@@ -23,13 +24,20 @@ class Biquad(Block):
 
     OTA 1 adds IN and subtracts LP onto HP, OTA 2 adds BP and subtracts HP onto HP, OTA 3 integrates HP onto BP across
     C1, and OTA 4 integrates BP onto LP (OUTP, OUTN) across C2. OTA 1 and OTA 2 are the two-pair form (cell ota2), OTA 3
-    and OTA 4 the one-pair form (cell ota1). Until the block is laid out only its SPICE view is written.
+    and OTA 4 the one-pair form (cell ota1).
+
+    The four OTAs stand in a row in signal order with the MIM array beside OTA 4, and the DAC lies below the bus,
+    under OTA 1. Each OTA takes its inputs at its left edge and gives its outputs at its right edge, so HP, BP and LP
+    run from one OTA to the next within the gap between them.
     """
 
     name: Name
-    laid_out = False
 
     _check_keywords = model_validator(mode="before")(classmethod(check_keywords))
+
+    def __post_init__(self) -> None:
+        self.check_drawable()
+        self.check_latchup()
 
     @property
     def ports(self) -> tuple[str, ...]:
@@ -74,9 +82,17 @@ class Biquad(Block):
             Part("capacitors", cells["capacitors"], dict(P1="BPP", N1="BPN", P2="OUTP", N2="OUTN", DUM="VSS")),
         ]
 
-    # VIEWS
-    def draw(self) -> Canvas:
-        raise ParameterError(f"{self.name}: the biquad is not laid out yet, so it has a SPICE view only")
+    # LAYOUT
+    def guards(self) -> list[Guard]:
+        inner = super().guards()
+        return [*inner, Guard("ptap", sum(guard.devices for guard in inner))]
 
-    def write(self, build: Path) -> list[Path]:
-        return files.write_together(Path(build), {Path("spice", f"{self.name}.spice"): lambda path: path.write_text(self.spice())})
+    def draw(self) -> Canvas:
+        table = {part.name: part for part in self.table}
+        under = table["ota1"].cell.canvas.bbox().width / 4
+        plan = BlockPlan(self.name, [["dac"], ["ota1", "ota2", "ota3", "ota4", "capacitors"]],
+                         {name: (part.cell.name, part.cell.canvas) for name, part in table.items()},
+                         {name: part.nets for name, part in table.items()}, self.ports,
+                         labels=INNER, shifts={"dac": under}, risers=("capacitors",))
+        canvas, _ = plan.draw()
+        return canvas

@@ -53,6 +53,7 @@ class Floorplan:
     ports: tuple[str, ...]
     channel_of: dict[str, int] = field(default_factory=dict)     # the channel a net keeps to where it can
     anchors: tuple[str, ...] = ()           # instances centred on the block's axis, each in its row; other rows are centred whole
+    right: tuple[str, ...] = ()             # ports pinned at the right edge, for a block that takes them from that side
 
     # PLACEMENT IN X
     def columns(self) -> dict[str, float]:
@@ -167,6 +168,33 @@ class Floorplan:
         upper = sorted({riser.net for riser in inside if not riser.upward}, key=rank)
         return [(net, True) for net in lower] + [(net, False) for net in upper]
 
+    # LINKS
+    def links(self, orders: dict[int, list[tuple[str, bool]]], risers: list[Riser]) -> dict[str, tuple[int, float]]:
+        """A met4 link between the two tracks of a net that keeps to one channel, at one of its own risers.
+
+        The link replaces the spine at the left, so the wire stays as short as its pins allow. A riser is taken where
+        no riser of another net within a pitch reaches into the span between the two tracks.
+        """
+        found = {}
+        for channel, order in orders.items():
+            for net, upward in order:
+                if not upward or (net, False) not in order:
+                    continue
+                if any(key != channel and (net, side) in other for key, other in orders.items() for side in (True, False)):
+                    continue
+                low, high = order.index((net, True)), order.index((net, False))
+                inside = [riser for riser in risers if riser.channel == channel]
+                for riser in sorted((riser for riser in inside if riser.net == net), key=lambda riser: riser.x):
+                    def blocks(other: Riser) -> bool:
+                        if other.net == net or abs(other.x - riser.x) >= RISER_PITCH - 1e-9:
+                            return False
+                        track = order.index((other.net, other.upward))
+                        return track > low if other.upward else track < high
+                    if not any(blocks(other) for other in inside):
+                        found[net] = (channel, riser.x)
+                        break
+        return found
+
     # DRAWING
     def row_canvas(self, row: list[str], columns: dict[str, float]) -> Canvas:
         canvas = Canvas()
@@ -185,7 +213,8 @@ class Floorplan:
         # TRACKS PER CHANNEL
         orders = {channel: self.track_order(channel, risers) for channel in channels}
         keys = [(channel, net, upward) for channel in channels for net, upward in orders[channel]]
-        spread = {net for _, net, _ in keys if sum(key[1] == net for key in keys) > 1}
+        linked = self.links(orders, risers)
+        spread = {net for _, net, _ in keys if sum(key[1] == net for key in keys) > 1 and net not in linked}
         home = {}
         for port in self.ports:
             found = [key for key in keys if key[1] == port]
@@ -239,6 +268,12 @@ class Floorplan:
         spines = sorted(spread, key=lambda net: (self.ports.index(net) if net in self.ports else len(self.ports), net))
         spine_x = {net: snap(left - METAL_SPACE[RISER] - RISER_PITCH * (index + 0.5)) for index, net in enumerate(spines)}
         port_x = snap(min([left] + list(spine_x.values())) - RISER_PITCH - PORT_LENGTH)
+        right_x = snap(max(canvas.bbox().x1, max((riser.x for riser in risers), default=0.0)) + RISER_PITCH)
+        for port in self.right:
+            if port not in self.ports:
+                raise GeometryError(f"{self.name}: {port} is pinned at the right but is no port")
+            if port in spread:
+                raise GeometryError(f"{self.name}: port {port} has tracks in several channels, so it can't be pinned at the right")
 
         # RISERS
         for riser in risers:
@@ -266,12 +301,22 @@ class Floorplan:
                 xs = [riser.x for riser in risers if riser.channel == channel and riser.net == net and riser.upward == upward]
                 if net in spine_x:
                     xs.append(spine_x[net])
-                if home.get(net) == (channel, net, upward):
-                    xs.append(port_x)
+                if linked.get(net, (None,))[0] == channel:
+                    xs.append(linked[net][1])
+                pinned = home.get(net) == (channel, net, upward)
+                if pinned:
+                    xs.append(right_x + PORT_LENGTH if net in self.right else port_x)
                 router.wire(net, TRACK, min(xs), y, max(xs), y)
-                if home.get(net) == (channel, net, upward):
-                    half = ROUTE_WIDTH[TRACK] / 2
+                half = ROUTE_WIDTH[TRACK] / 2
+                if pinned and net in self.right:
+                    canvas.label(TRACK, net, Rect(snap(right_x), snap(y - half), snap(right_x + PORT_LENGTH + half), snap(y + half)))
+                elif pinned:
                     canvas.label(TRACK, net, Rect(snap(port_x - half), snap(y - half), snap(port_x + PORT_LENGTH), snap(y + half)))
+        for net, (channel, x) in linked.items():
+            low, high = tracks[channel][(net, True)], tracks[channel][(net, False)]
+            router.wire(net, RISER, x, low, x, high)
+            for y in (low, high):
+                router.via(net, x, y, TRACK, RISER)
         for net, x in spine_x.items():
             ys = [y for channel in channels for (name, _), y in tracks[channel].items() if name == net]
             router.wire(net, RISER, x, min(ys), x, max(ys))

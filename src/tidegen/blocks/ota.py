@@ -136,5 +136,6 @@ class Ota(Block):
         upper = ["OUTP", "OUTN", self.diode, "VDD", "VCM"]
         plan = Floorplan(self.name, self.rows(), {name: (part.cell.name, part.cell.canvas) for name, part in table.items()},
                          {name: part.nets for name, part in table.items()}, self.ports,
-                         {**{net: 0 for net in lower}, **{net: 1 for net in upper}}, anchors=("loads", "tails"))
+                         {**{net: 0 for net in lower}, **{net: 1 for net in upper}}, anchors=("loads", "tails"),
+                         right=("OUTP", "OUTN"))
         return plan.draw()

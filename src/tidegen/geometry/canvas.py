@@ -183,6 +183,10 @@ class Canvas:
         self.labels.append(Label(layer, text, snap(box.cx), snap(box.cy)))
         self.pins.append((layer, text, box))
 
+    def text(self, layer: str, text: str, x: float, y: float) -> None:
+        """A label that names a net of the top cell without making it a port."""
+        self.labels.append(Label(layer, text, snap(x), snap(y)))
+
     def place(self, name: str, cell: str, canvas: "Canvas", transform: Transform) -> Placed:
         """Place a cell drawn apart. Its labels and pin shapes stay out, so that only the parent's ports are named."""
         child = Canvas(boxes=canvas.boxes, placed=canvas.placed)
