@@ -89,10 +89,11 @@ class Biquad(Block):
 
     def draw(self) -> Canvas:
         table = {part.name: part for part in self.table}
+        cells = {name: (part.cell.name, part.cell.canvas) for name, part in table.items()}
+
+        # The DAC's gap lies under the body of OTA 1, so that its wires to the bus pass no gap of the row above
         under = table["ota1"].cell.canvas.bbox().width / 4
-        plan = BlockPlan(self.name, [["dac"], ["ota1", "ota2", "ota3", "ota4", "capacitors"]],
-                         {name: (part.cell.name, part.cell.canvas) for name, part in table.items()},
+        plan = BlockPlan(self.name, [["dac"], ["ota1", "ota2", "ota3", "ota4", "capacitors"]], cells,
                          {name: part.nets for name, part in table.items()}, self.ports,
                          labels=INNER, shifts={"dac": under}, risers=("capacitors",))
-        canvas, _ = plan.draw()
-        return canvas
+        return plan.draw()

@@ -141,7 +141,7 @@ class BlockPlan:
         return sorted(chosen, key=self._rank)
 
     # DRAWING
-    def draw(self) -> tuple[Canvas, list[str]]:
+    def draw(self) -> Canvas:
         if len(self.rows) != 2:
             raise GeometryError(f"{self.name}: a block plan holds two rows, one each side of its bus")
         transforms, gaps_of_rows = self.place()
@@ -213,7 +213,7 @@ class BlockPlan:
         via_stack(canvas, ring_x, y, "met1", TRACK)
         bounds = canvas.bbox()
         canvas.rect("boundary", bounds.x0, bounds.y0, bounds.x1, bounds.y1)
-        return canvas, bus
+        return canvas
 
     def _gap(self, router: Router, row: int, edge: float, nets: list[str], facing: list[Pin],
              track_y: dict[str, float]) -> list[Vertical]:
