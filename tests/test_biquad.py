@@ -213,3 +213,33 @@ def test_every_element_is_a_kit_device_or_a_subcircuit_of_the_view():
 
 def test_the_view_has_no_multiplier():
     assert not re.search(r"(?i)(^|\s)m\s*=", BIQUAD.spice())
+
+
+# LAYOUT
+def test_every_port_is_pinned_on_met3_at_the_left_edge():
+    canvas = BIQUAD.canvas
+    pins = {text: (layer, box) for layer, text, box in canvas.pins}
+    assert sorted(pins) == sorted(BIQUAD.ports)
+    assert {layer for layer, _ in pins.values()} == {"met3"}
+    assert max(box.x0 for _, box in pins.values()) < canvas.bbox().x0 + 5.0
+
+
+def test_bp_and_hp_are_labelled_without_a_pin():
+    canvas = BIQUAD.canvas
+    labels = {label.text for label in canvas.labels}
+    assert {"HPP", "HPN", "BPP", "BPN"} <= labels
+    assert not {"HPP", "HPN", "BPP", "BPN"} & {text for _, text, _ in canvas.pins}
+
+
+def test_the_outer_ring_holds_every_device_of_the_parts():
+    *inner, outer = BIQUAD.guards()
+    assert outer.kind == "ptap" and outer.devices == sum(guard.devices for guard in inner)
+    assert len(inner) == sum(len(part.cell.guards()) for part in BIQUAD.table)
+
+
+def test_the_dac_lies_below_the_otas_and_the_capacitors_beside_them():
+    placed = {item.name: item.transform.rect(item.canvas.bbox()) for item in BIQUAD.canvas.placed}
+    otas = [placed[f"ota{index}"] for index in range(1, 5)]
+    assert [box.x0 for box in otas] == sorted(box.x0 for box in otas)
+    assert placed["dac"].y1 < min(box.y0 for box in otas)
+    assert placed["capacitors"].x0 > otas[-1].x1

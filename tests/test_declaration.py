@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from tidegen.blocks.block import Block, Part
 from tidegen.cells.reference import REFERENCE
 from tidegen.checks import CheckError, read_declaration
 from tidegen.checks.cell import check_cell
@@ -80,11 +81,22 @@ def test_view_of_a_block_holds_its_parts_rings(tmp_path):
     assert check_cell(block, tmp_path).passed
 
 
+class SchematicOnly(Block):
+    """A block drawn in schematic alone, as the biquad was before its layout."""
+
+    name = "schematic_only"
+    laid_out = False
+    ports = ("D", "G", "S", "B")
+
+    def parts(self):
+        return [Part("device", REFERENCE["nfet_f2_none"], dict(D="D", G="G", S="S", B="B"))]
+
+
 def test_cell_without_layout_writes_no_declaration(tmp_path):
-    biquad = REFERENCE["biquad"]
-    assert [path.relative_to(tmp_path) for path in biquad.write(tmp_path)] == [Path("spice/biquad.spice")]
-    with pytest.raises(CheckError, match="biquad is not laid out"):
-        check_cell(biquad, tmp_path)
+    block = SchematicOnly()
+    assert [path.relative_to(tmp_path) for path in block.write(tmp_path)] == [Path("spice/schematic_only.spice")]
+    with pytest.raises(CheckError, match="schematic_only is not laid out"):
+        check_cell(block, tmp_path)
 
 
 # CHECKS FROM THE VIEW

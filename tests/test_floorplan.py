@@ -104,14 +104,42 @@ def test_risers_at_the_pitch_pass():
     plan.draw()
 
 
-def test_a_net_on_both_sides_of_a_channel_gets_a_spine():
+def test_a_net_on_both_sides_of_one_channel_is_linked_at_its_own_riser():
     lower = stand_in([("P", 1.0, 1.0)])
     upper = stand_in([("R", 3.0, 1.0)])
     canvas = two_rows(lower, upper, {"P": "A"}, {"R": "A"}).draw()
     tracks = [box for box in canvas.boxes["met3"] if box.width > 1.5]
     assert len(tracks) == 2
-    spine = [box for box in canvas.boxes["met4"] if box.x1 <= canvas.bbox().x0 + 3.0 and box.height > 0.6]
-    assert spine, "no met4 spine joins the two tracks of A"
+    cells = min(item.transform.rect(item.canvas.bbox()).x0 for item in canvas.placed)
+    assert not [box for box in canvas.boxes["met4"] if box.x1 <= cells], "a spine left of the cells joins the two tracks of A"
+    link = [box for box in canvas.boxes["met4"] if box.y0 <= min(t.cy for t in tracks) and box.y1 >= max(t.cy for t in tracks)]
+    assert link, "no met4 link joins the two tracks of A"
+
+
+def test_a_net_in_two_channels_gets_a_spine():
+    lower, middle, upper = stand_in([("P", 1.0, 1.0)]), stand_in([("Q", 2.0, 2.0)]), stand_in([("R", 3.0, 1.0)])
+    plan = Floorplan("plan", [["low"], ["mid"], ["high"]], {"low": ("l", lower), "mid": ("m", middle), "high": ("h", upper)},
+                     {"low": {"P": "A"}, "mid": {"Q": "B"}, "high": {"R": "A"}}, ("A", "B"), {"A": 0, "B": 0})
+    canvas = plan.draw()
+    cells = min(item.transform.rect(item.canvas.bbox()).x0 for item in canvas.placed)
+    assert [box for box in canvas.boxes["met4"] if box.x1 <= cells and box.height > 3.0], "no spine joins the channels of A"
+
+
+def test_a_port_pinned_at_the_right_ends_at_the_right_edge():
+    lower = stand_in([("P", 1.0, 1.0)])
+    upper = stand_in([("R", 3.0, 1.0)])
+    cells = {"low": ("low_cell", lower), "high": ("high_cell", upper)}
+    canvas = Floorplan("plan", [["low"], ["high"]], cells, {"low": {"P": "A"}, "high": {"R": "A"}}, ("A",), right=("A",)).draw()
+    (_, _, pin), = canvas.pins
+    assert pin.x1 == pytest.approx(canvas.bbox().x1)
+
+
+def test_a_right_port_with_tracks_in_two_channels_is_refused():
+    lower, middle, upper = stand_in([("P", 1.0, 1.0)]), stand_in([("Q", 2.0, 2.0)]), stand_in([("R", 3.0, 1.0)])
+    plan = Floorplan("plan", [["low"], ["mid"], ["high"]], {"low": ("l", lower), "mid": ("m", middle), "high": ("h", upper)},
+                     {"low": {"P": "A"}, "mid": {"Q": "B"}, "high": {"R": "A"}}, ("A", "B"), {"A": 0, "B": 0}, right=("A",))
+    with pytest.raises(GeometryError, match="can't be pinned at the right"):
+        plan.draw()
 
 
 def test_a_port_that_joins_no_pin_is_refused():

@@ -41,8 +41,8 @@ class BlockPlan:
 
     A cell drawn by a floorplan has its ports at its left and right edges. Each gap between two cells holds a met4
     vertical for every net whose pins face it, and the pins reach it on short met3 stubs, so a wire from one cell's
-    outputs to the next cell's inputs stays within the gap. A net that joins more than one vertical, a port and a
-    labelled net also take a met3 track in the bus. Cells named in risers (a primitive, whose pins lie inside it) are
+    outputs to the next cell's inputs stays within the gap. A net that joins more than one vertical and every port
+    also take a met3 track in the bus. Cells named in risers (a primitive, whose pins lie inside it) are
     joined by a riser from each pin to the bus. One p-tap ring surrounds the block.
     """
 
@@ -134,7 +134,7 @@ class BlockPlan:
                 if name in self.risers:
                     for net in self.nets[name].values():
                         counts[net] = counts.get(net, 0) + 1
-        chosen = {net for net, count in counts.items() if count > 1} | set(self.ports) | set(self.labels)
+        chosen = {net for net, count in counts.items() if count > 1} | set(self.ports)
         missing = [net for net in (*self.ports, *self.labels) if net not in counts]
         if missing:
             raise GeometryError(f"{self.name}: {' '.join(missing)} joins no pin")
@@ -200,6 +200,12 @@ class BlockPlan:
                 canvas.label(TRACK, net, Rect(snap(port_x - half), snap(y - half), snap(port_x + PORT_LENGTH), snap(y + half)))
             elif net in self.labels:
                 canvas.text(TRACK, net, snap((min(xs) + max(xs)) / 2), y)
+
+        # A labelled net that keeps to one gap carries its label on its vertical
+        for net in self.labels:
+            if net not in track_y:
+                vertical = next(vertical for vertical in verticals if vertical.net == net)
+                canvas.text(RISER, net, vertical.x, snap((vertical.low + vertical.high) / 2))
         router.check()
 
         # RING
