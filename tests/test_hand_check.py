@@ -9,11 +9,14 @@ from tidegen.design.corners import header, mim_capacitance, mim_terms
 from tidegen.design.hand_check import HandCheckError
 from tidegen.design.pelgrom import SimulationError, run_ngspice
 from tidegen.measure.figures import read_figures
+from tidegen.measure.nodes import NodeError, series
 
 CASES = Path(__file__).resolve().parent / "cases"
 IDEAL_OTAS = CASES / "hand_check/ideal_otas.sp"
 IDEAL_BLOCK = CASES / "hand_check/ideal_block.sp"
 IDEAL_BIQUAD = CASES / "biquad/ideal_biquad.sp"
+EXTRACTED = CASES / "nodes/filter.spice"
+FF = 1e-15
 KEPT = kept.read()
 
 
@@ -178,6 +181,84 @@ def test_c1_is_bp_and_c2_is_lp(library):
     assert c1.wire["pair gates"] == pytest.approx(2 * c2.wire["pair gates"])
     assert "bench load" not in c1.wire and c2.wire["bench load"] == 50e-15
     assert c1.wire["Cc"] == c2.wire["Cc"] == pytest.approx(100e-15, rel=0.001)
+
+
+# EXTRACTED NODES
+def test_device_terms_are_the_transistor_part_of_the_schematic_model(library):
+    tables = sizing.tables()
+    added = hand_check.device_terms("tt", 9, KEPT, tables)
+    transistors = sizing.wire_capacitance(tables, hand_check.devices_of(KEPT), "tt", KEPT.tail(9),
+                                          sizing.Choices(nodes="schematic"), {"ota1": 0.0, "ota2": 0.0})
+    for name in ("BP", "LP", "HP"):
+        assert sum(added[name].values()) == pytest.approx(transistors[name], rel=1e-12)
+    assert "Cc" not in added["BP"] and added["LP"]["bench load"] == 50e-15 and "bench load" not in added["HP"]
+
+    # Cc is the one term of the schematic's wires that the extraction holds in their place
+    c1, c2, _ = hand_check.node_terms("tt", 9, KEPT, library, tables)
+    assert {term: value for term, value in c1.wire.items() if term != "Cc"} == added["BP"]
+    assert {term: value for term, value in c2.wire.items() if term != "Cc"} == added["LP"]
+
+
+def test_extracted_nodes_add_the_device_terms_on_each_wire(library):
+    """The hand-made netlist at tt: BP 410 fF across with 100 and 300 fF on its wires, LP 220 fF across with 150 and
+    75 fF, HP 5 fF across with 150 fF on each wire."""
+    tables = sizing.tables()
+    c1, c2, hp = hand_check.extracted_terms("tt", 9, KEPT, library, EXTRACTED, tables)
+    added = {name: sum(terms.values()) for name, terms in hand_check.device_terms("tt", 9, KEPT, tables).items()}
+    assert c1.total == pytest.approx(410 * FF + series(100 * FF + added["BP"], 300 * FF + added["BP"]), rel=1e-9)
+    assert c2.total == pytest.approx(220 * FF + series(150 * FF + added["LP"], 75 * FF + added["LP"]), rel=1e-9)
+    assert hp.total == pytest.approx(5 * FF + (150 * FF + added["HP"]) / 2, rel=1e-9)
+    assert (c1.mim, c2.mim, hp.mim) == pytest.approx((400 * FF, 200 * FF, 0.0))
+    assert (c1.name, c2.name, hp.name) == ("C1", "C2", "HP")
+
+
+def test_extracted_c1_takes_its_wires_in_either_order(library, tmp_path):
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(EXTRACTED.read_text().replace("BPP", "SWAP").replace("BPN", "BPP").replace("SWAP", "BPN"))
+    tables = sizing.tables()
+    c1, _, _ = hand_check.extracted_terms("tt", 9, KEPT, library, EXTRACTED, tables)
+    other, _, _ = hand_check.extracted_terms("tt", 9, KEPT, library, swapped, tables)
+    assert other.grounds == (c1.grounds[1], c1.grounds[0])
+    assert other.total == c1.total
+
+
+def test_hand_check_on_extracted_nodes(library):
+    c1, c2, hp = hand_check.extracted_terms("tt", 9, KEPT, library, EXTRACTED)
+    g = hand_check.Conductances(100e-6, 100e-6, 100e-6)
+    check = hand_check.HandCheck("tt", 9, KEPT.tail(9), g, c1, c2, 2 * hp.total, hp, EXTRACTED)
+    assert check.figures == hand_check.f0_and_q(100e-6, 100e-6, 100e-6, 100e-6, c1.total, c2.total)
+    node = sizing.Nodes(c1.mim, c2.mim, c1.total, c2.total, 2 * hp.total)
+    assert check.with_hp == sizing.measure(100e-6, node)
+
+    text = "\n".join(hand_check.report(check))
+    for line in ("C1 on BP (BPP / BPN): across, MIM 400.0 fF, wire to wire 10.0 fF",
+                 "C2 on LP (OUTP / OUTN): across, MIM 200.0 fF, wire to wire 20.0 fF",
+                 "HP (HPP / HPN): across, MIM 0.0 fF, wire to wire 5.0 fF",
+                 f"HP per wire = 2 x {hp.total * 1e15:.1f} = {2 * hp.total * 1e15:.1f} fF",
+                 f"C1 = 410.0 + {c1.grounds[0] * 1e15:.1f} x {c1.grounds[1] * 1e15:.1f}"):
+        assert line in text
+    for term in ("extracted parasitic", "extracted MIM (Cc)", "pair drains", "load drains", "CMFB gate", "CMFB gates",
+                 "pair gates", "bench load", "signal nets, left out"):
+        assert f"  {term} " in text
+
+
+def test_extraction_without_a_node_fails_before_the_bench(library, tmp_path, monkeypatch):
+    def bench(*_):
+        raise AssertionError("the G bench ran")
+
+    monkeypatch.setattr(hand_check, "run_ngspice", bench)
+    with pytest.raises(NodeError, match="no such file"):
+        hand_check.hand_f0("tt", 9, IDEAL_OTAS, library, tmp_path, extracted=tmp_path / "none.spice")
+    cell = tmp_path / "ota.spice"
+    cell.write_text(".subckt ota OUTP OUTN VSS\nC0 OUTP VSS 1f\nC1 OUTN VSS 1f\n.ends ota\n")
+    with pytest.raises(NodeError, match="BPP"):
+        hand_check.hand_f0("tt", 9, IDEAL_OTAS, library, tmp_path, extracted=cell)
+
+
+def test_extracted_nodes_are_not_taken_with_the_schematic_run():
+    with pytest.raises(SystemExit) as stopped:
+        hand_check.main(["--code", "9", "--extracted", str(EXTRACTED), "--simulate"])
+    assert stopped.value.code == 2
 
 
 # CODES AND CORNERS

@@ -13,6 +13,8 @@ from tidegen.design import kept, sizing
 from tidegen.design.corners import CORNERS, default_library, header, mim_capacitance, mim_terms
 from tidegen.design.pelgrom import SimulationError, run_ngspice
 from tidegen.design.logs import read_figures
+from tidegen.measure import nodes as extraction
+from tidegen.measure.figures import MeasureError
 from tidegen.tech.sky130 import KitError
 
 NETLIST = Path(__file__).resolve().parents[3] / "build" / "spice" / "biquad.spice"
@@ -149,6 +151,18 @@ def devices_of(sizing_kept: kept.Kept) -> dict[str, sizing.Device]:
             for role, part in sizing_kept.parts.items()}
 
 
+def transistor_terms(tables: dict, devices: dict[str, sizing.Device], corner: str, tail: float, form: str) -> dict[str, float]:
+    """What one OTA of a form puts on one output wire through its transistors: the drains of its pairs and loads, and
+    the CMFB gate that senses the wire."""
+    nfet, pfet = tables["nfet_01v8", corner], tables["pfet_01v8", corner]
+    pairs = sizing.FORMS[form]
+    pair = sizing.tail_node(nfet, devices["pair"], tail / 2)
+    sense = sizing.tail_node(nfet, devices["cmfb"], tail / 16)
+    load = sizing.bias(pfet, replace(devices["load"], units=LOAD_UNITS * pairs), pairs * tail / 2,
+                       vds=CORNERS[corner].vdd - VCM)
+    return {"pair drains": pairs * pair.cdd, "load drains": load.cdd, "CMFB gate": sense.cgg}
+
+
 def node_terms(corner: str, code: int, sizing_kept: kept.Kept, library: Path,
                tables: dict | None = None) -> tuple[Node, Node, float]:
     """C1 on BP, C2 on LP and the grounded capacitance of each HP wire at one corner and code, from the sizing's node
@@ -157,24 +171,70 @@ def node_terms(corner: str, code: int, sizing_kept: kept.Kept, library: Path,
     tables = tables or sizing.tables()
     devices = devices_of(sizing_kept)
     tail = sizing_kept.tail(code)
-    nfet, pfet = tables["nfet_01v8", corner], tables["pfet_01v8", corner]
     terms = mim_terms(library, corner)
     compensation = {form: sizing_kept.compensation_for(pairs) for pairs, form in ((1, "ota1"), (2, "ota2"))}
     compensation = {form: part.units * mim_capacitance(terms, part.size, part.size) for form, part in compensation.items()}
 
     # ONE-PAIR OTA ON ITS OWN OUTPUT
-    pair = sizing.tail_node(nfet, devices["pair"], tail / 2)
-    sense = sizing.tail_node(nfet, devices["cmfb"], tail / 16)
-    load = sizing.bias(pfet, replace(devices["load"], units=LOAD_UNITS), tail / 2, vds=CORNERS[corner].vdd - VCM)
-    own = {"Cc": compensation["ota1"], "pair drains": pair.cdd, "load drains": load.cdd, "CMFB gate": sense.cgg}
+    gate = sizing.tail_node(tables["nfet_01v8", corner], devices["pair"], tail / 2).cgg
+    own = {"Cc": compensation["ota1"], **transistor_terms(tables, devices, corner, tail, "ota1")}
 
     # NODES
     # BP drives OTA 4's pair and OTA 2's BP pair, LP drives OTA 1's LP pair and carries the bench's load
     unit = mim_capacitance(terms, sizing_kept.mim_unit, sizing_kept.mim_unit)
-    bp = Node("C1", sizing_kept.c1_units * unit, {**own, "pair gates": 2 * pair.cgg})
-    lp = Node("C2", sizing_kept.c2_units * unit, {**own, "pair gates": pair.cgg, "bench load": LOAD})
+    bp = Node("C1", sizing_kept.c1_units * unit, {**own, "pair gates": 2 * gate})
+    lp = Node("C2", sizing_kept.c2_units * unit, {**own, "pair gates": gate, "bench load": LOAD})
     hp = sizing.wire_capacitance(tables, devices, corner, tail, sizing.Choices(nodes="schematic"), compensation)["HP"]
     return bp, lp, float(hp)
+
+
+@dataclass(frozen=True)
+class ExtractedNode:
+    """A node of the extracted block: the extraction's figures, and on each wire the device terms that it leaves out."""
+
+    name: str
+    measured: extraction.DifferentialNode
+    devices: dict[str, float]   # F to ground on each wire, by term
+
+    @property
+    def mim(self) -> float:
+        return self.measured.mim
+
+    @property
+    def grounds(self) -> tuple[float, float]:
+        added = sum(self.devices.values())
+        return self.measured.positive.ground + added, self.measured.negative.ground + added
+
+    @property
+    def total(self) -> float:
+        return self.measured.across + extraction.series(*self.grounds)
+
+
+def device_terms(corner: str, code: int, sizing_kept: kept.Kept, tables: dict | None = None) -> dict[str, dict[str, float]]:
+    """What extraction leaves out on each wire of BP, LP and HP: the transistor part of the sizing's node model of the
+    schematic, and the bench load on LP. Cc and the MIM units are in the extracted netlist."""
+    bits_of(code)
+    tables = tables or sizing.tables()
+    devices = devices_of(sizing_kept)
+    tail = sizing_kept.tail(code)
+    gate = sizing.tail_node(tables["nfet_01v8", corner], devices["pair"], tail / 2).cgg
+    one_pair = transistor_terms(tables, devices, corner, tail, "ota1")
+    two_pairs = transistor_terms(tables, devices, corner, tail, "ota2")
+    return {
+        "BP": {**one_pair, "pair gates": 2 * gate},
+        "LP": {**one_pair, "pair gates": gate, "bench load": LOAD},
+        # OTA 1 and OTA 2 drive HP, and the pairs of OTA 3 and OTA 2 sense it
+        "HP": {"pair drains": 2 * two_pairs["pair drains"], "load drains": 2 * two_pairs["load drains"],
+               "CMFB gates": 2 * two_pairs["CMFB gate"], "pair gates": 2 * gate},
+    }
+
+
+def extracted_terms(corner: str, code: int, sizing_kept: kept.Kept, library: Path, netlist: Path,
+                    tables: dict | None = None) -> tuple[ExtractedNode, ExtractedNode, ExtractedNode]:
+    """C1 on BP, C2 on LP and HP from the extracted block, each with the device terms that extraction leaves out."""
+    measured = extraction.measure(netlist, corner, library=library)
+    added = device_terms(corner, code, sizing_kept, tables)
+    return tuple(ExtractedNode(name, measured[node], added[node]) for name, node in (("C1", "BP"), ("C2", "LP"), ("HP", "HP")))
 
 
 # HAND CHECK
@@ -184,9 +244,11 @@ class HandCheck:
     code: int
     tail: float                 # A of one tail in the G bench
     g: Conductances
-    c1: Node
-    c2: Node
+    c1: Node | ExtractedNode
+    c2: Node | ExtractedNode
     hp_wire: float              # F from each HP wire to ground, which the formula leaves out
+    hp: ExtractedNode | None = None     # HP of the extracted block, the differential half of hp_wire
+    extracted: Path | None = None
 
     @property
     def figures(self) -> tuple[float, float]:
@@ -212,8 +274,9 @@ class HandCheck:
 
 
 def hand_f0(corner: str, code: int, netlist: Path = NETLIST, library: Path | None = None, folder: Path | None = None,
-            sizing_path: Path = kept.FILE) -> HandCheck:
-    """The hand f0 and Q at one corner and code: G of each OTA from the single-OTA bench, C1 and C2 from the node model."""
+            sizing_path: Path = kept.FILE, extracted: Path | None = None) -> HandCheck:
+    """The hand f0 and Q at one corner and code: G of each OTA from the single-OTA bench on the schematic, C1, C2 and
+    HP from the node model, or from the extracted netlist and the device terms that extraction leaves out."""
     if corner not in CORNERS:
         raise HandCheckError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
     bits_of(code)
@@ -222,11 +285,19 @@ def hand_f0(corner: str, code: int, netlist: Path = NETLIST, library: Path | Non
     library = library or default_library()
     sizing_kept = kept.read(sizing_path)
 
+    hp = None
+    if extracted is None:
+        c1, c2, hp_wire = node_terms(corner, code, sizing_kept, library)
+    else:
+        c1, c2, hp = extracted_terms(corner, code, sizing_kept, library, Path(extracted))
+        # A differential signal sees the capacitance across HP on each wire as twice itself to ground
+        hp_wire = 2 * hp.total
+
     deck = g_deck(corner, code, Path(netlist).resolve(), header(library, corner), sizing_kept)
     with tempfile.TemporaryDirectory(prefix="hand_check_") as scratch:
         log = run_ngspice(deck, Path(folder or scratch))
-    c1, c2, hp_wire = node_terms(corner, code, sizing_kept, library)
-    return HandCheck(corner, code, sizing_kept.tail(code), read_conductances(log), c1, c2, hp_wire)
+    return HandCheck(corner, code, sizing_kept.tail(code), read_conductances(log), c1, c2, hp_wire, hp,
+                     Path(extracted) if extracted is not None else None)
 
 
 # SCHEMATIC RUN
@@ -292,6 +363,28 @@ def agrees(hand: float, simulated: float, tolerance: float = F0_TOLERANCE) -> bo
 
 
 # REPORT
+def extracted_lines(node: ExtractedNode, label: str) -> list[str]:
+    femto = 1e15
+    measured = node.measured
+    wires = (measured.positive, measured.negative)
+
+    def row(term: str, values) -> str:
+        return f"  {term:<24}" + "".join(f"{value * femto:9.1f}" for value in values)
+
+    lines = [f"{label} ({wires[0].name} / {wires[1].name}): across, MIM {measured.mim * femto:.1f} fF, "
+             f"wire to wire {measured.parasitic * femto:.1f} fF",
+             f"  {'each wire to ground':<24}" + "".join(f"{wire.name:>9}" for wire in wires),
+             row("extracted parasitic", [sum(wire.parasitic.values()) for wire in wires]),
+             row("extracted MIM (Cc)", [sum(wire.mim.values()) for wire in wires])]
+    lines += [row(term, (value, value)) for term, value in node.devices.items()]
+    lines += [row("in all", node.grounds),
+              row("signal nets, left out", [sum(wire.coupling.values()) for wire in wires])]
+    ground = [value * femto for value in node.grounds]
+    lines.append(f"  {node.name} = {measured.across * femto:.1f} + {ground[0]:.1f} x {ground[1]:.1f} / "
+                 f"({ground[0]:.1f} + {ground[1]:.1f}) = {node.total * femto:.1f} fF")
+    return lines
+
+
 def report(check: HandCheck) -> list[str]:
     g = check.g
     lines = [f"corner {check.corner}, code {check.code}, tail {check.tail * 1e6:.3f} uA",
@@ -299,10 +392,16 @@ def report(check: HandCheck) -> list[str]:
              f"  G1 (ota2 pair 1, IN)  {g.g1 * 1e6:8.3f} uS",
              f"  G2 (ota2 pair 2, HP)  {g.g2 * 1e6:8.3f} uS",
              f"  G3, G4 (ota1)         {g.g3 * 1e6:8.3f} uS"]
-    for node in (check.c1, check.c2):
-        lines.append(f"{node.name}: MIM units {node.mim * 1e15:.1f} fF, each wire to ground:")
-        lines += [f"  {term:<12} {value * 1e15:7.1f} fF" for term, value in node.wire.items()]
-        lines.append(f"  {node.name} = {node.mim * 1e15:.1f} + {sum(node.wire.values()) * 1e15:.1f}/2 = {node.total * 1e15:.1f} fF")
+    if check.hp is None:
+        for node in (check.c1, check.c2):
+            lines.append(f"{node.name}: MIM units {node.mim * 1e15:.1f} fF, each wire to ground:")
+            lines += [f"  {term:<12} {value * 1e15:7.1f} fF" for term, value in node.wire.items()]
+            lines.append(f"  {node.name} = {node.mim * 1e15:.1f} + {sum(node.wire.values()) * 1e15:.1f}/2 = {node.total * 1e15:.1f} fF")
+    else:
+        lines.append(f"capacitance from {check.extracted} and the devices that extraction leaves out:")
+        for node, label in ((check.c1, "C1 on BP"), (check.c2, "C2 on LP"), (check.hp, "HP")):
+            lines += extracted_lines(node, label)
+        lines.append(f"  HP per wire = 2 x {check.hp.total * 1e15:.1f} = {check.hp_wire * 1e15:.1f} fF")
     f0_hp, q_hp = check.with_hp
     lines += [f"hand f0 = {check.f0 / 1e6:.3f} MHz, Q = {check.q:.4f}",
               f"short form G3/(sqrt(2) C1 MIM) = {check.short_f0 / 1e6:.3f} MHz ({100 * (check.short_f0 / check.f0 - 1):+.1f} %)",
@@ -316,12 +415,16 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--code", type=int, nargs="+", required=True, help="trim codes, 0 to 31")
     parser.add_argument("--corner", choices=tuple(CORNERS), default="tt")
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="holds ota1, ota2 and biquad (default: %(default)s)")
+    parser.add_argument("--extracted", type=Path, metavar="NETLIST",
+                        help="take C1, C2 and HP from the block's flat extracted netlist")
     parser.add_argument("--simulate", action="store_true",
                         help="also run the block's AC deck at each code and compare")
     options = parser.parse_args(argv)
+    if options.simulate and options.extracted:
+        parser.error("--simulate runs the schematic, so it is not compared with the extracted nodes")
 
     try:
-        checks = [hand_f0(options.corner, code, options.netlist) for code in options.code]
+        checks = [hand_f0(options.corner, code, options.netlist, extracted=options.extracted) for code in options.code]
         for check in checks:
             print("\n".join(report(check)), end="\n\n")
         if not options.simulate:
@@ -337,7 +440,7 @@ def main(argv: list[str] | None = None) -> int:
                   f"f0 {check.f0 / f0:.4f}, Q {check.q / q:.4f} ({'within' if within else 'outside'} "
                   f"{100 * F0_TOLERANCE:g} % for f0)")
         return status
-    except (ValueError, SimulationError, KitError) as error:
+    except (ValueError, SimulationError, KitError, MeasureError) as error:
         print(f"hand_check: {error}", file=sys.stderr)
         return 2
 
