@@ -157,9 +157,51 @@ The short form G/(√2 C1) with the MIM value of C1 gives 13.496 and 15.375 MHz,
 
 The run takes 8.8 s of CPU, and the hand check alone at one code 4.5 s (user and system time, medians of three runs pinned to one core with ``taskset``). ngspice itself takes 1.1 s for the G bench at one code and 3.4 s for the schematic at both codes, most of which is loading the block.
 
+Hand check on the extracted block
+---------------------------------
+
+``python -m tidegen.design.hand_check --code K --corner tt --extracted build/signoff/biquad/netlists/biquad.spice`` takes C1, C2 and HP from the block's flat extraction. G still comes from the single-OTA bench on the schematic netlist (``--netlist``, which holds ``ota1`` and ``ota2``), and ``--simulate`` is refused with ``--extracted``, because it runs the schematic. ``hand_f0(corner, code, extracted=PATH)`` returns the same figures.
+
+Each node is read from the netlist as follows:
+
+* across the wires, every cap_mim_m3_1 unit between them, valued with the kit's area term and edge bias at the corner, and every C line between them,
+* from each wire to ground, every C line and MIM unit to an AC ground (VDD, VSS, VCM, the other ports and every net that is no port, such as an OTA's PMOS diode gate, which carries Cc),
+* apart, the C lines and units to the other signal nets (INP, INN, OUTP, OUTN, HPP, HPN, BPP, BPN), which are reported and not counted.
+
+Extraction gives no junction or gate capacitance, so the hand check adds the transistor part of the sizing's node model of the schematic (``nodes="schematic"``, so that neither the routing allowance nor the MIM wiring estimate is counted twice) to the ground of each wire: the pair and load drains and the CMFB gates of the OTAs that drive the node, and the pair gates that it drives. LP also carries the 50 fF bench load. With C_gP and C_gN the ground of the two wires and C_ww all that lies across them, the capacitance of a node is::
+
+    C = C_ww + C_gP C_gN / (C_gP + C_gN)
+
+C1 is this on BP and C2 on LP. HP enters the sizing's lowpass as 2 C on each wire to ground, which is what a differential signal sees, and Q is read from it as in the schematic check. The report gives every term on each wire for the three nodes.
+
+``python -m tidegen.measure.nodes NETLIST --corner tt`` prints the extracted part alone, one table per node (BP on BPP and BPN, LP on OUTP and OUTN, HP on HPP and HPN), with each wire's parasitic to ground by group, its MIM units to ground, its coupling to the signal nets and the total. ``--node LP`` picks nodes, ``--cell`` names the subcircuit of a file that holds several, and ``--nets`` lists every net. The reader fails on a missing file, a wire that no element touches, a C or X line that does not parse, a value that is negative, not finite or in a unit it does not read (a MIM side must be a plain number in um, as the kit's subcircuit takes it) and any other card than a capacitor, a kit device or a substrate tie.
+
+On the OTA cells' own extraction (``signoff run signoff/ota.toml --only pex``, LP on OUTP and OUTN, commit e27d7ee) the table reads as follows at tt. Cc is two units on each wire, 100.00 fF in ``ota1`` and 49.98 fF in ``ota2``. The parasitic to ground, the coupling to the inputs and the parasitic across add up to the plain sum of the C lines on each wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - OUTP, OUTN to ground (Cc included)
+     - across
+     - C lines on OUTP, OUTN
+     - total
+   * - ``ota1``
+     - 186.75, 193.31 fF
+     - 20.43 fF
+     - 109.69, 116.41 fF
+     - 115.41 fF
+   * - ``ota2``
+     - 146.52, 154.43 fF
+     - 28.93 fF
+     - 130.59, 138.58 fF
+     - 104.11 fF
+
+The block's own figures are given by the run on its extracted netlist, once the layout is signed off.
+
 Not done yet
 ------------
 
 * The hand check has been run at tt only. The bench, the node model and the schematic deck take every corner, but no figures at ss_hot or ff_cold are given here.
-* The schematic trims at code 9 at tt (9.841 MHz), where the sizing centres tt at code 13.5 on the drawn block's nodes, which carry the routing allowance and the MIM array's wiring that the schematic lacks. The hand check has not been run on an extracted block.
+* The schematic trims at code 9 at tt (9.841 MHz), where the sizing centres tt at code 13.5 on the drawn block's nodes, which carry the routing allowance and the MIM array's wiring that the schematic lacks. The hand check has not been run on an extracted block, because the block is not laid out yet.
 * The G bench biases each OTA from ideal sources at I_unit (B + code), so the DAC's own error is not in the hand figures. At tt, code 9, an operating point of the schematic with one NB output per OTA put 100.5 % of I_T/16 through every NB diode, which moves G by about 0.4 %. With the shared NB the DAC's bench reads NB 0.4 % over I_T/4 at code 16 (doc/trim_dac.rst).
