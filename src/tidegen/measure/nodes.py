@@ -114,6 +114,8 @@ def read_device(words: list[str], line: int, where: str, reader: _Reader) -> Non
         raise NodeError(f"{where}: {card!r} does not read as one kit device (name, nets, {KIT}... model, parameters)")
     at = models[0]
     model, nets = words[at].lower(), words[1:at]
+    if any("=" in net for net in nets):
+        raise NodeError(f"{where}: {card!r} has a parameter before its model")
     parameters = {}
     for word in words[at + 1:]:
         key, equals, value = word.partition("=")
@@ -122,8 +124,6 @@ def read_device(words: list[str], line: int, where: str, reader: _Reader) -> Non
         if not _NUMBER.match(value) or not math.isfinite(float(value)):
             raise NodeError(f"{where}: {card!r} gives {key} as {value!r}, where a plain finite number is read")
         parameters[key.lower()] = float(value)
-    if any("=" in net for net in nets):
-        raise NodeError(f"{where}: {card!r} has a parameter before its model")
 
     if model == MIM:
         # The kit's subcircuit takes w and l in um as plain numbers, so a scale suffix would be a wrong size
