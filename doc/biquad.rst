@@ -174,7 +174,7 @@ Extraction gives no junction or gate capacitance, so the hand check adds the tra
 
 C1 is this on BP and C2 on LP. HP enters the sizing's lowpass as 2 C on each wire to ground, which is what a differential signal sees, and Q is read from it as in the schematic check. The report gives every term on each wire for the three nodes.
 
-``python -m tidegen.measure.nodes NETLIST --corner tt`` prints the extracted part alone, one table per node (BP on BPP and BPN, LP on OUTP and OUTN, HP on HPP and HPN), with each wire's parasitic to ground by group, its MIM units to ground, its coupling to the signal nets and the total. ``--node LP`` picks nodes, ``--cell`` names the subcircuit of a file that holds several, and ``--nets`` lists every net. The reader fails on a missing file, a wire that no element touches, a C or X line that does not parse, a value that is negative, not finite or in a unit it does not read (a MIM side must be a plain number in um, as the kit's subcircuit takes it) and any other card than a capacitor, a kit device or a substrate tie.
+``python -m tidegen.measure.nodes NETLIST --corner tt`` prints the extracted part alone, one table per node (BP on BPP and BPN, LP on OUTP and OUTN, HP on HPP and HPN), with each wire's parasitic to ground by group, its MIM units to ground, its coupling to the signal nets and the total. ``--node LP`` picks nodes, ``--cell`` names the subcircuit of a file that holds several, and ``--nets`` lists every net. The reader fails on a missing file, a wire that no element touches, a C or X line that does not parse, a value that is negative, not finite or in a unit it does not read (a MIM side must be a plain number in um, as the kit's subcircuit takes it) and any other card than a capacitor, a kit device or a substrate tie. The reader itself is ``tidegen.design.extraction`` (``measure_nodes``), because the design calculations import no measurement.
 
 On the OTA cells' own extraction (``signoff run signoff/ota.toml --only pex``, LP on OUTP and OUTN, commit e27d7ee) the table reads as follows at tt. Cc is two units on each wire, 100.00 fF in ``ota1`` and 49.98 fF in ``ota2``. The parasitic to ground, the coupling to the inputs and the parasitic across add up to the plain sum of the C lines on each wire.
 

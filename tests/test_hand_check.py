@@ -9,7 +9,7 @@ from tidegen.design.corners import header, mim_capacitance, mim_terms
 from tidegen.design.hand_check import HandCheckError
 from tidegen.design.pelgrom import SimulationError, run_ngspice
 from tidegen.measure.figures import read_figures
-from tidegen.measure.nodes import NodeError, series
+from tidegen.design.extraction import NodeError, series
 
 CASES = Path(__file__).resolve().parent / "cases"
 IDEAL_OTAS = CASES / "hand_check/ideal_otas.sp"

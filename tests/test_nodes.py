@@ -16,7 +16,7 @@ def tt_terms(library):
 
 
 def measured(library, path=FILTER, corner="tt"):
-    return nodes.measure(path, corner, library=library)
+    return nodes.measure_nodes(path, corner, library=library)
 
 
 def changed(tmp_path: Path, old: str, new: str) -> Path:
@@ -149,7 +149,7 @@ def test_missing_wire_fails(library, tt_terms, tmp_path):
     path = tmp_path / "no_hpn.spice"
     path.write_text(".subckt biquad HPP HPN VSS\nC0 HPP VSS 1f\n.ends biquad\n")
     with pytest.raises(NodeError, match="no element touches net HPN"):
-        nodes.measure(path, "tt", ["HP"], library=library)
+        nodes.measure_nodes(path, "tt", ["HP"], library=library)
 
 
 @pytest.mark.parametrize("old, new, reason", [
@@ -194,9 +194,10 @@ def test_unparsed_x_line_fails(library, tmp_path, old, new, reason):
 @pytest.mark.parametrize("old, new, reason", [
     ("Cw23 INN INP 3e-15", "Cw23 INN INP 3e-15\nL1 BPP BPN 1n", "not read here"),
     ("Cw23 INN INP 3e-15", "Cw23 INN INP 3e-15\nR0 BPP BPP_1 12.5", "not read here"),
+    ("Cw23 INN INP 3e-15", "Cw23 INN INP 3e-15\nRsubstrate VSS 0 1x", "not read here"),
     (".ends biquad", "", "no .ends"),
     ("Cw23 INN INP 3e-15", "Cw23 INN INP 3e-15\n.ends\n.subckt other A B", "2 subcircuits"),
-], ids=["inductor", "wiring_resistance", "unended", "two_cells"])
+], ids=["inductor", "wiring_resistance", "garbled_tie", "unended", "two_cells"])
 def test_a_card_that_is_not_read_fails(library, tmp_path, old, new, reason):
     with pytest.raises(NodeError, match=reason):
         measured(library, changed(tmp_path, old, new))
@@ -204,16 +205,16 @@ def test_a_card_that_is_not_read_fails(library, tmp_path, old, new, reason):
 
 def test_named_cell_of_several(library, tmp_path):
     path = changed(tmp_path, "* Flat", ".subckt other A B\nC0 A B 1f\n.ends other\n* Flat")
-    assert nodes.measure(path, "tt", library=library, cell="biquad")["BP"].total == pytest.approx(485 * FF, rel=1e-9)
+    assert nodes.measure_nodes(path, "tt", library=library, cell="biquad")["BP"].total == pytest.approx(485 * FF, rel=1e-9)
     with pytest.raises(NodeError, match="no subcircuit ota1"):
-        nodes.measure(path, "tt", library=library, cell="ota1")
+        nodes.measure_nodes(path, "tt", library=library, cell="ota1")
 
 
 def test_unknown_corner_and_node_fail(library):
     with pytest.raises(NodeError, match="corner 'ss'"):
-        nodes.measure(FILTER, "ss", library=library)
+        nodes.measure_nodes(FILTER, "ss", library=library)
     with pytest.raises(NodeError, match="must be some of"):
-        nodes.measure(FILTER, "tt", ["XP"], library=library)
+        nodes.measure_nodes(FILTER, "tt", ["XP"], library=library)
 
 
 # COMMAND LINE

@@ -9,12 +9,10 @@ from pathlib import Path
 
 from tidegen.blocks.ota import LOAD_UNITS
 from tidegen.blocks.trim_dac import bits_of
-from tidegen.design import kept, sizing
+from tidegen.design import extraction, kept, sizing
 from tidegen.design.corners import CORNERS, default_library, header, mim_capacitance, mim_terms
 from tidegen.design.pelgrom import SimulationError, run_ngspice
 from tidegen.design.logs import read_figures
-from tidegen.measure import nodes as extraction
-from tidegen.measure.figures import MeasureError
 from tidegen.tech.sky130 import KitError
 
 NETLIST = Path(__file__).resolve().parents[3] / "build" / "spice" / "biquad.spice"
@@ -232,7 +230,7 @@ def device_terms(corner: str, code: int, sizing_kept: kept.Kept, tables: dict | 
 def extracted_terms(corner: str, code: int, sizing_kept: kept.Kept, library: Path, netlist: Path,
                     tables: dict | None = None) -> tuple[ExtractedNode, ExtractedNode, ExtractedNode]:
     """C1 on BP, C2 on LP and HP from the extracted block, each with the device terms that extraction leaves out."""
-    measured = extraction.measure(netlist, corner, library=library)
+    measured = extraction.measure_nodes(netlist, corner, library=library)
     added = device_terms(corner, code, sizing_kept, tables)
     return tuple(ExtractedNode(name, measured[node], added[node]) for name, node in (("C1", "BP"), ("C2", "LP"), ("HP", "HP")))
 
@@ -440,7 +438,7 @@ def main(argv: list[str] | None = None) -> int:
                   f"f0 {check.f0 / f0:.4f}, Q {check.q / q:.4f} ({'within' if within else 'outside'} "
                   f"{100 * F0_TOLERANCE:g} % for f0)")
         return status
-    except (ValueError, SimulationError, KitError, MeasureError) as error:
+    except (ValueError, SimulationError, KitError) as error:
         print(f"hand_check: {error}", file=sys.stderr)
         return 2
 
