@@ -1,7 +1,7 @@
 The biquad
 ==========
 
-The filter is ``Biquad`` in ``tidegen.blocks.biquad``: the four-OTA gm-C lowpass of the lecture notes (MOSFET-C and gm-C filters, section "Universal biquad section with 4 OTAs"), fully differential, with C1 and C2 in one MIM array and every tail biased from the trim DAC. It is drawn from the kept sizing. Until the block is laid out it has a SPICE view only (build/spice/biquad.spice after ``make views``).
+The filter is ``Biquad`` in ``tidegen.blocks.biquad``: the four-OTA gm-C lowpass of the lecture notes (MOSFET-C and gm-C filters, section "Universal biquad section with 4 OTAs"), fully differential, with C1 and C2 in one MIM array and every tail biased from the trim DAC. It is drawn from the kept sizing, and ``make views`` writes its GDS, SPICE view, LEF and declaration view into build/. ``signoff run signoff/biquad.toml`` runs DRC, LVS, extraction and the LEF check on the top cell and judges the binding rows on its extracted netlist at tt, ss_hot and ff_cold.
 
 Ports
 -----
@@ -80,6 +80,45 @@ The DAC (``trim_dac``) sets one tail current I_T = I_unit (B + code), with B = 1
 The four bias diodes share NB, so an OTA's tail current differs from another's only by the mismatch of its own 16 tail units against the common gate, and not by that of a one-unit diode of its own. Q follows the G ratios, so it spreads less this way (review of the DAC and biquad plan, D2).
 
 The block holds kit devices only (nfet_01v8, pfet_01v8 and cap_mim_m3_1), no ideal element and no multiplier. ``tests/test_biquad.py`` holds the ports, the signs of every input pair (taken from the view's transistors) against the ideal G-element deck of the sizing's tests, the units of C1 and C2, the bias nets and the make-up of the view.
+
+Layout
+------
+
+The top cell ``biquad`` places the cells that are signed off alone: ``ota2`` twice (OTA 1 and OTA 2), ``ota1`` twice (OTA 3 and OTA 4), ``trim_dac`` and the MIM array ``biquad_caps``. The four OTAs stand in a row in signal order, the MIM array stands beside OTA 4, and the DAC lies below them, under OTA 1. A horizontal bus of met3 tracks runs between the two rows. One p-tap ring surrounds the whole block and is tied to VSS at the left, inside it every primitive keeps its own ring, and every port is pinned on met3 at the left edge. BPP, BPN, HPP and HPN carry text labels on their bus tracks, so a bench can probe them under a layout fault, and they are no ports.
+
+Each OTA takes its inputs, VCM, NB, FIX and the supplies at its left edge and gives OUTP and OUTN at its right edge. In the OTA cell the two output tracks of the channel between the pair row and the load row are joined by a short met4 link at one of their own risers, where the earlier cells joined them by a spine at the left and pinned them there. The gap between two cells holds one met4 vertical per net, and each pin reaches its vertical on a met3 stub, so HP runs from OTA 1 into OTA 2 and OTA 3, BP from OTA 3 into OTA 4, and LP from OTA 4 into the MIM array, each within the gap between them. A net that also appears in another gap (HP between OTA 2 and OTA 3, BP at OTA 2's inputs and at the MIM array, LP at OTA 1's LP pair, and the bias and supply nets) takes a bus track, and the MIM array's pins rise to the bus directly. ``tidegen.blocks.block_plan`` draws this, and its tests hold the gap joins, the order of stubs that face one gap from both sides, the labels and the ring's tie to VSS.
+
+``Biquad`` draws the block when it is made and holds every diffusion within 14.8 um of a tap contact on the block's own flattened geometry (LU.2 and LU.3, third review C5). The declaration view names the ring of every primitive and one p-tap ring that holds all 711 devices of the block, and ``make rings pins`` holds both on the GDS (33 rings closed, 59 inner taps joined to the outer ring on metal, 13 pins on met3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - cell
+     - width x height
+     - area
+   * - OTA 1, OTA 2
+     - ``ota2``
+     - 83.155 x 102.435 um
+     - 8,518 um² each
+   * - OTA 3, OTA 4
+     - ``ota1``
+     - 67.055 x 103.875 um
+     - 6,965 um² each
+   * - DAC
+     - ``trim_dac``
+     - 61.175 x 126.785 um
+     - 7,756 um²
+   * - C1 and C2
+     - ``biquad_caps``
+     - 73.715 x 98.935 um
+     - 7,293 um²
+   * - the block, ring included
+     - ``biquad``
+     - 418.225 x 254.230 um
+     - 106,325 um²
+
+The parts take 46,015 um², 43 % of the block. Most of the rest lies beside the DAC under OTA 2 to the MIM array, and the OTA cells are about half empty themselves, so the stretch row core_area (30,000 um²) misses by 3.5 times. The OTAs are redrawn for area with the THD and CM step work, which follows this step.
 
 Hand check of f0 and Q
 ----------------------
@@ -197,11 +236,175 @@ On the OTA cells' own extraction (``signoff run signoff/ota.toml --only pex``, L
      - 130.59, 138.58 fF
      - 104.11 fF
 
-The block's own figures are given by the run on its extracted netlist, once the layout is signed off.
+On the block's own extraction (``signoff run signoff/biquad.toml`` at commit 1985a99, the netlist of that run) the hand check at tt, code 16 reads as follows. G is 118.71 uS for every OTA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - across the wires
+     - each wire to ground (P, N)
+     - node in all
+   * - C1 on BP
+     - MIM 800.0 fF, wiring 163.1 fF
+     - 483.4, 499.0 fF, of which extracted 207.5, 223.1 fF, Cc 100.0 fF, devices 176.0 fF
+     - 1208.6 fF
+   * - C2 on LP
+     - MIM 2400.0 fF, wiring 254.3 fF
+     - 481.1, 503.0 fF, of which extracted 221.6, 243.5 fF, Cc 100.0 fF, devices 109.5 fF, bench 50.0 fF
+     - 2900.2 fF
+   * - HP
+     - wiring 91.8 fF
+     - 604.9, 602.5 fF, of which extracted 231.6, 229.3 fF, Cc 100.0 fF, devices 273.3 fF
+     - 393.7 fF (787.4 fF per wire to ground)
+
+The hand f0 is 10.091 MHz against 9.896 MHz from the trim bench on the same extraction at code 16 (+2.0 %), and the hand Q with HP is 0.7469 against 0.7552 (−1.1 %), both inside the 5 % that the layout plan asks (review of the layout plan, K1). Without HP the hand Q reads 0.6456, 14.5 % low. The coupling to the other signal nets (11 to 19 fF a wire) is left out.
+
+Extracted capacitance against the sizing
+----------------------------------------
+
+The kept sizing models the drawn block with 30 fF of routing on each wire of BP, LP and HP, and with the wiring of the MIM array scaled from the extraction of ``mim_c1c2`` (96.4 fF across C1 and 215.8 fF across C2, 69.9 fF and 119.7 fF from each wire to ground). On the block's extraction (``python -m tidegen.measure.nodes`` on the netlist of the run at commit 1985a99, tt) the wiring reads as follows, without the MIM units, Cc and the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - across, extracted
+     - across, sizing
+     - each wire to ground, extracted (P, N)
+     - each wire to ground, sizing
+   * - BP
+     - 163.1 fF
+     - 96.4 fF
+     - 207.5, 223.1 fF
+     - 99.9 fF
+   * - LP
+     - 254.3 fF
+     - 215.8 fF
+     - 221.6, 243.5 fF
+     - 149.7 fF
+   * - HP
+     - 91.8 fF
+     - none
+     - 231.6, 229.3 fF
+     - 30.0 fF
+
+In all, C1 reads 1208.6 fF against the sizing's 1084.3 fF (+11.5 %) and C2 2900.2 fF against 2820.4 fF (+2.8 %), so BP gains most, as the review of the third landing found (P2). Q rises by about 4 % from C1 against C2 and by the rest from HP, which carries about twice what the sizing counts.
+
+Most of the extra wiring lies in the OTA cells and the MIM arrays, not in the block's routing. On the OTA cells' own extraction each output wire carries 91 to 103 fF to ground and 22 to 32 fF across (``ota1`` and ``ota2`` at the top-cell commit), of which the Cc arrays' buses and dummy ring (to PG or FIX and VDD) and the load array over its n-well take about 70 fF. Routing the outputs to the right edge and joining their two tracks with a link in place of a spine left these figures within 4 fF of the earlier cells, so the Cc array is the term to cut when the OTAs are redrawn for area. The block's gaps and bus add roughly 40 fF to ground and 40 fF across on BP, most of it in the BP bus tracks, which run side by side from OTA 2's inputs to the MIM array.
+
+Figures on extraction and on the schematic
+------------------------------------------
+
+``signoff run signoff/biquad.toml`` at commit 1985a99 judged every binding row on the extracted block, and every one passes at all three corners. The schematic figures are those of the same netlist (build/spice/biquad.spice is unchanged by the layout), from the run at commit 19d11e8. f0 is in MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - netlist
+     - code
+     - f0 trimmed
+     - f0 code 0
+     - f0 code 31
+     - Q
+     - gain
+     - least step
+   * - tt
+     - extracted
+     - 16
+     - 9.896
+     - 5.179
+     - 13.240
+     - 0.7552
+     - −0.064 dB
+     - 1.53 %
+   * - tt
+     - schematic
+     - 9
+     - 9.841
+     - 6.357
+     - 16.235
+     - 0.6577
+     - −0.062 dB
+     - 1.53 %
+   * - ss_hot
+     - extracted
+     - 31
+     - 10.013
+     - 3.941
+     - 10.013
+     - 0.7406
+     - −0.085 dB
+     - 1.49 %
+   * - ss_hot
+     - schematic
+     - 20
+     - 9.913
+     - 4.736
+     - 12.028
+     - 0.6532
+     - −0.081 dB
+     - 1.49 %
+   * - ff_cold
+     - extracted
+     - 8
+     - 9.890
+     - 6.543
+     - 17.311
+     - 0.7741
+     - −0.052 dB
+     - 1.61 %
+   * - ff_cold
+     - schematic
+     - 3
+     - 9.882
+     - 8.225
+     - 21.741
+     - 0.6650
+     - −0.052 dB
+     - 1.60 %
+
+Extraction lowers f0 by 17 to 20 % at a fixed code and raises Q by 13 to 16 %. The worst margin of each row on extraction:
+
+* f0_trimmed 9.890 MHz at ff_cold, 0.190 MHz above 9.7 MHz (ss_hot reads 10.013 MHz, 0.287 MHz under 10.3 MHz),
+* q 0.7741 at ff_cold, 0.0177 under 0.7918,
+* passband_gain −0.085 dB at ss_hot, 0.415 dB inside −0.5 dB,
+* f0_monotonic 1.492 % at ss_hot, 1.39 points over 0.1 %,
+* supply_current 243.6 uA at tt, 56.4 uA under 300 uA (the same as the schematic, since the operating point does not see the wiring),
+* inner_cm 8.12 mV at ff_cold, 16.9 mV under 25 mV, and the stretch row cm_error 7.82 mV at ff_cold.
+
+ss_hot trims at code 31, the top of the DAC, where f0 reads only 0.13 % over 10 MHz. The plan asks for 3 % beyond the trimmed code at each end after extraction, so the block is not centred yet (review of the DAC and biquad plan, D3). The sizing is run again on the extracted block in the centring step, which moves I_unit or B and the MIM unit so that both ends keep their margin and Q comes down towards 0.707.
+
+Faults
+------
+
+Both faults of the filter are planted in a copy of the project by ``signoff run signoff/biquad.toml``, rebuilt with ``make views``, and caught on the laid-out block (run at commit 1985a99):
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - caught by
+     - what the run read
+   * - dac_msb_half_width
+     - the DAC's MSB group drawn at half width, in the geometry alone
+     - spec:f0_monotonic
+     - least step −24.6 % at ss_hot, −22.0 % to −24.6 % at the three corners
+   * - c2_halved_lvs
+     - every second unit of C2 drawn with both plates on the dummy net, in the layout alone
+     - lvs
+     - 19 capacitor groups in the layout against 20 in the schematic, OUTP and OUTN each short of a plate
+   * - c2_halved_q
+     - the same patch
+     - spec:q
+     - Q 1.104 to 1.168 at the three corners against 0.74 to 0.77
 
 Not done yet
 ------------
 
-* The hand check has been run at tt only. The bench, the node model and the schematic deck take every corner, but no figures at ss_hot or ff_cold are given here.
-* The schematic trims at code 9 at tt (9.841 MHz), where the sizing centres tt at code 13.5 on the drawn block's nodes, which carry the routing allowance and the MIM array's wiring that the schematic lacks. The hand check has not been run on an extracted block, because the block is not laid out yet.
+* The hand check on the schematic has been run at tt only. The bench, the node model and the schematic deck take every corner, but no figures at ss_hot or ff_cold are given here.
+* The schematic trims at code 9 at tt (9.841 MHz) and the extracted block at code 16, where the sizing centres tt at code 13.5 on the drawn block's nodes. The extracted nodes carry more than the sizing counts, and the block is not centred on them yet.
+* The hand check on extraction has been run at tt, code 16 only.
 * The G bench biases each OTA from ideal sources at I_unit (B + code), so the DAC's own error is not in the hand figures. At tt, code 9, an operating point of the schematic with one NB output per OTA put 100.5 % of I_T/16 through every NB diode, which moves G by about 0.4 %. With the shared NB the DAC's bench reads NB 0.4 % over I_T/4 at code 16 (doc/trim_dac.rst).

@@ -171,7 +171,7 @@ def test_garbled_c_line_fails(library, tmp_path, old, new, reason):
     ("X7 BPP xota3/pg sky130_fd_pr__cap_mim_m3_1 l=4.85 w=4.85", "X7 BPP xota3/pg sky130_fd_pr__cap_mim_m3_1 w=4.85",
      "MIM unit"),
     ("X7 BPP xota3/pg sky130_fd_pr__cap_mim_m3_1 l=4.85 w=4.85", "X7 BPP xota3/pg sky130_fd_pr__cap_mim_m3_1 l=4.85u w=4.85",
-     "plain finite number"),
+     "plain number in um"),
     ("X7 BPP xota3/pg sky130_fd_pr__cap_mim_m3_1 l=4.85 w=4.85",
      "X7 BPP xota3/pg sky130_fd_pr__cap_mim_m3_1 l=4.85 w=4.85 m=2", "MIM unit"),
     ("X7 BPP xota3/pg sky130_fd_pr__cap_mim_m3_1 l=4.85 w=4.85", "X7 BPP xota3/pg sky130_fd_pr__cap_mim_m3_1 l=0 w=4.85",
@@ -183,12 +183,20 @@ def test_garbled_c_line_fails(library, tmp_path, old, new, reason):
     ("X3 VDD xota3/pg BPN VDD sky130_fd_pr__pfet_01v8 ad=0.476", "X3 VDD xota3/pg BPN VDD sky130_fd_pr__pfet_01v8 ad 0.476",
      "key=value"),
     ("X3 VDD xota3/pg BPN VDD sky130_fd_pr__pfet_01v8 ad=0.476", "X3 VDD xota3/pg BPN VDD sky130_fd_pr__pfet_01v8 ad=inf",
-     "plain finite number"),
+     "finite number"),
+    ("X3 VDD xota3/pg BPN VDD sky130_fd_pr__pfet_01v8 ad=0.476", "X3 VDD xota3/pg BPN VDD sky130_fd_pr__pfet_01v8 ad=0.4x76",
+     "finite number"),
 ], ids=["mim_without_l", "mim_side_with_a_suffix", "mim_multiplier", "mim_zero_side", "other_capacitor", "no_model",
-        "parameter_without_equals", "infinite_parameter"])
+        "parameter_without_equals", "infinite_parameter", "garbled_parameter"])
 def test_unparsed_x_line_fails(library, tmp_path, old, new, reason):
     with pytest.raises(NodeError, match=reason):
         measured(library, changed(tmp_path, old, new))
+
+
+def test_a_transistor_perimeter_with_a_scale_is_read(library, tmp_path):
+    # Magic writes the perimeter of a large source region as ps=2.52054k
+    old = "X3 VDD xota3/pg BPN VDD sky130_fd_pr__pfet_01v8 ad=0.476"
+    assert measured(library, changed(tmp_path, old, old.replace("ad=0.476", "ad=0.476k")))
 
 
 @pytest.mark.parametrize("old, new, reason", [

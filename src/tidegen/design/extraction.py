@@ -21,6 +21,7 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 _PLAIN = re.compile(rf"^{NUMBER}$")
 _FARADS = re.compile(rf"(?i)^({NUMBER})(meg|[tgkmunpfa])?f?$")
 _OHMS = re.compile(rf"(?i)^{NUMBER}(meg|[tgkmunpfa])?$")
+_SCALED = re.compile(rf"(?i)^({NUMBER})(meg|[tgkmunpfa])?$")
 
 
 class NodeError(ValueError):
@@ -130,19 +131,26 @@ def read_device(words: list[str], line: int, where: str, reader: _Reader) -> Non
     model, nets = words[at].lower(), words[1:at]
     if any("=" in net for net in nets):
         raise NodeError(f"{where}: {card!r} has a parameter before its model")
-    parameters = {}
+    # Magic writes a large perimeter with a scale (ps=2.52054k), which only the MIM's sides may not carry
+    parameters, scaled = {}, set()
     for word in words[at + 1:]:
         key, equals, value = word.partition("=")
         if not equals or not key or key.lower() in parameters:
             raise NodeError(f"{where}: {card!r} has parameter {word!r}, where key=value is read, each key once")
-        if not _PLAIN.match(value) or not math.isfinite(float(value)):
-            raise NodeError(f"{where}: {card!r} gives {key} as {value!r}, where a plain finite number is read")
-        parameters[key.lower()] = float(value)
+        found = _SCALED.match(value)
+        number = float(found.group(1)) * (SCALES[found.group(2).lower()] if found and found.group(2) else 1.0) if found else math.nan
+        if not math.isfinite(number):
+            raise NodeError(f"{where}: {card!r} gives {key} as {value!r}, where a finite number is read")
+        if found.group(2):
+            scaled.add(key.lower())
+        parameters[key.lower()] = number
 
     if model == MIM:
         # The kit's subcircuit takes w and l in um as plain numbers, so a scale suffix would be a wrong size
         if len(nets) != 2 or set(parameters) != {"w", "l"}:
             raise NodeError(f"{where}: {card!r} does not read as a MIM unit (two nets, w= and l= alone)")
+        if scaled:
+            raise NodeError(f"{where}: {card!r} gives a side with a scale, where a plain number in um is read")
         if not (parameters["w"] > 0 and parameters["l"] > 0):
             raise NodeError(f"{where}: {card!r} has a side that is not positive")
         reader.mims.append(Mim(words[0], reader.touch(nets), parameters["w"], parameters["l"], line))
