@@ -3,7 +3,7 @@ from __future__ import annotations
 import math
 import re
 
-from tidegen.design.pelgrom import NUMBER, SimulationError
+from tidegen.design.pelgrom import ERROR_LINE, NUMBER, SimulationError
 
 
 def read_figures(log: str, names, error: type[Exception] = SimulationError) -> dict[str, float]:
@@ -21,3 +21,8 @@ def read_figures(log: str, names, error: type[Exception] = SimulationError) -> d
             raise error(f"{name} is {values[0]!r} in the run log, not a number")
         figures[name] = float(values[0])
     return figures
+
+
+def error_lines(log: str) -> list[str]:
+    """The lines of a run log that report an ngspice error, as run_ngspice finds them."""
+    return [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]

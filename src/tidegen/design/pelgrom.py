@@ -219,7 +219,7 @@ def monte_carlo_deck(cell: str, library: Path, copies: int, seed: int, section: 
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-_ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
+ERROR_LINE = re.compile(r"(?i)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                     r"could not find|unable to open|can't evaluate|no such vector|is not available|unknown subckt")
 
 
@@ -239,7 +239,7 @@ def run_ngspice(deck: str, folder: Path, minutes: float = 5) -> str:
 
     log = done.stdout + "\n" + done.stderr
     (folder / "deck.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if _ERROR.search(line)]
+    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
     if done.returncode or errors:
         raise SimulationError(f"ngspice exit {done.returncode}, {errors[:3]}; see {folder / 'deck.log'}")
     return log
