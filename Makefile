@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 # The environment comes first on PATH because the sign-off runs the balance bench as a bare python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all views kit tools test rings pins signoff pending check update-views gmid tables sizing score clean
+.PHONY: all views kit tools test rings pins signoff schematic-rows pending check update-views gmid tables sizing score clean
 
 all: views
 
@@ -68,11 +68,16 @@ CONFIGS = signoff/primitives.toml signoff/ota.toml signoff/trim_dac.toml signoff
 signoff: tools views tables
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# The biquad's schematic held to the trim and supply rows at their corners, which signoff judges on the extracted
+# netlist alone once the layout is named
+schematic-rows: tools views
+	$(PYTHON) -m tidegen.measure.schematic_rows --out $(BUILD)/schematic_rows
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: kit tools test views rings pins signoff pending
+check: kit tools test views rings pins signoff schematic-rows pending
 
 # A fixed-seed random draw of primitives, scored at review and kept out of CI
 # The table is printed after a failed sign-off too, and the target fails when either fails
