@@ -9,7 +9,7 @@ On a fresh machine with the tools below, from the repository's root:
     make
     make check
 
-`make` creates a virtual environment in `.venv`, installs the project into it (again only after `pyproject.toml` changes) and builds GDS, SPICE, LEF and the declaration view of every reference cell and block (the biquad, not laid out yet, has its SPICE view alone) into `build/`. `make check` runs the tests, the own ring and pin checks and every sign-off configuration (primitives, OTA, trim DAC and biquad), and then prints `signoff/pending`. `.ci/run` installs any missing Debian package and then runs the same two commands.
+`make` creates a virtual environment in `.venv`, installs the project into it (again only after `pyproject.toml` changes) and builds GDS, SPICE, LEF and the declaration view of every reference cell and block (the biquad, not laid out yet, has its SPICE view alone) into `build/`. `make check` runs the tests, the own ring and pin checks, every sign-off configuration (primitives, OTA, trim DAC and biquad) and the schematic rows of the biquad, and then prints `signoff/pending`. `.ci/run` installs any missing Debian package and then runs the same two commands.
 
 ## Tools
 
@@ -123,6 +123,8 @@ Two invariants that `signoff` does not judge are held by our own checks, which `
 | `make pins` (`python -m tidegen.checks.pins GDS ...`) | a port's label is missing from its declared metal or lies on no shape of it in the GDS, a pin cannot take a via from the layer above clear of other metal on both layers, or its LEF pin is missing, on another layer, or not a port, or the LEF cannot be read |
 
 `python -m tidegen.checks.balance NETLIST --cells CELL ...` is the command behind the own row `pair_balance`: it reads the capacitors of extracted pairs and prints the largest difference between their A and B nets.
+
+`make schematic-rows` (`python -m tidegen.measure.schematic_rows`) holds the biquad's schematic to the specification's rows on the trim and supply benches, because `signoff run` judges them on the extracted netlist alone once `signoff/biquad.toml` names a layout. It runs `signoff sim signoff/biquad.toml BENCH --corner C --schematic` for the trim bench at every corner and for the supply bench at tt (each corner that the bench's rows name), three at a time (`--jobs`), and keeps each run's log as `build/schematic_rows/BENCH_C.txt` beside what `signoff sim` printed (`BENCH_C.signoff.txt`). The figures are read from the log as the bench prints them (`q = 6.5765681547e-01`), and one table gives each row at each corner with its figure, the nearer limit, the margin and the result. Stretch rows are printed and gate nothing. It exits 1 when a binding row misses at a corner and `signoff/pending` has no line `biquad_schematic:ROW` whose reason gives that corner and the figure to four digits (`ss_hot 0.6101`), when such a line stands for a row that passes at every corner, and when a run is missing, void or cut short, exits non-zero without a miss, or leaves a figure missing, unreadable, not finite or printed twice with different values. A configuration, limits file or pending list that can't be read stops it with exit 2.
 
 The declaration travels with the cell. `write` puts it beside the LEF as `decl/CELL.toml`, from the same object as the other views. It holds the cell's name, its guard rings as kind and device count (a block lists the rings of its parts) and the metal of every pinned port. A cell that is not laid out (the biquad) writes none.
 
