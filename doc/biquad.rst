@@ -157,6 +157,73 @@ The short form G/(√2 C1) with the MIM value of C1 gives 13.496 and 15.375 MHz,
 
 The run takes 8.8 s of CPU, and the hand check alone at one code 4.5 s (user and system time, medians of three runs pinned to one core with ``taskset``). ngspice itself takes 1.1 s for the G bench at one code and 3.4 s for the schematic at both codes, most of which is loading the block.
 
+The schematic held to the rows
+------------------------------
+
+Once ``signoff/biquad.toml`` names the block's layout, ``signoff run`` judges the rows on the extracted netlist alone, while the specification measures them on the schematic too. ``make schematic-rows`` keeps the schematic to them. It simulates the trim bench at the three corners and the supply bench at tt with ``signoff sim ... --schematic`` and compares the figures of each run log with the binding rows of the limits file and our own row ``inner_cm``. A binding row that misses must stand in ``signoff/pending`` as ``biquad_schematic:ROW`` with the corner and the figure reached. The same run on a copy of the configuration that names ``build/gds/{cell}.gds`` (with no GDS built) gave the same table, so ``--schematic`` serves once the layout is named.
+
+The figures below are from one run at commit 3766194. The margin is taken to the nearer limit. For ``inner_cm`` and ``cm_error`` that is the floor of 0 mV, and the margin to 25 mV is 16.76 mV and 17.05 mV (ff_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - least margin
+   * - trimmed code
+     -
+     - 9
+     - 20
+     - 3
+     -
+   * - ``f0_trimmed``
+     - 9.7 to 10.3 MHz
+     - 9.841 MHz
+     - 9.913 MHz
+     - 9.882 MHz
+     - 0.1409 MHz (tt)
+   * - ``q``
+     - 0.6222 to 0.7918
+     - 0.6577
+     - 0.6532
+     - 0.6650
+     - 0.03098 (ss_hot)
+   * - ``passband_gain``
+     - −0.5 to 0.5 dB
+     - −0.06216 dB
+     - −0.08134 dB
+     - −0.05224 dB
+     - 0.4187 dB (ss_hot)
+   * - ``f0_monotonic``
+     - at least 0.1 %
+     - 1.531 %
+     - 1.491 %
+     - 1.602 %
+     - 1.391 % (ss_hot)
+   * - ``supply_current``
+     - at most 300 uA, tt only
+     - 243.6 uA
+     -
+     -
+     - 56.4 uA (tt)
+   * - ``inner_cm`` (own row)
+     - 0 to 25 mV
+     - 7.603 mV
+     - 7.152 mV
+     - 8.243 mV
+     - 7.152 mV (ss_hot)
+   * - ``cm_error`` (stretch)
+     - 0 to 25 mV
+     - 7.356 mV
+     - 6.836 mV
+     - 7.951 mV
+     - 6.836 mV (ss_hot)
+
+Every binding row passes at every corner, so ``signoff/pending`` holds no ``biquad_schematic`` line. The figures agree with those of ``signoff run signoff/biquad.toml`` at commit 19d11e8 that the section Figures and the design review quote.
+
 Not done yet
 ------------
 
