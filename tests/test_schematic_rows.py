@@ -203,6 +203,18 @@ def test_listed_miss_with_its_corner_passes(status):
     assert re.search(r"(?m)^q +ss_hot +0\.6101 +min 0\.6222 +-0\.01208 +miss, pending$", schematic_rows.table(verdict))
 
 
+@pytest.mark.parametrize("line", ["biquad_schematic:q\tQ reads ss_hot 0.6101", "  biquad_schematic:q  ss_hot 0.61012 "])
+def test_listed_miss_in_other_spacing_passes(line):
+    verdict = judge(missed_q(), PENDING + line + "\n")
+    assert verdict.passed, failures(verdict)
+
+
+def test_listed_miss_without_reason_fails():
+    verdict = judge(missed_q(), PENDING + "biquad_schematic:q\n")
+    assert not verdict.passed
+    assert "biquad_schematic:q does not give the figure reached at ss_hot" in failures(verdict)
+
+
 def test_unlisted_miss_fails():
     verdict = judge(missed_q())
     assert not verdict.passed

@@ -166,9 +166,10 @@ def read_pending(text: str, rows: list[Row]) -> tuple[dict[str, str], list[str]]
     listed, failures = {}, []
     names = {row.name for row in rows}
     for number, line in enumerate(text.splitlines(), 1):
-        key, _, reason = line.strip().partition(" ")
-        if not key.startswith(PENDING_KEY):
+        words = line.split(maxsplit=1)
+        if not words or not words[0].startswith(PENDING_KEY):
             continue
+        key, reason = words[0], words[1] if len(words) > 1 else ""
         name = key[len(PENDING_KEY):]
         if name not in names:
             failures.append(f"pending line {number} ({key}) names no row on the trim or supply bench")
