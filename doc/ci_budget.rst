@@ -43,6 +43,10 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 92.9 s wall, 92.7 s CPU
      - the benches' share of 15 min
      - ``signoff run signoff/biquad.toml``, one run, commit aff3447
+   * - ``make schematic-rows``, the trim bench at three corners and the supply bench at tt on the schematic with ``signoff sim``, held to the binding rows
+     - 112.1 s wall, 111.9 s CPU on one core with ``--jobs 1``, and 41.9 s wall, 126.1 s CPU with the three jobs of its default
+     - the benches' share of 15 min
+     - ``/usr/bin/time taskset -c 6 .venv/bin/python -m tidegen.measure.schematic_rows --jobs 1``, one run, commit 6db64a4, and the same without ``taskset`` and ``--jobs``, three runs at a load of about 3 from other work, commit 3766194
    * - gm/ID tables rebuilt for the sign-off's comparison, 30 ngspice runs
      - 24.1 s wall, 24.1 s CPU
      - 1 min
@@ -103,6 +107,8 @@ Each bench's CPU time a run, on one core. The architecture's budgets are for the
      -
      - cmstep of the filter 40 s
      - ``signoff sim signoff/ota.toml BENCH --corner ss_hot``, two runs, commit a13a29b, the sign-off's own start included
+
+While ``signoff/biquad.toml`` names no layout, ``make check`` simulates the schematic twice, in ``signoff run`` and in ``make schematic-rows``. Once the layout is named, the sign-off's own runs move to the extracted netlist and the schematic is simulated once.
 
 The trim bench spends most of its time in the 64 AC analyses and their operating points, and about a second in loading the block. The supply bench is almost all loading: with the kit's ngspice start-up (``set ngbehavior=hsa``, which the sign-off's .spiceinit sets) the block loads in about 1 s, and without it the same run takes 9.3 s. tidegen.calibrate starts ngspice the same way.
 
