@@ -291,7 +291,7 @@ The kept sizing models the drawn block with 30 fF of routing on each wire of BP,
 
 In all, C1 reads 1208.6 fF against the sizing's 1084.3 fF (+11.5 %) and C2 2900.2 fF against 2820.4 fF (+2.8 %), so BP gains most, as the review of the third landing found (P2). Q rises by about 4 % from C1 against C2 and by the rest from HP, which carries about twice what the sizing counts.
 
-Most of the extra wiring lies in the OTA cells and the MIM arrays, not in the block's routing. On the OTA cells' own extraction each output wire carries 91 to 103 fF to ground and 22 to 32 fF across (``ota1`` and ``ota2`` at the top-cell commit), of which the Cc arrays' buses and dummy ring (to PG or FIX and VDD) and the load array over its n-well take about 70 fF. Routing the outputs to the right edge and joining their two tracks with a link in place of a spine left these figures within 4 fF of the earlier cells, so the Cc array is the term to cut when the OTAs are redrawn for area. The block's gaps and bus add roughly 40 fF to ground and 40 fF across on BP, most of it in the BP bus tracks, which run side by side from OTA 2's inputs to the MIM array.
+Most of the extra wiring lies in the OTA cells and the MIM arrays, not in the block's routing. On the OTA cells' own extraction (``signoff run signoff/ota.toml --only pex`` at commit 1985a99) each output wire carries 91 to 109 fF to ground and to the inputs, and 22 fF (``ota1``) or 32 fF (``ota2``) across. Of that, 71 to 79 fF a wire goes to PG or FIX and to VDD, which is the Cc array's buses beside its dummy ring and the load array over its n-well. Routing the outputs to the right edge and joining their two tracks with a link in place of a spine left the sum of the C lines on each wire within 4 fF of the earlier cells (109.7 to 138.6 fF, review of the third landing, P2), so the Cc array is the term to cut when the OTAs are redrawn for area. Taking the OTA cell's own figures and the sizing's MIM wiring from the BP totals leaves about 45 fF to ground and 45 fF across for the block's gaps and bus, most of it in the BP bus tracks, which run side by side from OTA 2's inputs to the MIM array.
 
 Figures on extraction and on the schematic
 ------------------------------------------
@@ -400,6 +400,73 @@ Both faults of the filter are planted in a copy of the project by ``signoff run 
      - the same patch
      - spec:q
      - Q 1.104 to 1.168 at the three corners against 0.74 to 0.77
+
+The schematic held to the rows
+------------------------------
+
+``signoff/biquad.toml`` names the block's layout, so ``signoff run`` judges the rows on the extracted netlist alone, while the specification measures them on the schematic too (review of the layout plan, K3). ``make schematic-rows`` keeps the schematic to them. It simulates the trim bench at the three corners and the supply bench at tt with ``signoff sim ... --schematic`` and compares the figures of each run log with the binding rows of the limits file and our own row ``inner_cm``. A binding row that misses must stand in ``signoff/pending`` as ``biquad_schematic:ROW`` with the corner and the figure reached. ``--schematic`` runs the schematic with the layout named.
+
+The figures below are from one run at commit 3766194. The margin is taken to the nearer limit. For ``inner_cm`` and ``cm_error`` that is the floor of 0 mV, and the margin to 25 mV is 16.76 mV and 17.05 mV (ff_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - least margin
+   * - trimmed code
+     -
+     - 9
+     - 20
+     - 3
+     -
+   * - ``f0_trimmed``
+     - 9.7 to 10.3 MHz
+     - 9.841 MHz
+     - 9.913 MHz
+     - 9.882 MHz
+     - 0.1409 MHz (tt)
+   * - ``q``
+     - 0.6222 to 0.7918
+     - 0.6577
+     - 0.6532
+     - 0.6650
+     - 0.03098 (ss_hot)
+   * - ``passband_gain``
+     - −0.5 to 0.5 dB
+     - −0.06216 dB
+     - −0.08134 dB
+     - −0.05224 dB
+     - 0.4187 dB (ss_hot)
+   * - ``f0_monotonic``
+     - at least 0.1 %
+     - 1.531 %
+     - 1.491 %
+     - 1.602 %
+     - 1.391 % (ss_hot)
+   * - ``supply_current``
+     - at most 300 uA, tt only
+     - 243.6 uA
+     -
+     -
+     - 56.4 uA (tt)
+   * - ``inner_cm`` (own row)
+     - 0 to 25 mV
+     - 7.603 mV
+     - 7.152 mV
+     - 8.243 mV
+     - 7.152 mV (ss_hot)
+   * - ``cm_error`` (stretch)
+     - 0 to 25 mV
+     - 7.356 mV
+     - 6.836 mV
+     - 7.951 mV
+     - 6.836 mV (ss_hot)
+
+Every binding row passes at every corner, so ``signoff/pending`` holds no ``biquad_schematic`` line. The figures agree with those of ``signoff run signoff/biquad.toml`` at commit 19d11e8 that the section Figures and the design review quote.
 
 Not done yet
 ------------
