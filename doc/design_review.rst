@@ -5,7 +5,7 @@ tidegen draws SKY130 analog primitives (MOS devices, guard rings, a common-centr
 
 Every finding changed the plan, and no requirement was eased. The fixes of the first review are in the architecture. Each case of the second review adds a rule to the part it concerns.
 
-So far the four primitives are built (MOS devices in guard rings, the differential pair, the current-mirror array and the MIM capacitor array), with our own ring and pin checks, and CI signs them off with ``signoff run signoff/primitives.toml``. The OTA is built from them in both its forms and signed off with ``signoff run signoff/ota.toml`` (doc/ota.rst). The trim DAC is drawn and signed off with ``signoff run signoff/trim_dac.toml`` (doc/trim_dac.rst), and the biquad exists as a schematic, whose binding rows ``signoff run signoff/biquad.toml`` judges at three corners with the trim and supply benches (doc/biquad.rst). The pair was redrawn after the review of the first landing. The gm/ID tables, the sizing code and the lcapy derivation of w0 and Q are written (doc/sizing.rst), and two fresh reviews of the sizing follow the earlier ones. Every finding whose part is not built yet names the row of ``signoff/pending`` that holds it until then.
+So far the four primitives are built (MOS devices in guard rings, the differential pair, the current-mirror array and the MIM capacitor array), with our own ring and pin checks, and CI signs them off with ``signoff run signoff/primitives.toml``. The OTA is built from them in both its forms and signed off with ``signoff run signoff/ota.toml`` (doc/ota.rst). The trim DAC is drawn and signed off with ``signoff run signoff/trim_dac.toml`` (doc/trim_dac.rst), and the biquad is laid out as one top cell, whose DRC, LVS, extraction and LEF ``signoff run signoff/biquad.toml`` checks and whose binding rows it judges on the extracted netlist at three corners with the trim and supply benches, while ``make schematic-rows`` holds the schematic to the same rows (doc/biquad.rst). The pair was redrawn after the review of the first landing. The gm/ID tables, the sizing code and the lcapy derivation of w0 and Q are written (doc/sizing.rst), and two fresh reviews of the sizing follow the earlier ones. Every finding whose part is not built yet names the row of ``signoff/pending`` that holds it until then.
 
 First review
 ------------
@@ -509,7 +509,7 @@ The reviewer found these to hold in its own circuit: SUM at 0.54 to 0.68 V and e
 Review of the third landing
 ---------------------------
 
-A review of the signed-off primitives and both OTA forms ran the set-up on a fresh clone, drew 48 cells from the whole parameter space and 37 more through ``make score``, and built a biquad of its own from the extracted OTA cells. Its findings are listed in the design review of the plan (section Review of the third landing). This table holds P1, which concerns our own ring and pin checks.
+A review of the signed-off primitives and both OTA forms ran the set-up on a fresh clone, drew 48 cells from the whole parameter space and 37 more through ``make score``, and built a biquad of its own from the extracted OTA cells. Its findings are listed in the design review of the plan (section Review of the third landing). This table holds P1, which concerns our own ring and pin checks, and P2, whose layout half the top cell answers.
 
 .. list-table::
    :header-rows: 1
@@ -525,3 +525,43 @@ A review of the signed-off primitives and both OTA forms ran the set-up on a fre
      - high
      - ``write`` puts a declaration view ``decl/CELL.toml`` beside the LEF from the same object (its rings, a block's from its parts, and the metal of every pinned port), and both checks read it for a cell that is no reference cell. ``check_cell`` holds a written cell against its own object in one call. ``make score`` runs both checks on every drawn cell against its object and prints a ring and a pin column beside DRC, LVS, extraction and LEF, and a failure in any column fails the score.
      - Covered now. ``make score SEED=7321 COUNT=40`` at commit 1a4101e drew 36 cells (4 refused), and all pass in all six columns, with 19 rings closed. ``tests/test_declaration.py`` holds the score's ring column failing on drawn cells of a tree copy with ``guard_ring_open`` applied, the pin column failing on a declared layer other than the drawn one, and missing, empty and garbled declaration views failing with the view's path.
+   * - P2
+     - The sizing's Q and f0 held for the schematic OTAs but not for the drawn ones. A biquad of the extracted OTA cells read f0 5.3 % lower and Q 10 % higher than with the schematic cells (0.7335 against 0.6662 at tt, code 15), because the extracted cells put 110 to 139 fF on each output wire where the sizing allows 30 fF, and BP, which holds the small C1, gains relatively more than LP.
+     - high
+     - Layout half, in this step: each OTA cell gives OUTP and OUTN at its right edge, and the two output tracks of its load channel are joined by a met4 link at one of their own risers in place of a spine at the left. The block places the OTAs in signal order, so each output meets the next OTA's inputs and the MIM array within the gap between them. The sizing half (counting what the drawn block puts on each node and centring Q on what is simulated) is the centring step's.
+     - Layout half done; sizing half open. On the block's extraction at commit 1985a99 every binding row passes, with Q 0.7406 to 0.7741 (0.7918 at most) and ss_hot trimming at code 31. The OTA cells' output wires kept 113.5 to 141.0 fF of C lines (within 4 fF of before), of which 71 to 79 fF lie in the Cc array and the load array, so the routing was not where the capacitance was. C1 reads 1208.6 fF against the sizing's 1084.3 fF and C2 2900.2 fF against 2820.4 fF (doc/biquad.rst, Extracted capacitance against the sizing). ``release1:stretch:q_spread``
+
+Review of the layout plan
+-------------------------
+
+Before the block's layout, one reviewer with no part in the plan read the specification, the plan and the issues of design step 7, and worked cases through them with the figures of a biquad built from the extracted OTA cells. Nothing was simulated for that review. Its findings are listed in the design review of the plan (section Review of the layout plan). This table holds K1, K3 and K4, which the top cell answers, and K2, the order of the work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - What we do
+     - Status
+   * - K1
+     - The hand check of f0 used G/(√2 C1) with C1 from the MIM model, which holds only for C2 = 2 C1 on ideal nodes, and read 54 to 67 % off against the trim bench.
+     - high
+     - The hand checks use w0 = sqrt(G1 G3 G4/(G2 C1 C2)) with the whole capacitance across BP and LP and G from the single-OTA bench at the code. On extraction C1, C2 and HP are read from the flat netlist (MIM units across and to ground, wire to wire and wire to ground) with the transistor terms of the sizing's node model added, and Q is taken from the sizing's lowpass with HP.
+     - Covered now. At tt, code 16, on the extraction of commit 1985a99 the hand f0 is 10.091 MHz against 9.896 MHz from the trim bench (+2.0 %) and the hand Q 0.7469 against 0.7552 (−1.1 %), with C1 1208.6 fF, C2 2900.2 fF and 393.7 fF across HP (doc/biquad.rst). The run is documented, not a test, and was made at tt alone.
+   * - K2
+     - THD, the filter's CM step and the OTA redraw for area came after the centring, and each repair moves Q and f0.
+     - high
+     - Order: layout with faults (this step), then THD, CM step and area, then the centring, which closes on every binding row.
+     - Followed. ``biquad:spec:thd*``, ``biquad:spec:cm_step*``, ``release1:stretch:core_area``
+   * - K3
+     - Once the layout is named, ``signoff`` holds the rows on the extracted netlist alone, and the schematic is no longer judged, though it read Q about 10 % below extraction.
+     - high
+     - ``make schematic-rows``, in ``make check`` after the sign-off, runs the trim bench at the three corners and the supply bench at tt on the schematic with ``signoff sim ... --schematic`` and holds the figures to the same binding rows. A miss must be listed as ``biquad_schematic:ROW`` with its corner and figure, a listed row that passes fails, and a missing, void or garbled run fails.
+     - Covered now. At commit 3766194, and again at commit eca2278 with the layout named, every binding row passes on the schematic (Q 0.6532 to 0.6650, f0 9.841 to 9.913 MHz), so no ``biquad_schematic`` line is listed. On extraction Q reads 0.7406 to 0.7741, so the centring must hold both netlists inside 0.6222 to 0.7918.
+   * - K4
+     - The filter's two faults came last, so the block's extracted rows could land with no fault showing that f0_monotonic and q can fail on the block.
+     - medium
+     - Both patches come with the top cell, each entry with ``build = "make views"``: dac_msb_half_width caught by spec:f0_monotonic, and c2_halved (every second C2 unit on the dummy net, in the layout code alone) caught by lvs and by spec:q.
+     - Covered now. ``signoff run signoff/biquad.toml`` at commit 1985a99 caught all three: the least step read −22.0 % to −24.6 %, LVS found 19 capacitor groups against 20, and Q read 1.104 to 1.168.

@@ -1,8 +1,6 @@
 from __future__ import annotations
 
 from tidegen.blocks.biquad import Biquad
-from tidegen.blocks.ota import Ota
-from tidegen.blocks.trim_dac import TrimDac
 from tidegen.primitives.differential_pair import DifferentialPair
 from tidegen.primitives.guard_ring import GuardRing
 from tidegen.primitives.mim_array import MimArray
@@ -58,11 +56,8 @@ CELLS = [
 ]
 
 # BLOCKS
-BLOCKS = [
-    Ota(name="ota1", pairs=1),
-    Ota(name="ota2", pairs=2),
-    TrimDac(name="trim_dac"),
-    Biquad(name="biquad"),
-]
+# The OTA forms and the DAC are the biquad's own parts, so that each is drawn once
+BIQUAD = Biquad(name="biquad")
+BLOCKS = [BIQUAD.cells["one_pair"], BIQUAD.cells["two_pairs"], BIQUAD.cells["dac"], BIQUAD]
 
 REFERENCE = {cell.name: cell for cell in CELLS + BLOCKS}

@@ -76,20 +76,24 @@ def joined_taps(ring: kdb.Polygon, taps: kdb.Region, shapes: Shapes) -> kdb.Regi
     """
     outline = hull(ring)
     chain = [taps & outline] + [shapes[name] & outline for name in CONDUCTORS]
-    reached = [kdb.Region(ring)] + [kdb.Region() for _ in CONDUCTORS]
-    areas = None
-    while True:
+
+    # Each pass looks only from the polygons that the pass before reached, so a block of many rings is searched once
+    reached = kdb.Region(ring)
+    fresh = [kdb.Region(ring)] + [kdb.Region() for _ in CONDUCTORS]
+    while any(not region.is_empty() for region in fresh):
+        found = []
         for index, conductor in enumerate(chain):
             neighbours = kdb.Region()
             if index > 0:
-                neighbours += reached[index - 1]
+                neighbours += fresh[index - 1]
             if index + 1 < len(chain):
-                neighbours += reached[index + 1]
-            reached[index] = (reached[index] + conductor.overlapping(neighbours)).merged()
-        now = [region.area() for region in reached]
-        if now == areas:
-            return reached[0]
-        areas = now
+                neighbours += fresh[index + 1]
+            found.append(conductor.overlapping(neighbours) if not neighbours.is_empty() else kdb.Region())
+        for index, region in enumerate(found):
+            chain[index] = chain[index].not_overlapping(region)
+        reached += found[0]
+        fresh = found
+    return reached.merged()
 
 
 def plural(count: int, word: str) -> str:

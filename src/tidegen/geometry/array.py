@@ -24,6 +24,7 @@ MET1_PIN = 0.4                  # the free part of a met1 pin, beyond the met2 s
 RING_WIDTH = 0.41
 RING_MARGIN = 0.4
 LATCHUP_REACH = 14.8            # from a tap contact, inside the 14.915 um that Magic grows for LU.2 and LU.3
+STRIP = 100                     # nm that joins neighbouring contacts of a row before the reach is grown
 
 
 # FACING LAYERS
@@ -417,7 +418,11 @@ def far_from_taps(canvas: Canvas) -> bool:
     """
     contacts = canvas.region("licon") & canvas.region("tap")
     reach = round(LATCHUP_REACH * 1000)
-    return not (canvas.region("diff") - contacts.sized(reach)).is_empty()
+
+    # The cuts are first merged into strips, because a block holds thousands of them and sizing each by the whole
+    # reach takes seconds; sizing by 0.1 um and then by the rest gives the same region
+    strips = contacts.sized(STRIP).merged()
+    return not (canvas.region("diff") - strips.sized(reach - STRIP)).is_empty()
 
 
 def draw_array(device: str, rows: list[list[Unit]], width: float, length: float, ports: list[str], body: str, ring: str,

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import bisect
 import math
 from dataclasses import dataclass, field
 
@@ -205,19 +206,36 @@ def _spacing_faults(layer: str, shapes: list[Shape]) -> list[str]:
     is_cut = layer in CUT_LAYERS
     space = _nm(CUTS[layer][1] if is_cut else METAL_SPACE[layer])
     order = sorted(shapes, key=lambda shape: (shape.box.x0, shape.box.y0))
-    faults = []
-    for index, first in enumerate(order):
-        for second in order[index + 1:]:
-            if _nm(second.box.x0) - _nm(first.box.x1) >= space:
-                break
-            if not (first.routed or second.routed):
-                continue
-            if first.net == second.net and (not is_cut or first.box == second.box):
-                continue
-            fault = _pair_fault(layer, first, second, space)
-            if fault:
-                faults.append(fault)
-    return faults
+    starts = [_nm(shape.box.x0) for shape in order]
+    ends = [_nm(shape.box.x1) for shape in order]
+
+    # Pairs of two obstacles are never judged, so each shape is held only against the routed shapes that start in
+    # its reach, and each routed shape also against the obstacles there
+    routed = [index for index, shape in enumerate(order) if shape.routed]
+    obstacles = [index for index, shape in enumerate(order) if not shape.routed]
+    found = []
+    for first, second in _near(starts, ends, space, range(len(order)), routed) + _near(starts, ends, space, routed, obstacles):
+        one, other = order[first], order[second]
+        if one.net == other.net and (not is_cut or one.box == other.box):
+            continue
+        fault = _pair_fault(layer, one, other, space)
+        if fault:
+            found.append((first, second, fault))
+    return [fault for _, _, fault in sorted(found)]
+
+
+def _near(starts: list[int], ends: list[int], space: int, firsts, seconds: list[int]) -> list[tuple[int, int]]:
+    """Pairs of a first and a later second whose left edge lies less than space right of the first's right edge."""
+    keys = [starts[index] for index in seconds]
+    pairs = []
+    for first in firsts:
+        position = bisect.bisect_left(keys, starts[first])
+        while position < len(seconds) and keys[position] - ends[first] < space:
+            second = seconds[position]
+            if second > first:
+                pairs.append((first, second))
+            position += 1
+    return pairs
 
 
 def _area_faults(layer: str, shapes: list[Shape]) -> list[str]:

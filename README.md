@@ -9,7 +9,7 @@ On a fresh machine with the tools below, from the repository's root:
     make
     make check
 
-`make` creates a virtual environment in `.venv`, installs the project into it (again only after `pyproject.toml` changes) and builds GDS, SPICE, LEF and the declaration view of every reference cell and block (the biquad, not laid out yet, has its SPICE view alone) into `build/`. `make check` runs the tests, the own ring and pin checks, every sign-off configuration (primitives, OTA, trim DAC and biquad) and the schematic rows of the biquad, and then prints `signoff/pending`. `.ci/run` installs any missing Debian package and then runs the same two commands.
+`make` creates a virtual environment in `.venv`, installs the project into it (again only after `pyproject.toml` changes) and builds GDS, SPICE, LEF and the declaration view of every reference cell and block into `build/`. `make check` runs the tests, the own ring and pin checks, every sign-off configuration (primitives, OTA, trim DAC and biquad) and the schematic rows of the biquad, and then prints `signoff/pending`. `.ci/run` installs any missing Debian package and then runs the same two commands.
 
 ## Tools
 
@@ -81,7 +81,7 @@ The layout is `tidegen.blocks.floorplan`: rows of primitives, each in its own gu
 | `TrimDac` | IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB FIX1 FIX2 VDD VSS |
 | `Biquad` | INP INN OUTP OUTN VCM IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS |
 
-`Biquad(name="biquad")` is the four-OTA lowpass (doc/biquad.rst): OTA 1 and OTA 2 in the two-pair form on HP, OTA 3 and OTA 4 in the one-pair form on BP and LP, C1 and C2 in one `MimArray`, and the DAC. The code is TRIM0 + 2 TRIM1 + 4 TRIM2 + 8 TRIM3 + 16 TRIM4. It is not laid out yet, so it writes its SPICE view alone, and `signoff run signoff/biquad.toml` judges the specification's rows on the schematic at the three corners (the trim bench and the supply bench), while their extracted items stay in `signoff/pending`.
+`Biquad(name="biquad")` is the four-OTA lowpass (doc/biquad.rst): OTA 1 and OTA 2 in the two-pair form on HP, OTA 3 and OTA 4 in the one-pair form on BP and LP, C1 and C2 in one `MimArray`, and the DAC. The code is TRIM0 + 2 TRIM1 + 4 TRIM2 + 8 TRIM3 + 16 TRIM4. Its layout places the four OTAs in a row in signal order with the MIM array beside them and the DAC below, inside one p-tap ring, with every port on met3 at the left edge and text labels on BPP, BPN, HPP and HPN (`tidegen.blocks.block_plan`: each OTA takes its inputs at its left edge and gives its outputs at its right edge, so each node joins the next OTA within the gap between them). `signoff run signoff/biquad.toml` runs DRC, LVS, extraction and the LEF check on the top cell, judges the specification's rows on the extracted netlist at the three corners (the trim bench and the supply bench) and plants both faults of the filter, and `make schematic-rows` holds the schematic to the same rows. `python -m tidegen.measure.nodes build/signoff/biquad/netlists/biquad.spice --corner tt` prints what the extraction puts on each wire of BP, LP and HP (to ground by group, across, and to the other signal nets), and `python -m tidegen.design.hand_check --code K --corner tt --extracted NETLIST` gives the hand f0 and Q from those nodes and the single-OTA G.
 
 The reference cells and the blocks are listed in `src/tidegen/cells/reference.py`, and `tidegen cells` prints them. Their LEF and SPICE views are committed under `views/` and held equal to the built ones by the sign-off (`make update-views` refreshes them).
 
@@ -126,7 +126,7 @@ Two invariants that `signoff` does not judge are held by our own checks, which `
 
 `make schematic-rows` (`python -m tidegen.measure.schematic_rows`) holds the biquad's schematic to the specification's rows on the trim and supply benches, because `signoff run` judges them on the extracted netlist alone once `signoff/biquad.toml` names a layout. It runs `signoff sim signoff/biquad.toml BENCH --corner C --schematic` for the trim bench at every corner and for the supply bench at tt (each corner that the bench's rows name), three at a time (`--jobs`), and keeps each run's log as `build/schematic_rows/BENCH_C.txt` beside what `signoff sim` printed (`BENCH_C.signoff.txt`). The figures are read from the log as the bench prints them (`q = 6.5765681547e-01`), and one table gives each row at each corner with its figure, the nearer limit, the margin and the result. Stretch rows are printed and gate nothing. It exits 1 when a binding row misses at a corner and `signoff/pending` has no line `biquad_schematic:ROW` whose reason gives that corner and the figure to four digits (`ss_hot 0.6101`), when such a line stands for a row that passes at every corner, and when a run is missing, void or cut short, exits non-zero without a miss, or leaves a figure missing, unreadable, not finite or printed twice with different values. A configuration, limits file or pending list that can't be read stops it with exit 2.
 
-The declaration travels with the cell. `write` puts it beside the LEF as `decl/CELL.toml`, from the same object as the other views. It holds the cell's name, its guard rings as kind and device count (a block lists the rings of its parts) and the metal of every pinned port. A cell that is not laid out (the biquad) writes none.
+The declaration travels with the cell. `write` puts it beside the LEF as `decl/CELL.toml`, from the same object as the other views. It holds the cell's name, its guard rings as kind and device count (a block lists the rings of its parts) and the metal of every pinned port. A cell that is not laid out writes none.
 
 ```toml
 cell = "pair_in"
