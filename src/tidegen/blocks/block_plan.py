@@ -83,11 +83,10 @@ class BlockPlan:
     # GAPS
     def gap_nets(self, row: list[str]) -> list[tuple[list[str], list[str], list[str]]]:
         """For the gap left of each cell and the one right of the last: nets of the left cell only, of both, of the right only."""
-        gaps = []
+        gaps, rank = [], self._rank
         for index in range(len(row) + 1):
             before = self.facing(row[index - 1], "right") if index > 0 else set()
             after = self.facing(row[index], "left") if index < len(row) else set()
-            rank = self._rank
             gaps.append((sorted(before - after, key=rank), sorted(before & after, key=rank), sorted(after - before, key=rank)))
         return gaps
 
@@ -126,7 +125,7 @@ class BlockPlan:
 
     def bus_nets(self) -> list[str]:
         counts: dict[str, int] = {}
-        for index, row in enumerate(self.rows):
+        for row in self.rows:
             for contents in self.gap_nets(row):
                 for net in (*contents[0], *contents[1], *contents[2]):
                     counts[net] = counts.get(net, 0) + 1
