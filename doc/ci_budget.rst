@@ -19,14 +19,14 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 1.07 s wall, 1.06 s CPU
      - 5 s
      - ``taskset -c 6 make``, one run, commit 7118688
-   * - ``make views``, 28 reference cells, the two OTA cells, the trim DAC and the biquad's SPICE view
-     - 6.31 s wall, 6.28 s CPU
+   * - ``make views``, 28 reference cells, the two OTA cells, the trim DAC and the laid-out biquad
+     - 6.17 s wall, 6.11 s CPU
      - 5 s
-     - ``make -s views``, three runs, commit d5d7159
-   * - Ring and pin checks on every built GDS, pin via access included
-     - 8.58 s wall, 8.58 s CPU
+     - ``make -s views``, one run, commit 1fdd0a2 (18.6 s at commit 1985a99, before the OTAs and the DAC were drawn once and the latch-up and routing checks were sped up)
+   * - Ring and pin checks on every built GDS, pin via access included, the biquad's too
+     - 11.9 s wall, 11.9 s CPU
      - 10 s
-     - ``make -s rings pins``, two runs, commit d5d7159
+     - ``make -s rings pins``, one run, commit 1fdd0a2
    * - ``signoff run signoff/primitives.toml``, whole, with the guard_ring_open fault and the pair_balance command (28 cells, ten pairs)
      - 74.4 s wall, 71.7 s CPU
      - 8 min
@@ -39,10 +39,10 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 23.7 s wall, 22.8 s CPU
      - part of the 8 min of block checks, the 15 min of benches and the 20 min of faults
      - ``signoff run signoff/trim_dac.toml``, one run, commit d5d7159
-   * - ``signoff run signoff/biquad.toml``, whole: the trim bench at three corners and the supply bench at tt, on the schematic
-     - 92.9 s wall, 92.7 s CPU
-     - the benches' share of 15 min
-     - ``signoff run signoff/biquad.toml``, one run, commit aff3447
+   * - ``signoff run signoff/biquad.toml``, whole: DRC, LVS, extraction and LEF of the top cell, the trim bench at three corners and the supply bench at tt on the extracted block, and the three fault entries
+     - 120.8 s wall, 359.3 s CPU on this machine's 8 cores
+     - part of the 8 min of block checks, the 15 min of benches and the 20 min of faults
+     - ``/usr/bin/time signoff run signoff/biquad.toml``, one run, commit 9af26d1. DRC took 12 s, LVS 6 s, extraction 5 s, the LEF check 2 s and the faults 81 s of the wall time
    * - ``make schematic-rows``, the trim bench at three corners and the supply bench at tt on the schematic with ``signoff sim``, held to the binding rows
      - 112.1 s wall, 111.9 s CPU on one core with ``--jobs 1``, and 41.9 s wall, 126.1 s CPU with the three jobs of its default
      - the benches' share of 15 min
@@ -59,6 +59,10 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
      - 159.4 s wall
      - 2 min
      - pytest's own figure in one ``.ci/run`` on a fresh clone, not pinned, commit ea06ef4
+   * - pytest, 1,845 tests with the layout of the biquad, its block plan, the extracted nodes and the schematic rows, 2 of them kept misses
+     - 157.0 s wall
+     - 2 min
+     - pytest's own figure in ``make check``, not pinned, commit 1fdd0a2 (240.7 s at commit eca2278, before the OTAs and the DAC were drawn once for the reference list and the latch-up, routing and ring checks were sped up)
    * - ``python -m tidegen.design.sizing``, the whole candidate search
      - 34.8 s wall, 34.8 s CPU
      - (in pytest)
@@ -67,7 +71,7 @@ CI must finish within 60 minutes on a 2-core machine. We measure each part on on
 Benches
 -------
 
-Each bench's CPU time a run, on one core. The architecture's budgets are for the extracted block. The biquad is not laid out yet, so its benches are timed on the schematic, and the trim DAC's on its own extracted cell.
+Each bench's CPU time a run, on one core. The architecture's budgets are for the extracted block, and the biquad's benches are timed on its extraction and, for comparison, on the schematic. The trim DAC's bench is timed on its own extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +83,20 @@ Each bench's CPU time a run, on one core. The architecture's budgets are for the
      - ff_cold
      - budget
      - runs
+   * - trim (32 codes, AC at 10 kHz and 3 to 30 MHz)
+     - biquad extracted
+     - 30.5 s
+     - 28.3 s
+     - 34.9 s
+     - 45 s
+     - ngspice on the deck that ``signoff run`` wrote, with its .spiceinit, medians of three runs each pinned to one core, commit 9af26d1
+   * - supply (one operating point at code 16)
+     - biquad extracted
+     - 1.74 s
+     -
+     -
+     - 10 s
+     - the same, three runs, commit 9af26d1
    * - trim (32 codes, AC at 10 kHz and 3 to 30 MHz)
      - biquad schematic
      - 29.1 s
@@ -108,7 +126,34 @@ Each bench's CPU time a run, on one core. The architecture's budgets are for the
      - cmstep of the filter 40 s
      - ``signoff sim signoff/ota.toml BENCH --corner ss_hot``, two runs, commit a13a29b, the sign-off's own start included
 
-While ``signoff/biquad.toml`` names no layout, ``make check`` simulates the schematic twice, in ``signoff run`` and in ``make schematic-rows``. Once the layout is named, the sign-off's own runs move to the extracted netlist and the schematic is simulated once.
+``signoff/biquad.toml`` names the layout, so the sign-off's own runs simulate the extracted netlist and ``make schematic-rows`` the schematic, each once.
+
+Faults
+------
+
+Each fault entry of ``signoff/biquad.toml`` timed alone with ``signoff run CONFIG --only faults`` on a copy of the configuration that holds that entry only, one run each, commit 9af26d1. Alone, an entry also simulates its row on the clean block, which the whole run shares with its spec check, so the three together take less than their sum (81 s wall in the whole run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - caught by
+     - wall
+     - CPU
+   * - dac_msb_half_width
+     - spec:f0_monotonic
+     - 107.9 s
+     - 266.6 s
+   * - c2_halved_lvs
+     - lvs
+     - 19.9 s
+     - 21.9 s
+   * - c2_halved_q
+     - spec:q
+     - 102.6 s
+     - 254.4 s
+
+The dac_msb_half_width entry of ``signoff/trim_dac.toml`` took 31 s wall in the whole run of that configuration at commit 1985a99.
 
 The trim bench spends most of its time in the 64 AC analyses and their operating points, and about a second in loading the block. The supply bench is almost all loading: with the kit's ngspice start-up (``set ngbehavior=hsa``, which the sign-off's .spiceinit sets) the block loads in about 1 s, and without it the same run takes 9.3 s. tidegen.calibrate starts ngspice the same way.
 
@@ -117,7 +162,8 @@ The trim bench on the ideal block of tests/test_calibrate.py, with the tt model 
 Over budget
 -----------
 
-* pytest is over its 2 minutes by 17 s at commit aff3447, and by about 39 s with the 46 tests of the declaration view and the layering at commit ea06ef4. At commit be857b5 it took 191.7 s CPU, because the sizing, which runs once per session, had grown from 45 s to 79 s (``time make sizing`` at commit 4677a9d). Each gm/ID table now keeps the points it has looked up, so the sizing takes 34.8 s. The tests of the DAC, the biquad, the hand check and the calibration added about 45 s, and nothing was cut for them.
-* ``make views`` is over its 5 s by 1.3 s, since the trim DAC is drawn with its arrays and the biquad writes a SPICE view of every part.
+* pytest is over its 2 minutes by 37 s at commit 1fdd0a2, with the tests of the top cell, the block plan, the extracted nodes and the schematic rows. It was over by 17 s at commit aff3447, and by about 39 s with the 46 tests of the declaration view and the layering at commit ea06ef4. At commit be857b5 it took 191.7 s CPU, because the sizing, which runs once per session, had grown from 45 s to 79 s (``time make sizing`` at commit 4677a9d). Each gm/ID table now keeps the points it has looked up, so the sizing takes 34.8 s. The tests of the DAC, the biquad, the hand check and the calibration added about 45 s, and nothing was cut for them.
+* ``make views`` is over its 5 s by 1.2 s, since the trim DAC is drawn with its arrays and the biquad is drawn and routed whole.
+* The ring and pin checks are over their 10 s by 1.9 s, since each loads the reference list, which draws the biquad, and the ring check follows 59 inner taps to the block's outer ring.
 
 The tables were not measured again, because nothing that they run has changed since commit 9293ee0. The ``make`` rows were not measured again on this machine.

@@ -148,6 +148,8 @@ We ran the sizing again against the schematic (``python -m tidegen.design.sizing
 * The drawn OTAs already carry 110 to 139 fF on each output wire where the sizing allows 30 fF (review of the third landing, P2), so extraction will lower f0 further, not raise it.
 * The sizing is to be closed on simulation of the drawn block, and I_unit or B redrawn there (the issues of design step 7), which the schematic centring would only move away from.
 
+The block's extraction bore this out. ``signoff run signoff/biquad.toml`` at commit 1985a99 trims the extracted block at code 16 at tt (9.896 MHz, Q 0.7552), at code 31 at ss_hot (10.013 MHz, Q 0.7406) and at code 8 at ff_cold (9.890 MHz, Q 0.7741). Every binding row passes, but ss_hot has only 0.13 % beyond its trimmed code against the 3 % that ``--stage extracted`` asks, and Q lies 0.018 under its upper limit at ff_cold. C1 reads 11.5 % and C2 2.8 % above the sizing's drawn nodes at tt (doc/biquad.rst, Extracted capacitance against the sizing), so the centring on the extracted block must count more on BP and HP than the 30 fF allowance.
+
 So the schematic item of every binding row passes at three corners with tt trimmed at code 9, and the check that tt trims at code 13 or 14 belongs to the extracted block.
 
 Distortion
