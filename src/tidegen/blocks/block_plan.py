@@ -3,7 +3,7 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass, field
 
-from tidegen.blocks.floorplan import PORT_LENGTH, RISER, RISER_PITCH, TRACK, TRACK_PITCH, _boxes, _pad, _region
+from tidegen.blocks.floorplan import PORT_LENGTH, RISER, RISER_PITCH, TRACK, TRACK_PITCH, _pad, obstacles
 from tidegen.geometry.array import draw_ring
 from tidegen.geometry.canvas import Canvas, GeometryError, Rect, Transform
 from tidegen.geometry.route import ROUTE_WIDTH, Router, via_stack
@@ -151,18 +151,7 @@ class BlockPlan:
                 canvas.place(name, cell, child, transforms[name])
 
         # OBSTACLES
-        router = Router(canvas)
-        for item in canvas.placed:
-            ports = item.ports()
-            for layer in (TRACK, RISER, "via3"):
-                region = item.canvas.region(layer).transformed(item.transform.trans())
-                for port in ports:
-                    if port.layer == layer:
-                        router.obstacle(self.nets[item.name][port.name], layer, port.box)
-                        region -= _region(port.box)
-                for polygon in region.each():
-                    for box in _boxes(polygon):
-                        router.obstacle(None, layer, box)
+        router = obstacles(canvas, self.nets)
 
         # BUS TRACKS
         bus = self.bus_nets()

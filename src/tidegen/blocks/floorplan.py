@@ -250,18 +250,7 @@ class Floorplan:
                 canvas.place(name, cell, child, Transform(columns[name], heights[index]))
 
         # OBSTACLES
-        router = Router(canvas)
-        for item in canvas.placed:
-            ports = item.ports()
-            for layer in (TRACK, RISER, "via3"):
-                region = item.canvas.region(layer).transformed(item.transform.trans())
-                for port in ports:
-                    if port.layer == layer:
-                        router.obstacle(self.nets[item.name][port.name], layer, port.box)
-                        region -= _region(port.box)
-                for polygon in region.each():
-                    for box in _boxes(polygon):
-                        router.obstacle(None, layer, box)
+        router = obstacles(canvas, self.nets)
 
         # SPINES AND PORTS
         left = min(canvas.bbox().x0, 0.0)
@@ -330,6 +319,23 @@ class Floorplan:
 
     def _row_of(self, instance: str) -> int:
         return next(index for index, row in enumerate(self.rows) if instance in row)
+
+
+def obstacles(canvas: Canvas, nets: dict[str, dict[str, str]]) -> Router:
+    """A router holding the routing metal of every placed cell, each pin under the block's net on its port."""
+    router = Router(canvas)
+    for item in canvas.placed:
+        ports = item.ports()
+        for layer in (TRACK, RISER, "via3"):
+            region = item.canvas.region(layer).transformed(item.transform.trans())
+            for port in ports:
+                if port.layer == layer:
+                    router.obstacle(nets[item.name][port.name], layer, port.box)
+                    region -= _region(port.box)
+            for polygon in region.each():
+                for box in _boxes(polygon):
+                    router.obstacle(None, layer, box)
+    return router
 
 
 def _region(box: Rect) -> kdb.Region:
