@@ -35,10 +35,6 @@ class Biquad(Block):
 
     _check_keywords = model_validator(mode="before")(classmethod(check_keywords))
 
-    def __post_init__(self) -> None:
-        self.check_drawable()
-        self.check_latchup()
-
     @property
     def ports(self) -> tuple[str, ...]:
         return ("INP", "INN", "OUTP", "OUTN", "VCM", "IREF", *(f"TRIM{bit}" for bit in range(5)), "VDD", "VSS")

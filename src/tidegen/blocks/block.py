@@ -37,6 +37,11 @@ def pins(ports) -> dict[str, str]:
 class Block(Cell):
     """A cell built from primitive instances. Its connection table is the logical view, written as X lines."""
 
+    def __post_init__(self) -> None:
+        """A drawn block is drawn when it is made, and holds latch-up reach on its own flattened geometry."""
+        self.check_drawable()
+        self.check_latchup()
+
     # PORTS
     def directions(self) -> dict[str, str]:
         directions = {port: "INPUT" for port in self.ports}

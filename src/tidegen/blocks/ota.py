@@ -40,10 +40,6 @@ class Ota(Block):
 
     _check_keywords = model_validator(mode="before")(classmethod(check_keywords))
 
-    def __post_init__(self) -> None:
-        self.check_drawable()
-        self.check_latchup()
-
     @property
     def ports(self) -> tuple[str, ...]:
         inputs = ("INP", "INN") if self.pairs == 1 else ("INP1", "INN1", "INP2", "INN2")

@@ -49,8 +49,7 @@ class TrimDac(Block):
 
     def __post_init__(self) -> None:
         self.iref_units
-        self.check_drawable()
-        self.check_latchup()
+        super().__post_init__()
 
     @property
     def ports(self) -> tuple[str, ...]:
